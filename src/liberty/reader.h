@@ -1,0 +1,41 @@
+// Liberty reading: groups, attributes, the kit's header and grids
+#pragma once
+
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "char/table.h"
+
+namespace nesa {
+
+struct LibertyAttribute {
+  std::string name;
+  std::vector<std::string> values;  // one for a simple attribute (name : value), the arguments of a complex one
+  bool complex = false;             // name (a, b, ...)
+  int line = 0;
+};
+
+struct LibertyGroup {
+  std::string type;                 // library, cell, pin, timing, cell_rise ...
+  std::vector<std::string> args;    // ("sky130_fd_sc_hd__o21ai_1")
+  std::vector<LibertyAttribute> attributes;
+  std::vector<LibertyGroup> groups;
+  int line = 0;
+
+  const LibertyAttribute* attribute(const std::string& name) const;
+  std::vector<const LibertyGroup*> children(const std::string& type) const;
+  const LibertyGroup* child(const std::string& type, const std::string& arg) const;
+};
+
+// Parse a whole Liberty file; throws with file and line on a syntax error
+LibertyGroup read_liberty(const std::string& path);
+LibertyGroup parse_liberty(const std::string& text, const std::string& origin);
+
+// The library group and one cell of a large file, without building the other cells
+LibertyGroup read_liberty_cell(const std::string& path, const std::string& cell);
+
+// index_1 and index_2 of the cell's first delay table (values left empty)
+Table kit_grid(const std::string& kit_liberty, const std::string& cell);
+
+}  // namespace nesa
