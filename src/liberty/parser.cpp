@@ -1,0 +1,259 @@
+// Liberty group parser
+#include <algorithm>
+#include <cctype>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+
+#include <fmt/format.h>
+
+#include "liberty/reader.h"
+
+namespace nesa {
+
+const LibertyAttribute* LibertyGroup::attribute(const std::string& name) const {
+  for (const auto& attribute : attributes)
+    if (attribute.name == name) return &attribute;
+  return nullptr;
+}
+
+std::vector<const LibertyGroup*> LibertyGroup::children(const std::string& group_type) const {
+  std::vector<const LibertyGroup*> found;
+  for (const auto& group : groups)
+    if (group.type == group_type) found.push_back(&group);
+  return found;
+}
+
+const LibertyGroup* LibertyGroup::child(const std::string& group_type, const std::string& arg) const {
+  for (const auto& group : groups)
+    if (group.type == group_type && !group.args.empty() && group.args.front() == arg) return &group;
+  return nullptr;
+}
+
+namespace {
+
+class Lexer {
+ public:
+  Lexer(const std::string& text, std::string origin) : text_(text), origin_(std::move(origin)) {}
+
+  [[noreturn]] void fail(const std::string& what) const {
+    throw std::runtime_error(fmt::format("{}:{}: {}", origin_, line_, what));
+  }
+
+  int line() const { return line_; }
+  bool at_end() {
+    skip();
+    return pos_ >= text_.size();
+  }
+
+  // next character after blanks, comments and line continuations, not consumed
+  char peek() {
+    skip();
+    if (pos_ >= text_.size()) fail("unexpected end of file");
+    return text_[pos_];
+  }
+
+  void expect(char c) {
+    if (peek() != c) fail(fmt::format("expected '{}', found '{}'", c, text_[pos_]));
+    ++pos_;
+  }
+
+  // a quoted string or a bare word (names, numbers, expressions without blanks)
+  std::string word() {
+    char c = peek();
+    if (c == '"') {
+      ++pos_;
+      std::string value;
+      while (pos_ < text_.size() && text_[pos_] != '"') {
+        if (text_[pos_] == '\\' && pos_ + 1 < text_.size() && text_[pos_ + 1] == '\n') {
+          pos_ += 2;
+          ++line_;
+          continue;
+        }
+        if (text_[pos_] == '\n') ++line_;
+        value += text_[pos_++];
+      }
+      if (pos_ >= text_.size()) fail("unterminated string");
+      ++pos_;
+      return value;
+    }
+    std::string value;
+    while (pos_ < text_.size()) {
+      c = text_[pos_];
+      if (std::isspace(static_cast<unsigned char>(c)) || c == '(' || c == ')' || c == '{' || c == '}' ||
+          c == ';' || c == ',' || c == '"' || (c == ':' && !value.empty()) || c == '\\')
+        break;
+      if (c == '/' && pos_ + 1 < text_.size() && text_[pos_ + 1] == '*') break;
+      value += c;
+      ++pos_;
+    }
+    if (value.empty()) fail(fmt::format("unexpected '{}'", text_[pos_]));
+    return value;
+  }
+
+  // the rest of a simple attribute's value up to ';' or the end of the line
+  std::string value() {
+    char c = peek();
+    if (c == '"') return word();
+    std::string value;
+    while (pos_ < text_.size() && text_[pos_] != ';' && text_[pos_] != '\n' && text_[pos_] != '}') value += text_[pos_++];
+    while (!value.empty() && std::isspace(static_cast<unsigned char>(value.back()))) value.pop_back();
+    if (value.empty()) fail("attribute without a value");
+    return value;
+  }
+
+  bool accept(char c) {
+    if (at_end() || text_[pos_] != c) return false;
+    ++pos_;
+    return true;
+  }
+
+ private:
+  void skip() {
+    while (pos_ < text_.size()) {
+      char c = text_[pos_];
+      if (c == '\n') {
+        ++line_;
+        ++pos_;
+      } else if (std::isspace(static_cast<unsigned char>(c))) {
+        ++pos_;
+      } else if (c == '\\' && pos_ + 1 < text_.size() && (text_[pos_ + 1] == '\n' || text_[pos_ + 1] == '\r')) {
+        ++pos_;
+      } else if (c == '/' && pos_ + 1 < text_.size() && text_[pos_ + 1] == '*') {
+        auto end = text_.find("*/", pos_ + 2);
+        if (end == std::string::npos) fail("unterminated comment");
+        for (auto i = pos_; i < end; ++i)
+          if (text_[i] == '\n') ++line_;
+        pos_ = end + 2;
+      } else if (c == '/' && pos_ + 1 < text_.size() && text_[pos_ + 1] == '/') {
+        while (pos_ < text_.size() && text_[pos_] != '\n') ++pos_;
+      } else {
+        break;
+      }
+    }
+  }
+
+  const std::string& text_;
+  std::string origin_;
+  std::size_t pos_ = 0;
+  int line_ = 1;
+};
+
+// statements inside a group's braces, up to the closing brace
+void parse_body(Lexer& lexer, LibertyGroup& group) {
+  while (true) {
+    if (lexer.peek() == '}') {
+      lexer.expect('}');
+      lexer.accept(';');
+      return;
+    }
+    int line = lexer.line();
+    std::string name = lexer.word();
+    char next = lexer.peek();
+
+    // simple attribute
+    if (next == ':') {
+      lexer.expect(':');
+      LibertyAttribute attribute{name, {lexer.value()}, false, line};
+      group.attributes.push_back(std::move(attribute));
+      lexer.accept(';');
+      continue;
+    }
+    if (next != '(') lexer.fail(fmt::format("expected ':' or '(' after '{}'", name));
+
+    // arguments of a group or complex attribute
+    lexer.expect('(');
+    std::vector<std::string> args;
+    while (lexer.peek() != ')') {
+      args.push_back(lexer.word());
+      if (lexer.peek() == ',') lexer.expect(',');
+    }
+    lexer.expect(')');
+
+    if (!lexer.at_end() && lexer.peek() == '{') {
+      lexer.expect('{');
+      LibertyGroup child;
+      child.type = name;
+      child.args = std::move(args);
+      child.line = line;
+      parse_body(lexer, child);
+      group.groups.push_back(std::move(child));
+    } else {
+      group.attributes.push_back(LibertyAttribute{name, std::move(args), true, line});
+      lexer.accept(';');
+    }
+  }
+}
+
+std::string read_text(const std::string& path) {
+  std::ifstream in(path, std::ios::binary);
+  if (!in) throw std::runtime_error("cannot read Liberty file " + path);
+  std::ostringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+}  // namespace
+
+LibertyGroup parse_liberty(const std::string& text, const std::string& origin) {
+  Lexer lexer(text, origin);
+  if (lexer.at_end()) throw std::runtime_error(origin + ": empty Liberty file");
+  int line = lexer.line();
+  std::string type = lexer.word();
+  if (type != "library") lexer.fail("expected 'library', found '" + type + "'");
+  lexer.expect('(');
+  LibertyGroup library;
+  library.type = type;
+  library.line = line;
+  library.args.push_back(lexer.word());
+  lexer.expect(')');
+  lexer.expect('{');
+  parse_body(lexer, library);
+  if (!lexer.at_end()) lexer.fail("text after the library group");
+  return library;
+}
+
+LibertyGroup read_liberty(const std::string& path) { return parse_liberty(read_text(path), path); }
+
+LibertyGroup read_liberty_cell(const std::string& path, const std::string& cell) {
+  std::string text = read_text(path);
+
+  // cut the text down to the header and the one cell, keeping line numbers
+  auto first = text.find("\n    cell (");
+  auto start = text.find("cell (\"" + cell + "\")");
+  if (start == std::string::npos) start = text.find("cell (" + cell + ")");
+  if (first == std::string::npos || start == std::string::npos)
+    throw std::runtime_error(fmt::format("{}: no cell {}", path, cell));
+  auto end = text.find("\n    cell (", start);
+  if (end == std::string::npos) end = text.rfind('}');
+  std::string cut = text.substr(0, first + 1) + std::string(static_cast<std::size_t>(
+      std::count(text.begin() + static_cast<long>(first) + 1, text.begin() + static_cast<long>(start), '\n')), '\n') +
+      "    " + text.substr(start, end - start) + "\n}\n";
+  return parse_liberty(cut, path);
+}
+
+Table kit_grid(const std::string& kit_liberty, const std::string& cell) {
+  LibertyGroup library = read_liberty_cell(kit_liberty, cell);
+  const LibertyGroup* found = library.child("cell", cell);
+  if (!found) throw std::runtime_error(fmt::format("{}: no cell {}", kit_liberty, cell));
+
+  // first delay table of the first timing group
+  for (const auto* pin : found->children("pin"))
+    for (const auto* timing : pin->children("timing"))
+      for (const char* kind : {"cell_rise", "cell_fall"})
+        for (const auto* table : timing->children(kind)) {
+          Table grid;
+          for (auto [name, axis] : {std::pair{"index_1", &grid.index_1}, std::pair{"index_2", &grid.index_2}}) {
+            const auto* index = table->attribute(name);
+            if (!index || index->values.size() != 1)
+              throw std::runtime_error(fmt::format("{}:{}: {} of {} has no {}", kit_liberty, table->line, kind, cell, name));
+            std::istringstream values(index->values.front());
+            std::string item;
+            while (std::getline(values, item, ',')) axis->push_back(std::stod(item));
+          }
+          return grid;
+        }
+  throw std::runtime_error(fmt::format("{}: cell {} has no delay table", kit_liberty, cell));
+}
+
+}  // namespace nesa
