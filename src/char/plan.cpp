@@ -1,0 +1,183 @@
+// Grids and screening
+#include "char/plan.h"
+
+#include <algorithm>
+#include <cmath>
+#include <set>
+#include <stdexcept>
+
+#include <fmt/format.h>
+
+namespace nesa {
+
+double round_index(double value) { return std::stod(fmt::format("{:.7g}", value)); }
+
+Grid base_grid(const Table& kit) {
+  if (kit.index_1.size() < 2 || kit.index_2.empty())
+    throw std::runtime_error(fmt::format("kit grid has {} slews and {} loads; at least 2 and 1 are needed",
+                                         kit.index_1.size(), kit.index_2.size()));
+  for (const auto* axis : {&kit.index_1, &kit.index_2})
+    for (std::size_t i = 1; i < axis->size(); ++i)
+      if (!((*axis)[i] > (*axis)[i - 1])) throw std::runtime_error("kit grid index is not increasing");
+
+  Grid grid{kit.index_1, kit.index_2};
+  double low = kit.index_1[kit.index_1.size() - 2];
+  double high = kit.index_1.back();
+  double third = (high - low) / 3;
+  grid.slews.insert(grid.slews.end() - 1, {round_index(low + third), round_index(low + 2 * third)});
+  return grid;
+}
+
+std::vector<std::pair<double, double>> screen_points(const Grid& grid) {
+  if (grid.slews.empty() || grid.loads.empty()) throw std::runtime_error("empty grid has no screening points");
+  double s0 = grid.slews.front(), s1 = grid.slews.back();
+  double c0 = grid.loads.front(), c1 = grid.loads.back();
+  return {{s0, c0}, {s0, c1}, {s1, c0}, {s1, c1}, {grid.slews[grid.slews.size() / 2], grid.loads[grid.loads.size() / 2]}};
+}
+
+std::vector<std::size_t> slowest_members(const std::vector<EdgeDelays>& members) {
+  if (members.empty()) throw std::runtime_error("no members to screen");
+  std::set<std::size_t> chosen;
+  for (const auto& [edge, first] : members.front()) {
+    for (std::size_t point = 0; point < first.size(); ++point) {
+      std::size_t best = 0;
+      double slowest = 0;
+      for (std::size_t m = 0; m < members.size(); ++m) {
+        auto found = members[m].find(edge);
+        if (found == members[m].end() || found->second.size() != first.size())
+          throw std::runtime_error(fmt::format("member {} has no {} screen delay at every point", m, edge));
+        double value = found->second[point];
+        if (!std::isfinite(value)) throw std::runtime_error(fmt::format("member {} {} screen delay is not finite", m, edge));
+        if (m == 0 || value > slowest) {
+          best = m;
+          slowest = value;
+        }
+      }
+      chosen.insert(best);
+    }
+  }
+  return {chosen.begin(), chosen.end()};
+}
+
+double Bound::allowed(double measured) const { return std::max(relative * std::fabs(measured), absolute_ns); }
+
+namespace {
+
+struct Check {
+  Point point;
+  std::vector<std::pair<Point, double>> around;  // grid points and their weights in the interpolation
+  std::vector<std::pair<int, double>> adds;      // axis and value a miss adds
+};
+
+// weight of the upper point of [low, high] at value
+double upper_weight(double low, double high, double value) { return (value - low) / (high - low); }
+
+}  // namespace
+
+Refinement refine_grid(const Grid& start, const MeasureBatch& measure, const Bound& half_bound, int max_rounds) {
+  Refinement result;
+  result.grid = start;
+  std::size_t width = 0;
+
+  auto ensure = [&](const std::vector<Point>& points) {
+    std::vector<Point> missing;
+    std::set<Point> queued;
+    for (const auto& point : points)
+      if (!result.figures.count(point) && queued.insert(point).second) missing.push_back(point);
+    if (missing.empty()) return;
+    auto values = measure(missing);
+    if (values.size() != missing.size())
+      throw std::runtime_error(fmt::format("{} figures returned for {} points", values.size(), missing.size()));
+    for (std::size_t i = 0; i < missing.size(); ++i) {
+      if (width == 0) width = values[i].size();
+      if (values[i].empty() || values[i].size() != width)
+        throw std::runtime_error(fmt::format("point ({:g} ns, {:g} pF) gave {} figures, not {}", missing[i].first,
+                                             missing[i].second, values[i].size(), width));
+      result.figures[missing[i]] = values[i];
+    }
+  };
+
+  auto grid_points = [&] {
+    std::vector<Point> points;
+    for (double slew : result.grid.slews)
+      for (double load : result.grid.loads) points.push_back({slew, load});
+    return points;
+  };
+
+  ensure(grid_points());
+  for (int round = 1; round <= max_rounds; ++round) {
+    const auto& slews = result.grid.slews;
+    const auto& loads = result.grid.loads;
+
+    // midpoints of each axis at every point of the other, then centres
+    std::vector<Check> checks;
+    for (std::size_t i = 0; i + 1 < slews.size(); ++i) {
+      double middle = round_index((slews[i] + slews[i + 1]) / 2);
+      double w = upper_weight(slews[i], slews[i + 1], middle);
+      for (double load : loads)
+        checks.push_back({{middle, load}, {{{slews[i], load}, 1 - w}, {{slews[i + 1], load}, w}}, {{1, middle}}});
+    }
+    for (std::size_t j = 0; j + 1 < loads.size(); ++j) {
+      double middle = round_index((loads[j] + loads[j + 1]) / 2);
+      double w = upper_weight(loads[j], loads[j + 1], middle);
+      for (double slew : slews)
+        checks.push_back({{slew, middle}, {{{slew, loads[j]}, 1 - w}, {{slew, loads[j + 1]}, w}}, {{2, middle}}});
+    }
+    for (std::size_t i = 0; i + 1 < slews.size(); ++i)
+      for (std::size_t j = 0; j + 1 < loads.size(); ++j) {
+        double slew = round_index((slews[i] + slews[i + 1]) / 2);
+        double load = round_index((loads[j] + loads[j + 1]) / 2);
+        double u = upper_weight(slews[i], slews[i + 1], slew);
+        double v = upper_weight(loads[j], loads[j + 1], load);
+        checks.push_back({{slew, load},
+                          {{{slews[i], loads[j]}, (1 - u) * (1 - v)},
+                           {{slews[i + 1], loads[j]}, u * (1 - v)},
+                           {{slews[i], loads[j + 1]}, (1 - u) * v},
+                           {{slews[i + 1], loads[j + 1]}, u * v}},
+                          {{1, slew}, {2, load}}});
+      }
+
+    std::vector<Point> points;
+    for (const auto& check : checks) points.push_back(check.point);
+    ensure(points);
+    result.rounds = round;
+
+    // misses, each added value kept once with its worst figure
+    std::map<std::pair<int, double>, Addition> added;
+    for (const auto& check : checks) {
+      const Figures& measured = result.figures.at(check.point);
+      double worst_ratio = 0, worst_error = 0, worst_allowed = 0;
+      for (std::size_t k = 0; k < width; ++k) {
+        double interpolated = 0;
+        for (const auto& [point, weight] : check.around) interpolated += weight * result.figures.at(point)[k];
+        double error = interpolated - measured[k];
+        double allowed = half_bound.allowed(measured[k]);
+        if (std::fabs(error) / allowed > worst_ratio) {
+          worst_ratio = std::fabs(error) / allowed;
+          worst_error = error;
+          worst_allowed = allowed;
+        }
+      }
+      if (worst_ratio <= 1) continue;
+      for (const auto& [axis, value] : check.adds) {
+        auto& entry = added[{axis, value}];
+        if (entry.round == 0 || std::fabs(worst_error) / worst_allowed > std::fabs(entry.error_ns) / entry.allowed_ns)
+          entry = {round, axis, value, worst_error, worst_allowed};
+      }
+    }
+    if (added.empty()) break;
+
+    for (const auto& [where, addition] : added) {
+      auto& axis = addition.axis == 1 ? result.grid.slews : result.grid.loads;
+      auto place = std::lower_bound(axis.begin(), axis.end(), addition.value);
+      if (place != axis.end() && *place == addition.value) continue;
+      axis.insert(place, addition.value);
+      result.additions.push_back(addition);
+    }
+    ensure(grid_points());
+    if (round == max_rounds) result.unchecked = static_cast<int>(added.size());
+  }
+  return result;
+}
+
+}  // namespace nesa

@@ -1,0 +1,75 @@
+// Index grids, screening points, slowest members and grid refinement
+#pragma once
+
+#include <cstddef>
+#include <functional>
+#include <map>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "char/table.h"
+
+namespace nesa {
+
+// Index grid of one arc: index_1 slews (ns) and index_2 loads (pF)
+struct Grid {
+  std::vector<double> slews;
+  std::vector<double> loads;
+};
+
+// A value rounded to 7 significant digits, as points nesa adds are written
+double round_index(double value);
+
+// The kit grid with the thirds of its last slew interval added
+Grid base_grid(const Table& kit);
+
+// Screening points as (slew, load): the four grid corners in the order (first, first),
+// (first, last), (last, first), (last, last), then the centre (middle index of each axis)
+std::vector<std::pair<double, double>> screen_points(const Grid& grid);
+
+// Screen delays of one state, by output edge ("rise", "fall"), one value per screening point
+using EdgeDelays = std::map<std::string, std::vector<double>>;
+
+// Members that are slowest at some screening point for some output edge, in member order; of
+// equal delays the earlier member is taken
+std::vector<std::size_t> slowest_members(const std::vector<EdgeDelays>& members);
+
+// Entry-wise bound on a delay or transition: max(relative x |value|, absolute_ns)
+struct Bound {
+  double relative = 0.05;
+  double absolute_ns = 0.002;
+  double allowed(double measured) const;
+  Bound half() const { return {relative / 2, absolute_ns / 2}; }
+};
+
+// Figures the grid must hold at one point: the delays and transitions of every table of the arc
+using Figures = std::vector<double>;
+using Point = std::pair<double, double>;  // (slew, load)
+
+// Measures a batch of points, each giving Figures of one fixed length
+using MeasureBatch = std::function<std::vector<Figures>(const std::vector<Point>&)>;
+
+struct Addition {
+  int round = 0;
+  int axis = 1;  // 1: slew, 2: load
+  double value = 0;
+  double error_ns = 0;    // interpolated minus measured, of the figure that missed most
+  double allowed_ns = 0;  // the half bound it missed
+};
+
+struct Refinement {
+  Grid grid;
+  std::vector<Addition> additions;
+  int rounds = 0;           // rounds that checked midpoints
+  int unchecked = 0;        // points the last round added without a further check
+  std::map<Point, Figures> figures;  // every point measured, grid and midpoints
+};
+
+// Measure the grid, then per round every interval midpoint of each axis at every point of the other
+// and every grid-cell centre; a midpoint whose linear (bilinear at centres) interpolation misses the
+// measured figure by more than the half bound joins its axis (a centre adds both midpoints), the new
+// rows and columns are measured, and the next round checks again, for at most max_rounds rounds
+Refinement refine_grid(const Grid& start, const MeasureBatch& measure, const Bound& half_bound, int max_rounds);
+
+}  // namespace nesa

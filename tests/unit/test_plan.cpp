@@ -1,0 +1,131 @@
+#include <cmath>
+#include <cstdio>
+
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+
+#include "char/plan.h"
+
+using Catch::Approx;
+
+TEST_CASE("base grid adds the thirds of the last slew interval", "[plan]") {
+  std::puts("plan: thirds of 0.6507428 .. 1.5 ns");
+  nesa::Table kit{{0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.6507428, 1.5}, {0.0005, 0.08}, {}};
+  auto grid = nesa::base_grid(kit);
+  REQUIRE(grid.slews.size() == 9);
+  // 0.6507428 + (1.5 - 0.6507428) / 3 = 0.9338285..., and + 2/3 of it = 1.2169142...
+  CHECK(grid.slews[6] == Approx(0.9338285).margin(1e-7));
+  CHECK(grid.slews[7] == Approx(1.216914).margin(1e-6));
+  CHECK(grid.slews[5] == 0.6507428);
+  CHECK(grid.slews[8] == 1.5);
+  CHECK(grid.loads == kit.index_2);
+  CHECK_THROWS(nesa::base_grid(nesa::Table{{0.01}, {0.0005}, {}}));
+  CHECK_THROWS(nesa::base_grid(nesa::Table{{0.1, 0.01}, {0.0005}, {}}));
+}
+
+TEST_CASE("screening points are the corners and the centre", "[plan]") {
+  std::puts("plan: screening points");
+  nesa::Grid grid{{0.01, 0.1, 1.0}, {0.001, 0.01, 0.1}};
+  auto points = nesa::screen_points(grid);
+  REQUIRE(points.size() == 5);
+  CHECK(points[0] == nesa::Point{0.01, 0.001});
+  CHECK(points[1] == nesa::Point{0.01, 0.1});
+  CHECK(points[2] == nesa::Point{1.0, 0.001});
+  CHECK(points[3] == nesa::Point{1.0, 0.1});
+  CHECK(points[4] == nesa::Point{0.1, 0.01});
+}
+
+TEST_CASE("screening picks the larger of unequal delays in either order", "[plan]") {
+  std::puts("plan: slowest member, both orders, both edges");
+  nesa::EdgeDelays slow{{"rise", {0.20, 0.20}}, {"fall", {0.10, 0.10}}};
+  nesa::EdgeDelays fast{{"rise", {0.19, 0.19}}, {"fall", {0.09, 0.09}}};
+  CHECK(nesa::slowest_members({slow, fast}) == std::vector<std::size_t>{0});
+  CHECK(nesa::slowest_members({fast, slow}) == std::vector<std::size_t>{1});
+
+  // one member slower on rise, the other on fall: both run the full grid
+  nesa::EdgeDelays slow_rise{{"rise", {0.30, 0.30}}, {"fall", {0.10, 0.10}}};
+  nesa::EdgeDelays slow_fall{{"rise", {0.20, 0.20}}, {"fall", {0.12, 0.12}}};
+  CHECK(nesa::slowest_members({slow_rise, slow_fall}) == std::vector<std::size_t>{0, 1});
+  CHECK(nesa::slowest_members({slow_fall, slow_rise}) == std::vector<std::size_t>{0, 1});
+
+  // slower at one point only
+  nesa::EdgeDelays corner{{"rise", {0.10, 0.50}}, {"fall", {0.1, 0.1}}};
+  nesa::EdgeDelays rest{{"rise", {0.11, 0.40}}, {"fall", {0.1, 0.1}}};
+  CHECK(nesa::slowest_members({corner, rest}) == std::vector<std::size_t>{0, 1});
+
+  // equal delays take the earlier member
+  CHECK(nesa::slowest_members({fast, fast}) == std::vector<std::size_t>{0});
+
+  // missing points or edges fail
+  nesa::EdgeDelays short_one{{"rise", {0.2}}, {"fall", {0.1, 0.1}}};
+  CHECK_THROWS(nesa::slowest_members({slow, short_one}));
+  CHECK_THROWS(nesa::slowest_members({slow, nesa::EdgeDelays{{"rise", {0.2, 0.2}}}}));
+  CHECK_THROWS(nesa::slowest_members({}));
+}
+
+TEST_CASE("refinement adds a midpoint just past the half bound and not one just inside", "[plan]") {
+  std::puts("plan: refinement on a synthetic delay with a kink");
+  // delay = 0.1 ns + bump at slew 0.5 ns on the interval [0, 1] ns, flat in load. Linear interpolation
+  // of the ends gives 0.1 ns at the midpoint, so the miss is the bump's height. The half bound at
+  // 0.1 ns is max(2.5 % x |measured|, 1 ps) = 2.5 ps for a measured value near 0.1 ns.
+  auto run_with = [](double bump_ns) {
+    nesa::MeasureBatch measure = [bump_ns](const std::vector<nesa::Point>& points) {
+      std::vector<nesa::Figures> figures;
+      for (const auto& [slew, load] : points) {
+        double hat = std::max(0.0, 1 - std::fabs(slew - 0.5) / 0.5);  // 1 at 0.5 ns, 0 at the ends
+        figures.push_back({0.1 + bump_ns * hat});
+      }
+      return figures;
+    };
+    return nesa::refine_grid(nesa::Grid{{0.0, 1.0}, {0.001, 0.002}}, measure, nesa::Bound{}.half(), 1);
+  };
+
+  // measured 0.1026 ns: allowed 0.025 x 0.1026 = 2.565 ps, miss 2.6 ps is just past it. The slew
+  // midpoints miss, and so does the centre, which adds the load midpoint as well.
+  auto past = run_with(0.0026);
+  REQUIRE(past.additions.size() == 2);
+  CHECK(past.additions[0].axis == 1);
+  CHECK(past.additions[0].value == 0.5);
+  CHECK(past.additions[0].error_ns == Approx(-0.0026));
+  CHECK(past.additions[1].axis == 2);
+  CHECK(past.additions[1].value == 0.0015);
+  CHECK(past.grid.slews == std::vector<double>{0.0, 0.5, 1.0});
+  CHECK(past.grid.loads == std::vector<double>{0.001, 0.0015, 0.002});
+  CHECK(past.unchecked == 2);
+
+  // measured 0.1025 ns: allowed 2.5625 ps, miss 2.5 ps is just inside
+  auto inside = run_with(0.0025);
+  CHECK(inside.additions.empty());
+  CHECK(inside.grid.slews == std::vector<double>{0.0, 1.0});
+  CHECK(inside.rounds == 1);
+}
+
+TEST_CASE("refinement in load and at centres, over rounds", "[plan]") {
+  std::puts("plan: load midpoints, centres and the round limit");
+  // curved in load only: d = 0.1 + 10 x load^2 (ns, pF). An interval of width h misses at its
+  // midpoint by 10 x h^2 / 4: 25 ps for h = 0.1, 6.25 ps for 0.05 and 1.56 ps for 0.025, where
+  // the half bound is at least 2.5 ps. So rounds 1 and 2 add load points and round 3 adds none.
+  int calls = 0;
+  nesa::MeasureBatch curved = [&calls](const std::vector<nesa::Point>& points) {
+    ++calls;
+    std::vector<nesa::Figures> figures;
+    for (const auto& [slew, load] : points) figures.push_back({0.1 + 10 * load * load, 0.05 + slew});
+    return figures;
+  };
+  auto refined = nesa::refine_grid(nesa::Grid{{0.01, 0.02}, {0.0, 0.1}}, curved, nesa::Bound{}.half(), 3);
+  CHECK(refined.grid.loads == std::vector<double>{0.0, 0.025, 0.05, 0.075, 0.1});
+  // the centres miss with the load midpoints, so each of the two rounds halves the slew intervals too
+  CHECK(refined.grid.slews == std::vector<double>{0.01, 0.0125, 0.015, 0.0175, 0.02});
+  CHECK(refined.rounds == 3);
+  CHECK(refined.unchecked == 0);
+  // every point is measured once
+  CHECK(refined.figures.size() >= refined.grid.slews.size() * refined.grid.loads.size());
+
+  // a figure list that changes length fails
+  nesa::MeasureBatch ragged = [](const std::vector<nesa::Point>& points) {
+    std::vector<nesa::Figures> figures;
+    for (std::size_t i = 0; i < points.size(); ++i) figures.push_back(nesa::Figures(i == 0 ? 1 : 2, 0.1));
+    return figures;
+  };
+  CHECK_THROWS(nesa::refine_grid(nesa::Grid{{0.01, 0.02}, {0.0, 0.1}}, ragged, nesa::Bound{}.half(), 1));
+}
