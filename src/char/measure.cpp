@@ -1,0 +1,507 @@
+// Arc, pin and leakage runs
+#include "char/measure.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <limits>
+#include <set>
+#include <stdexcept>
+
+#include <fmt/format.h>
+
+#include "liberty/reader.h"
+
+namespace nesa {
+
+namespace {
+
+std::string lower(std::string text) {
+  for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return text;
+}
+
+int index_of(const std::vector<std::string>& names, const std::string& name, const std::string& what) {
+  auto found = std::find(names.begin(), names.end(), name);
+  if (found == names.end()) throw std::runtime_error(fmt::format("{}: no pin {}", what, name));
+  return static_cast<int>(found - names.begin());
+}
+
+Level level_of(const CellLogic& logic, std::size_t output, std::uint32_t vector) {
+  const auto& table = logic.outs.at(output).table;
+  if (vector >= table.size())
+    throw std::runtime_error(fmt::format("{}: no level of {} for vector {}", logic.cell, logic.outs.at(output).name, vector));
+  return table[vector];
+}
+
+bool driven(Level level) { return level != Level::Z; }
+
+}  // namespace
+
+DeckCell deck_cell(const CellSetup& setup) {
+  DeckCell cell;
+  cell.subckt = setup.subckt.name;
+  cell.netlist = setup.netlist;
+  cell.ports = setup.subckt.ports;
+  cell.inputs = setup.logic.inputs;
+  cell.outputs = setup.logic.outputs;
+  cell.power = setup.logic.power;
+  cell.power.insert(cell.power.end(), setup.logic.power_wells.begin(), setup.logic.power_wells.end());
+  cell.ground = setup.logic.ground;
+  cell.ground.insert(cell.ground.end(), setup.logic.ground_wells.begin(), setup.logic.ground_wells.end());
+  return cell;
+}
+
+Thresholds thresholds_from_liberty(const LibertyGroup& library, const std::string& origin) {
+  auto read = [&](const char* name) {
+    const auto* attribute = library.attribute(name);
+    if (!attribute || attribute->values.size() != 1)
+      throw std::runtime_error(fmt::format("{}: library header has no {}", origin, name));
+    try {
+      return std::stod(attribute->values.front());
+    } catch (const std::exception&) {
+      throw std::runtime_error(fmt::format("{}:{}: {} '{}' is not a number", origin, attribute->line, name,
+                                           attribute->values.front()));
+    }
+  };
+  Thresholds t;
+  t.input_rise = read("input_threshold_pct_rise") / 100;
+  t.input_fall = read("input_threshold_pct_fall") / 100;
+  t.output_rise = read("output_threshold_pct_rise") / 100;
+  t.output_fall = read("output_threshold_pct_fall") / 100;
+  t.slew_lower_rise = read("slew_lower_threshold_pct_rise") / 100;
+  t.slew_upper_rise = read("slew_upper_threshold_pct_rise") / 100;
+  t.slew_lower_fall = read("slew_lower_threshold_pct_fall") / 100;
+  t.slew_upper_fall = read("slew_upper_threshold_pct_fall") / 100;
+  t.slew_derate = read("slew_derate_from_library");
+  return t;
+}
+
+std::string full_minterm(const CellLogic& logic, std::uint32_t vector) {
+  std::string text;
+  for (std::size_t i = 0; i < logic.inputs.size(); ++i) {
+    if (!text.empty()) text += '&';
+    if (!((vector >> i) & 1u)) text += '!';
+    text += logic.inputs[i];
+  }
+  return text;
+}
+
+ToggleTimes toggle_times(double period_ns) {
+  double period = period_ns * 1e-9;
+  ToggleTimes times;
+  times.history = period / 4;
+  times.first = times.history + period;
+  times.second = times.first + period;
+  times.stop = times.second + period;
+  return times;
+}
+
+Stimulus toggle_stimulus(const DeckCell& cell, double vdd, const ToggleSpec& spec, double period_ns) {
+  if (!(spec.slew_ns > 0) || !(period_ns > spec.slew_ns / 0.6))
+    throw std::runtime_error(fmt::format("{} {}: slew {:g} ns does not fit a period of {:g} ns", cell.subckt, spec.pin,
+                                         spec.slew_ns, period_ns));
+  // a straight ramp whose 20-80 % time is the slew
+  double ramp = spec.slew_ns / 0.6 * 1e-9;
+  ToggleTimes t = toggle_times(period_ns);
+  int bit = index_of(cell.inputs, spec.pin, cell.subckt);
+
+  Stimulus stimulus;
+  for (std::size_t i = 0; i < cell.inputs.size(); ++i) {
+    const auto& pin = cell.inputs[i];
+    if (static_cast<int>(i) == bit)
+      stimulus.pwl[pin] = {{0, 0},          {t.history, 0},         {t.history + ramp, vdd}, {t.first, vdd},
+                           {t.first + ramp, 0}, {t.second, 0}, {t.second + ramp, vdd}};
+    else
+      stimulus.pwl[pin] = {{0, ((spec.vector >> i) & 1u) ? vdd : 0.0}};
+  }
+  for (const auto& pin : cell.outputs) stimulus.load[pin] = (pin == spec.output ? spec.load_pf : spec.base_load_pf) * 1e-12;
+  return stimulus;
+}
+
+const EdgeResult* ToggleResult::output_edge(Edge output) const {
+  for (const auto& edge : edges)
+    if (edge.output_moves && edge.output == output) return &edge;
+  return nullptr;
+}
+
+void to_json(nlohmann::json& j, const ToggleResult& r) {
+  j = nlohmann::json{{"period_ns", r.period_ns}, {"step_ns", r.step_ns}, {"reruns", r.reruns}, {"edges", nlohmann::json::array()}};
+  for (const auto& e : r.edges)
+    j["edges"].push_back({{"input", edge_name(e.input)},
+                          {"pin_charge_pc", e.pin_charge_pc},
+                          {"supply_charge_pc", e.supply_charge_pc},
+                          {"leakage_pc", e.leakage_pc},
+                          {"energy_pj", e.energy_pj},
+                          {"output_moves", e.output_moves},
+                          {"output", edge_name(e.output)},
+                          {"delay_ns", e.delay_ns},
+                          {"transition_ns", e.transition_ns}});
+}
+
+void from_json(const nlohmann::json& j, ToggleResult& r) {
+  j.at("period_ns").get_to(r.period_ns);
+  j.at("step_ns").get_to(r.step_ns);
+  j.at("reruns").get_to(r.reruns);
+  const auto& edges = j.at("edges");
+  if (edges.size() != 2) throw std::runtime_error("a toggle result holds two edges");
+  for (std::size_t i = 0; i < 2; ++i) {
+    const auto& e = edges[i];
+    auto& edge = r.edges[i];
+    edge.input = e.at("input").get<std::string>() == "rise" ? Edge::Rise : Edge::Fall;
+    e.at("pin_charge_pc").get_to(edge.pin_charge_pc);
+    e.at("supply_charge_pc").get_to(edge.supply_charge_pc);
+    e.at("leakage_pc").get_to(edge.leakage_pc);
+    e.at("energy_pj").get_to(edge.energy_pj);
+    e.at("output_moves").get_to(edge.output_moves);
+    edge.output = e.at("output").get<std::string>() == "rise" ? Edge::Rise : Edge::Fall;
+    e.at("delay_ns").get_to(edge.delay_ns);
+    e.at("transition_ns").get_to(edge.transition_ns);
+  }
+}
+
+void to_json(nlohmann::json& j, const UnitStats& s) {
+  j = nlohmann::json{{"runs", s.runs},           {"simulated", s.simulated}, {"cache_hits", s.cache_hits},
+                     {"reruns", s.reruns},       {"dc_points", s.dc_points}, {"loads", s.loads},
+                     {"states", s.states},       {"classes", s.classes},     {"full_grid_runs", s.full_grid_runs}};
+}
+
+void from_json(const nlohmann::json& j, UnitStats& s) {
+  j.at("runs").get_to(s.runs);
+  j.at("simulated").get_to(s.simulated);
+  j.at("cache_hits").get_to(s.cache_hits);
+  j.at("reruns").get_to(s.reruns);
+  j.at("dc_points").get_to(s.dc_points);
+  j.at("loads").get_to(s.loads);
+  j.at("states").get_to(s.states);
+  j.at("classes").get_to(s.classes);
+  j.at("full_grid_runs").get_to(s.full_grid_runs);
+}
+
+void Progress::plan(const std::string& phase, int runs) {
+  if (!counts_.count(phase)) order_.push_back(phase);
+  counts_[phase].second += runs;
+}
+
+void Progress::done(const std::string& phase) {
+  if (!counts_.count(phase)) order_.push_back(phase);
+  auto& count = counts_[phase];
+  ++count.first;
+  if (++since_print_ >= every_ || count.first == count.second) print();
+}
+
+void Progress::print() {
+  since_print_ = 0;
+  std::string line = fmt::format("{} {}:", cell_, kind_);
+  for (std::size_t i = 0; i < order_.size(); ++i) {
+    const auto& [done, planned] = counts_[order_[i]];
+    line += fmt::format("{} {}/{} {}", i ? "," : "", done, planned, order_[i]);
+  }
+  std::printf("%s\n", line.c_str());
+  std::fflush(stdout);
+}
+
+Runner::Runner(const CellSetup& setup, DeckKind kind, Cache& cache, std::string run_dir, RunLimits limits)
+    : setup_(setup), kind_(kind), cache_(cache), run_dir_(std::move(run_dir)), limits_(limits) {
+  deck_ = deck_cell(setup);
+  template_text_ = read_template(kind);
+
+  // what decides every run of this deck, by content
+  KeyBuilder key;
+  key.add("definitions", definitions_version);
+  key.add("ngspice", ngspice_build_id());
+  key.add("deck", deck_kind_name(kind));
+  key.add("template", template_text_);
+  for (const auto& line : setup.models) {
+    if (lower(line).rfind(".include", 0) != 0) {
+      key.add("model line", line);
+      continue;
+    }
+    std::string path = line.substr(8);
+    path.erase(0, path.find_first_not_of(" \t\"'"));
+    path.erase(path.find_last_not_of(" \t\"'") + 1);
+    for (const auto& file : include_closure(path)) key.add("model file", file_digest(file));
+  }
+  key.add("subckt", setup.subckt.text);
+  for (const auto* group : {&deck_.ports, &deck_.inputs, &deck_.outputs, &deck_.power, &deck_.ground}) {
+    std::string names;
+    for (const auto& name : *group) names += name + " ";
+    key.add("pins", names);
+  }
+  key.add("corner", setup.corner.name + " " + setup.corner.process);
+  key.add("vdd", setup.corner.vdd);
+  key.add("temp", setup.corner.temp);
+  const auto& t = setup.thresholds;
+  for (double value : {t.input_rise, t.input_fall, t.output_rise, t.output_fall, t.slew_lower_rise, t.slew_upper_rise,
+                       t.slew_lower_fall, t.slew_upper_fall, t.slew_derate})
+    key.add("threshold", value);
+  key.add("settle", limits.settle_fraction);
+  key.add("steps", static_cast<double>(limits.least_steps_per_transition));
+  base_key_ = key.digest();
+}
+
+Runner::~Runner() = default;
+
+Session& Runner::session() {
+  if (session_) return *session_;
+  std::filesystem::create_directories(run_dir_);
+  session_ = std::make_unique<Session>(fmt::format("{}/{}.{}.log", run_dir_, setup_.name, deck_kind_name(kind_)));
+  Stimulus neutral;
+  for (const auto& pin : deck_.inputs) {
+    neutral.pwl[pin] = {{0, 0}};
+    neutral.dc[pin] = 0;
+  }
+  for (const auto& pin : deck_.outputs) neutral.load[pin] = 0;
+  auto lines = build_deck(kind_, template_text_, deck_, setup_.corner, setup_.models, neutral);
+  session_->load(lines, fmt::format("{} {} deck", setup_.name, deck_kind_name(kind_)));
+  stats_.loads = session_->loads();
+  std::printf("%s %s: deck loaded (load %d)\n", setup_.name.c_str(), deck_kind_name(kind_), session_->loads());
+  std::fflush(stdout);
+  return *session_;
+}
+
+std::string Runner::key(const nlohmann::json& parameters) const {
+  return KeyBuilder().add("base", base_key_).add("run", parameters.dump()).digest();
+}
+
+double Runner::steady_supply_current(std::uint32_t vector) {
+  auto found = steady_.find(vector);
+  if (found != steady_.end()) return found->second;
+  Session& spice = session();
+  Stimulus levels;
+  for (std::size_t i = 0; i < deck_.inputs.size(); ++i)
+    levels.pwl[deck_.inputs[i]] = {{0, ((vector >> i) & 1u) ? setup_.corner.vdd : 0.0}};
+  for (const auto& pin : deck_.outputs) levels.load[pin] = 0;
+  for (const auto& command : alter_commands(kind_, deck_, levels)) spice.command(command);
+  spice.command("op");
+  double current = 0;
+  for (const auto& port : deck_.power) current -= spice.vector(supply_name(port) + "#branch").at(0);
+  spice.command("destroy all");
+  ++stats_.dc_points;
+  return steady_[vector] = current;
+}
+
+Runner::Verdict Runner::simulate(const ToggleSpec& spec, double period_ns, double step_ns, ToggleResult& result,
+                                 std::string& reason) {
+  const double vdd = setup_.corner.vdd;
+  const auto& thresholds = setup_.thresholds;
+  int bit = index_of(deck_.inputs, spec.pin, setup_.name);
+  std::uint32_t low = spec.vector & ~(1u << bit);
+  std::uint32_t high = low | (1u << bit);
+
+  // steady supply currents first: they alter the sources too
+  double steady_low = steady_supply_current(low);
+  double steady_high = steady_supply_current(high);
+
+  Session& spice = session();
+  Stimulus stimulus = toggle_stimulus(deck_, vdd, spec, period_ns);
+  for (const auto& command : alter_commands(kind_, deck_, stimulus)) spice.command(command);
+  ToggleTimes times = toggle_times(period_ns);
+  double t2 = times.first, t3 = times.second, stop = times.stop;
+  // ngspice takes a tiny step limit as given and would run for hours
+  if (!(step_ns > 0) || stop / (step_ns * 1e-9) > limits_.most_time_points)
+    throw std::runtime_error(fmt::format("a step limit of {:g} ps over {:g} ns exceeds {:g} time points", step_ns * 1e3,
+                                         stop * 1e9, limits_.most_time_points));
+  spice.command(fmt::format("tran {:.6g} {:.6g} 0 {:.6g}", step_ns * 1e-9, stop, step_ns * 1e-9));
+
+  Waveform pin{spice.vector("time"), spice.vector(lower(spec.pin)), spec.pin};
+  std::vector<Waveform> outputs;
+  for (const auto& name : deck_.outputs) outputs.push_back({pin.time, spice.vector(lower(name)), name});
+  Waveform supply{pin.time, std::vector<double>(pin.time.size(), 0.0), "supply current"};
+  for (const auto& port : deck_.power) {
+    auto current = spice.vector(supply_name(port) + "#branch");
+    for (std::size_t i = 0; i < current.size() && i < supply.value.size(); ++i) supply.value[i] -= current[i];
+  }
+  Waveform into_pin{pin.time, spice.vector(source_name(spec.pin) + "#branch"), spec.pin + " current"};
+  for (double& value : into_pin.value) value = -value;
+  spice.command("destroy all");
+  for (const auto* wave : {&pin, &supply, &into_pin})
+    if (wave->value.size() != pin.time.size()) throw std::runtime_error("vector " + wave->name + " is not as long as time");
+
+  bool longer = false;
+  double finer = 0;
+  auto settled = [&](std::uint32_t vector, double at, const char* when) {
+    for (std::size_t o = 0; o < outputs.size(); ++o) {
+      Level level = level_of(setup_.logic, o, vector);
+      if (!driven(level)) continue;
+      double rail = level == Level::One ? vdd : 0.0;
+      double value = value_at(outputs[o], at);
+      if (std::fabs(value - rail) > limits_.settle_fraction * vdd) {
+        longer = true;
+        reason = fmt::format("output {} at {:.4g} V, not within {:g} % of {:g} V {}", outputs[o].name, value,
+                             100 * limits_.settle_fraction, rail, when);
+      }
+    }
+  };
+
+  // the history edge settles before the first measured edge
+  settled(high, t2, "before the first measured edge");
+
+  int measured = -1;
+  for (std::size_t o = 0; o < outputs.size(); ++o)
+    if (deck_.outputs[o] == spec.output) measured = static_cast<int>(o);
+
+  const double starts[2] = {t2, t3};
+  const double ends[2] = {t3, stop};
+  for (int e = 0; e < 2; ++e) {
+    EdgeResult& edge = result.edges[e];
+    edge = EdgeResult{};
+    edge.input = e == 0 ? Edge::Fall : Edge::Rise;
+    std::uint32_t before = e == 0 ? high : low;
+    std::uint32_t after = e == 0 ? low : high;
+    double start = starts[e], end = ends[e];
+    settled(after, end, e == 0 ? "before the second measured edge" : "at the end of the run");
+
+    double in_level = vdd * (edge.input == Edge::Rise ? thresholds.input_rise : thresholds.input_fall);
+    double input_cross = crossing(pin, in_level, edge.input, start);
+    double split = input_cross;
+
+    // loads the supply charges on this edge
+    double load_share = 0;
+    for (std::size_t o = 0; o < outputs.size(); ++o) {
+      Level from = level_of(setup_.logic, o, before), to = level_of(setup_.logic, o, after);
+      if (from == Level::Zero && to == Level::One) {
+        double load = (deck_.outputs[o] == spec.output ? spec.load_pf : spec.base_load_pf) * 1e-12;
+        load_share += load * vdd * vdd;
+      }
+    }
+
+    if (measured >= 0) {
+      Level from = level_of(setup_.logic, measured, before), to = level_of(setup_.logic, measured, after);
+      if (driven(from) && driven(to) && from != to) {
+        edge.output_moves = true;
+        edge.output = to == Level::One ? Edge::Rise : Edge::Fall;
+        const Waveform& out = outputs[measured];
+        try {
+          double out_level = vdd * (edge.output == Edge::Rise ? thresholds.output_rise : thresholds.output_fall);
+          double output_cross = crossing(out, out_level, edge.output, start);
+          if (output_cross > end) throw WaveformError(fmt::format("{} crosses after the window", out.name));
+          edge.delay_ns = (output_cross - input_cross) * 1e9;
+          edge.transition_ns = transition(out, edge.output, start, vdd, thresholds) * 1e9;
+          split = output_cross;
+
+          // the 20-80 % span needs enough time points for linear interpolation
+          double lower_level = vdd * (edge.output == Edge::Rise ? thresholds.slew_lower_rise : thresholds.slew_lower_fall);
+          double upper_level = vdd * (edge.output == Edge::Rise ? thresholds.slew_upper_rise : thresholds.slew_upper_fall);
+          double first = crossing(out, edge.output == Edge::Rise ? lower_level : upper_level, edge.output, start);
+          double last = crossing(out, edge.output == Edge::Rise ? upper_level : lower_level, edge.output, first);
+          double span = last - first;
+          if (largest_step(out, first, last) > span / limits_.least_steps_per_transition) {
+            double wanted = span * 1e9 * thresholds.slew_derate / limits_.steps_per_transition;
+            finer = finer > 0 ? std::min(finer, wanted) : wanted;
+            if (reason.empty())
+              reason = fmt::format("fewer than {} time points across the {} transition", limits_.least_steps_per_transition,
+                                   edge_name(edge.output));
+          }
+        } catch (const WaveformError& error) {
+          longer = true;
+          reason = error.what();
+        }
+      }
+    }
+
+    edge.supply_charge_pc = integrate(supply, start, end) * 1e12;
+    edge.pin_charge_pc = integrate(into_pin, start, end) * 1e12;
+    double steady_before = e == 0 ? steady_high : steady_low;
+    double steady_after = e == 0 ? steady_low : steady_high;
+    edge.leakage_pc = (steady_before * (split - start) + steady_after * (end - split)) * 1e12;
+    edge.energy_pj = vdd * (edge.supply_charge_pc - edge.leakage_pc) - load_share * 1e12;
+  }
+
+  if (longer && finer > 0) {
+    result.step_ns = finer;
+    return Verdict::Longer;
+  }
+  if (longer) return Verdict::Longer;
+  if (finer > 0) {
+    result.step_ns = finer;
+    return Verdict::Finer;
+  }
+  return Verdict::Good;
+}
+
+std::string Runner::toggle_key(const ToggleSpec& spec) const {
+  return key({{"run", "toggle"},
+              {"pin", spec.pin},
+              {"vector", spec.vector},
+              {"output", spec.output},
+              {"slew_ns", spec.slew_ns},
+              {"load_pf", spec.load_pf},
+              {"base_load_pf", spec.base_load_pf},
+              {"period_ns", spec.period_ns},
+              {"step_ns", spec.step_ns}});
+}
+
+std::string Runner::leakage_key(std::uint32_t vector) const { return key({{"run", "leakage"}, {"vector", vector}}); }
+
+ToggleResult Runner::toggle(const ToggleSpec& spec, const std::string& what) {
+  if (kind_ == DeckKind::Leakage) throw std::runtime_error(what + ": the leakage deck has no transient runs");
+  std::string run_key = toggle_key(spec);
+  ++stats_.runs;
+  if (auto stored = cache_.find(run_key)) {
+    ++stats_.cache_hits;
+    ToggleResult result = stored->get<ToggleResult>();
+    result.cached = true;
+    return result;
+  }
+
+  double period = spec.period_ns, step = spec.step_ns;
+  for (int attempt = 0;; ++attempt) {
+    ToggleResult result;
+    std::string reason;
+    Verdict verdict;
+    try {
+      verdict = simulate(spec, period, step, result, reason);
+    } catch (const std::exception& error) {
+      throw std::runtime_error(fmt::format("{}: {}", what, error.what()));
+    }
+    if (verdict == Verdict::Good) {
+      result.period_ns = period;
+      result.step_ns = step;
+      result.reruns = attempt;
+      stats_.reruns += attempt;
+      ++stats_.simulated;
+      cache_.store(run_key, result);
+      return result;
+    }
+    if (attempt == limits_.reruns)
+      throw std::runtime_error(fmt::format("{}: {} after {} reruns (period {:g} ns, step {:g} ps)", what, reason,
+                                           limits_.reruns, period, step * 1e3));
+    if (verdict == Verdict::Longer) period *= 2;
+    if (result.step_ns > 0) step = std::min(step, result.step_ns);
+  }
+}
+
+double Runner::leakage_nw(std::uint32_t vector) {
+  if (kind_ != DeckKind::Leakage) throw std::runtime_error("leakage runs need the leakage deck");
+  std::string run_key = leakage_key(vector);
+  ++stats_.runs;
+  if (auto stored = cache_.find(run_key)) {
+    ++stats_.cache_hits;
+    return stored->get<double>();
+  }
+  Session& spice = session();
+  Stimulus levels;
+  for (std::size_t i = 0; i < deck_.inputs.size(); ++i)
+    levels.dc[deck_.inputs[i]] = ((vector >> i) & 1u) ? setup_.corner.vdd : 0.0;
+  std::string what = fmt::format("{} leakage state {}", setup_.name, full_minterm(setup_.logic, vector));
+  double power = 0;
+  try {
+    for (const auto& command : alter_commands(kind_, deck_, levels)) spice.command(command);
+    spice.command("op");
+    // power delivered by every source: -V x I, with I flowing into the + terminal
+    for (const auto& port : deck_.power) power -= setup_.corner.vdd * spice.vector(supply_name(port) + "#branch").at(0);
+    for (const auto& [pin, volts] : levels.dc) power -= volts * spice.vector(source_name(pin) + "#branch").at(0);
+    spice.command("destroy all");
+  } catch (const std::exception& error) {
+    throw std::runtime_error(fmt::format("{}: {}", what, error.what()));
+  }
+  double nanowatts = power * 1e9;
+  if (!std::isfinite(nanowatts)) throw std::runtime_error(what + ": leakage is not finite");
+  ++stats_.simulated;
+  cache_.store(run_key, nanowatts);
+  return nanowatts;
+}
+
+}  // namespace nesa

@@ -1,0 +1,188 @@
+// Arc, pin and leakage measurement of one cell in one libngspice session per deck
+#pragma once
+
+#include <cstdint>
+#include <functional>
+#include <map>
+#include <memory>
+#include <optional>
+#include <string>
+#include <vector>
+
+#include <nlohmann/json.hpp>
+
+#include "arcs/arcs.h"
+#include "char/corner.h"
+#include "char/measurements.h"
+#include "char/plan.h"
+#include "logic/cell_logic.h"
+#include "netlist/netlist.h"
+#include "spice/cache.h"
+#include "spice/deck.h"
+#include "spice/session.h"
+#include "spice/waveform.h"
+
+namespace nesa {
+
+// Raised with every change to what a run measures or how; part of every cache key
+constexpr int definitions_version = 1;
+
+// Everything about a cell that the measurement needs
+struct CellSetup {
+  std::string name;     // cells.toml key, or the kit cell's name
+  std::string netlist;  // absolute path of the netlist file
+  Subckt subckt;
+  CellLogic logic;
+  std::vector<Arc> arcs;
+  Corner corner;
+  std::vector<std::string> models;  // model_lines(corner)
+  Thresholds thresholds;            // from the kit Liberty header
+  std::string grid_source;          // kit cell whose grid the cell takes
+  Table kit_grid;                   // its index_1 and index_2
+};
+
+DeckCell deck_cell(const CellSetup& setup);
+
+// Thresholds of the kit Liberty header (library group)
+struct LibertyGroup;
+Thresholds thresholds_from_liberty(const LibertyGroup& library, const std::string& origin);
+
+// Counts, never seconds
+struct RunLimits {
+  int reruns = 3;                  // longer window or finer step, then the run fails
+  int refine_rounds = 3;           // grid refinement rounds
+  double settle_fraction = 0.01;   // of vdd, by the start of the next edge
+  double period_multiple = 2;      // period = multiple x (ramp + estimated delay and settling)
+  int steps_per_transition = 20;   // step limit = estimated transition / this
+  int least_steps_per_transition = 10;  // fewer steps inside the 20-80 % span reruns finer
+  double most_time_points = 5e5;   // stop time / step limit above this fails the run
+};
+
+// One transient of one input toggling in one side state: the input starts low, rises (history),
+// falls (first measured edge) and rises again (second measured edge)
+struct ToggleSpec {
+  std::string pin;
+  std::uint32_t vector = 0;  // input vector with pin low
+  std::string output;        // output carrying the load; empty: every output at base_load_pf
+  double slew_ns = 0;        // 20-80 % time of the ramp
+  double load_pf = 0;
+  double base_load_pf = 0;   // load of the other outputs
+  double period_ns = 0;      // start of one input edge to the start of the next
+  double step_ns = 0;        // largest tran step
+};
+
+// Start of the history edge, of the two measured edges, and the stop time, in seconds
+struct ToggleTimes {
+  double history = 0, first = 0, second = 0, stop = 0;
+};
+ToggleTimes toggle_times(double period_ns);
+
+// Sources and loads of a toggle run: the pin's PWL with its three ramps, the other inputs held at
+// their levels in spec.vector
+Stimulus toggle_stimulus(const DeckCell& cell, double vdd, const ToggleSpec& spec, double period_ns);
+
+struct EdgeResult {
+  Edge input = Edge::Rise;
+  double pin_charge_pc = 0;     // into the pin over the edge's window
+  double supply_charge_pc = 0;  // from the supplies at vdd over the window
+  double leakage_pc = 0;        // steady supply charge over the window
+  double energy_pj = 0;         // vdd x (supply - leakage) less C vdd^2 of every rising load
+  bool output_moves = false;    // the spec's output changes level
+  Edge output = Edge::Rise;
+  double delay_ns = 0;
+  double transition_ns = 0;
+};
+
+struct ToggleResult {
+  EdgeResult edges[2];  // input fall, then input rise
+  double period_ns = 0;  // as finally run
+  double step_ns = 0;
+  int reruns = 0;
+  bool cached = false;
+
+  // The measured edge whose output moves in the given direction; nullptr when none does
+  const EdgeResult* output_edge(Edge output) const;
+};
+
+void to_json(nlohmann::json& j, const ToggleResult& r);
+void from_json(const nlohmann::json& j, ToggleResult& r);
+
+struct UnitStats {
+  int runs = 0;       // toggles and operating points asked for (cache hits included)
+  int simulated = 0;  // of those, simulated here
+  int cache_hits = 0;
+  int reruns = 0;
+  int dc_points = 0;  // operating points for the steady supply current
+  int loads = 0;
+  int states = 0;
+  int classes = 0;
+  int full_grid_runs = 0;
+};
+
+void to_json(nlohmann::json& j, const UnitStats& s);
+void from_json(const nlohmann::json& j, UnitStats& s);
+
+// Progress lines by count ("oai21_a arc: 25/25 screen, 189/315 grid")
+class Progress {
+ public:
+  Progress(std::string cell, std::string kind, int every = 25) : cell_(std::move(cell)), kind_(std::move(kind)), every_(every) {}
+  void plan(const std::string& phase, int runs);
+  void done(const std::string& phase);
+  void print();
+
+ private:
+  std::string cell_, kind_;
+  int every_;
+  int since_print_ = 0;
+  std::vector<std::string> order_;
+  std::map<std::string, std::pair<int, int>> counts_;  // done, planned
+};
+
+// Runs of one deck kind of one cell. The deck is loaded into the session at the first run that the
+// cache does not hold; every later run alters sources and loads.
+class Runner {
+ public:
+  Runner(const CellSetup& setup, DeckKind kind, Cache& cache, std::string run_dir, RunLimits limits = {});
+  ~Runner();
+
+  ToggleResult toggle(const ToggleSpec& spec, const std::string& what);
+  double leakage_nw(std::uint32_t vector);
+
+  // Cache keys of the runs
+  std::string toggle_key(const ToggleSpec& spec) const;
+  std::string leakage_key(std::uint32_t vector) const;
+
+  const UnitStats& stats() const { return stats_; }
+  UnitStats& stats() { return stats_; }
+  const RunLimits& limits() const { return limits_; }
+  const CellSetup& setup() const { return setup_; }
+
+ private:
+  Session& session();
+  std::string key(const nlohmann::json& parameters) const;
+  double steady_supply_current(std::uint32_t vector);
+  enum class Verdict { Good, Longer, Finer };
+  Verdict simulate(const ToggleSpec& spec, double period_ns, double step_ns, ToggleResult& result, std::string& reason);
+
+  const CellSetup& setup_;
+  DeckKind kind_;
+  Cache& cache_;
+  std::string run_dir_;
+  RunLimits limits_;
+  DeckCell deck_;
+  std::string template_text_;
+  std::string base_key_;
+  std::unique_ptr<Session> session_;
+  std::map<std::uint32_t, double> steady_;
+  UnitStats stats_;
+};
+
+// Input vector as a minterm over every input in port order (!A1&!A2&B1)
+std::string full_minterm(const CellLogic& logic, std::uint32_t vector);
+
+// The three units of a cell
+std::vector<ArcMeasurement> measure_arcs(Runner& runner, Progress& progress);
+std::vector<PinMeasurement> measure_pins(Runner& runner, Progress& progress);
+std::vector<LeakageState> measure_leakage(Runner& runner, Progress& progress);
+
+}  // namespace nesa

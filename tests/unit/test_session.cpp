@@ -1,0 +1,155 @@
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <regex>
+#include <sstream>
+
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+#include <fmt/format.h>
+#include <unistd.h>
+
+#include "char/measure.h"
+#include "liberty/reader.h"
+#include "oai21_setup.h"
+#include "spice/session.h"
+
+namespace fs = std::filesystem;
+
+namespace {
+
+fs::path fresh_folder(const std::string& name) {
+  fs::path folder = fs::temp_directory_path() / fmt::format("nesa_{}_{}", name, ::getpid());
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+  return folder;
+}
+
+// .meas results of a batch run, by name; a missing tool or a failed run fails the test
+std::map<std::string, double> run_plain_deck(const fs::path& deck) {
+  std::string command = fmt::format("ngspice -n -b '{}' 2>&1", deck.string());
+  FILE* pipe = ::popen(command.c_str(), "r");
+  REQUIRE(pipe);
+  std::string output;
+  char buffer[4096];
+  while (std::fgets(buffer, sizeof buffer, pipe)) output += buffer;
+  int status = ::pclose(pipe);
+  INFO(output);
+  REQUIRE(status == 0);
+  std::map<std::string, double> values;
+  std::regex line(R"(^(\w+)\s+=\s+([-+0-9.eE]+))");
+  std::istringstream lines(output);
+  for (std::string text; std::getline(lines, text);) {
+    std::smatch match;
+    if (std::regex_search(text, match, line)) values[match[1]] = std::stod(match[2]);
+  }
+  return values;
+}
+
+}  // namespace
+
+TEST_CASE("a session run of oai21_a B1 agrees with a plain ngspice deck", "[session][spice]") {
+  std::puts("session: oai21_a B1, state A1&!A2, slew 0.122474 ns, load 0.0063473 pF, against ngspice -b");
+  fs::path folder = fresh_folder("session_plain");
+  const char* pdk = std::getenv("PDK_ROOT");
+  REQUIRE(pdk);
+
+  // the plain deck of tests/cases, with the kit and project paths filled in
+  std::string text = oai21::read_text(NESA_TEST_ROOT "/tests/cases/oai21_a_b1_plain.sp");
+  REQUIRE_FALSE(text.empty());
+  text = std::regex_replace(text, std::regex("@PDK_ROOT@"), pdk);
+  text = std::regex_replace(text, std::regex("@PROJECT@"), NESA_TEST_ROOT);
+  std::ofstream(folder / "plain.sp") << text;
+  auto plain = run_plain_deck(folder / "plain.sp");
+  for (const char* name : {"rise_delay", "rise_transition", "fall_delay", "fall_transition"}) REQUIRE(plain.count(name));
+
+  nesa::CellSetup setup;
+  setup.name = "oai21_a";
+  setup.netlist = NESA_TEST_ROOT "/cells/oai21_a.spice";
+  setup.subckt = oai21::subckt(setup.netlist, "oai21_a");
+  setup.logic = oai21::logic("oai21_a");
+  setup.corner = nesa::corner_by_name("tt");
+  setup.models = nesa::model_lines(setup.corner);
+  auto kit = nesa::read_liberty_cell(setup.corner.kit_liberty, "sky130_fd_sc_hd__o21ai_1");
+  setup.thresholds = nesa::thresholds_from_liberty(kit, setup.corner.kit_liberty);
+
+  nesa::Cache cache((folder / "cache").string());
+  nesa::Runner runner(setup, nesa::DeckKind::Arc, cache, (folder / "run").string());
+  nesa::ToggleSpec spec;
+  spec.pin = "B1";
+  spec.vector = 0b001;
+  spec.output = "Y";
+  spec.slew_ns = 0.122474;
+  spec.load_pf = 0.0063473;
+  spec.base_load_pf = 0.0005;
+  spec.period_ns = 2;
+  spec.step_ns = 0.002;
+  auto result = runner.toggle(spec, "oai21_a Y<-B1 state A1&!A2");
+  CHECK(runner.stats().loads == 1);
+  CHECK(runner.stats().simulated == 1);
+
+  const auto* fall = result.output_edge(nesa::Edge::Fall);
+  const auto* rise = result.output_edge(nesa::Edge::Rise);
+  REQUIRE(fall);
+  REQUIRE(rise);
+  std::map<std::string, double> session{{"rise_delay", rise->delay_ns},
+                                        {"rise_transition", rise->transition_ns},
+                                        {"fall_delay", fall->delay_ns},
+                                        {"fall_transition", fall->transition_ns}};
+  for (const auto& [name, value] : session) {
+    double reference = plain.at(name) * 1e9;
+    double allowed = std::max(0.01 * std::fabs(reference), 0.0005);
+    std::printf("  %-16s session %.5f ns, plain deck %.5f ns, difference %.3f ps (allowed %.3f ps)\n", name.c_str(), value,
+                reference, (value - reference) * 1e3, allowed * 1e3);
+    CHECK(std::fabs(value - reference) <= allowed);
+  }
+
+  // a second run alters the loaded deck: no second load, and the cache answers a repeat
+  auto heavier = spec;
+  heavier.load_pf = 0.0148068;
+  auto second = runner.toggle(heavier, "oai21_a Y<-B1 state A1&!A2 heavier");
+  CHECK(second.output_edge(nesa::Edge::Fall)->delay_ns > fall->delay_ns);
+  CHECK(runner.stats().loads == 1);
+  runner.toggle(spec, "oai21_a Y<-B1 state A1&!A2 again");
+  CHECK(runner.stats().cache_hits == 1);
+  CHECK(runner.stats().simulated == 2);
+  fs::remove_all(folder);
+}
+
+TEST_CASE("a garbled deck fails loudly", "[session][spice]") {
+  std::puts("session: unknown subcircuit, garbled card, failed analysis");
+  auto corner = nesa::corner_by_name("tt");
+  std::vector<std::string> deck{"* garbled", "V1 a 0 1.8", "X1 a b nosuchcell", "R1 b 0 1k", ".end"};
+  {
+    nesa::Session session;
+    CHECK_THROWS_WITH(session.load(deck, "garbled deck"), Catch::Matchers::ContainsSubstring("unknown subckt"));
+  }
+  {
+    nesa::Session session;
+    deck[2] = "Q7 a b (( garbage";
+    CHECK_THROWS_AS(session.load(deck, "garbled card"), nesa::SpiceError);
+  }
+  {
+    nesa::Session session;
+    CHECK_THROWS(session.load({"* no end", "R1 a 0 1k"}, "no end"));
+  }
+  {
+    // a run that ngspice aborts leaves no vector to read; V2 fights V1 once V1 leaves 1 V
+    nesa::Session session;
+    session.load({"* fight", "V1 a 0 PWL(0 1 1n 1.8)", "V2 c 0 1", "R1 a b 1k", "C1 b 0 1p", "S1 a c a 0 sw", ".model sw sw vt=1.5 ron=0 roff=1g", ".end"}, "fight");
+    session.command("tran 10p 0.5n");
+    CHECK(session.vector("b").size() > 10);
+    CHECK_THROWS_AS(session.command("tran 10p 5n"), nesa::SpiceError);
+    CHECK_THROWS_AS(session.vector("b"), nesa::SpiceError);
+    CHECK_THROWS(session.command("nosuchcommand"));
+    CHECK_THROWS_WITH(session.load({"* again", ".end"}, "again"), Catch::Matchers::ContainsSubstring("already holds"));
+    CHECK(session.loads() == 1);
+  }
+  {
+    nesa::Session first;
+    CHECK_THROWS_AS(nesa::Session(), nesa::SpiceError);
+  }
+}
