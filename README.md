@@ -1,0 +1,37 @@
+# nesa
+
+nesa (Netlist-Enumerated Sensitisation and Arcs) characterises static CMOS cells
+from their sky130 transistor netlists. It needs no function and no arc list: it
+finds the function, `three_state` and every timing arc with `related_pin`,
+`timing_sense`, `timing_type` and `when`, measures each arc in ngspice through
+libngspice, and writes NLDM Liberty that OpenSTA and Yosys read.
+
+## Set-up and use
+
+Two commands do all set-up on a fresh machine:
+
+| command | does |
+|---|---|
+| `make` | installs missing packages, builds nesa, characterises every cell in `cells/` at tt and merges `build/lib/nesa__tt.lib` |
+| `make check` | the same build, then the unit tests, the characterisation and `signoff run signoff/nesa.toml` |
+
+`JOBS=N` sets the number of ngspice workers (default: every core). Both
+commands run `scripts/deps.sh` first, which installs the Debian packages nesa
+builds with (CMake, g++, CLI11, fmt, nlohmann-json, toml++, Catch2, OpenSSL,
+gnuplot) and checks for the tools it needs from the machine:
+
+| tool | used for |
+|---|---|
+| ngspice 45 and libngspice (`/usr/local`) | every measurement; Debian's ngspice package is older and is not used |
+| the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`) | device models, the shipped Liberty header and index grids |
+| `signoff` | the project's sign-off (kind models): it re-simulates the written Liberty |
+| `sta`, `yosys` | read by signoff |
+
+Only a `signoff run` that ends `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed stands on `signoff/pending`, which lists every
+figure not yet met and every part not yet built. CI (`.ci/run`) runs
+`make check` on two workers, prints that list and its own wall time, and fails
+on `SIGNOFF FAIL`.
+
+The user guide is `doc/guide.rst`; the measurement definitions are in
+`doc/measurement.rst`.
