@@ -232,6 +232,40 @@ LibertyGroup read_liberty_cell(const std::string& path, const std::string& cell)
   return parse_liberty(cut, path);
 }
 
+LibertyGroup read_liberty_header(const std::string& path) {
+  std::string text = read_text(path);
+
+  // cut before the first cell group, at the start of its line
+  std::size_t cut = std::string::npos;
+  for (std::size_t at = text.find("cell"); at != std::string::npos; at = text.find("cell", at + 4)) {
+    auto line_start = text.rfind('\n', at);
+    line_start = line_start == std::string::npos ? 0 : line_start + 1;
+    bool indented = text.find_first_not_of(" \t", line_start) == at;
+    auto next = text.find_first_not_of(" \t", at + 4);
+    if (indented && next != std::string::npos && text[next] == '(') {
+      cut = line_start;
+      break;
+    }
+  }
+  if (cut == std::string::npos) throw std::runtime_error(path + ": no cell group after the library header");
+  return parse_liberty(text.substr(0, cut) + "}\n", path);
+}
+
+bool same_content(const LibertyAttribute& a, const LibertyAttribute& b) {
+  return a.name == b.name && a.values == b.values && a.complex == b.complex;
+}
+
+bool same_content(const LibertyGroup& a, const LibertyGroup& b) {
+  if (a.type != b.type || a.args != b.args || a.attributes.size() != b.attributes.size() ||
+      a.groups.size() != b.groups.size())
+    return false;
+  for (std::size_t i = 0; i < a.attributes.size(); ++i)
+    if (!same_content(a.attributes[i], b.attributes[i])) return false;
+  for (std::size_t i = 0; i < a.groups.size(); ++i)
+    if (!same_content(a.groups[i], b.groups[i])) return false;
+  return true;
+}
+
 Table kit_grid(const std::string& kit_liberty, const std::string& cell) {
   LibertyGroup library = read_liberty_cell(kit_liberty, cell);
   const LibertyGroup* found = library.child("cell", cell);

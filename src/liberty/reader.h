@@ -35,6 +35,13 @@ LibertyGroup parse_liberty(const std::string& text, const std::string& origin);
 // The library group and one cell of a large file, without building the other cells
 LibertyGroup read_liberty_cell(const std::string& path, const std::string& cell);
 
+// The library group with its attributes and groups up to the first cell
+LibertyGroup read_liberty_header(const std::string& path);
+
+// Same type, arguments, attributes and groups in the same order; line numbers are ignored
+bool same_content(const LibertyGroup& a, const LibertyGroup& b);
+bool same_content(const LibertyAttribute& a, const LibertyAttribute& b);
+
 // index_1 and index_2 of the cell's first delay table (values left empty)
 Table kit_grid(const std::string& kit_liberty, const std::string& cell);
 
