@@ -1,0 +1,744 @@
+// Liberty writer
+#include "liberty/writer.h"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <memory>
+#include <regex>
+#include <set>
+#include <stdexcept>
+
+#include <fmt/format.h>
+#include <unistd.h>
+
+#include "char/tables.h"
+#include "liberty/header.h"
+
+namespace nesa {
+
+namespace {
+
+// Expressions
+
+struct Expression {
+  enum class Kind { Name, Constant, Not, And, Or, Xor } kind = Kind::Name;
+  std::string name;  // Name; "0" or "1" for Constant
+  std::vector<std::unique_ptr<Expression>> operands;
+};
+
+using ExpressionPtr = std::unique_ptr<Expression>;
+
+// Liberty precedence, lowest first: | +, & * and a blank between operands, ^, then ! and postfix '
+class ExpressionParser {
+ public:
+  explicit ExpressionParser(const std::string& text) : text_(text) {}
+
+  ExpressionPtr parse() {
+    skip_blanks();
+    if (pos_ >= text_.size()) fail("empty expression");
+    auto result = parse_or();
+    skip_blanks();
+    if (pos_ < text_.size()) fail(fmt::format("unexpected '{}'", text_[pos_]));
+    return result;
+  }
+
+ private:
+  [[noreturn]] void fail(const std::string& what) const {
+    throw std::runtime_error(fmt::format("expression \"{}\" at column {}: {}", text_, pos_ + 1, what));
+  }
+
+  void skip_blanks() {
+    while (pos_ < text_.size() && std::isspace(static_cast<unsigned char>(text_[pos_]))) ++pos_;
+  }
+
+  char peek() {
+    skip_blanks();
+    return pos_ < text_.size() ? text_[pos_] : '\0';
+  }
+
+  static bool starts_operand(char c) {
+    return std::isalnum(static_cast<unsigned char>(c)) || c == '_' || c == '(' || c == '!';
+  }
+
+  static ExpressionPtr join(Expression::Kind kind, ExpressionPtr left, ExpressionPtr right) {
+    if (left->kind == kind) {
+      left->operands.push_back(std::move(right));
+      return left;
+    }
+    auto node = std::make_unique<Expression>();
+    node->kind = kind;
+    node->operands.push_back(std::move(left));
+    node->operands.push_back(std::move(right));
+    return node;
+  }
+
+  ExpressionPtr parse_or() {
+    auto left = parse_and();
+    while (peek() == '|' || peek() == '+') {
+      ++pos_;
+      left = join(Expression::Kind::Or, std::move(left), parse_and());
+    }
+    return left;
+  }
+
+  ExpressionPtr parse_and() {
+    auto left = parse_xor();
+    while (true) {
+      char c = peek();
+      if (c == '&' || c == '*') {
+        ++pos_;
+      } else if (!starts_operand(c)) {
+        break;
+      }
+      left = join(Expression::Kind::And, std::move(left), parse_xor());
+    }
+    return left;
+  }
+
+  ExpressionPtr parse_xor() {
+    auto left = parse_unary();
+    while (peek() == '^') {
+      ++pos_;
+      left = join(Expression::Kind::Xor, std::move(left), parse_unary());
+    }
+    return left;
+  }
+
+  ExpressionPtr parse_unary() {
+    if (peek() == '!') {
+      ++pos_;
+      auto node = std::make_unique<Expression>();
+      node->kind = Expression::Kind::Not;
+      node->operands.push_back(parse_unary());
+      return node;
+    }
+    auto operand = parse_primary();
+    while (pos_ < text_.size() && text_[pos_] == '\'') {
+      ++pos_;
+      auto node = std::make_unique<Expression>();
+      node->kind = Expression::Kind::Not;
+      node->operands.push_back(std::move(operand));
+      operand = std::move(node);
+    }
+    return operand;
+  }
+
+  ExpressionPtr parse_primary() {
+    char c = peek();
+    if (c == '(') {
+      ++pos_;
+      auto inner = parse_or();
+      if (peek() != ')') fail("missing ')'");
+      ++pos_;
+      return inner;
+    }
+    auto node = std::make_unique<Expression>();
+    if (c == '0' || c == '1') {
+      node->kind = Expression::Kind::Constant;
+      node->name = std::string(1, c);
+      ++pos_;
+      return node;
+    }
+    if (!(std::isalpha(static_cast<unsigned char>(c)) || c == '_'))
+      fail(c ? fmt::format("expected a pin name, found '{}'", c) : "expected a pin name at the end");
+    while (pos_ < text_.size() && (std::isalnum(static_cast<unsigned char>(text_[pos_])) || text_[pos_] == '_' ||
+                                   text_[pos_] == '[' || text_[pos_] == ']'))
+      node->name += text_[pos_++];
+    return node;
+  }
+
+  const std::string& text_;
+  std::size_t pos_ = 0;
+};
+
+void collect_names(const Expression& node, std::vector<std::string>& names) {
+  if (node.kind == Expression::Kind::Name) {
+    if (std::find(names.begin(), names.end(), node.name) == names.end()) names.push_back(node.name);
+    return;
+  }
+  for (const auto& operand : node.operands) collect_names(*operand, names);
+}
+
+std::string sdf_text(const Expression& node) {
+  using Kind = Expression::Kind;
+  switch (node.kind) {
+    case Kind::Name:
+      return node.name + " == 1'b1";
+    case Kind::Constant:
+      return "1'b" + node.name;
+    case Kind::Not: {
+      const Expression& operand = *node.operands[0];
+      if (operand.kind == Kind::Name) return operand.name + " == 1'b0";
+      if (operand.kind == Kind::Constant) return operand.name == "1" ? "1'b0" : "1'b1";
+      return "!(" + sdf_text(operand) + ")";
+    }
+    case Kind::And:
+    case Kind::Or:
+    case Kind::Xor: {
+      const char* joint = node.kind == Kind::And ? " && " : node.kind == Kind::Or ? " || " : " ^ ";
+      std::string text;
+      for (const auto& operand : node.operands) {
+        bool simple = operand->kind == Kind::Name || operand->kind == Kind::Constant || operand->kind == Kind::Not;
+        bool wrap = node.kind == Kind::Xor || (!simple && operand->kind != node.kind);
+        if (!text.empty()) text += joint;
+        text += wrap ? "(" + sdf_text(*operand) + ")" : sdf_text(*operand);
+      }
+      return text;
+    }
+  }
+  return {};
+}
+
+// Numbers and attributes
+
+std::string number(double value) {
+  if (value == 0) return "0";
+  return fmt::format("{:.10g}", value);
+}
+
+LibertyAttribute simple(const std::string& name, const std::string& value) { return {name, {value}, false, 0}; }
+
+LibertyAttribute complex_attribute(const std::string& name, std::vector<std::string> values) {
+  return {name, std::move(values), true, 0};
+}
+
+std::string number_list(const std::vector<double>& values) {
+  std::string text;
+  for (double value : values) {
+    if (!text.empty()) text += ", ";
+    text += number(value);
+  }
+  return text;
+}
+
+// Templates and tables
+
+using Templates = std::map<std::string, LibertyGroup>;
+
+std::string shape_suffix(const Table& table) {
+  return table.one_dimensional() ? fmt::format("{}", table.index_1.size())
+                                 : fmt::format("{}_{}", table.index_1.size(), table.index_2.size());
+}
+
+LibertyGroup template_group(const std::string& type, const std::string& name, const Table& table, const char* variable_1) {
+  LibertyGroup group;
+  group.type = type;
+  group.args = {name};
+  group.attributes.push_back(simple("variable_1", variable_1));
+  if (!table.one_dimensional()) group.attributes.push_back(simple("variable_2", "total_output_net_capacitance"));
+
+  // placeholder indices 1..n, as the kit writes them; every table states its own
+  auto placeholder = [](std::size_t count) {
+    std::vector<double> points;
+    for (std::size_t i = 1; i <= count; ++i) points.push_back(static_cast<double>(i));
+    return number_list(points);
+  };
+  group.attributes.push_back(complex_attribute("index_1", {placeholder(table.index_1.size())}));
+  if (!table.one_dimensional())
+    group.attributes.push_back(complex_attribute("index_2", {placeholder(table.index_2.size())}));
+  return group;
+}
+
+LibertyGroup table_group(const std::string& type, const std::string& template_name, const Table& table) {
+  LibertyGroup group;
+  group.type = type;
+  group.args = {template_name};
+  if (is_scalar(table)) {
+    group.attributes.push_back(complex_attribute("values", {number(table.values[0][0])}));
+    return group;
+  }
+  group.attributes.push_back(complex_attribute("index_1", {number_list(table.index_1)}));
+  if (!table.one_dimensional()) group.attributes.push_back(complex_attribute("index_2", {number_list(table.index_2)}));
+  std::vector<std::string> rows;
+  if (table.one_dimensional()) {
+    std::vector<double> column;
+    for (const auto& row : table.values) column.push_back(row[0]);
+    rows.push_back(number_list(column));
+  } else {
+    for (const auto& row : table.values) rows.push_back(number_list(row));
+  }
+  group.attributes.push_back(complex_attribute("values", rows));
+  return group;
+}
+
+LibertyGroup delay_table(const std::string& type, const Table& table, Templates& templates) {
+  if (is_scalar(table)) return table_group(type, "scalar", table);
+  std::string name = delay_template_name(table);
+  templates.emplace(name, template_group("lu_table_template", name, table, "input_net_transition"));
+  return table_group(type, name, table);
+}
+
+LibertyGroup power_table(const std::string& type, const Table& table, bool output, Templates& templates) {
+  if (is_scalar(table)) return table_group(type, "scalar", table);
+  std::string name = power_template_name(table, output);
+  templates.emplace(name, template_group("power_lut_template", name, table, "input_transition_time"));
+  return table_group(type, name, table);
+}
+
+Table scalar(double value) { return Table{{}, {}, {{value}}}; }
+
+// Checks of a measurement
+
+const std::set<std::string> table_names = {"cell_rise", "rise_transition", "cell_fall",
+                                           "fall_transition", "rise_power", "fall_power"};
+
+struct Edge {
+  const char* delay;
+  const char* transition;
+  const char* power;
+};
+const Edge edges[] = {{"cell_rise", "rise_transition", "rise_power"}, {"cell_fall", "fall_transition", "fall_power"}};
+
+bool is_disable(const ArcMeasurement& arc) { return arc.timing_type == "three_state_disable"; }
+
+void check_names(const std::string& expression, const std::set<std::string>& inputs, const std::string& what) {
+  for (const auto& name : expression_names(expression))
+    if (!inputs.count(name)) throw std::runtime_error(fmt::format("{} \"{}\" names {}, which is no input", what, expression, name));
+}
+
+void check_measurement(const CellMeasurement& m) {
+  const std::string& cell = m.cell;
+  if (cell.empty()) throw std::runtime_error("measurement without a cell name");
+  if (m.pins.empty()) throw std::runtime_error(cell + ": no pins");
+
+  // pins
+  std::set<std::string> inputs, outputs;
+  for (const auto& pin : m.pins) {
+    if (inputs.count(pin.name) || outputs.count(pin.name)) throw std::runtime_error(fmt::format("{}: pin {} twice", cell, pin.name));
+    if (pin.direction == "input")
+      inputs.insert(pin.name);
+    else if (pin.direction == "output")
+      outputs.insert(pin.name);
+    else
+      throw std::runtime_error(fmt::format("{}: pin {} has direction '{}'", cell, pin.name, pin.direction));
+  }
+  if (outputs.empty()) throw std::runtime_error(cell + ": no output pin");
+  for (const auto& pin : m.pins) {
+    std::string what = fmt::format("{}/{}", cell, pin.name);
+    bool has_capacitance = pin.direction == "input" || !pin.three_state.empty();
+    for (double value : {pin.rise_capacitance, pin.fall_capacitance})
+      if (has_capacitance && !(std::isfinite(value) && value > 0))
+        throw std::runtime_error(fmt::format("{}: capacitance {} pF is not a measured value", what, value));
+    if (pin.direction == "output") {
+      if (pin.function.empty()) throw std::runtime_error(what + ": output without a function");
+      check_names(pin.function, inputs, what + " function");
+      if (!pin.three_state.empty()) check_names(pin.three_state, inputs, what + " three_state");
+      if (!pin.power.empty()) throw std::runtime_error(what + ": an output carries no pin power table");
+    }
+    for (const auto& [name, table] : pin.power) {
+      if (name != "rise_power" && name != "fall_power")
+        throw std::runtime_error(fmt::format("{}: unknown pin table {}", what, name));
+      check_table(table, fmt::format("{} {}", what, name));
+      if (!table.one_dimensional() || is_scalar(table))
+        throw std::runtime_error(fmt::format("{} {}: an input's power table has index_1 only", what, name));
+    }
+  }
+
+  // leakage
+  if (m.leakage.empty()) throw std::runtime_error(cell + ": no leakage states");
+  std::set<std::string> states;
+  for (const auto& state : m.leakage) {
+    if (!std::isfinite(state.value_nw) || state.value_nw < 0)
+      throw std::runtime_error(fmt::format("{}: leakage {} nW of state {} is not a measured value", cell, state.value_nw, state.when));
+    if (!states.insert(state.when).second) throw std::runtime_error(fmt::format("{}: leakage state {} twice", cell, state.when));
+    if (m.leakage.size() > 1 || !state.when.empty()) check_names(state.when, inputs, cell + " leakage when");
+  }
+
+  // arcs
+  std::set<std::string> outputs_with_arcs;
+  for (const auto& arc : m.arcs) {
+    std::string what = fmt::format("{} arc {} -> {} ({}, {})", cell, arc.related_pin, arc.output, arc.timing_type, arc.timing_sense);
+    if (!outputs.count(arc.output)) throw std::runtime_error(what + ": output is no output pin");
+    if (!inputs.count(arc.related_pin)) throw std::runtime_error(what + ": related_pin is no input pin");
+    if (arc.timing_type != "combinational" && arc.timing_type != "three_state_enable" && !is_disable(arc))
+      throw std::runtime_error(what + ": unknown timing_type");
+    if (arc.timing_sense != "positive_unate" && arc.timing_sense != "negative_unate")
+      throw std::runtime_error(what + ": unknown timing_sense");
+    if (arc.classes.empty()) throw std::runtime_error(what + ": no when classes");
+    outputs_with_arcs.insert(arc.output);
+
+    const auto& first = arc.classes.front();
+    std::set<std::string> whens;
+    for (const auto& when_class : arc.classes) {
+      std::string where = fmt::format("{}, class {}", what, when_class.when);
+      if (arc.classes.size() > 1) {
+        if (when_class.when.empty()) throw std::runtime_error(where + ": a class without when beside others");
+        check_names(when_class.when, inputs, where + " when");
+        if (!whens.insert(when_class.when).second) throw std::runtime_error(where + ": when twice");
+      }
+      if (when_class.tables.empty()) throw std::runtime_error(where + ": no tables");
+      for (const auto& [name, table] : when_class.tables) {
+        if (!table_names.count(name)) throw std::runtime_error(fmt::format("{}: unknown table {}", where, name));
+        check_table(table, fmt::format("{} {}", where, name));
+        if (!first.tables.count(name) || !same_grid(table, first.tables.at(name)))
+          throw std::runtime_error(fmt::format("{}: {} is not on the grid of the arc's first class", where, name));
+      }
+      if (when_class.tables.size() != first.tables.size())
+        throw std::runtime_error(where + ": tables differ from the arc's first class");
+
+      const auto& tables = when_class.tables;
+      for (const auto& edge : edges) {
+        bool delay = tables.count(edge.delay) > 0;
+        if (!delay && (tables.count(edge.transition) || tables.count(edge.power)))
+          throw std::runtime_error(fmt::format("{}: {} or {} without {}", where, edge.transition, edge.power, edge.delay));
+        if (!delay) continue;
+        if (is_scalar(tables.at(edge.delay))) throw std::runtime_error(fmt::format("{}: {} is a scalar", where, edge.delay));
+        if (!is_disable(arc) && !tables.count(edge.transition))
+          throw std::runtime_error(fmt::format("{}: {} without {}", where, edge.delay, edge.transition));
+        if (is_disable(arc) && tables.count(edge.transition))
+          for (const auto& row : tables.at(edge.transition).values)
+            for (double value : row)
+              if (value != 0)
+                throw std::runtime_error(fmt::format("{}: a disable {} must be 0, found {}", where, edge.transition, value));
+      }
+      if (!tables.count("cell_rise") && !tables.count("cell_fall")) throw std::runtime_error(where + ": no delay table");
+    }
+  }
+  for (const auto& output : outputs)
+    if (!outputs_with_arcs.count(output)) throw std::runtime_error(fmt::format("{}/{}: output without a timing arc", cell, output));
+}
+
+// Cell
+
+std::vector<const Table*> tables_of(const ArcMeasurement& arc, const std::string& name) {
+  std::vector<const Table*> tables;
+  for (const auto& when_class : arc.classes) tables.push_back(&when_class.tables.at(name));
+  return tables;
+}
+
+// related_pin, sense, type and the tables of one edge set; the default group takes the worst-of over classes
+LibertyGroup timing_group(const ArcMeasurement& arc, const TableSet* tables, Templates& templates) {
+  LibertyGroup timing;
+  timing.type = "timing";
+  timing.attributes.push_back(simple("related_pin", arc.related_pin));
+  timing.attributes.push_back(simple("timing_sense", arc.timing_sense));
+  timing.attributes.push_back(simple("timing_type", arc.timing_type));
+
+  const TableSet& first = arc.classes.front().tables;
+  for (const auto& edge : edges) {
+    if (!first.count(edge.delay)) continue;
+    Table delay, transition;
+    if (tables) {
+      delay = tables->at(edge.delay);
+      if (!is_disable(arc)) transition = tables->at(edge.transition);
+    } else {
+      WorstOf worst = worst_of(tables_of(arc, edge.delay));
+      delay = worst.delay;
+      if (!is_disable(arc)) transition = pick(tables_of(arc, edge.transition), worst);
+    }
+
+    // a disabled output makes no edge, so its transition is a scalar 0 as the kit writes it
+    if (is_disable(arc)) transition = scalar(0);
+    timing.groups.push_back(delay_table(edge.delay, delay, templates));
+    timing.groups.push_back(delay_table(edge.transition, transition, templates));
+  }
+  return timing;
+}
+
+void add_timing(LibertyGroup& pin, const std::string& cell, const ArcMeasurement& arc, Templates& templates) {
+  // default arc: worst-of over the when classes
+  pin.groups.push_back(timing_group(arc, nullptr, templates));
+  if (arc.classes.size() < 2) return;
+
+  // conditional arcs, one per when class
+  for (const auto& when_class : arc.classes) {
+    LibertyGroup timing = timing_group(arc, &when_class.tables, templates);
+    std::string when = when_class.when;
+    timing.attributes.push_back(simple("when", when));
+    timing.attributes.push_back(simple("sdf_cond", sdf_condition(when)));
+    pin.groups.push_back(std::move(timing));
+  }
+}
+
+// One internal_power per related pin: per output edge, the power of the class whose delay the default
+// arc takes at that entry. three_state_disable edges carry no output edge and give no power.
+void add_output_power(LibertyGroup& pin, const std::string& cell, const CellMeasurement& m, Templates& templates) {
+  std::vector<std::string> related;
+  for (const auto& arc : m.arcs)
+    if (arc.output == pin.args[0] && !is_disable(arc) &&
+        std::find(related.begin(), related.end(), arc.related_pin) == related.end())
+      related.push_back(arc.related_pin);
+
+  for (const auto& related_pin : related) {
+    LibertyGroup power;
+    power.type = "internal_power";
+    power.attributes.push_back(simple("related_pin", related_pin));
+    for (const auto& edge : edges) {
+      std::vector<const Table*> delays, energies;
+      std::size_t without = 0;
+      for (const auto& arc : m.arcs) {
+        if (arc.output != pin.args[0] || arc.related_pin != related_pin || is_disable(arc)) continue;
+        for (const auto& when_class : arc.classes) {
+          if (!when_class.tables.count(edge.delay)) continue;
+          if (!when_class.tables.count(edge.power)) {
+            ++without;
+            continue;
+          }
+          delays.push_back(&when_class.tables.at(edge.delay));
+          energies.push_back(&when_class.tables.at(edge.power));
+        }
+      }
+      if (delays.empty()) continue;
+      if (without)
+        throw std::runtime_error(fmt::format("{}/{}: {} is measured for some arcs from {} only", cell, pin.args[0],
+                                             edge.power, related_pin));
+      for (const auto* delay : delays)
+        if (!same_grid(*delay, *delays.front()))
+          throw std::runtime_error(fmt::format("{}/{}: arcs from {} lie on different grids, so their {} cannot be merged",
+                                               cell, pin.args[0], related_pin, edge.power));
+      power.groups.push_back(power_table(edge.power, pick(energies, worst_of(delays)), true, templates));
+    }
+    if (!power.groups.empty()) pin.groups.push_back(std::move(power));
+  }
+}
+
+double largest_slew(const CellMeasurement& m, const PinMeasurement& pin) {
+  double largest = -1;
+  auto take = [&](const Table& table) {
+    if (!table.index_1.empty()) largest = std::max(largest, table.index_1.back());
+  };
+  for (const auto& arc : m.arcs)
+    if (arc.related_pin == pin.name)
+      for (const auto& when_class : arc.classes)
+        for (const auto& [name, table] : when_class.tables) take(table);
+  for (const auto& [name, table] : pin.power) take(table);
+  if (largest <= 0) throw std::runtime_error(fmt::format("{}/{}: no table gives a max_transition", m.cell, pin.name));
+  return largest;
+}
+
+double largest_load(const CellMeasurement& m, const PinMeasurement& pin) {
+  double largest = -1;
+  for (const auto& arc : m.arcs)
+    if (arc.output == pin.name)
+      for (const auto& when_class : arc.classes)
+        for (const auto& [name, table] : when_class.tables)
+          if (!table.index_2.empty()) largest = std::max(largest, table.index_2.back());
+  if (largest <= 0) throw std::runtime_error(fmt::format("{}/{}: no table gives a max_capacitance", m.cell, pin.name));
+  return largest;
+}
+
+void add_capacitance(LibertyGroup& group, const PinMeasurement& pin) {
+  group.attributes.push_back(simple("capacitance", number(std::max(pin.rise_capacitance, pin.fall_capacitance))));
+  group.attributes.push_back(simple("rise_capacitance", number(pin.rise_capacitance)));
+  group.attributes.push_back(simple("fall_capacitance", number(pin.fall_capacitance)));
+}
+
+LibertyGroup pg_pin(const char* name, const char* type, const char* bias) {
+  LibertyGroup group;
+  group.type = "pg_pin";
+  group.args = {name};
+  group.attributes.push_back(simple("pg_type", type));
+  group.attributes.push_back(simple("voltage_name", name));
+  if (bias) group.attributes.push_back(simple("related_bias_pin", bias));
+  return group;
+}
+
+LibertyGroup cell_group(const LibertyGroup& header, const CellMeasurement& m, double area, Templates& templates) {
+  check_measurement(m);
+  if (!(std::isfinite(area) && area > 0)) throw std::runtime_error(fmt::format("{}: area {} is not a cell area", m.cell, area));
+
+  LibertyGroup cell;
+  cell.type = "cell";
+  cell.args = {m.cell};
+  cell.attributes.push_back(simple("area", number(area)));
+
+  // leakage per state and its mean
+  double unit_nw = leakage_unit_nw(header);
+  double sum = 0;
+  for (const auto& state : m.leakage) {
+    LibertyGroup leakage;
+    leakage.type = "leakage_power";
+    leakage.attributes.push_back(simple("value", number(state.value_nw / unit_nw)));
+    if (!state.when.empty()) leakage.attributes.push_back(simple("when", state.when));
+    cell.groups.push_back(std::move(leakage));
+    sum += state.value_nw;
+  }
+  cell.attributes.push_back(
+      simple("cell_leakage_power", number(sum / static_cast<double>(m.leakage.size()) / unit_nw)));
+
+  // supplies as the kit names them
+  cell.groups.push_back(pg_pin("VGND", "primary_ground", "VNB"));
+  cell.groups.push_back(pg_pin("VNB", "pwell", nullptr));
+  cell.groups.push_back(pg_pin("VPB", "nwell", nullptr));
+  cell.groups.push_back(pg_pin("VPWR", "primary_power", "VPB"));
+
+  for (const auto& pin : m.pins) {
+    LibertyGroup group;
+    group.type = "pin";
+    group.args = {pin.name};
+    group.attributes.push_back(simple("direction", pin.direction));
+
+    // input pin
+    if (pin.direction == "input") {
+      add_capacitance(group, pin);
+      group.attributes.push_back(simple("related_power_pin", "VPWR"));
+      group.attributes.push_back(simple("related_ground_pin", "VGND"));
+      group.attributes.push_back(simple("max_transition", number(largest_slew(m, pin))));
+      if (!pin.power.empty()) {
+        LibertyGroup power;
+        power.type = "internal_power";
+        for (const char* name : {"rise_power", "fall_power"})
+          if (pin.power.count(name)) power.groups.push_back(power_table(name, pin.power.at(name), false, templates));
+        group.groups.push_back(std::move(power));
+      }
+      cell.groups.push_back(std::move(group));
+      continue;
+    }
+
+    // output pin
+    group.attributes.push_back(simple("function", pin.function));
+    if (!pin.three_state.empty()) {
+      group.attributes.push_back(simple("three_state", pin.three_state));
+      add_capacitance(group, pin);
+    }
+    group.attributes.push_back(simple("related_power_pin", "VPWR"));
+    group.attributes.push_back(simple("related_ground_pin", "VGND"));
+    group.attributes.push_back(simple("max_capacitance", number(largest_load(m, pin))));
+    add_output_power(group, m.cell, m, templates);
+    for (const auto& arc : m.arcs)
+      if (arc.output == pin.name) add_timing(group, m.cell, arc, templates);
+    cell.groups.push_back(std::move(group));
+  }
+  return cell;
+}
+
+// Text
+
+bool is_number(const std::string& text) {
+  static const std::regex pattern(R"([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)");
+  return std::regex_match(text, pattern);
+}
+
+std::string quoted(const std::string& text) { return "\"" + text + "\""; }
+
+void emit(std::string& out, const LibertyGroup& group, int depth) {
+  std::string indent(static_cast<std::size_t>(depth) * 4, ' ');
+  std::string inner(static_cast<std::size_t>(depth + 1) * 4, ' ');
+
+  std::string args;
+  for (const auto& arg : group.args) args += (args.empty() ? "" : ", ") + quoted(arg);
+  out += fmt::format("{}{} ({}) {{\n", indent, group.type, args);
+
+  for (const auto& attribute : group.attributes) {
+    if (!attribute.complex) {
+      const std::string& value = attribute.values.at(0);
+      out += fmt::format("{}{} : {};\n", inner, attribute.name, is_number(value) ? value : quoted(value));
+      continue;
+    }
+
+    // table data always quoted, one row a line
+    bool table_data = attribute.name == "index_1" || attribute.name == "index_2" || attribute.name == "index_3" ||
+                      attribute.name == "values";
+    std::string separator = table_data ? ", \\\n" + inner + "    " : ", ";
+    std::string values;
+    for (const auto& value : attribute.values) {
+      if (!values.empty()) values += separator;
+      values += table_data || !is_number(value) ? quoted(value) : value;
+    }
+    out += fmt::format("{}{}({});\n", inner, attribute.name, values);
+  }
+
+  for (const auto& child : group.groups) {
+    if (depth == 0 && child.type == "cell") out += "\n";
+    emit(out, child, depth + 1);
+  }
+  out += indent + "}\n";
+}
+
+}  // namespace
+
+std::vector<std::string> expression_names(const std::string& expression) {
+  std::vector<std::string> names;
+  collect_names(*ExpressionParser(expression).parse(), names);
+  return names;
+}
+
+std::string sdf_condition(const std::string& expression) { return sdf_text(*ExpressionParser(expression).parse()); }
+
+std::string delay_template_name(const Table& table) { return "del_1_" + shape_suffix(table); }
+
+std::string power_template_name(const Table& table, bool output) {
+  return (output ? "power_outputs_" : "power_inputs_") + shape_suffix(table);
+}
+
+LibertyGroup cell_library(const LibertyGroup& header, const CellMeasurement& measurement, double area) {
+  Templates templates;
+  LibertyGroup cell = cell_group(header, measurement, area, templates);
+
+  LibertyGroup library = header;
+  for (auto& [name, group] : templates) library.groups.push_back(std::move(group));
+  library.groups.push_back(std::move(cell));
+  return library;
+}
+
+std::string header_comment(const std::string& command, const std::vector<std::string>& notes) {
+  std::vector<std::string> lines = {
+      "Generated by nesa. Do not edit: rebuild it with the command below.",
+      "Command: " + command,
+  };
+  lines.insert(lines.end(), notes.begin(), notes.end());
+  const std::vector<std::string> definitions = {
+      "",
+      "Table values are read from the measurement files named above, which nesa measure writes from its",
+      "ngspice runs. Units, thresholds, slew derate, operating conditions and voltage_map are read from",
+      "the PDK's sky130_fd_sc_hd Liberty of the corner.",
+      "",
+      "Measurement definitions",
+      "Input edge: a straight ramp whose 20 % to 80 % time is the index_1 slew, so the full swing takes",
+      "slew / 0.6. Every measured edge follows the opposite edge in the same side state.",
+      "Delay: from the input crossing input_threshold_pct to the output crossing output_threshold_pct.",
+      "Transition: the output's slew_lower to slew_upper threshold time divided by slew_derate_from_library.",
+      "Load: Cload = index_2, placed as an external capacitor on the output. Note that OpenSTA adds the",
+      "capacitance of every pin on the net to the load, the driver's own included, so at a three-state",
+      "output it looks up the external load plus that output's capacitance.",
+      "three_state_enable: the disabled output is held at the opposite rail by a pull that is released",
+      "shortly before the enabling edge. Before that, the cell was enabled at the opposite level and disabled.",
+      "three_state_disable: the output is tied to VDD/2 through an ammeter. The delay runs from the input",
+      "threshold to the output current falling to 10 % of its enabled value. cell_rise is 0 to Z and",
+      "cell_fall is 1 to Z. The figure does not depend on the load, and the transitions are a scalar 0.",
+      "Pin capacitance: charge into the pin over a full swing divided by VDD, rise and fall, the largest",
+      "over the side states. A three-state output's capacitance is measured with the driver off. Outputs",
+      "that never float carry no capacitance.",
+      "Leakage: power drawn from the supply sources at DC, per input state. cell_leakage_power is the mean.",
+      "Internal power: charge drawn from VPWR over the edge times VDD, less the leakage over the window",
+      "and the load's C VDD^2 share where the supply charges the load. three_state_disable edges give none.",
+      "Timing groups: the group without when takes at every entry the slowest delay over the arc's when",
+      "classes, with that class's transition and internal power. When an arc has more than one class,",
+      "a group with when and sdf_cond follows for each.",
+      "No normalized_driver_waveform or driver_waveform is written, because the ramp is what nesa",
+      "simulates. The kit's wire_load tables and templates are not carried.",
+  };
+  lines.insert(lines.end(), definitions.begin(), definitions.end());
+
+  std::string comment = "/*\n";
+  for (const auto& line : lines) {
+    if (line.find("*/") != std::string::npos) throw std::runtime_error("comment line holds '*/': " + line);
+    comment += line.empty() ? " *\n" : " * " + line + "\n";
+  }
+  return comment + " */\n";
+}
+
+std::string format_liberty(const LibertyGroup& library, const std::string& comment) {
+  std::string out = comment;
+  emit(out, library, 0);
+  return out;
+}
+
+void write_text_file(const std::string& path, const std::string& text) {
+  std::filesystem::path target(path);
+  if (target.has_parent_path()) std::filesystem::create_directories(target.parent_path());
+  std::string temporary = path + ".tmp" + std::to_string(::getpid());
+  {
+    std::ofstream out(temporary, std::ios::binary);
+    if (!out) throw std::runtime_error("cannot write " + temporary);
+    out << text;
+    if (!out.flush()) throw std::runtime_error("cannot write " + temporary);
+  }
+  std::filesystem::rename(temporary, target);
+}
+
+}  // namespace nesa
