@@ -73,7 +73,7 @@ double interpolate(const Table& table, double slew, double load) {
   const auto& axis2 = table.index_2;
   const auto& y = table.values;
 
-  // one point on an axis: constant along it
+  // hold an axis of one point constant
   if (axis1.size() == 1 && axis2.size() == 1) return y[0][0];
   if (axis1.size() == 1) {
     std::size_t j = lower_index(axis2, load);
@@ -86,7 +86,7 @@ double interpolate(const Table& table, double slew, double load) {
     return (1 - d1) * y[i][0] + d1 * y[i + 1][0];
   }
 
-  // bilinear over the enclosing cell, extended past the edges
+  // interpolate over the enclosing cell, extended past the edges
   std::size_t i = lower_index(axis1, slew);
   std::size_t j = lower_index(axis2, load);
   double d1 = fraction(axis1, i, slew);
@@ -174,7 +174,7 @@ ErrorSummary summarize_errors(const std::vector<double>& errors) {
   }
   std::sort(sorted.begin(), sorted.end());
 
-  // linear between order statistics at rank q (n - 1)
+  // interpolate between order statistics at rank q (n - 1)
   auto quantile = [&](double q) {
     double rank = q * static_cast<double>(sorted.size() - 1);
     auto below = static_cast<std::size_t>(std::floor(rank));

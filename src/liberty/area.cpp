@@ -19,7 +19,7 @@ double cell_area(const std::string& cell, const std::string& cells_toml, const C
     throw std::runtime_error(fmt::format("{}: {}", cells_toml, error.description()));
   }
 
-  // own cell
+  // look up an own cell
   if (const auto* entry = cells[cell].as_table()) {
     const auto* node = entry->get("area");
     if (!node) throw std::runtime_error(fmt::format("{}: cell {} has no area", cells_toml, cell));
@@ -29,7 +29,7 @@ double cell_area(const std::string& cell, const std::string& cells_toml, const C
     return *area;
   }
 
-  // kit cell
+  // look up a kit cell
   if (cell.rfind("sky130_fd_sc_hd__", 0) == 0) {
     LibertyGroup kit = read_liberty_cell(corner.kit_liberty, cell);
     const LibertyGroup* group = kit.child("cell", cell);

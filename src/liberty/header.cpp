@@ -102,7 +102,7 @@ LibertyGroup kit_header(const std::string& kit_liberty, const Corner& corner) {
   header.type = "library";
   header.args = {library_name(corner.name)};
 
-  // carried attributes
+  // copy the carried attributes
   for (const auto& name : header_attribute_names()) header.attributes.push_back(required(kit, name, kit_liberty));
   for (const auto& attribute : kit.attributes)
     if (attribute.name == "voltage_map") {
@@ -112,13 +112,13 @@ LibertyGroup kit_header(const std::string& kit_liberty, const Corner& corner) {
       header.attributes.push_back(attribute);
     }
 
-  // units the stored measurements are in
+  // check units of the stored measurements
   check_unit(kit, "time_unit", {"1ns"}, kit_liberty);
   check_unit(kit, "voltage_unit", {"1V"}, kit_liberty);
   check_unit(kit, "capacitive_load_unit", {"1", "pf"}, kit_liberty);
   leakage_unit_nw(kit);
 
-  // the kit file must be the corner's
+  // check that the kit file is the corner's
   const auto& condition_name = required(kit, "default_operating_conditions", kit_liberty).values.at(0);
   const LibertyGroup* conditions = kit.child("operating_conditions", condition_name);
   if (!conditions)
@@ -133,7 +133,7 @@ LibertyGroup kit_header(const std::string& kit_liberty, const Corner& corner) {
               kit_liberty);
   header.groups.push_back(*conditions);
 
-  // supplies the cells name
+  // check the supplies the cells name
   std::map<std::string, double> supplies;
   for (const auto& attribute : header.attributes)
     if (attribute.name == "voltage_map") supplies[attribute.values[0]] = number(attribute, 1, kit_liberty);

@@ -22,7 +22,7 @@ namespace nesa {
 
 namespace {
 
-// Expressions
+// Parse Liberty expressions
 
 struct Expression {
   enum class Kind { Name, Constant, Not, And, Or, Xor } kind = Kind::Name;
@@ -193,7 +193,7 @@ std::string sdf_text(const Expression& node) {
   return {};
 }
 
-// Numbers and attributes
+// Format numbers and attributes
 
 std::string number(double value) {
   if (value == 0) return "0";
@@ -215,7 +215,7 @@ std::string number_list(const std::vector<double>& values) {
   return text;
 }
 
-// Templates and tables
+// Build templates and tables
 
 using Templates = std::map<std::string, LibertyGroup>;
 
@@ -231,7 +231,7 @@ LibertyGroup template_group(const std::string& type, const std::string& name, co
   group.attributes.push_back(simple("variable_1", variable_1));
   if (!table.one_dimensional()) group.attributes.push_back(simple("variable_2", "total_output_net_capacitance"));
 
-  // placeholder indices 1..n, as the kit writes them; every table states its own
+  // use placeholder indices 1..n, as the kit does
   auto placeholder = [](std::size_t count) {
     std::vector<double> points;
     for (std::size_t i = 1; i <= count; ++i) points.push_back(static_cast<double>(i));
@@ -281,7 +281,7 @@ LibertyGroup power_table(const std::string& type, const Table& table, bool outpu
 
 Table scalar(double value) { return Table{{}, {}, {{value}}}; }
 
-// Checks of a measurement
+// Check a measurement
 
 const std::set<std::string> table_names = {"cell_rise", "rise_transition", "cell_fall",
                                            "fall_transition", "rise_power", "fall_power"};
@@ -305,7 +305,7 @@ void check_measurement(const CellMeasurement& m) {
   if (cell.empty()) throw std::runtime_error("measurement without a cell name");
   if (m.pins.empty()) throw std::runtime_error(cell + ": no pins");
 
-  // pins
+  // check pins
   std::set<std::string> inputs, outputs;
   for (const auto& pin : m.pins) {
     if (inputs.count(pin.name) || outputs.count(pin.name)) throw std::runtime_error(fmt::format("{}: pin {} twice", cell, pin.name));
@@ -338,7 +338,7 @@ void check_measurement(const CellMeasurement& m) {
     }
   }
 
-  // leakage
+  // check leakage states
   if (m.leakage.empty()) throw std::runtime_error(cell + ": no leakage states");
   std::set<std::string> states;
   for (const auto& state : m.leakage) {
@@ -348,7 +348,7 @@ void check_measurement(const CellMeasurement& m) {
     if (m.leakage.size() > 1 || !state.when.empty()) check_names(state.when, inputs, cell + " leakage when");
   }
 
-  // arcs
+  // check arcs and their classes
   std::set<std::string> outputs_with_arcs;
   for (const auto& arc : m.arcs) {
     std::string what = fmt::format("{} arc {} -> {} ({}, {})", cell, arc.related_pin, arc.output, arc.timing_type, arc.timing_sense);
@@ -402,7 +402,7 @@ void check_measurement(const CellMeasurement& m) {
     if (!outputs_with_arcs.count(output)) throw std::runtime_error(fmt::format("{}/{}: output without a timing arc", cell, output));
 }
 
-// Cell
+// Build the cell
 
 std::vector<const Table*> tables_of(const ArcMeasurement& arc, const std::string& name) {
   std::vector<const Table*> tables;
@@ -410,7 +410,7 @@ std::vector<const Table*> tables_of(const ArcMeasurement& arc, const std::string
   return tables;
 }
 
-// related_pin, sense, type and the tables of one edge set; the default group takes the worst-of over classes
+// One timing group from a class's tables, or from the worst-of over the classes when tables is null
 LibertyGroup timing_group(const ArcMeasurement& arc, const TableSet* tables, Templates& templates) {
   LibertyGroup timing;
   timing.type = "timing";
@@ -440,11 +440,11 @@ LibertyGroup timing_group(const ArcMeasurement& arc, const TableSet* tables, Tem
 }
 
 void add_timing(LibertyGroup& pin, const std::string& cell, const ArcMeasurement& arc, Templates& templates) {
-  // default arc: worst-of over the when classes
+  // add the default arc
   pin.groups.push_back(timing_group(arc, nullptr, templates));
   if (arc.classes.size() < 2) return;
 
-  // conditional arcs, one per when class
+  // add one conditional arc per when class
   for (const auto& when_class : arc.classes) {
     LibertyGroup timing = timing_group(arc, &when_class.tables, templates);
     std::string when = when_class.when;
@@ -546,7 +546,7 @@ LibertyGroup cell_group(const LibertyGroup& header, const CellMeasurement& m, do
   cell.args = {m.cell};
   cell.attributes.push_back(simple("area", number(area)));
 
-  // leakage per state and its mean
+  // write leakage per state and its mean
   double unit_nw = leakage_unit_nw(header);
   double sum = 0;
   for (const auto& state : m.leakage) {
@@ -560,7 +560,7 @@ LibertyGroup cell_group(const LibertyGroup& header, const CellMeasurement& m, do
   cell.attributes.push_back(
       simple("cell_leakage_power", number(sum / static_cast<double>(m.leakage.size()) / unit_nw)));
 
-  // supplies as the kit names them
+  // add supplies as the kit names them
   cell.groups.push_back(pg_pin("VGND", "primary_ground", "VNB"));
   cell.groups.push_back(pg_pin("VNB", "pwell", nullptr));
   cell.groups.push_back(pg_pin("VPB", "nwell", nullptr));
@@ -572,7 +572,7 @@ LibertyGroup cell_group(const LibertyGroup& header, const CellMeasurement& m, do
     group.args = {pin.name};
     group.attributes.push_back(simple("direction", pin.direction));
 
-    // input pin
+    // write an input pin
     if (pin.direction == "input") {
       add_capacitance(group, pin);
       group.attributes.push_back(simple("related_power_pin", "VPWR"));
@@ -589,7 +589,7 @@ LibertyGroup cell_group(const LibertyGroup& header, const CellMeasurement& m, do
       continue;
     }
 
-    // output pin
+    // write an output pin
     group.attributes.push_back(simple("function", pin.function));
     if (!pin.three_state.empty()) {
       group.attributes.push_back(simple("three_state", pin.three_state));
@@ -606,7 +606,7 @@ LibertyGroup cell_group(const LibertyGroup& header, const CellMeasurement& m, do
   return cell;
 }
 
-// Text
+// Emit Liberty text
 
 bool is_number(const std::string& text) {
   static const std::regex pattern(R"([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)");
@@ -630,7 +630,7 @@ void emit(std::string& out, const LibertyGroup& group, int depth) {
       continue;
     }
 
-    // table data always quoted, one row a line
+    // quote table data, one row a line
     bool table_data = attribute.name == "index_1" || attribute.name == "index_2" || attribute.name == "index_3" ||
                       attribute.name == "values";
     std::string separator = table_data ? ", \\\n" + inner + "    " : ", ";
@@ -683,9 +683,9 @@ std::string header_comment(const std::string& command, const std::vector<std::st
   lines.insert(lines.end(), notes.begin(), notes.end());
   const std::vector<std::string> definitions = {
       "",
-      "Table values are read from the measurement files named above, which nesa measure writes from its",
-      "ngspice runs. Units, thresholds, slew derate, operating conditions and voltage_map are read from",
-      "the PDK's sky130_fd_sc_hd Liberty of the corner.",
+      "Table values are taken from the measurement files that nesa measure writes from its ngspice runs",
+      "(build/meas/CORNER/CELL.json). Units, thresholds, slew derate, operating conditions and voltage_map",
+      "are read from the PDK's sky130_fd_sc_hd Liberty of the corner.",
       "",
       "Measurement definitions",
       "Input edge: a straight ramp whose 20 % to 80 % time is the index_1 slew, so the full swing takes",
