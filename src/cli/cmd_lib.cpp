@@ -50,6 +50,7 @@ void run_lib(const std::string& corner_name, const std::string& out, const std::
   std::printf("nesa lib: %zu measurement files in %s, header from %s\n", inputs.size(),
               relative((fs::path(meas) / corner_name).string()).c_str(), fs::path(corner.kit_liberty).filename().c_str());
 
+  std::vector<std::string> written;
   for (const auto& input : inputs) {
     CellMeasurement measurement = read_measurement(input.string());
     if (measurement.cell != input.stem().string())
@@ -61,15 +62,24 @@ void run_lib(const std::string& corner_name, const std::string& out, const std::
     LibertyGroup library = cell_library(header, measurement, area);
     std::string comment = header_comment(
         command, {fmt::format("Cell {} at corner {}, from {} ({} ngspice runs, definitions version {}).", measurement.cell,
-                              corner_name, relative(input.string()), measurement.runs, measurement.definitions_version)});
+                              corner_name, relative(input.string()), measurement.runs, measurement.definitions_version)},
+        header);
     std::string target = (fs::path(out) / (measurement.cell + ".lib")).string();
     write_text_file(target, format_liberty(library, comment));
+    written.push_back(measurement.cell + ".lib");
 
     std::size_t groups = 0;
     for (const auto& arc : measurement.arcs) groups += arc.classes.size() > 1 ? arc.classes.size() + 1 : 1;
     std::printf("  %-28s %2zu arcs %3zu timing groups -> %s\n", measurement.cell.c_str(), measurement.arcs.size(), groups,
                 relative(target).c_str());
   }
+
+  // name older libraries that nesa merge would also take
+  for (const auto& entry : fs::directory_iterator(out))
+    if (entry.path().extension() == ".lib" &&
+        std::find(written.begin(), written.end(), entry.path().filename().string()) == written.end())
+      std::printf("  note: %s was not written by this run and stays in %s\n", entry.path().filename().c_str(),
+                  relative(out).c_str());
 }
 
 void run_merge(const std::string& corner_name, const std::string& in, const std::string& out) {
@@ -93,7 +103,8 @@ void run_merge(const std::string& corner_name, const std::string& in, const std:
   }
   std::string comment = header_comment(
       command, {fmt::format("Library {}, merged from the {} per-cell libraries in {}.", library_name(corner_name), files.size(),
-                            relative(in))});
+                            relative(in))},
+      merged);
   write_text_file(out, format_liberty(merged, comment));
   std::printf("nesa merge: %zu cells, %zu templates -> %s\n", cells, templates, relative(out).c_str());
 }

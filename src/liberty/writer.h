@@ -15,8 +15,10 @@ LibertyGroup cell_library(const LibertyGroup& header, const CellMeasurement& mea
 // Liberty text of a library group, preceded by the comment
 std::string format_liberty(const LibertyGroup& library, const std::string& comment);
 
-// First lines: generator and command; then the notes; then the measurement definitions
-std::string header_comment(const std::string& command, const std::vector<std::string>& notes);
+// First lines: generator and command; then the notes; then the measurement definitions with the
+// thresholds and slew derate of the library header
+std::string header_comment(const std::string& command, const std::vector<std::string>& notes,
+                           const LibertyGroup& header);
 
 // SDF form of a Liberty boolean expression: "A1&!A2" gives "A1 == 1'b1 && A2 == 1'b0"
 std::string sdf_condition(const std::string& expression);

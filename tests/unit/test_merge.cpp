@@ -41,7 +41,7 @@ nesa::CellMeasurement measurement(const std::string& cell, bool seven_slews) {
 nesa::LibraryFile written(const nesa::CellMeasurement& m, const std::string& origin) {
   auto corner = nesa::corner_by_name("tt");
   auto library = nesa::cell_library(nesa::kit_header(corner), m, 5.0048);
-  std::string text = nesa::format_liberty(library, nesa::header_comment("nesa lib --corner tt --out test", {}));
+  std::string text = nesa::format_liberty(library, nesa::header_comment("nesa lib --corner tt --out test", {}, library));
   return {origin, nesa::parse_liberty(text, origin)};
 }
 
@@ -78,7 +78,7 @@ TEST_CASE("merge: header once, templates unioned, cells sorted", "[merge]") {
         std::vector<std::string>{"power_inputs_7", "power_inputs_9", "power_outputs_7_7", "power_outputs_9_7"});
 
   std::puts("merge: the merged text reads back the same");
-  std::string text = nesa::format_liberty(merged, nesa::header_comment("nesa merge --corner tt", {}));
+  std::string text = nesa::format_liberty(merged, nesa::header_comment("nesa merge --corner tt", {}, merged));
   CHECK(nesa::same_content(nesa::parse_liberty(text, "merged.lib"), merged));
   CHECK(text.find("cell (\"oai21_a\")") < text.find("cell (\"oai21_b\")"));
 }
