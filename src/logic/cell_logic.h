@@ -42,4 +42,7 @@ struct CellLogic {
 // Switch-level discovery; throws NetlistError with device, net and vector named
 CellLogic discover_logic(const Subckt& cell, const DiscoverOptions& options = {});
 
+// An input vector as pin=value pairs in port order (A1=1 A2=0 B1=0)
+std::string describe_vector(const std::vector<std::string>& inputs, std::uint32_t vector);
+
 }  // namespace nesa
