@@ -34,7 +34,8 @@ struct ArcState {
 };
 
 struct WhenClass {
-  std::string when;             // OR of the members' minterms, minimised exactly over the side inputs
+  std::string when;             // OR of the members' minterms, minimised exactly over the side inputs;
+                                // empty when the class holds every side state
   std::vector<int> states;      // indices into Arc::states
   std::string signature;        // the conducting-stack signature shared by the members
 };
