@@ -1,0 +1,10 @@
+* Three-state inverter: Z = !A while EN is high; EN_B comes from an inner inverter
+* Z stack: VPWR - P(A) - P(EN_B) - Z - N(EN) - N(A) - VGND
+.subckt einv A EN VGND VNB VPB VPWR Z
+XPB EN_B EN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XNB EN_B EN VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XPA up A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XPE Z EN_B up VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XNE Z EN down VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XNA down A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends

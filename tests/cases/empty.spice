@@ -1,0 +1,3 @@
+* Empty netlist: comments only, no .subckt
+
+* (nothing follows)

@@ -1,0 +1,6 @@
+* The pull-down device XN2 is gated by net nc, which nothing drives
+.subckt floating_gate A VGND VNB VPB VPWR Y
+XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XN1 Y A mid VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2 mid nc VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends

@@ -1,0 +1,9 @@
+* Two cells in one file: a reader must be told which one
+.subckt inv_a A VGND VNB VPB VPWR Y
+XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends
+.subckt inv_b A VGND VNB VPB VPWR Y
+XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2.0 l=0.15
+XN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
+.ends
