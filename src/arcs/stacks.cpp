@@ -76,4 +76,16 @@ std::string stack_signature(const std::vector<Stack>& rise, const std::vector<St
   return "rise" + join(rise) + " / fall" + join(fall);
 }
 
+DepthRange depth_range(const Arc& arc) {
+  DepthRange range;
+  for (const ArcState& state : arc.states)
+    for (const std::vector<Stack>* stacks : {&state.rise_stacks, &state.fall_stacks}) {
+      if (stacks->empty()) continue;
+      int depth = stacks->front().depth();
+      range.least = range.least == 0 ? depth : std::min(range.least, depth);
+      range.greatest = std::max(range.greatest, depth);
+    }
+  return range;
+}
+
 }  // namespace nesa

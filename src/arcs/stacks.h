@@ -26,4 +26,11 @@ bool stack_before(const Stack& a, const Stack& b);
 // Both edges' stacks as one string (rise XP3 / fall XN1 XN3, XN2 XN3)
 std::string stack_signature(const std::vector<Stack>& rise, const std::vector<Stack>& fall);
 
+// Least and greatest depth of an arc over its states and edges, each taken from the shortest stack
+struct DepthRange {
+  int least = 0;
+  int greatest = 0;
+};
+DepthRange depth_range(const Arc& arc);
+
 }  // namespace nesa

@@ -9,6 +9,7 @@
 #include <nlohmann/json.hpp>
 
 #include "arcs/arcs.h"
+#include "arcs/stacks.h"
 #include "cli/commands.h"
 #include "logic/cell_logic.h"
 #include "netlist/netlist.h"
@@ -72,19 +73,6 @@ std::string joined(const std::vector<std::string>& items, const std::string& sep
 std::string or_dash(const std::string& text) { return text.empty() ? "-" : text; }
 
 int shortest(const std::vector<Stack>& stacks) { return stacks.empty() ? 0 : stacks.front().depth(); }
-
-// Least and greatest depth over every state and edge of an arc (shortest stack of each)
-std::pair<int, int> depth_range(const Arc& arc) {
-  int least = 0, greatest = 0;
-  for (const ArcState& state : arc.states)
-    for (const auto* stacks : {&state.rise_stacks, &state.fall_stacks}) {
-      if (stacks->empty()) continue;
-      int depth = shortest(*stacks);
-      least = least == 0 ? depth : std::min(least, depth);
-      greatest = std::max(greatest, depth);
-    }
-  return {least, greatest};
-}
 
 std::string depth_text(const std::vector<Stack>& stacks) {
   return stacks.empty() ? "-" : std::to_string(shortest(stacks));

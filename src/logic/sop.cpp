@@ -5,7 +5,6 @@
 #include <cctype>
 #include <functional>
 #include <stdexcept>
-#include <unordered_map>
 #include <unordered_set>
 
 #include <fmt/format.h>
@@ -85,46 +84,58 @@ struct CoverSearch {
 
 }  // namespace
 
-std::vector<Cube> prime_implicants(int variables, const std::vector<bool>& on, const std::vector<bool>& dont_care) {
-  check_sizes(variables, on, dont_care);
-  const std::uint32_t full = (1u << variables) - 1;
+namespace {
 
-  std::vector<Cube> current;
-  for (std::uint32_t vector = 0; vector <= full; ++vector)
-    if (on[vector] || dont_care[vector]) current.push_back({vector, full});
+// Primes of table[offset, offset + 2^k) over variables 0..k-1: the primes of the two cofactors on variable
+// k-1, each with its literal, and their pairwise products, less every cube another one contains
+std::vector<Cube> cofactor_primes(const std::vector<bool>& table, std::size_t offset, int k) {
+  const std::size_t size = std::size_t{1} << k;
+  std::size_t ones = 0;
+  for (std::size_t i = 0; i < size; ++i) ones += table[offset + i];
+  if (ones == 0) return {};
+  if (ones == size) return {Cube{0, 0}};
 
-  // merge cubes that differ in one cared-for variable until none merge
+  const std::uint32_t bit = 1u << (k - 1);
+  std::vector<Cube> low = cofactor_primes(table, offset, k - 1);
+  std::vector<Cube> high = cofactor_primes(table, offset + size / 2, k - 1);
+  if (low.size() + high.size() + low.size() * high.size() > implicant_limit)
+    throw std::runtime_error(fmt::format("more than {} implicants over {} variables", implicant_limit, k));
+
+  std::vector<Cube> candidates;
+  std::unordered_set<std::uint64_t> seen;
+  auto add = [&](Cube cube) {
+    if (seen.insert(key_of(cube)).second) candidates.push_back(cube);
+  };
+  for (const Cube& cube : low) add({cube.bits, cube.care | bit});
+  for (const Cube& cube : high) add({cube.bits | bit, cube.care | bit});
+  for (const Cube& a : low)
+    for (const Cube& b : high)
+      if (((a.bits ^ b.bits) & a.care & b.care) == 0) add({a.bits | b.bits, a.care | b.care});
+
+  // keep the cubes no other cube contains, fewest literals first
+  std::sort(candidates.begin(), candidates.end(),
+            [](const Cube& a, const Cube& b) { return a.literals() < b.literals(); });
   std::vector<Cube> primes;
-  while (!current.empty()) {
-    std::unordered_map<std::uint64_t, std::size_t> index;
-    for (std::size_t i = 0; i < current.size(); ++i) index.emplace(key_of(current[i]), i);
-
-    std::vector<char> merged(current.size(), 0);
-    std::vector<Cube> next;
-    std::unordered_set<std::uint64_t> next_keys;
-    for (std::size_t i = 0; i < current.size(); ++i) {
-      const Cube& cube = current[i];
-      for (int v = 0; v < variables; ++v) {
-        std::uint32_t bit = 1u << v;
-        if (!(cube.care & bit) || (cube.bits & bit)) continue;
-        auto partner = index.find(key_of({cube.bits | bit, cube.care}));
-        if (partner == index.end()) continue;
-        merged[i] = merged[partner->second] = 1;
-        Cube joined{cube.bits, cube.care & ~bit};
-        if (next_keys.insert(key_of(joined)).second) next.push_back(joined);
-      }
-    }
-    if (next.size() > implicant_limit)
-      throw std::runtime_error(fmt::format("more than {} implicants over {} variables", implicant_limit, variables));
-
-    for (std::size_t i = 0; i < current.size(); ++i)
-      if (!merged[i]) primes.push_back(current[i]);
-    current = std::move(next);
+  for (const Cube& cube : candidates) {
+    bool contained = std::any_of(primes.begin(), primes.end(), [&](const Cube& wider) {
+      return (wider.care & ~cube.care) == 0 && (cube.bits & wider.care) == wider.bits;
+    });
+    if (!contained) primes.push_back(cube);
   }
   return primes;
 }
 
-std::vector<Cube> minimal_cover(int variables, const std::vector<bool>& on, const std::vector<bool>& dont_care) {
+}  // namespace
+
+std::vector<Cube> prime_implicants(int variables, const std::vector<bool>& on, const std::vector<bool>& dont_care) {
+  check_sizes(variables, on, dont_care);
+  std::vector<bool> table(on.size());
+  for (std::size_t vector = 0; vector < on.size(); ++vector) table[vector] = on[vector] || dont_care[vector];
+  return cofactor_primes(table, 0, variables);
+}
+
+std::vector<Cube> minimal_cover(int variables, const std::vector<bool>& on, const std::vector<bool>& dont_care,
+                                CoverStats* stats, int exact_limit) {
   std::vector<Cube> primes = prime_implicants(variables, on, dont_care);
 
   // rows are the on vectors
@@ -156,7 +167,9 @@ std::vector<Cube> minimal_cover(int variables, const std::vector<bool>& on, cons
     if (useful) candidates.push_back(static_cast<int>(p));
   }
 
-  if (!candidates.empty() && static_cast<int>(candidates.size()) <= exact_cover_limit) {
+  const bool exact = static_cast<int>(candidates.size()) <= exact_limit;
+  if (stats) *stats = {primes.size(), candidates.size(), exact};
+  if (!candidates.empty() && exact) {
     // branch and bound over the rows left
     std::vector<std::vector<int>> choices(rows.size());
     for (std::size_t r = 0; r < rows.size(); ++r)

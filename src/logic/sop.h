@@ -19,14 +19,21 @@ struct Cube {
 // that covers the most uncovered on-set vectors (then fewer literals, then lower index), redundant primes removed
 constexpr int exact_cover_limit = 32;
 
-// Above this many implicants in one merging pass the minimisation stops with an error
+// Above this many candidate implicants in one cofactor step the minimisation stops with an error
 constexpr std::size_t implicant_limit = 1u << 20;
 
 // Prime implicants of on + dont_care (each 2^variables long), variables <= 16
 std::vector<Cube> prime_implicants(int variables, const std::vector<bool>& on, const std::vector<bool>& dont_care);
 
+struct CoverStats {
+  std::size_t primes = 0;      // prime implicants found
+  std::size_t candidates = 0;  // primes left after the essential ones
+  bool exact = true;           // false when the greedy cover was taken
+};
+
 // Fewest terms, then fewest literals, covering every on vector and no off vector; terms in Liberty order
-std::vector<Cube> minimal_cover(int variables, const std::vector<bool>& on, const std::vector<bool>& dont_care);
+std::vector<Cube> minimal_cover(int variables, const std::vector<bool>& on, const std::vector<bool>& dont_care,
+                                CoverStats* stats = nullptr, int exact_limit = exact_cover_limit);
 
 // Liberty text: "(!A1&!A2) | (!B1)"; with bare_single_term a lone term has no parentheses ("A1&!A2");
 // no terms is "0", a term without literals "1"

@@ -149,7 +149,7 @@ File scan(const std::string& text, const std::string& origin) {
         if (equal_nocase(token, "params:")) continue;
         if (is_parameter(token)) {
           std::size_t equals = token.find('=');
-          if (equals == 0 || equals + 1 == token.size())
+          if (equals == 0 || equals + 1 == token.size() || token.find('=', equals + 1) != std::string::npos)
             throw NetlistError(here + "cannot parse parameter '" + token + "'");
           definition.params.emplace_back(to_lower(token.substr(0, equals)), token.substr(equals + 1));
           continue;
@@ -347,7 +347,7 @@ void Expansion::expand(int index, const std::string& prefix, const std::map<std:
       const std::string& token = card.tokens[i];
       if (is_parameter(token)) {
         std::size_t equals = token.find('=');
-        if (equals == 0 || equals + 1 == token.size())
+        if (equals == 0 || equals + 1 == token.size() || token.find('=', equals + 1) != std::string::npos)
           throw NetlistError(here + "cannot parse parameter '" + token + "' of " + name);
         params.emplace_back(to_lower(token.substr(0, equals)), token.substr(equals + 1));
       } else if (!params.empty()) {
@@ -421,9 +421,10 @@ Subckt parse_subckt(const std::string& text, const std::string& origin, const st
   if (cell.empty()) {
     if (file.definitions.size() > 1) {
       std::string names;
-      for (std::size_t i = 0; i < file.definitions.size() && i < 5; ++i) names += " " + file.definitions[i].name;
-      if (file.definitions.size() > 5) names += " ...";
-      throw NetlistError(origin + fmt::format(" holds {} .subckt definitions ({} ); name the cell with --cell",
+      for (std::size_t i = 0; i < file.definitions.size() && i < 5; ++i)
+        names += (i ? ", " : "") + file.definitions[i].name;
+      if (file.definitions.size() > 5) names += ", ...";
+      throw NetlistError(origin + fmt::format(" holds {} .subckt definitions ({}); name the cell with --cell",
                                               file.definitions.size(), names));
     }
     index = 0;
