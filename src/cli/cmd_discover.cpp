@@ -34,8 +34,9 @@ struct Discovered {
 void add_cell_options(CLI::App* command, CellOptions& options) {
   command->add_option("netlist", options.netlist, "SPICE file with the cell's .subckt")->required();
   command->add_option("--cell", options.cell, "The .subckt to read when the file holds several");
-  command->add_option("--power", options.power, "Power port (repeatable; replaces VPWR/VDD)");
-  command->add_option("--ground", options.ground, "Ground port (repeatable; replaces VGND/VSS)");
+  // one port per flag, so a following netlist path is not taken as a second port
+  command->add_option("--power", options.power, "Power port (repeatable; replaces VPWR/VDD)")->allow_extra_args(false);
+  command->add_option("--ground", options.ground, "Ground port (repeatable; replaces VGND/VSS)")->allow_extra_args(false);
   command->add_flag("--allow-weak", options.allow_weak, "Accept outputs and gate nets driven through pass devices");
 }
 
