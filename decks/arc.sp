@@ -15,7 +15,8 @@
 * loads
 {loads}
 
-* The defaults of ngspice 45, written out. Timing accuracy is set by the tran step limit:
-* against reltol=1e-5, trtol=1 and 0.2 ps steps these stay within 0.05 ps on oai21_a.
+* The defaults of ngspice 45, written out. The step limit of each tran (a twentieth of the expected
+* 20-80 % transition) sets the accuracy: on oai21_a B1 at the grid corners and centre, delays and
+* transitions stay within 0.13 % and 0.93 ps of a run with reltol=1e-5, trtol=1 and 0.2 ps steps.
 .options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-14 trtol=7
 .end

@@ -303,7 +303,7 @@ Runner::Verdict Runner::simulate(const ToggleSpec& spec, double period_ns, doubl
   if (!(step_ns > 0) || stop / (step_ns * 1e-9) > limits_.most_time_points)
     throw std::runtime_error(fmt::format("a step limit of {:g} ps over {:g} ns exceeds {:g} time points", step_ns * 1e3,
                                          stop * 1e9, limits_.most_time_points));
-  spice.command(fmt::format("tran {:.6g} {:.6g} 0 {:.6g}", step_ns * 1e-9, stop, step_ns * 1e-9));
+  spice.command(fmt::format("tran {:.10g} {:.10g} 0 {:.10g}", step_ns * 1e-9, stop, step_ns * 1e-9));
 
   Waveform pin{spice.vector("time"), spice.vector(lower(spec.pin)), spec.pin};
   std::vector<Waveform> outputs;
@@ -318,6 +318,10 @@ Runner::Verdict Runner::simulate(const ToggleSpec& spec, double period_ns, doubl
   spice.command("destroy all");
   for (const auto* wave : {&pin, &supply, &into_pin})
     if (wave->value.size() != pin.time.size()) throw std::runtime_error("vector " + wave->name + " is not as long as time");
+  // the last window ends at the last time point, which ngspice places at the stop time up to rounding
+  if (pin.time.empty() || std::fabs(pin.time.back() - stop) > 1e-6 * stop)
+    throw std::runtime_error(fmt::format("the run ended at {:g} s, not at {:g} s", pin.time.empty() ? 0.0 : pin.time.back(), stop));
+  stop = pin.time.back();
 
   bool longer = false;
   double finer = 0;

@@ -52,7 +52,7 @@ struct RunLimits {
   int reruns = 3;                  // longer window or finer step, then the run fails
   int refine_rounds = 3;           // grid refinement rounds
   double settle_fraction = 0.01;   // of vdd, by the start of the next edge
-  double period_multiple = 2;      // period = multiple x (ramp + estimated delay and settling)
+  double period_multiple = 1.5;    // period = multiple x (ramp + estimated delay and settling)
   int steps_per_transition = 20;   // step limit = estimated transition / this
   int least_steps_per_transition = 10;  // fewer steps inside the 20-80 % span reruns finer
   double most_time_points = 5e5;   // stop time / step limit above this fails the run

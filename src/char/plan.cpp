@@ -142,28 +142,39 @@ Refinement refine_grid(const Grid& start, const MeasureBatch& measure, const Bou
     ensure(points);
     result.rounds = round;
 
-    // misses, each added value kept once with its worst figure
+    // misses, each added value kept once with its worst figure. A centre whose cell already gains a
+    // midpoint from an axis check adds nothing of its own: the next round checks the new cells.
     std::map<std::pair<int, double>, Addition> added;
-    for (const auto& check : checks) {
+    auto miss = [&](const Check& check, double& error, double& allowed) {
       const Figures& measured = result.figures.at(check.point);
-      double worst_ratio = 0, worst_error = 0, worst_allowed = 0;
+      double worst_ratio = 0;
       for (std::size_t k = 0; k < width; ++k) {
         double interpolated = 0;
         for (const auto& [point, weight] : check.around) interpolated += weight * result.figures.at(point)[k];
-        double error = interpolated - measured[k];
-        double allowed = half_bound.allowed(measured[k]);
-        if (std::fabs(error) / allowed > worst_ratio) {
-          worst_ratio = std::fabs(error) / allowed;
-          worst_error = error;
-          worst_allowed = allowed;
+        double e = interpolated - measured[k];
+        double a = half_bound.allowed(measured[k]);
+        if (std::fabs(e) / a > worst_ratio) {
+          worst_ratio = std::fabs(e) / a;
+          error = e;
+          allowed = a;
         }
       }
-      if (worst_ratio <= 1) continue;
-      for (const auto& [axis, value] : check.adds) {
-        auto& entry = added[{axis, value}];
-        if (entry.round == 0 || std::fabs(worst_error) / worst_allowed > std::fabs(entry.error_ns) / entry.allowed_ns)
-          entry = {round, axis, value, worst_error, worst_allowed};
-      }
+      return worst_ratio > 1;
+    };
+    auto add = [&](int axis, double value, double error, double allowed) {
+      auto& entry = added[{axis, value}];
+      if (entry.round == 0 || std::fabs(error) / allowed > std::fabs(entry.error_ns) / entry.allowed_ns)
+        entry = {round, axis, value, error, allowed};
+    };
+    for (const auto& check : checks) {
+      double error = 0, allowed = 0;
+      if (check.adds.size() == 1 && miss(check, error, allowed)) add(check.adds[0].first, check.adds[0].second, error, allowed);
+    }
+    for (const auto& check : checks) {
+      double error = 0, allowed = 0;
+      if (check.adds.size() != 2 || !miss(check, error, allowed)) continue;
+      if (added.count(check.adds[0]) || added.count(check.adds[1])) continue;
+      for (const auto& [axis, value] : check.adds) add(axis, value, error, allowed);
     }
     if (added.empty()) break;
 

@@ -68,8 +68,9 @@ struct Refinement {
 
 // Measure the grid, then per round every interval midpoint of each axis at every point of the other
 // and every grid-cell centre; a midpoint whose linear (bilinear at centres) interpolation misses the
-// measured figure by more than the half bound joins its axis (a centre adds both midpoints), the new
-// rows and columns are measured, and the next round checks again, for at most max_rounds rounds
+// measured figure by more than the half bound joins its axis, the new rows and columns are measured,
+// and the next round checks again, for at most max_rounds rounds. A missed centre adds both its
+// midpoints, unless an axis check already adds a midpoint of its cell.
 Refinement refine_grid(const Grid& start, const MeasureBatch& measure, const Bound& half_bound, int max_rounds);
 
 }  // namespace nesa

@@ -28,7 +28,8 @@ const char* sense_name(TimingSense sense) {
   return sense == TimingSense::PositiveUnate ? "positive_unate" : "negative_unate";
 }
 
-// Period and step estimates per state, from the runs it has made
+// Period and step estimates per state, from the runs it has made. Inside the rectangle of the four
+// screening corners the estimate is bilinear over them; elsewhere the nearest run is scaled by load.
 class Estimates {
  public:
   void add(double slew, double load, const ToggleResult& result) {
@@ -47,18 +48,16 @@ class Estimates {
     double settle = 0.05 + 30 * load;
     double transition = 0.005 + 3 * load;
     if (!seen_.empty()) {
-      const Seen* nearest = &seen_.front();
-      double best = std::numeric_limits<double>::infinity();
-      for (const auto& s : seen_) {
-        double distance = std::fabs(std::log(slew / s.slew)) + std::fabs(std::log((load + c0) / (s.load + c0)));
-        if (distance < best) {
-          best = distance;
-          nearest = &s;
-        }
+      auto [s, t] = from_corners(slew, load);
+      if (s > 0) {
+        settle = s;
+        transition = t;
+      } else {
+        const Seen& nearest = closest(slew, load);
+        double ratio = (load + c0) / (nearest.load + c0);
+        settle = nearest.settle * ratio;
+        transition = nearest.transition * ratio;
       }
-      double ratio = (load + c0) / (nearest->load + c0);
-      settle = nearest->settle * ratio;
-      transition = 0.7 * nearest->transition * ratio;
     }
     return {limits.period_multiple * (slew / 0.6 + settle), transition / limits.steps_per_transition};
   }
@@ -68,6 +67,45 @@ class Estimates {
   struct Seen {
     double slew, load, settle, transition;
   };
+
+  const Seen& closest(double slew, double load) const {
+    const Seen* nearest = &seen_.front();
+    double best = std::numeric_limits<double>::infinity();
+    for (const auto& s : seen_) {
+      double distance = std::fabs(std::log(slew / s.slew)) + std::fabs(std::log((load + c0) / (s.load + c0)));
+      if (distance < best) {
+        best = distance;
+        nearest = &s;
+      }
+    }
+    return *nearest;
+  }
+
+  const Seen* at(double slew, double load) const {
+    for (const auto& s : seen_)
+      if (s.slew == slew && s.load == load) return &s;
+    return nullptr;
+  }
+
+  // bilinear settle and transition over the corners of the runs so far; zero outside them
+  std::pair<double, double> from_corners(double slew, double load) const {
+    double s0 = seen_.front().slew, s1 = s0, c_low = seen_.front().load, c_high = c_low;
+    for (const auto& s : seen_) {
+      s0 = std::min(s0, s.slew);
+      s1 = std::max(s1, s.slew);
+      c_low = std::min(c_low, s.load);
+      c_high = std::max(c_high, s.load);
+    }
+    const Seen *a = at(s0, c_low), *b = at(s0, c_high), *c = at(s1, c_low), *d = at(s1, c_high);
+    if (!a || !b || !c || !d || s1 == s0 || c_high == c_low) return {0, 0};
+    if (slew < s0 || slew > s1 || load < c_low || load > c_high) return {0, 0};
+    double u = (slew - s0) / (s1 - s0), v = (load - c_low) / (c_high - c_low);
+    auto mix = [&](double Seen::*field) {
+      return (1 - u) * (1 - v) * a->*field + (1 - u) * v * b->*field + u * (1 - v) * c->*field + u * v * d->*field;
+    };
+    return {mix(&Seen::settle), mix(&Seen::transition)};
+  }
+
   std::vector<Seen> seen_;
 };
 

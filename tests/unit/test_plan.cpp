@@ -80,18 +80,16 @@ TEST_CASE("refinement adds a midpoint just past the half bound and not one just 
     return nesa::refine_grid(nesa::Grid{{0.0, 1.0}, {0.001, 0.002}}, measure, nesa::Bound{}.half(), 1);
   };
 
-  // measured 0.1026 ns: allowed 0.025 x 0.1026 = 2.565 ps, miss 2.6 ps is just past it. The slew
-  // midpoints miss, and so does the centre, which adds the load midpoint as well.
+  // measured 0.1026 ns: allowed 0.025 x 0.1026 = 2.565 ps, miss 2.6 ps is just past it. The centre
+  // misses too, but its cell already gains the slew midpoint, so no load point is added.
   auto past = run_with(0.0026);
-  REQUIRE(past.additions.size() == 2);
+  REQUIRE(past.additions.size() == 1);
   CHECK(past.additions[0].axis == 1);
   CHECK(past.additions[0].value == 0.5);
   CHECK(past.additions[0].error_ns == Approx(-0.0026));
-  CHECK(past.additions[1].axis == 2);
-  CHECK(past.additions[1].value == 0.0015);
   CHECK(past.grid.slews == std::vector<double>{0.0, 0.5, 1.0});
-  CHECK(past.grid.loads == std::vector<double>{0.001, 0.0015, 0.002});
-  CHECK(past.unchecked == 2);
+  CHECK(past.grid.loads == std::vector<double>{0.001, 0.002});
+  CHECK(past.unchecked == 1);
 
   // measured 0.1025 ns: allowed 2.5625 ps, miss 2.5 ps is just inside
   auto inside = run_with(0.0025);
@@ -114,10 +112,27 @@ TEST_CASE("refinement in load and at centres, over rounds", "[plan]") {
   };
   auto refined = nesa::refine_grid(nesa::Grid{{0.01, 0.02}, {0.0, 0.1}}, curved, nesa::Bound{}.half(), 3);
   CHECK(refined.grid.loads == std::vector<double>{0.0, 0.025, 0.05, 0.075, 0.1});
-  // the centres miss with the load midpoints, so each of the two rounds halves the slew intervals too
-  CHECK(refined.grid.slews == std::vector<double>{0.01, 0.0125, 0.015, 0.0175, 0.02});
+  // the centres miss only where their cells already gain a load midpoint
+  CHECK(refined.grid.slews == std::vector<double>{0.01, 0.02});
   CHECK(refined.rounds == 3);
   CHECK(refined.unchecked == 0);
+  CHECK(calls > 1);
+
+  // a twist that only the centre sees: zero on every grid line, so the axis midpoints interpolate
+  // exactly, and 3 ps at the centre, past its 2.5 ps half bound; both midpoints join
+  nesa::MeasureBatch twist = [](const std::vector<nesa::Point>& points) {
+    std::vector<nesa::Figures> figures;
+    for (const auto& [slew, load] : points) {
+      double hat_slew = std::max(0.0, 1 - std::fabs(slew - 0.5) / 0.5);
+      double hat_load = std::max(0.0, 1 - std::fabs(load - 0.5) / 0.5);
+      figures.push_back({0.1 + 0.003 * hat_slew * hat_load});
+    }
+    return figures;
+  };
+  auto centred = nesa::refine_grid(nesa::Grid{{0.0, 1.0}, {0.0, 1.0}}, twist, nesa::Bound{}.half(), 1);
+  REQUIRE(centred.additions.size() == 2);
+  CHECK(centred.grid.slews == std::vector<double>{0.0, 0.5, 1.0});
+  CHECK(centred.grid.loads == std::vector<double>{0.0, 0.5, 1.0});
   // every point is measured once
   CHECK(refined.figures.size() >= refined.grid.slews.size() * refined.grid.loads.size());
 
