@@ -59,6 +59,22 @@ std::vector<std::size_t> slowest_members(const std::vector<EdgeDelays>& members)
   return {chosen.begin(), chosen.end()};
 }
 
+std::size_t index_of_largest(const std::vector<double>& values) {
+  if (values.empty()) throw std::runtime_error("no values to take the largest of");
+  std::size_t best = 0;
+  for (std::size_t i = 1; i < values.size(); ++i)
+    if (values[i] > values[best]) best = i;
+  return best;
+}
+
+double nearest_value(const std::vector<double>& values, double target) {
+  if (values.empty()) throw std::runtime_error("no values to take the nearest of");
+  double best = values.front();
+  for (double value : values)
+    if (std::fabs(value - target) < std::fabs(best - target)) best = value;
+  return best;
+}
+
 double Bound::allowed(double measured) const { return std::max(relative * std::fabs(measured), absolute_ns); }
 
 namespace {
@@ -161,20 +177,20 @@ Refinement refine_grid(const Grid& start, const MeasureBatch& measure, const Bou
       }
       return worst_ratio > 1;
     };
-    auto add = [&](int axis, double value, double error, double allowed) {
+    auto add = [&](int axis, double value, double error, double allowed, bool centre) {
       auto& entry = added[{axis, value}];
       if (entry.round == 0 || std::fabs(error) / allowed > std::fabs(entry.error_ns) / entry.allowed_ns)
-        entry = {round, axis, value, error, allowed};
+        entry = {round, axis, value, error, allowed, centre};
     };
     for (const auto& check : checks) {
       double error = 0, allowed = 0;
-      if (check.adds.size() == 1 && miss(check, error, allowed)) add(check.adds[0].first, check.adds[0].second, error, allowed);
+      if (check.adds.size() == 1 && miss(check, error, allowed)) add(check.adds[0].first, check.adds[0].second, error, allowed, false);
     }
     for (const auto& check : checks) {
       double error = 0, allowed = 0;
       if (check.adds.size() != 2 || !miss(check, error, allowed)) continue;
       if (added.count(check.adds[0]) || added.count(check.adds[1])) continue;
-      for (const auto& [axis, value] : check.adds) add(axis, value, error, allowed);
+      for (const auto& [axis, value] : check.adds) add(axis, value, error, allowed, true);
     }
     if (added.empty()) break;
 

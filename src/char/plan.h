@@ -35,6 +35,12 @@ using EdgeDelays = std::map<std::string, std::vector<double>>;
 // equal delays the earlier member is taken
 std::vector<std::size_t> slowest_members(const std::vector<EdgeDelays>& members);
 
+// Index of the largest value; of equal values the first
+std::size_t index_of_largest(const std::vector<double>& values);
+
+// The value closest to target; of two as close the first
+double nearest_value(const std::vector<double>& values, double target);
+
 // Entry-wise bound on a delay or transition: max(relative x |value|, absolute_ns)
 struct Bound {
   double relative = 0.05;
@@ -56,6 +62,7 @@ struct Addition {
   double value = 0;
   double error_ns = 0;    // interpolated minus measured, of the figure that missed most
   double allowed_ns = 0;  // the half bound it missed
+  bool centre = false;    // found at a grid-cell centre rather than on a grid line
 };
 
 struct Refinement {

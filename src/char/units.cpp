@@ -211,15 +211,16 @@ std::vector<ArcMeasurement> measure_arcs(Runner& runner, Progress& progress) {
 
     // the figures the grid must hold: each class's tables, then the arc's worst-of
     auto entry = [&](const std::vector<std::size_t>& states, const Point& point, Edge edge) {
-      Entry best;
-      bool first = true;
+      std::vector<const EdgeResult*> edges_here;
+      std::vector<double> delays_here;
       for (std::size_t s : states) {
         const auto* e = results.at({s, point}).output_edge(edge);
         if (!e) throw std::runtime_error(fmt::format("{} state {}: no output {}", arc_name, arc.states[s].minterm, edge_name(edge)));
-        if (first || e->delay_ns > best.delay) best = {e->delay_ns, e->transition_ns, e->energy_pj};
-        first = false;
+        edges_here.push_back(e);
+        delays_here.push_back(e->delay_ns);
       }
-      return best;
+      const EdgeResult* slowest_edge = edges_here[index_of_largest(delays_here)];
+      return Entry{slowest_edge->delay_ns, slowest_edge->transition_ns, slowest_edge->energy_pj};
     };
     std::vector<std::size_t> all(full.begin(), full.end());
     MeasureBatch batch = [&](const std::vector<Point>& points) {
@@ -252,7 +253,8 @@ std::vector<ArcMeasurement> measure_arcs(Runner& runner, Progress& progress) {
     for (const auto& addition : refined.additions)
       std::printf("%s: round %d adds %s %.7g (%s missed by %.3g ps, half bound %.3g ps)\n", arc_name.c_str(),
                   addition.round, addition.axis == 1 ? "slew" : "load", addition.value,
-                  addition.axis == 1 ? "slew midpoint" : "load midpoint", addition.error_ns * 1e3,
+                  addition.centre ? "grid-cell centre" : addition.axis == 1 ? "slew midpoint" : "load midpoint",
+                  addition.error_ns * 1e3,
                   addition.allowed_ns * 1e3);
     if (refined.unchecked > 0)
       std::printf("%s: %d points of round %d stay unchecked (round limit %d)\n", arc_name.c_str(), refined.unchecked,
@@ -294,9 +296,7 @@ std::vector<PinMeasurement> measure_pins(Runner& runner, Progress& progress) {
   Grid grid = base_grid(setup.kit_grid);
 
   // capacitance at the grid slew nearest 0.1 ns and the first load
-  double cap_slew = grid.slews.front();
-  for (double slew : grid.slews)
-    if (std::fabs(slew - 0.1) < std::fabs(cap_slew - 0.1)) cap_slew = slew;
+  double cap_slew = nearest_value(grid.slews, 0.1);
   double cap_load = grid.loads.front();
 
   std::vector<PinMeasurement> pins;

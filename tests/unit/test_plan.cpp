@@ -87,6 +87,7 @@ TEST_CASE("refinement adds a midpoint just past the half bound and not one just 
   CHECK(past.additions[0].axis == 1);
   CHECK(past.additions[0].value == 0.5);
   CHECK(past.additions[0].error_ns == Approx(-0.0026));
+  CHECK_FALSE(past.additions[0].centre);
   CHECK(past.grid.slews == std::vector<double>{0.0, 0.5, 1.0});
   CHECK(past.grid.loads == std::vector<double>{0.001, 0.002});
   CHECK(past.unchecked == 1);
@@ -131,6 +132,7 @@ TEST_CASE("refinement in load and at centres, over rounds", "[plan]") {
   };
   auto centred = nesa::refine_grid(nesa::Grid{{0.0, 1.0}, {0.0, 1.0}}, twist, nesa::Bound{}.half(), 1);
   REQUIRE(centred.additions.size() == 2);
+  CHECK(centred.additions[0].centre);
   CHECK(centred.grid.slews == std::vector<double>{0.0, 0.5, 1.0});
   CHECK(centred.grid.loads == std::vector<double>{0.0, 0.5, 1.0});
   // every point is measured once
@@ -143,4 +145,18 @@ TEST_CASE("refinement in load and at centres, over rounds", "[plan]") {
     return figures;
   };
   CHECK_THROWS(nesa::refine_grid(nesa::Grid{{0.01, 0.02}, {0.0, 0.1}}, ragged, nesa::Bound{}.half(), 1));
+}
+
+TEST_CASE("largest and nearest pick by value in either order", "[plan]") {
+  std::puts("plan: largest of unequal values, nearest slew to 0.1 ns");
+  CHECK(nesa::index_of_largest({0.20, 0.21}) == 1);
+  CHECK(nesa::index_of_largest({0.21, 0.20}) == 0);
+  CHECK(nesa::index_of_largest({0.2, 0.2}) == 0);
+  CHECK(nesa::index_of_largest({-0.3, -0.1, -0.2}) == 1);
+  CHECK_THROWS(nesa::index_of_largest({}));
+  CHECK(nesa::nearest_value({0.0531329, 0.122474}, 0.1) == 0.122474);
+  CHECK(nesa::nearest_value({0.122474, 0.0531329}, 0.1) == 0.122474);
+  CHECK(nesa::nearest_value({0.25, 0.75}, 0.5) == 0.25);
+  CHECK(nesa::nearest_value({0.75, 0.25}, 0.5) == 0.75);
+  CHECK_THROWS(nesa::nearest_value({}, 0.1));
 }
