@@ -102,7 +102,7 @@ Stimulus toggle_stimulus(const DeckCell& cell, double vdd, const ToggleSpec& spe
   if (!(spec.slew_ns > 0) || !(period_ns > spec.slew_ns / 0.6))
     throw std::runtime_error(fmt::format("{} {}: slew {:g} ns does not fit a period of {:g} ns", cell.subckt, spec.pin,
                                          spec.slew_ns, period_ns));
-  // a straight ramp whose 20-80 % time is the slew
+  // stretch the ramp to slew / 0.6
   double ramp = spec.slew_ns / 0.6 * 1e-9;
   ToggleTimes t = toggle_times(period_ns);
   int bit = index_of(cell.inputs, spec.pin, cell.subckt);
@@ -207,7 +207,7 @@ Runner::Runner(const CellSetup& setup, DeckKind kind, Cache& cache, std::string 
   deck_ = deck_cell(setup);
   template_text_ = read_template(kind);
 
-  // what decides every run of this deck, by content
+  // hash what decides every run of this deck
   KeyBuilder key;
   key.add("definitions", definitions_version);
   key.add("ngspice", ngspice_build_id());
@@ -290,7 +290,7 @@ Runner::Verdict Runner::simulate(const ToggleSpec& spec, double period_ns, doubl
   std::uint32_t low = spec.vector & ~(1u << bit);
   std::uint32_t high = low | (1u << bit);
 
-  // steady supply currents first: they alter the sources too
+  // Take the steady supply currents first, because their operating points alter the sources too.
   double steady_low = steady_supply_current(low);
   double steady_high = steady_supply_current(high);
 
@@ -299,7 +299,7 @@ Runner::Verdict Runner::simulate(const ToggleSpec& spec, double period_ns, doubl
   for (const auto& command : alter_commands(kind_, deck_, stimulus)) spice.command(command);
   ToggleTimes times = toggle_times(period_ns);
   double t2 = times.first, t3 = times.second, stop = times.stop;
-  // ngspice takes a tiny step limit as given and would run for hours
+  // Refuse a step limit that gives too many time points. ngspice takes it as given and would run for hours.
   if (!(step_ns > 0) || stop / (step_ns * 1e-9) > limits_.most_time_points)
     throw std::runtime_error(fmt::format("a step limit of {:g} ps over {:g} ns exceeds {:g} time points", step_ns * 1e3,
                                          stop * 1e9, limits_.most_time_points));
@@ -339,7 +339,7 @@ Runner::Verdict Runner::simulate(const ToggleSpec& spec, double period_ns, doubl
     }
   };
 
-  // the history edge settles before the first measured edge
+  // check that the history edge settled
   settled(high, t2, "before the first measured edge");
 
   int measured = -1;
@@ -361,7 +361,7 @@ Runner::Verdict Runner::simulate(const ToggleSpec& spec, double period_ns, doubl
     double input_cross = crossing(pin, in_level, edge.input, start);
     double split = input_cross;
 
-    // loads the supply charges on this edge
+    // sum the loads the supply charges
     double load_share = 0;
     for (std::size_t o = 0; o < outputs.size(); ++o) {
       Level from = level_of(setup_.logic, o, before), to = level_of(setup_.logic, o, after);
@@ -385,7 +385,7 @@ Runner::Verdict Runner::simulate(const ToggleSpec& spec, double period_ns, doubl
           edge.transition_ns = transition(out, edge.output, start, vdd, thresholds) * 1e9;
           split = output_cross;
 
-          // the 20-80 % span needs enough time points for linear interpolation
+          // count time steps across the 20-80 % span
           double lower_level = vdd * (edge.output == Edge::Rise ? thresholds.slew_lower_rise : thresholds.slew_lower_fall);
           double upper_level = vdd * (edge.output == Edge::Rise ? thresholds.slew_upper_rise : thresholds.slew_upper_fall);
           double first = crossing(out, edge.output == Edge::Rise ? lower_level : upper_level, edge.output, start);
@@ -494,7 +494,7 @@ double Runner::leakage_nw(std::uint32_t vector) {
   try {
     for (const auto& command : alter_commands(kind_, deck_, levels)) spice.command(command);
     spice.command("op");
-    // power delivered by every source: -V x I, with I flowing into the + terminal
+    // sum -V x I over every source (the branch current flows into the + terminal)
     for (const auto& port : deck_.power) power -= setup_.corner.vdd * spice.vector(supply_name(port) + "#branch").at(0);
     for (const auto& [pin, volts] : levels.dc) power -= volts * spice.vector(source_name(pin) + "#branch").at(0);
     spice.command("destroy all");

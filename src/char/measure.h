@@ -24,7 +24,7 @@
 
 namespace nesa {
 
-// Raised with every change to what a run measures or how; part of every cache key
+// Raised with every change to what a run measures or how, and part of every cache key
 constexpr int definitions_version = 1;
 
 // Everything about a cell that the measurement needs
@@ -63,7 +63,7 @@ struct RunLimits {
 struct ToggleSpec {
   std::string pin;
   std::uint32_t vector = 0;  // input vector with pin low
-  std::string output;        // output carrying the load; empty: every output at base_load_pf
+  std::string output;        // output carrying the load (none: every output at base_load_pf)
   double slew_ns = 0;        // 20-80 % time of the ramp
   double load_pf = 0;
   double base_load_pf = 0;   // load of the other outputs
@@ -100,7 +100,7 @@ struct ToggleResult {
   int reruns = 0;
   bool cached = false;
 
-  // The measured edge whose output moves in the given direction; nullptr when none does
+  // The measured edge whose output moves in the given direction, or nullptr
   const EdgeResult* output_edge(Edge output) const;
 };
 
@@ -139,7 +139,7 @@ class Progress {
 };
 
 // Runs of one deck kind of one cell. The deck is loaded into the session at the first run that the
-// cache does not hold; every later run alters sources and loads.
+// cache does not hold, and every later run alters sources and loads.
 class Runner {
  public:
   Runner(const CellSetup& setup, DeckKind kind, Cache& cache, std::string run_dir, RunLimits limits = {});

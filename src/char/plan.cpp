@@ -125,7 +125,7 @@ Refinement refine_grid(const Grid& start, const MeasureBatch& measure, const Bou
     const auto& slews = result.grid.slews;
     const auto& loads = result.grid.loads;
 
-    // midpoints of each axis at every point of the other, then centres
+    // list axis midpoints, then centres
     std::vector<Check> checks;
     for (std::size_t i = 0; i + 1 < slews.size(); ++i) {
       double middle = round_index((slews[i] + slews[i + 1]) / 2);
@@ -158,8 +158,8 @@ Refinement refine_grid(const Grid& start, const MeasureBatch& measure, const Bou
     ensure(points);
     result.rounds = round;
 
-    // misses, each added value kept once with its worst figure. A centre whose cell already gains a
-    // midpoint from an axis check adds nothing of its own: the next round checks the new cells.
+    // Keep each added value once, with its worst figure. A centre adds nothing of its own when an axis
+    // check already splits its cell, and the next round checks the new cells.
     std::map<std::pair<int, double>, Addition> added;
     auto miss = [&](const Check& check, double& error, double& allowed) {
       const Figures& measured = result.figures.at(check.point);

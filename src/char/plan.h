@@ -31,14 +31,14 @@ std::vector<std::pair<double, double>> screen_points(const Grid& grid);
 // Screen delays of one state, by output edge ("rise", "fall"), one value per screening point
 using EdgeDelays = std::map<std::string, std::vector<double>>;
 
-// Members that are slowest at some screening point for some output edge, in member order; of
+// Members that are slowest at some screening point for some output edge, in member order. Of
 // equal delays the earlier member is taken
 std::vector<std::size_t> slowest_members(const std::vector<EdgeDelays>& members);
 
-// Index of the largest value; of equal values the first
+// Index of the largest value (the first of equal ones)
 std::size_t index_of_largest(const std::vector<double>& values);
 
-// The value closest to target; of two as close the first
+// The value closest to target (the first of two as close)
 double nearest_value(const std::vector<double>& values, double target);
 
 // Entry-wise bound on a delay or transition: max(relative x |value|, absolute_ns)
@@ -74,7 +74,7 @@ struct Refinement {
 };
 
 // Measure the grid, then per round every interval midpoint of each axis at every point of the other
-// and every grid-cell centre; a midpoint whose linear (bilinear at centres) interpolation misses the
+// and every grid-cell centre. A midpoint whose linear (bilinear at centres) interpolation misses the
 // measured figure by more than the half bound joins its axis, the new rows and columns are measured,
 // and the next round checks again, for at most max_rounds rounds. A missed centre adds both its
 // midpoints, unless an axis check already adds a midpoint of its cell.

@@ -29,7 +29,7 @@ const char* sense_name(TimingSense sense) {
 }
 
 // Period and step estimates per state, from the runs it has made. Inside the rectangle of the four
-// screening corners the estimate is bilinear over them; elsewhere the nearest run is scaled by load.
+// screening corners the estimate is bilinear over them. Elsewhere the nearest run is scaled by load.
 class Estimates {
  public:
   void add(double slew, double load, const ToggleResult& result) {
@@ -87,7 +87,7 @@ class Estimates {
     return nullptr;
   }
 
-  // bilinear settle and transition over the corners of the runs so far; zero outside them
+  // interpolate settle and transition over the corners of the runs so far (zero outside them)
   std::pair<double, double> from_corners(double slew, double load) const {
     double s0 = seen_.front().slew, s1 = s0, c_low = seen_.front().load, c_high = c_low;
     for (const auto& s : seen_) {
@@ -182,7 +182,7 @@ std::vector<ArcMeasurement> measure_arcs(Runner& runner, Progress& progress) {
       am.screen.push_back({arc.states[s].minterm, arc.states[s].when_class, delays[s]});
     }
 
-    // slowest members of each class
+    // find the slowest members of each class
     std::vector<std::vector<std::size_t>> slowest(arc.classes.size());
     std::set<std::size_t> full;
     for (std::size_t c = 0; c < arc.classes.size(); ++c) {
@@ -209,7 +209,7 @@ std::vector<ArcMeasurement> measure_arcs(Runner& runner, Progress& progress) {
     for (Edge edge : {Edge::Rise, Edge::Fall})
       if (delays.front().count(edge_name(edge))) edges.push_back(edge);
 
-    // the figures the grid must hold: each class's tables, then the arc's worst-of
+    // collect each class's figures, then the arc's worst-of
     auto entry = [&](const std::vector<std::size_t>& states, const Point& point, Edge edge) {
       std::vector<const EdgeResult*> edges_here;
       std::vector<double> delays_here;
@@ -261,7 +261,7 @@ std::vector<ArcMeasurement> measure_arcs(Runner& runner, Progress& progress) {
                   refined.rounds, limits.refine_rounds);
     std::fflush(stdout);
 
-    // class tables on the refined grid, entry by entry from the slowest member
+    // fill class tables from the slowest member of each entry
     for (std::size_t c = 0; c < arc.classes.size(); ++c) {
       ClassMeasurement cm;
       cm.when = arc.classes[c].when;
@@ -295,7 +295,7 @@ std::vector<PinMeasurement> measure_pins(Runner& runner, Progress& progress) {
   const double vdd = setup.corner.vdd;
   Grid grid = base_grid(setup.kit_grid);
 
-  // capacitance at the grid slew nearest 0.1 ns and the first load
+  // measure capacitance at the slew nearest 0.1 ns and the first load
   double cap_slew = nearest_value(grid.slews, 0.1);
   double cap_load = grid.loads.front();
 
@@ -313,7 +313,7 @@ std::vector<PinMeasurement> measure_pins(Runner& runner, Progress& progress) {
     if (input == logic.inputs.end()) continue;
     std::size_t bit = static_cast<std::size_t>(input - logic.inputs.begin());
 
-    // side states, and those in which no output moves
+    // list side states and the quiet ones
     std::vector<std::uint32_t> states, quiet;
     for (std::uint32_t vector = 0; vector < (1u << logic.inputs.size()); ++vector) {
       if ((vector >> bit) & 1u) continue;
@@ -337,7 +337,7 @@ std::vector<PinMeasurement> measure_pins(Runner& runner, Progress& progress) {
       spec.vector = vector;
       spec.slew_ns = slew;
       spec.base_load_pf = cap_load;
-      // no output moves in a quiet state, so the ramp sets the step; elsewhere the output's first guess
+      // No output moves in a quiet state, so the ramp sets the step. Elsewhere the output's first guess does.
       bool still = std::find(quiet.begin(), quiet.end(), vector) != quiet.end();
       double ramp = slew / 0.6;
       spec.period_ns = runner.limits().period_multiple * (ramp + 0.05 + 30 * cap_load);
@@ -358,7 +358,7 @@ std::vector<PinMeasurement> measure_pins(Runner& runner, Progress& progress) {
       }
     }
 
-    // internal power of edges that move no output, the mean over such states
+    // average the power of quiet edges
     if (!quiet.empty()) {
       Table rise{grid.slews, {}, {}}, fall{grid.slews, {}, {}};
       for (double slew : grid.slews) {

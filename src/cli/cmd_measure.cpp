@@ -89,7 +89,7 @@ std::vector<Prepared> prepare(const MeasureOptions& options) {
   Corner corner = corner_by_name(options.corner);
   std::vector<std::string> models = model_lines(corner);
 
-  // the cells: one per file, or the named cells of one library file
+  // read one cell per file, or the named cells of one library file
   std::vector<std::pair<std::string, std::string>> wanted;
   if (options.cells.empty()) {
     for (const auto& netlist : options.netlists) wanted.push_back({netlist, ""});
@@ -195,7 +195,7 @@ void run_measure(const MeasureOptions& options) {
   fs::path work = out.has_parent_path() ? out.parent_path() : fs::path(".");
   fs::path run_root = work / "run", cache_folder = work / "cache";
 
-  // units in command order, this shard's share, largest first
+  // take this shard's units, largest first
   std::vector<Unit> units;
   for (std::size_t c = 0; c < cells.size(); ++c)
     for (DeckKind kind : {DeckKind::Arc, DeckKind::Capacitance, DeckKind::Leakage})

@@ -53,7 +53,7 @@ std::vector<std::string> include_closure(const std::string& path) {
     if (!in) throw std::runtime_error("cannot read " + file + (files.empty() ? "" : ", included from " + files.front()));
     files.push_back(file);
 
-    // .include NAME, .inc NAME, .lib NAME SECTION; names relative to the including file
+    // follow .include, .inc and .lib cards relative to the including file
     std::vector<std::string> found;
     for (std::string line; std::getline(in, line);) {
       std::istringstream words(line);
@@ -64,7 +64,7 @@ std::vector<std::string> include_closure(const std::string& path) {
       if (!(words >> name)) continue;
       if (name.size() >= 2 && (name.front() == '"' || name.front() == '\'')) name = name.substr(1, name.size() - 2);
       std::string rest;
-      // a .lib card with one word is a section header inside a library file
+      // skip section headers (.lib NAME)
       if (card == ".lib" && !(words >> rest)) continue;
       fs::path target = fs::path(name).is_absolute() ? fs::path(name) : fs::path(file).parent_path() / name;
       found.push_back(fs::weakly_canonical(target).string());

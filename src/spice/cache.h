@@ -14,7 +14,7 @@ std::string sha256_hex(const std::string& data);
 // SHA-256 of a file's content, computed once per process and path
 std::string file_digest(const std::string& path);
 
-// The files a SPICE file pulls in through .include, .inc and .lib, itself first; a missing file throws
+// The files a SPICE file pulls in through .include, .inc and .lib, itself first. A missing file throws.
 std::vector<std::string> include_closure(const std::string& path);
 
 // Digest of the libngspice file this process has loaded, once per process

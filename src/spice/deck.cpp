@@ -30,7 +30,7 @@ std::string join(const std::vector<std::string>& items, const char* separator) {
   return text;
 }
 
-// every port has exactly one role
+// Check that every port has one role
 void check_roles(const DeckCell& cell) {
   std::map<std::string, int> roles;
   for (const auto* group : {&cell.inputs, &cell.outputs, &cell.power, &cell.ground})

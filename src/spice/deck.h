@@ -40,7 +40,7 @@ struct Stimulus {
 std::string template_path(DeckKind kind);
 std::string read_template(DeckKind kind);
 
-// Replace every {name}; an unknown or unused name, or a brace left over, throws naming origin
+// Replace every {name}. An unknown or unused name, or a brace left over, throws naming origin.
 std::string fill_template(const std::string& text, const std::map<std::string, std::string>& values,
                           const std::string& origin);
 

@@ -22,10 +22,10 @@ class Session {
   Session(const Session&) = delete;
   Session& operator=(const Session&) = delete;
 
-  // Load a deck by lines (title first, .end last); a session takes exactly one deck
+  // Load a deck by lines (title first, .end last), exactly one per session
   void load(const std::vector<std::string>& lines, const std::string& name);
 
-  // Run a command; tran, op and the like mark the plot readable only when they end without error
+  // Run a command. An analysis (tran, op) leaves its vectors readable only when it ends without error.
   void command(const std::string& line);
 
   // A vector of the last analysis (node name, or source#branch)

@@ -36,7 +36,7 @@ double crossing(const Waveform& wave, double level, Edge direction, double after
   if (i == t.size())
     throw WaveformError(fmt::format("waveform {} ends at {:g} s, before {:g} s", wave.name, t.back(), after));
 
-  // start the search at the value the waveform has at time after
+  // start from the interpolated value at time after
   double previous_time = after;
   double previous_value = i == 0 ? v[0] : interpolate(t[i - 1], v[i - 1], t[i], v[i], after);
   for (; i < t.size(); ++i) {
@@ -93,7 +93,7 @@ double integrate(const Waveform& wave, double t0, double t1) {
   const auto& t = wave.time;
   const auto& v = wave.value;
 
-  // trapezoids over the points strictly inside the window, plus the two end pieces
+  // sum trapezoids, end pieces included
   double sum = 0;
   double previous_time = t0;
   double previous_value = start;

@@ -37,7 +37,7 @@ struct Waveform {
 };
 
 // First crossing of level in the given direction at or after time after, by linear
-// interpolation between time points; throws WaveformError when there is none
+// interpolation between time points. Throws WaveformError when there is none.
 double crossing(const Waveform& wave, double level, Edge direction, double after);
 
 // Value at time t by linear interpolation (t inside the waveform)

@@ -57,7 +57,7 @@ inline nesa::ArcState state(unsigned vector, const std::string& minterm, int whe
   return s;
 }
 
-// A1: !A2&B1; A2: !A1&B1; B1: !A1&A2, A1&!A2, A1&A2, each state its own class
+// Arcs A1 (!A2&B1), A2 (!A1&B1) and B1 (!A1&A2, A1&!A2, A1&A2), each state its own class
 inline std::vector<nesa::Arc> arcs() {
   auto arc = [](const char* pin) {
     nesa::Arc a;

@@ -120,7 +120,7 @@ TEST_CASE("refinement in load and at centres, over rounds", "[plan]") {
   CHECK(calls > 1);
 
   // a twist that only the centre sees: zero on every grid line, so the axis midpoints interpolate
-  // exactly, and 3 ps at the centre, past its 2.5 ps half bound; both midpoints join
+  // exactly, and 3 ps at the centre, past its 2.5 ps half bound, so both midpoints join
   nesa::MeasureBatch twist = [](const std::vector<nesa::Point>& points) {
     std::vector<nesa::Figures> figures;
     for (const auto& [slew, load] : points) {

@@ -28,7 +28,7 @@ fs::path fresh_folder(const std::string& name) {
   return folder;
 }
 
-// .meas results of a batch run, by name; a missing tool or a failed run fails the test
+// .meas results of a batch run by name (a missing tool or a failed run fails the test)
 std::map<std::string, double> run_plain_deck(const fs::path& deck) {
   std::string command = fmt::format("ngspice -n -b '{}' 2>&1", deck.string());
   FILE* pipe = ::popen(command.c_str(), "r");
@@ -137,7 +137,7 @@ TEST_CASE("a garbled deck fails loudly", "[session][spice]") {
     CHECK_THROWS(session.load({"* no end", "R1 a 0 1k"}, "no end"));
   }
   {
-    // a run that ngspice aborts leaves no vector to read; V2 fights V1 once V1 leaves 1 V
+    // check that an aborted run leaves no vector to read (V2 fights V1 once V1 leaves 1 V)
     nesa::Session session;
     session.load({"* fight", "V1 a 0 PWL(0 1 1n 1.8)", "V2 c 0 1", "R1 a b 1k", "C1 b 0 1p", "S1 a c a 0 sw", ".model sw sw vt=1.5 ron=0 roff=1g", ".end"}, "fight");
     session.command("tran 10p 0.5n");
