@@ -12,7 +12,7 @@ NESA := $(BUILD)/nesa
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.spice))))
 NETLISTS := $(addprefix cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps nesa test lib check signoff clean
+.PHONY: all deps nesa test lib check signoff doc clean
 
 all: lib
 
@@ -38,6 +38,10 @@ signoff:
 	signoff run signoff/nesa.toml
 
 check: test lib signoff
+
+# reports in doc/ made from the measurements
+doc:
+	python3 scripts/arrangement.py $(BUILD)/meas/$(CORNER) > doc/arrangement.rst
 
 clean:
 	rm -rf $(BUILD)

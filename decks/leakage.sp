@@ -12,6 +12,7 @@
 
 {instance}
 
-* Supply currents of oai21_a are a few pA, and abstol=1e-15 with reltol=1e-6 moved them by less than 0.1 %.
-.options reltol=1e-3 abstol=1e-12 vntol=1e-6
+* gmin is lowered from 1e-12 so that its conductance across every junction does not make up the
+* leakage: at 1e-12 it gave about 98 % of the supply current of oai21_a.
+.options reltol=1e-3 abstol=1e-15 vntol=1e-6 gmin=1e-15
 .end

@@ -8,3 +8,25 @@ These files are written for nesa's unit tests. None of them is a measurement.
 | oai21_a_meas.py | writes meas/tt/oai21_a.json (`python3 tests/cases/oai21_a_meas.py` from the project folder) |
 | meas_ragged/tt/oai21_a.json | hand-written measurement whose B1 cell_fall table has a short row, which must be refused |
 | cells_no_area.toml | an own cell listed without its area, which `nesa lib` must refuse |
+| bridge.spice | Y = !(A&B | C&D | A&E&D | C&E&B) with a five-device bridge in each plane |
+| einv.spice | Three-state inverter: Z = !A while EN is high; EN_B comes from an inner inverter |
+| empty.spice | Empty netlist: comments only, no .subckt |
+| fight.spice | Y is pulled up while B is low and pulled down while A is high: A=1 B=0 is a fight |
+| floating_enable.spice | An inner three-state inverter drives the gates of the output inverter: t is Z while EN is low |
+| floating_gate.spice | The pull-down device XN2 is gated by net nc, which nothing drives |
+| garbled.spice | Garbled netlist: the width of XN1 has no value |
+| hierarchy.spice | AND2 as a NAND2 instance driving an inverter instance; the nand's stack node is internal |
+| latch.spice | Cross-coupled NAND2 pair (SR latch) on inner nets state and state_b, buffered to Q by an inverter |
+| multi.spice | Two cells in one file: a reader must be told which one |
+| nor16.spice | NOR16: 16 parallel NMOS to VGND, 16 series PMOS from VPWR |
+| nor17.spice | NOR17: 17 parallel NMOS to VGND, 17 series PMOS from VPWR |
+| output_to_gate.spice | Output Y also drives the gate of a second inverter, so the port is both an input and an output |
+| own_rails.spice | NAND2 on rails with names of its own: PWR and GND must be named with --power and --ground |
+| pass_nmos.spice | Inverter passed to Y through an NMOS gated by EN: Y reaches 1 only through the NMOS |
+| resistor.spice | An element that is not a transistor |
+| sizes.spice | Sizes at and just past the bins of the models (nfet_01v8: W 0.42 to 1010 um, L 0.15 to 20.2 um) |
+| truncated.spice | Truncated netlist: the file ends before .ends |
+| units.spice | Reader syntax: kit-style sizes, continuation lines, end-of-line comments, mixed case |
+| vdd_vss.spice | Inverter on VDD and VSS, wells tied to the rails |
+| xnor2.spice | Two-stage XNOR2: input inverters, then Y = !((A&BN) \| (AN&B)); A and B are non-unate |
+| oai21_a_b1_plain.sp | oai21_a, B1 toggling with A1 high and A2 low: plain ngspice deck with .meas |
