@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan of nesa was reviewed once before it was built, by three reviewers who
-had the requirements and the plan. Each hunted one kind of failure: ordinary
-operation, limits and errors, and budgets. The table keeps each finding with
+The plan of nesa had one round of design review before it was built. Three
+reviewers, who had the requirements and the plan, each hunted one kind of
+failure: ordinary operation, limits and errors, and budgets. Nothing was
+simulated in that round. The table keeps each finding with
 its fix and the test or run that covers it. A finding whose fix belongs to a
 part not built yet is marked open, with that part named; the part stands on
 ``signoff/pending``.

@@ -153,3 +153,64 @@ TEST_CASE("a garbled deck fails loudly", "[session][spice]") {
     CHECK_THROWS_AS(nesa::Session(), nesa::SpiceError);
   }
 }
+
+TEST_CASE("supply and pin charge of a session run agree with a plain ngspice deck", "[session][spice][energy]") {
+  std::puts("session: oai21_a B1 charges and internal energy, state A1&!A2, 3 ns period, against ngspice -b");
+  fs::path folder = fresh_folder("session_energy");
+  const char* pdk = std::getenv("PDK_ROOT");
+  REQUIRE(pdk);
+
+  std::string text = oai21::read_text(NESA_TEST_ROOT "/tests/cases/oai21_a_b1_energy.sp");
+  REQUIRE_FALSE(text.empty());
+  text = std::regex_replace(text, std::regex("@PDK_ROOT@"), pdk);
+  text = std::regex_replace(text, std::regex("@PROJECT@"), NESA_TEST_ROOT);
+  std::ofstream(folder / "energy.sp") << text;
+  auto plain = run_plain_deck(folder / "energy.sp");
+  for (const char* name : {"power_fall", "well_fall", "pin_fall", "power_rise", "well_rise", "pin_rise"})
+    REQUIRE(plain.count(name));
+
+  nesa::CellSetup setup;
+  setup.name = "oai21_a";
+  setup.netlist = NESA_TEST_ROOT "/cells/oai21_a.spice";
+  setup.subckt = oai21::subckt(setup.netlist, "oai21_a");
+  setup.logic = oai21::logic("oai21_a");
+  setup.corner = nesa::corner_by_name("tt");
+  setup.models = nesa::model_lines(setup.corner);
+  auto kit = nesa::read_liberty_cell(setup.corner.kit_liberty, "sky130_fd_sc_hd__o21ai_1");
+  setup.thresholds = nesa::thresholds_from_liberty(kit, setup.corner.kit_liberty);
+
+  nesa::Cache cache((folder / "cache").string());
+  nesa::Runner runner(setup, nesa::DeckKind::Arc, cache, (folder / "run").string());
+  nesa::ToggleSpec spec;
+  spec.pin = "B1";
+  spec.vector = 0b001;
+  spec.output = "Y";
+  spec.slew_ns = 0.122474;
+  spec.load_pf = 0.0063473;
+  spec.base_load_pf = 0.0005;
+  spec.period_ns = 3;
+  spec.step_ns = 0.002;
+  auto result = runner.toggle(spec, "oai21_a Y<-B1 state A1&!A2");
+  REQUIRE(result.period_ns == 3);
+
+  // source currents flow into the + node, so the charge a source delivers is minus its integral
+  const double vdd = 1.8;
+  for (const auto& edge : result.edges) {
+    bool falls = edge.input == nesa::Edge::Fall;
+    std::string suffix = falls ? "_fall" : "_rise";
+    double supply = -(plain.at("power" + suffix) + plain.at("well" + suffix)) * 1e12;
+    double pin = -plain.at("pin" + suffix) * 1e12;
+
+    // Y rises on the B1 fall, and the supply has then charged the load as well
+    REQUIRE(edge.output_moves);
+    CHECK((edge.output == nesa::Edge::Rise) == falls);
+    double load_energy = falls ? spec.load_pf * vdd * vdd : 0.0;
+    double expected = vdd * supply - load_energy;
+    std::printf("  B1 %s: supply %.5f pC (plain %.5f), pin %.5f pC (plain %.5f), internal %.5f pJ (from plain %.5f)\n",
+                falls ? "fall" : "rise", edge.supply_charge_pc, supply, edge.pin_charge_pc, pin, edge.energy_pj, expected);
+    CHECK(std::fabs(edge.supply_charge_pc - supply) <= 0.02 * std::fabs(supply) + 1e-5);
+    CHECK(std::fabs(edge.pin_charge_pc - pin) <= 0.02 * std::fabs(pin) + 1e-5);
+    CHECK(std::fabs(edge.energy_pj - expected) <= 0.02 * vdd * std::fabs(supply) + 1e-4);
+  }
+  fs::remove_all(folder);
+}
