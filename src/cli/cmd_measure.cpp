@@ -14,10 +14,10 @@
 #include <vector>
 
 #include <fmt/format.h>
-#include <toml++/toml.hpp>
 
 #include "arcs/arcs.h"
 #include "char/measure.h"
+#include "char/own_cells.h"
 #include "cli/commands.h"
 #include "liberty/reader.h"
 #include "logic/cell_logic.h"
@@ -71,18 +71,10 @@ std::string command_line() {
 }
 
 std::string grid_source(const std::string& cell, const std::string& cells_toml) {
-  toml::table cells;
-  try {
-    cells = toml::parse_file(cells_toml);
-  } catch (const toml::parse_error& error) {
-    throw std::runtime_error(fmt::format("{}: {}", cells_toml, error.description()));
-  }
-  if (const auto* entry = cells[cell].as_table()) {
-    auto grid = entry->get("grid") ? entry->get("grid")->value<std::string>() : std::nullopt;
-    if (!grid || grid->empty()) throw std::runtime_error(fmt::format("{}: cell {} names no grid", cells_toml, cell));
-    return *grid;
-  }
-  return cell;
+  auto own = own_cell(cell, cells_toml);
+  if (!own) return cell;
+  if (own->grid.empty()) throw std::runtime_error(fmt::format("{}: cell {} names no grid", cells_toml, cell));
+  return own->grid;
 }
 
 std::vector<Prepared> prepare(const MeasureOptions& options) {

@@ -5,28 +5,19 @@
 #include <stdexcept>
 
 #include <fmt/format.h>
-#include <toml++/toml.hpp>
 
+#include "char/own_cells.h"
 #include "liberty/reader.h"
 
 namespace nesa {
 
 double cell_area(const std::string& cell, const std::string& cells_toml, const Corner& corner) {
-  toml::table cells;
-  try {
-    cells = toml::parse_file(cells_toml);
-  } catch (const toml::parse_error& error) {
-    throw std::runtime_error(fmt::format("{}: {}", cells_toml, error.description()));
-  }
-
   // look up an own cell
-  if (const auto* entry = cells[cell].as_table()) {
-    const auto* node = entry->get("area");
-    if (!node) throw std::runtime_error(fmt::format("{}: cell {} has no area", cells_toml, cell));
-    auto area = node->value<double>();
-    if (!area || !std::isfinite(*area) || *area <= 0)
+  if (auto own = own_cell(cell, cells_toml)) {
+    if (!own->area) throw std::runtime_error(fmt::format("{}: cell {} has no area", cells_toml, cell));
+    if (!std::isfinite(*own->area) || *own->area <= 0)
       throw std::runtime_error(fmt::format("{}: area of cell {} is not a positive number", cells_toml, cell));
-    return *area;
+    return *own->area;
   }
 
   // look up a kit cell

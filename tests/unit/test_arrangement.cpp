@@ -11,6 +11,7 @@
 #include "arcs/arcs.h"
 #include "char/measure.h"
 #include "liberty/reader.h"
+#include "oai21_setup.h"
 
 namespace fs = std::filesystem;
 
@@ -47,23 +48,11 @@ double b1_fall_delay(const Discovered& cell, std::uint32_t vector, const fs::pat
   setup.subckt = cell.subckt;
   setup.logic = cell.logic;
   setup.arcs = cell.arcs;
-  setup.corner = nesa::corner_by_name("tt");
-  setup.models = nesa::model_lines(setup.corner);
-  auto kit = nesa::read_liberty_cell(setup.corner.kit_liberty, "sky130_fd_sc_hd__o21ai_1");
-  setup.thresholds = nesa::thresholds_from_liberty(kit, setup.corner.kit_liberty);
+  oai21::add_corner(setup);
 
   nesa::Cache cache((folder / "cache").string());
   nesa::Runner runner(setup, nesa::DeckKind::Arc, cache, (folder / ("run_" + setup.name)).string());
-  nesa::ToggleSpec spec;
-  spec.pin = "B1";
-  spec.vector = vector;
-  spec.output = "Y";
-  spec.slew_ns = 0.122474;
-  spec.load_pf = 0.0063473;
-  spec.base_load_pf = 0.0005;
-  spec.period_ns = 2;
-  spec.step_ns = 0.002;
-  auto result = runner.toggle(spec, setup.name + " Y<-B1");
+  auto result = runner.toggle(oai21::b1_toggle(vector, 2, 0.002), setup.name + " Y<-B1");
   const auto* fall = result.output_edge(nesa::Edge::Fall);
   REQUIRE(fall);
   return fall->delay_ns;

@@ -18,30 +18,11 @@ namespace fs = std::filesystem;
 
 namespace {
 
-fs::path fresh_folder(const std::string& name) {
-  fs::path folder = fs::temp_directory_path() / fmt::format("nesa_{}_{}", name, ::getpid());
-  fs::remove_all(folder);
-  fs::create_directories(folder);
-  return folder;
-}
-
-nesa::CellSetup oai21_b_setup(const std::string& path) {
-  nesa::CellSetup setup;
-  setup.name = "oai21_b";
-  setup.netlist = path;
-  setup.subckt = oai21::subckt(path, "oai21_b");
-  setup.logic = oai21::logic("oai21_b");
-  setup.arcs = oai21::arcs();
-  setup.corner = nesa::corner_by_name("tt");
-  setup.models = nesa::model_lines(setup.corner);
-  return setup;
-}
-
 }  // namespace
 
 TEST_CASE("a netlist with one W changed misses the cache, an identical copy hits", "[cache]") {
   std::puts("cache: oai21_b copies in a temporary folder (R4)");
-  fs::path folder = fresh_folder("cache_copy");
+  fs::path folder = oai21::fresh_folder("cache_copy");
   std::string original = oai21::read_text(NESA_TEST_ROOT "/cells/oai21_b.spice");
   REQUIRE(original.find("XN3 Y B1 n1 VNB sky130_fd_pr__nfet_01v8 w=0.65") != std::string::npos);
   std::string widened = std::regex_replace(original, std::regex("(XN3 Y B1 n1 VNB sky130_fd_pr__nfet_01v8 w=)0\\.65"), "${1}0.75");
@@ -50,22 +31,14 @@ TEST_CASE("a netlist with one W changed misses the cache, an identical copy hits
   std::ofstream(folder / "wide.spice") << widened;
 
   nesa::Cache cache((folder / "cache").string());
-  auto base = oai21_b_setup(NESA_TEST_ROOT "/cells/oai21_b.spice");
-  auto same = oai21_b_setup((folder / "same.spice").string());
-  auto wide = oai21_b_setup((folder / "wide.spice").string());
+  auto base = oai21::setup("oai21_b", NESA_TEST_ROOT "/cells/oai21_b.spice");
+  auto same = oai21::setup("oai21_b", (folder / "same.spice").string());
+  auto wide = oai21::setup("oai21_b", (folder / "wide.spice").string());
   nesa::Runner base_runner(base, nesa::DeckKind::Arc, cache, (folder / "run").string());
   nesa::Runner same_runner(same, nesa::DeckKind::Arc, cache, (folder / "run").string());
   nesa::Runner wide_runner(wide, nesa::DeckKind::Arc, cache, (folder / "run").string());
 
-  nesa::ToggleSpec spec;
-  spec.pin = "B1";
-  spec.vector = 0b001;
-  spec.output = "Y";
-  spec.slew_ns = 0.1224745;
-  spec.load_pf = 0.0063473;
-  spec.base_load_pf = 0.0005;
-  spec.period_ns = 2;
-  spec.step_ns = 0.001;
+  auto spec = oai21::b1_toggle(0b001, 2, 0.001);
   nesa::ToggleResult stored;
   stored.edges[0].delay_ns = 0.123;
   cache.store(base_runner.toggle_key(spec), stored);
@@ -93,7 +66,7 @@ TEST_CASE("a netlist with one W changed misses the cache, an identical copy hits
 
 TEST_CASE("model include closure follows nested includes and fails on a missing one", "[cache]") {
   std::puts("cache: include closure and file digests");
-  fs::path folder = fresh_folder("cache_include");
+  fs::path folder = oai21::fresh_folder("cache_include");
   fs::create_directories(folder / "sub");
   std::ofstream(folder / "top.spice") << "* top\n.include \"sub/inner.spice\"\n.lib lib.spice tt\n";
   std::ofstream(folder / "sub" / "inner.spice") << "* inner\n.inc ../leaf.spice\n";
@@ -114,7 +87,7 @@ TEST_CASE("model include closure follows nested includes and fails on a missing 
 
 TEST_CASE("a partial temporary file is never read as an entry", "[cache]") {
   std::puts("cache: temporary files, garbled entries, a writer killed mid-run");
-  fs::path folder = fresh_folder("cache_partial");
+  fs::path folder = oai21::fresh_folder("cache_partial");
   nesa::Cache cache(folder.string());
   std::string key = nesa::sha256_hex("some run");
   fs::path entry = cache.entry_path(key);

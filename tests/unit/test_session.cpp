@@ -21,13 +21,6 @@ namespace fs = std::filesystem;
 
 namespace {
 
-fs::path fresh_folder(const std::string& name) {
-  fs::path folder = fs::temp_directory_path() / fmt::format("nesa_{}_{}", name, ::getpid());
-  fs::remove_all(folder);
-  fs::create_directories(folder);
-  return folder;
-}
-
 // .meas results of a batch run by name (a missing tool or a failed run fails the test)
 std::map<std::string, double> run_plain_deck(const fs::path& deck) {
   std::string command = fmt::format("ngspice -n -b '{}' 2>&1", deck.string());
@@ -53,7 +46,7 @@ std::map<std::string, double> run_plain_deck(const fs::path& deck) {
 
 TEST_CASE("a session run of oai21_a B1 agrees with a plain ngspice deck", "[session][spice]") {
   std::puts("session: oai21_a B1, state A1&!A2, slew 0.122474 ns, load 0.0063473 pF, against ngspice -b");
-  fs::path folder = fresh_folder("session_plain");
+  fs::path folder = oai21::fresh_folder("session_plain");
   const char* pdk = std::getenv("PDK_ROOT");
   REQUIRE(pdk);
 
@@ -66,27 +59,11 @@ TEST_CASE("a session run of oai21_a B1 agrees with a plain ngspice deck", "[sess
   auto plain = run_plain_deck(folder / "plain.sp");
   for (const char* name : {"rise_delay", "rise_transition", "fall_delay", "fall_transition"}) REQUIRE(plain.count(name));
 
-  nesa::CellSetup setup;
-  setup.name = "oai21_a";
-  setup.netlist = NESA_TEST_ROOT "/cells/oai21_a.spice";
-  setup.subckt = oai21::subckt(setup.netlist, "oai21_a");
-  setup.logic = oai21::logic("oai21_a");
-  setup.corner = nesa::corner_by_name("tt");
-  setup.models = nesa::model_lines(setup.corner);
-  auto kit = nesa::read_liberty_cell(setup.corner.kit_liberty, "sky130_fd_sc_hd__o21ai_1");
-  setup.thresholds = nesa::thresholds_from_liberty(kit, setup.corner.kit_liberty);
+  auto setup = oai21::setup("oai21_a", NESA_TEST_ROOT "/cells/oai21_a.spice");
 
   nesa::Cache cache((folder / "cache").string());
   nesa::Runner runner(setup, nesa::DeckKind::Arc, cache, (folder / "run").string());
-  nesa::ToggleSpec spec;
-  spec.pin = "B1";
-  spec.vector = 0b001;
-  spec.output = "Y";
-  spec.slew_ns = 0.122474;
-  spec.load_pf = 0.0063473;
-  spec.base_load_pf = 0.0005;
-  spec.period_ns = 2;
-  spec.step_ns = 0.002;
+  auto spec = oai21::b1_toggle(0b001, 2, 0.002);
   auto result = runner.toggle(spec, "oai21_a Y<-B1 state A1&!A2");
   CHECK(runner.stats().loads == 1);
   CHECK(runner.stats().simulated == 1);
@@ -156,7 +133,7 @@ TEST_CASE("a garbled deck fails loudly", "[session][spice]") {
 
 TEST_CASE("supply and pin charge of a session run agree with a plain ngspice deck", "[session][spice][energy]") {
   std::puts("session: oai21_a B1 charges and internal energy, state A1&!A2, 3 ns period, against ngspice -b");
-  fs::path folder = fresh_folder("session_energy");
+  fs::path folder = oai21::fresh_folder("session_energy");
   const char* pdk = std::getenv("PDK_ROOT");
   REQUIRE(pdk);
 
@@ -169,27 +146,11 @@ TEST_CASE("supply and pin charge of a session run agree with a plain ngspice dec
   for (const char* name : {"power_fall", "well_fall", "pin_fall", "power_rise", "well_rise", "pin_rise"})
     REQUIRE(plain.count(name));
 
-  nesa::CellSetup setup;
-  setup.name = "oai21_a";
-  setup.netlist = NESA_TEST_ROOT "/cells/oai21_a.spice";
-  setup.subckt = oai21::subckt(setup.netlist, "oai21_a");
-  setup.logic = oai21::logic("oai21_a");
-  setup.corner = nesa::corner_by_name("tt");
-  setup.models = nesa::model_lines(setup.corner);
-  auto kit = nesa::read_liberty_cell(setup.corner.kit_liberty, "sky130_fd_sc_hd__o21ai_1");
-  setup.thresholds = nesa::thresholds_from_liberty(kit, setup.corner.kit_liberty);
+  auto setup = oai21::setup("oai21_a", NESA_TEST_ROOT "/cells/oai21_a.spice");
 
   nesa::Cache cache((folder / "cache").string());
   nesa::Runner runner(setup, nesa::DeckKind::Arc, cache, (folder / "run").string());
-  nesa::ToggleSpec spec;
-  spec.pin = "B1";
-  spec.vector = 0b001;
-  spec.output = "Y";
-  spec.slew_ns = 0.122474;
-  spec.load_pf = 0.0063473;
-  spec.base_load_pf = 0.0005;
-  spec.period_ns = 3;
-  spec.step_ns = 0.002;
+  auto spec = oai21::b1_toggle(0b001, 3, 0.002);
   auto result = runner.toggle(spec, "oai21_a Y<-B1 state A1&!A2");
   REQUIRE(result.period_ns == 3);
 
