@@ -15,19 +15,6 @@ namespace nesa {
 
 namespace {
 
-const char* type_name(TimingType type) {
-  switch (type) {
-    case TimingType::Combinational: return "combinational";
-    case TimingType::ThreeStateEnable: return "three_state_enable";
-    case TimingType::ThreeStateDisable: return "three_state_disable";
-  }
-  return "unknown";
-}
-
-const char* sense_name(TimingSense sense) {
-  return sense == TimingSense::PositiveUnate ? "positive_unate" : "negative_unate";
-}
-
 // Period and step estimates per state, from the runs it has made. Inside the rectangle of the four
 // screening corners the estimate is bilinear over them. Elsewhere the nearest run is scaled by load.
 class Estimates {
@@ -139,7 +126,7 @@ std::vector<ArcMeasurement> measure_arcs(Runner& runner, Progress& progress) {
   for (const Arc& arc : setup.arcs) {
     std::string arc_name = fmt::format("{} {}<-{}", setup.name, arc.output, arc.related_pin);
     if (arc.type != TimingType::Combinational)
-      throw std::runtime_error(fmt::format("{}: {} arcs are not measured yet", arc_name, type_name(arc.type)));
+      throw std::runtime_error(fmt::format("{}: {} arcs are not measured yet", arc_name, liberty_name(arc.type)));
     if (arc.states.empty() || arc.classes.empty())
       throw std::runtime_error(arc_name + ": the arc has no states or no when classes");
 
@@ -164,7 +151,7 @@ std::vector<ArcMeasurement> measure_arcs(Runner& runner, Progress& progress) {
     };
 
     // screen every state at the corners and the centre
-    ArcMeasurement am{arc.output, arc.related_pin, type_name(arc.type), sense_name(arc.sense), {}, {}};
+    ArcMeasurement am{arc.output, arc.related_pin, liberty_name(arc.type), liberty_name(arc.sense), {}, {}};
     progress.plan("screen", static_cast<int>(arc.states.size() * screen.size()));
     std::vector<EdgeDelays> delays(arc.states.size());
     for (std::size_t s = 0; s < arc.states.size(); ++s) {
