@@ -100,6 +100,34 @@ set of conducting stacks of both output edges, by device. Each class becomes a
 conditional timing group; the group without ``when`` takes the slowest class at
 every table entry.
 
+Measuring and writing Liberty
+-----------------------------
+
+``nesa measure`` deals whole (cell, deck kind) units to forked workers, largest
+first, so every deck is loaded once per corner; each worker has its own
+libngspice session and run folder ``build/run/wN``. It prints progress by count
+and a summary per cell:
+
+.. code-block:: text
+
+   $ build/nesa measure cells/oai21_a.spice cells/oai21_b.spice --corner tt --jobs 2
+   ...
+   oai21_a Y<-B1: round 1 adds load 0.0246739 (load midpoint missed by -11.4 ps, half bound 10.7 ps)
+   oai21_a: 5 arc states, 5 classes, 2562 full-grid runs, 2663 runs (2663 simulated, 8 reruns,
+            15 operating points), 3 loads, 0 cache hits -> build/meas/tt/oai21_a.json
+
+Every run is cached in ``build/cache`` under a key computed from the content of
+everything that sets its result: the subcircuit text, the model files, the
+corner, the run's parameters, the libngspice build and the definitions version.
+A changed device size therefore misses the cache, and a repeated ``make`` with
+nothing changed simulates nothing. ``--shard i/N`` keeps every N-th unit, so
+that several machines can share a corner.
+
+``nesa lib`` writes ``DIR/CELL.lib`` from the stored measurements alone, with
+the header attributes of the shipped sky130_fd_sc_hd Liberty of the corner and
+one ``lu_table_template`` per table shape. ``make doc`` writes the reports in
+``doc/`` that are made from measurements (``doc/arrangement.rst``).
+
 Own cells
 ---------
 
