@@ -19,10 +19,10 @@ all: lib
 deps:
 	bash scripts/deps.sh
 
-$(BUILD)/CMakeCache.txt: | deps
+$(BUILD)/CMakeCache.txt:
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
 
-nesa: $(BUILD)/CMakeCache.txt
+nesa: deps $(BUILD)/CMakeCache.txt
 	cmake --build $(BUILD) -j $(JOBS)
 
 test: nesa

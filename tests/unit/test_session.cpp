@@ -175,3 +175,46 @@ TEST_CASE("supply and pin charge of a session run agree with a plain ngspice dec
   }
   fs::remove_all(folder);
 }
+
+TEST_CASE("a run is repeated with a longer period up to the rerun count, then fails", "[session][spice][limits]") {
+  std::puts("session: rerun count, one rerun short of what the run needs and exactly enough");
+  fs::path folder = oai21::fresh_folder("session_reruns");
+  auto setup = oai21::setup("oai21_a", NESA_TEST_ROOT "/cells/oai21_a.spice");
+
+  // a period far too short for 80.6 fF: the output cannot settle before the next edge
+  auto spec = oai21::b1_toggle(0b001, 0.3, 0.002);
+  spec.load_pf = 0.0805764;
+
+  // find how many doublings the run needs; one session per process, so each runner ends before the next
+  nesa::RunLimits generous;
+  generous.reruns = 8;
+  int needed = 0;
+  {
+    nesa::Cache cache((folder / "cache_generous").string());
+    nesa::Runner first(setup, nesa::DeckKind::Arc, cache, (folder / "run").string(), generous);
+    needed = first.toggle(spec, "oai21_a Y<-B1 state A1&!A2 slew 0.122474 ns load 0.0805764 pF").reruns;
+  }
+  std::printf("  from a 0.3 ns period the run needs %d reruns\n", needed);
+  REQUIRE(needed >= 2);
+
+  // one short of it fails loudly, naming the run
+  {
+    nesa::RunLimits short_of = generous;
+    short_of.reruns = needed - 1;
+    nesa::Cache cache((folder / "cache_short").string());
+    nesa::Runner failing(setup, nesa::DeckKind::Arc, cache, (folder / "run").string(), short_of);
+    CHECK_THROWS_WITH(failing.toggle(spec, "oai21_a Y<-B1 state A1&!A2 slew 0.122474 ns load 0.0805764 pF"),
+                      Catch::Matchers::ContainsSubstring("oai21_a Y<-B1 state A1&!A2 slew 0.122474 ns load 0.0805764 pF") &&
+                          Catch::Matchers::ContainsSubstring(fmt::format("after {} reruns", needed - 1)));
+  }
+
+  // exactly enough passes
+  {
+    nesa::RunLimits exact = generous;
+    exact.reruns = needed;
+    nesa::Cache cache((folder / "cache_exact").string());
+    nesa::Runner passing(setup, nesa::DeckKind::Arc, cache, (folder / "run").string(), exact);
+    CHECK(passing.toggle(spec, "oai21_a Y<-B1 exact").reruns == needed);
+  }
+  fs::remove_all(folder);
+}
