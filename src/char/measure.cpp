@@ -311,13 +311,17 @@ Runner::Verdict Runner::simulate(const ToggleSpec& spec, double period_ns, doubl
   Waveform supply{pin.time, std::vector<double>(pin.time.size(), 0.0), "supply current"};
   for (const auto& port : deck_.power) {
     auto current = spice.vector(supply_name(port) + "#branch");
-    for (std::size_t i = 0; i < current.size() && i < supply.value.size(); ++i) supply.value[i] -= current[i];
+    if (current.size() != supply.value.size())
+      throw std::runtime_error("vector " + supply_name(port) + "#branch is not as long as time");
+    for (std::size_t i = 0; i < current.size(); ++i) supply.value[i] -= current[i];
   }
   Waveform into_pin{pin.time, spice.vector(source_name(spec.pin) + "#branch"), spec.pin + " current"};
   for (double& value : into_pin.value) value = -value;
   spice.command("destroy all");
   for (const auto* wave : {&pin, &supply, &into_pin})
     if (wave->value.size() != pin.time.size()) throw std::runtime_error("vector " + wave->name + " is not as long as time");
+  for (const auto& out : outputs)
+    if (out.value.size() != pin.time.size()) throw std::runtime_error("vector " + out.name + " is not as long as time");
   // the last window ends at the last time point, which ngspice places at the stop time up to rounding
   if (pin.time.empty() || std::fabs(pin.time.back() - stop) > 1e-6 * stop)
     throw std::runtime_error(fmt::format("the run ended at {:g} s, not at {:g} s", pin.time.empty() ? 0.0 : pin.time.back(), stop));
