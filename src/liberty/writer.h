@@ -5,6 +5,7 @@
 #include <vector>
 
 #include "char/measurements.h"
+#include "liberty/expression.h"
 #include "liberty/reader.h"
 
 namespace nesa {
@@ -19,12 +20,6 @@ std::string format_liberty(const LibertyGroup& library, const std::string& comme
 // thresholds and slew derate of the library header
 std::string header_comment(const std::string& command, const std::vector<std::string>& notes,
                            const LibertyGroup& header);
-
-// SDF form of a Liberty boolean expression: "A1&!A2" gives "A1 == 1'b1 && A2 == 1'b0"
-std::string sdf_condition(const std::string& expression);
-
-// Names a Liberty boolean expression uses, in order of first use; throws on a garbled expression
-std::vector<std::string> expression_names(const std::string& expression);
 
 // Template names by table shape
 std::string delay_template_name(const Table& table);
