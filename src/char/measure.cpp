@@ -88,6 +88,10 @@ std::string full_minterm(const CellLogic& logic, std::uint32_t vector) {
   return text;
 }
 
+std::pair<double, double> toggle_window(double slew_ns, double settle_ns, double transition_ns, const RunLimits& limits) {
+  return {limits.period_multiple * (slew_ns / 0.6 + settle_ns), transition_ns / limits.steps_per_transition};
+}
+
 ToggleTimes toggle_times(double period_ns) {
   double period = period_ns * 1e-9;
   ToggleTimes times;

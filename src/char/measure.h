@@ -7,6 +7,7 @@
 #include <memory>
 #include <optional>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include <nlohmann/json.hpp>
@@ -43,6 +44,14 @@ struct CellSetup {
 
 DeckCell deck_cell(const CellSetup& setup);
 
+// The kit cell whose grid an own cell takes (cells.toml), or the cell itself
+std::string grid_source(const std::string& cell, const std::string& cells_toml);
+
+// Read, discover and set up one cell; an empty cell name reads the file's one .subckt
+CellSetup prepare_cell(const std::string& netlist, const std::string& cell, const Corner& corner,
+                       const std::vector<std::string>& models, const std::string& cells_toml,
+                       const DiscoverOptions& options);
+
 // Thresholds of the kit Liberty header (library group)
 struct LibertyGroup;
 Thresholds thresholds_from_liberty(const LibertyGroup& library, const std::string& origin);
@@ -57,6 +66,10 @@ struct RunLimits {
   int least_steps_per_transition = 10;  // fewer steps inside the 20-80 % span reruns finer
   double most_time_points = 5e5;   // stop time / step limit above this fails the run
 };
+
+// Period and step limit (ns) of a toggle run at the given slew, from the expected settling time
+// (delay and three transitions) and the shortest expected transition
+std::pair<double, double> toggle_window(double slew_ns, double settle_ns, double transition_ns, const RunLimits& limits);
 
 // One transient of one input toggling in one side state: the input starts low, rises (history),
 // falls (first measured edge) and rises again (second measured edge)

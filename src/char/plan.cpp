@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <set>
 #include <stdexcept>
 
@@ -83,12 +84,32 @@ struct Check {
   Point point;
   std::vector<std::pair<Point, double>> around;  // grid points and their weights in the interpolation
   std::vector<std::pair<int, double>> adds;      // axis and value a miss adds
+  Figures predicted;                             // predicted miss of each figure, ns
 };
 
 // weight of the upper point of [low, high] at value
 double upper_weight(double low, double high, double value) { return (value - low) / (high - low); }
 
+// second divided difference over three points, twice the quadratic's leading coefficient
+double curvature(const std::vector<double>& x, const std::vector<double>& v, std::size_t first) {
+  double left = (v[first + 1] - v[first]) / (x[first + 1] - x[first]);
+  double right = (v[first + 2] - v[first + 1]) / (x[first + 2] - x[first + 1]);
+  return 2 * (right - left) / (x[first + 2] - x[first]);
+}
+
 }  // namespace
+
+double predicted_midpoint_miss(const std::vector<double>& axis, const std::vector<double>& values, std::size_t interval) {
+  if (axis.size() != values.size() || interval + 1 >= axis.size())
+    throw std::runtime_error(fmt::format("no interval {} on an axis of {} points with {} values", interval, axis.size(),
+                                         values.size()));
+  if (axis.size() < 3) return std::numeric_limits<double>::infinity();
+  double largest = 0;
+  if (interval >= 1) largest = std::max(largest, std::fabs(curvature(axis, values, interval - 1)));
+  if (interval + 2 < axis.size()) largest = std::max(largest, std::fabs(curvature(axis, values, interval)));
+  double width = axis[interval + 1] - axis[interval];
+  return width * width / 8 * largest;
+}
 
 Refinement refine_grid(const Grid& start, const MeasureBatch& measure, const Bound& half_bound, int max_rounds) {
   Refinement result;
@@ -121,23 +142,58 @@ Refinement refine_grid(const Grid& start, const MeasureBatch& measure, const Bou
   };
 
   ensure(grid_points());
+  const Bound quarter_bound = half_bound.half();
   for (int round = 1; round <= max_rounds; ++round) {
     const auto& slews = result.grid.slews;
     const auto& loads = result.grid.loads;
+
+    // predict each figure's midpoint misses along both axes
+    auto column = [&](std::size_t k, double load) {
+      std::vector<double> values;
+      for (double slew : slews) values.push_back(result.figures.at({slew, load})[k]);
+      return values;
+    };
+    auto row = [&](std::size_t k, double slew) {
+      std::vector<double> values;
+      for (double load : loads) values.push_back(result.figures.at({slew, load})[k]);
+      return values;
+    };
+    // [k][interval][line]: miss at the midpoint of a slew interval on a load line, and the reverse
+    std::vector<std::vector<std::vector<double>>> slew_miss(width), load_miss(width);
+    for (std::size_t k = 0; k < width; ++k) {
+      slew_miss[k].assign(slews.size() - 1, std::vector<double>(loads.size()));
+      load_miss[k].assign(loads.size() - 1, std::vector<double>(slews.size()));
+      for (std::size_t j = 0; j < loads.size(); ++j) {
+        auto values = column(k, loads[j]);
+        for (std::size_t i = 0; i + 1 < slews.size(); ++i) slew_miss[k][i][j] = predicted_midpoint_miss(slews, values, i);
+      }
+      for (std::size_t i = 0; i < slews.size(); ++i) {
+        auto values = row(k, slews[i]);
+        for (std::size_t j = 0; j + 1 < loads.size(); ++j) load_miss[k][j][i] = predicted_midpoint_miss(loads, values, j);
+      }
+    }
 
     // list axis midpoints, then centres
     std::vector<Check> checks;
     for (std::size_t i = 0; i + 1 < slews.size(); ++i) {
       double middle = round_index((slews[i] + slews[i + 1]) / 2);
       double w = upper_weight(slews[i], slews[i + 1], middle);
-      for (double load : loads)
-        checks.push_back({{middle, load}, {{{slews[i], load}, 1 - w}, {{slews[i + 1], load}, w}}, {{1, middle}}});
+      for (std::size_t j = 0; j < loads.size(); ++j) {
+        Figures predicted;
+        for (std::size_t k = 0; k < width; ++k) predicted.push_back(slew_miss[k][i][j]);
+        double load = loads[j];
+        checks.push_back({{middle, load}, {{{slews[i], load}, 1 - w}, {{slews[i + 1], load}, w}}, {{1, middle}}, predicted});
+      }
     }
     for (std::size_t j = 0; j + 1 < loads.size(); ++j) {
       double middle = round_index((loads[j] + loads[j + 1]) / 2);
       double w = upper_weight(loads[j], loads[j + 1], middle);
-      for (double slew : slews)
-        checks.push_back({{slew, middle}, {{{slew, loads[j]}, 1 - w}, {{slew, loads[j + 1]}, w}}, {{2, middle}}});
+      for (std::size_t i = 0; i < slews.size(); ++i) {
+        Figures predicted;
+        for (std::size_t k = 0; k < width; ++k) predicted.push_back(load_miss[k][j][i]);
+        double slew = slews[i];
+        checks.push_back({{slew, middle}, {{{slew, loads[j]}, 1 - w}, {{slew, loads[j + 1]}, w}}, {{2, middle}}, predicted});
+      }
     }
     for (std::size_t i = 0; i + 1 < slews.size(); ++i)
       for (std::size_t j = 0; j + 1 < loads.size(); ++j) {
@@ -145,13 +201,35 @@ Refinement refine_grid(const Grid& start, const MeasureBatch& measure, const Bou
         double load = round_index((loads[j] + loads[j + 1]) / 2);
         double u = upper_weight(slews[i], slews[i + 1], slew);
         double v = upper_weight(loads[j], loads[j + 1], load);
+        Figures predicted;
+        for (std::size_t k = 0; k < width; ++k)
+          predicted.push_back((slew_miss[k][i][j] + slew_miss[k][i][j + 1]) / 2 +
+                              (load_miss[k][j][i] + load_miss[k][j][i + 1]) / 2);
         checks.push_back({{slew, load},
                           {{{slews[i], loads[j]}, (1 - u) * (1 - v)},
                            {{slews[i + 1], loads[j]}, u * (1 - v)},
                            {{slews[i], loads[j + 1]}, (1 - u) * v},
                            {{slews[i + 1], loads[j + 1]}, u * v}},
-                          {{1, slew}, {2, load}}});
+                          {{1, slew}, {2, load}},
+                          predicted});
       }
+
+    // keep the checks whose predicted miss passes the quarter bound in some figure
+    auto interpolated = [&](const Check& check, std::size_t k) {
+      double value = 0;
+      for (const auto& [point, weight] : check.around) value += weight * result.figures.at(point)[k];
+      return value;
+    };
+    std::vector<Check> kept;
+    for (auto& check : checks) {
+      bool wanted = false;
+      for (std::size_t k = 0; k < width && !wanted; ++k)
+        wanted = !(check.predicted[k] <= quarter_bound.allowed(interpolated(check, k)));
+      if (wanted) kept.push_back(std::move(check));
+    }
+    result.candidates += static_cast<int>(checks.size());
+    result.checked += static_cast<int>(kept.size());
+    checks = std::move(kept);
 
     std::vector<Point> points;
     for (const auto& check : checks) points.push_back(check.point);
@@ -161,36 +239,38 @@ Refinement refine_grid(const Grid& start, const MeasureBatch& measure, const Bou
     // Keep each added value once, with its worst figure. A centre adds nothing of its own when an axis
     // check already splits its cell, and the next round checks the new cells.
     std::map<std::pair<int, double>, Addition> added;
-    auto miss = [&](const Check& check, double& error, double& allowed) {
+    auto miss = [&](const Check& check, double& error, double& allowed, std::size_t& figure) {
       const Figures& measured = result.figures.at(check.point);
       double worst_ratio = 0;
       for (std::size_t k = 0; k < width; ++k) {
-        double interpolated = 0;
-        for (const auto& [point, weight] : check.around) interpolated += weight * result.figures.at(point)[k];
-        double e = interpolated - measured[k];
+        double e = interpolated(check, k) - measured[k];
         double a = half_bound.allowed(measured[k]);
         if (std::fabs(e) / a > worst_ratio) {
           worst_ratio = std::fabs(e) / a;
           error = e;
           allowed = a;
+          figure = k;
         }
       }
       return worst_ratio > 1;
     };
-    auto add = [&](int axis, double value, double error, double allowed, bool centre) {
+    auto add = [&](int axis, double value, double error, double allowed, bool centre, std::size_t figure, Point at) {
       auto& entry = added[{axis, value}];
       if (entry.round == 0 || std::fabs(error) / allowed > std::fabs(entry.error_ns) / entry.allowed_ns)
-        entry = {round, axis, value, error, allowed, centre};
+        entry = {round, axis, value, error, allowed, centre, figure, at};
     };
     for (const auto& check : checks) {
       double error = 0, allowed = 0;
-      if (check.adds.size() == 1 && miss(check, error, allowed)) add(check.adds[0].first, check.adds[0].second, error, allowed, false);
+      std::size_t figure = 0;
+      if (check.adds.size() == 1 && miss(check, error, allowed, figure))
+        add(check.adds[0].first, check.adds[0].second, error, allowed, false, figure, check.point);
     }
     for (const auto& check : checks) {
       double error = 0, allowed = 0;
-      if (check.adds.size() != 2 || !miss(check, error, allowed)) continue;
+      std::size_t figure = 0;
+      if (check.adds.size() != 2 || !miss(check, error, allowed, figure)) continue;
       if (added.count(check.adds[0]) || added.count(check.adds[1])) continue;
-      for (const auto& [axis, value] : check.adds) add(axis, value, error, allowed, true);
+      for (const auto& [axis, value] : check.adds) add(axis, value, error, allowed, true, figure, check.point);
     }
     if (added.empty()) break;
 

@@ -63,6 +63,8 @@ struct Addition {
   double error_ns = 0;    // interpolated minus measured, of the figure that missed most
   double allowed_ns = 0;  // the half bound it missed
   bool centre = false;    // found at a grid-cell centre rather than on a grid line
+  std::size_t figure = 0; // the figure that missed most
+  Point at{};             // where it missed
 };
 
 struct Refinement {
@@ -70,14 +72,24 @@ struct Refinement {
   std::vector<Addition> additions;
   int rounds = 0;           // rounds that checked midpoints
   int unchecked = 0;        // points the last round added without a further check
+  int candidates = 0;       // midpoints and centres of every round
+  int checked = 0;          // of those, simulated because their predicted miss passed the quarter bound
   std::map<Point, Figures> figures;  // every point measured, grid and midpoints
 };
 
-// Measure the grid, then per round every interval midpoint of each axis at every point of the other
-// and every grid-cell centre. A midpoint whose linear (bilinear at centres) interpolation misses the
-// measured figure by more than the half bound joins its axis, the new rows and columns are measured,
-// and the next round checks again, for at most max_rounds rounds. A missed centre adds both its
-// midpoints, unless an axis check already adds a midpoint of its cell.
+// Predicted miss of linear interpolation at the midpoint of interval `interval` of an axis, from the
+// second divided differences of the values on the neighbouring point triples: h^2 / 8 times the larger
+// curvature. Infinite where the axis has no triple (two points).
+double predicted_midpoint_miss(const std::vector<double>& axis, const std::vector<double>& values, std::size_t interval);
+
+// Measure the grid, then per round list every interval midpoint of each axis at every point of the
+// other and every grid-cell centre. Each figure predicts its miss there from the second differences of
+// its own grid values (a centre: the mean of its two slew and two load midpoints, summed), and a
+// candidate is simulated only where some figure's prediction passes the quarter bound (half of
+// half_bound). A simulated midpoint whose linear (bilinear at centres) interpolation misses the measured
+// figure by more than the half bound joins its axis, the new rows and columns are measured, and the
+// next round checks again, for at most max_rounds rounds. A missed centre adds both its midpoints,
+// unless an axis check already adds a midpoint of its cell.
 Refinement refine_grid(const Grid& start, const MeasureBatch& measure, const Bound& half_bound, int max_rounds);
 
 }  // namespace nesa

@@ -46,7 +46,7 @@ class Estimates {
         transition = nearest.transition * ratio;
       }
     }
-    return {limits.period_multiple * (slew / 0.6 + settle), transition / limits.steps_per_transition};
+    return toggle_window(slew, settle, transition, limits);
   }
 
  private:
@@ -108,7 +108,8 @@ const char* delay_table(Edge edge) { return edge == Edge::Rise ? "cell_rise" : "
 const char* transition_table(Edge edge) { return edge == Edge::Rise ? "rise_transition" : "fall_transition"; }
 const char* power_table(Edge edge) { return edge == Edge::Rise ? "rise_power" : "fall_power"; }
 
-// One output edge at one point, taken from the member whose delay is largest
+// One output edge at one point over some members: the largest delay and the largest transition, each on
+// its own, and the energy of the member with the largest delay
 struct Entry {
   double delay = 0, transition = 0, energy = 0;
 };
@@ -197,17 +198,20 @@ std::vector<ArcMeasurement> measure_arcs(Runner& runner, Progress& progress) {
       if (delays.front().count(edge_name(edge))) edges.push_back(edge);
 
     // collect each class's figures, then the arc's worst-of
+    // The transition is the largest on its own: taken from the slowest member, it would jump wherever two
+    // members' delays cross, and no grid refinement could follow it.
     auto entry = [&](const std::vector<std::size_t>& states, const Point& point, Edge edge) {
       std::vector<const EdgeResult*> edges_here;
-      std::vector<double> delays_here;
+      std::vector<double> delays_here, transitions_here;
       for (std::size_t s : states) {
         const auto* e = results.at({s, point}).output_edge(edge);
         if (!e) throw std::runtime_error(fmt::format("{} state {}: no output {}", arc_name, arc.states[s].minterm, edge_name(edge)));
         edges_here.push_back(e);
         delays_here.push_back(e->delay_ns);
+        transitions_here.push_back(e->transition_ns);
       }
       const EdgeResult* slowest_edge = edges_here[index_of_largest(delays_here)];
-      return Entry{slowest_edge->delay_ns, slowest_edge->transition_ns, slowest_edge->energy_pj};
+      return Entry{slowest_edge->delay_ns, transitions_here[index_of_largest(transitions_here)], slowest_edge->energy_pj};
     };
     std::vector<std::size_t> all(full.begin(), full.end());
     MeasureBatch batch = [&](const std::vector<Point>& points) {
@@ -237,12 +241,23 @@ std::vector<ArcMeasurement> measure_arcs(Runner& runner, Progress& progress) {
     int before = runner.stats().runs;
     Refinement refined = refine_grid(start, batch, Bound{}.half(), limits.refine_rounds);
     runner.stats().full_grid_runs += runner.stats().runs - before;
+    // name a figure: class, edge, delay or transition; the default group's come last
+    auto figure_name = [&](std::size_t k) {
+      std::size_t per_group = 2 * edges.size();
+      std::size_t group = k / per_group;
+      Edge edge = edges[(k % per_group) / 2];
+      std::string table = k % 2 == 0 ? delay_table(edge) : transition_table(edge);
+      if (group >= arc.classes.size()) return "default " + table;
+      return fmt::format("{} {}", arc.classes[group].when.empty() ? "-" : arc.classes[group].when, table);
+    };
     for (const auto& addition : refined.additions)
-      std::printf("%s: round %d adds %s %.7g (%s missed by %.3g ps, half bound %.3g ps)\n", arc_name.c_str(),
-                  addition.round, addition.axis == 1 ? "slew" : "load", addition.value,
+      std::printf("%s: round %d adds %s %.7g (%s at %.7g ns, %.7g pF missed by %.3g ps in %s, half bound %.3g ps)\n",
+                  arc_name.c_str(), addition.round, addition.axis == 1 ? "slew" : "load", addition.value,
                   addition.centre ? "grid-cell centre" : addition.axis == 1 ? "slew midpoint" : "load midpoint",
-                  addition.error_ns * 1e3,
+                  addition.at.first, addition.at.second, addition.error_ns * 1e3, figure_name(addition.figure).c_str(),
                   addition.allowed_ns * 1e3);
+    std::printf("%s: %d of %d midpoints and centres simulated, the rest predicted within a quarter of the bound\n",
+                arc_name.c_str(), refined.checked, refined.candidates);
     if (refined.unchecked > 0)
       std::printf("%s: %d points of round %d stay unchecked (round limit %d)\n", arc_name.c_str(), refined.unchecked,
                   refined.rounds, limits.refine_rounds);

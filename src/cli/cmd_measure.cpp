@@ -1,5 +1,4 @@
 // nesa measure
-#include <sys/wait.h>
 #include <unistd.h>
 
 #include <algorithm>
@@ -17,9 +16,8 @@
 
 #include "arcs/arcs.h"
 #include "char/measure.h"
-#include "char/own_cells.h"
 #include "cli/commands.h"
-#include "liberty/reader.h"
+#include "cli/workers.h"
 #include "logic/cell_logic.h"
 #include "netlist/netlist.h"
 
@@ -52,31 +50,6 @@ struct Prepared {
   CellSetup setup;
 };
 
-std::string relative(const std::string& path) {
-  fs::path given(path);
-  if (given.is_relative()) return given.lexically_normal().generic_string();
-  return given.lexically_relative(fs::current_path()).generic_string();
-}
-
-// The command line as given, with the program named nesa
-std::string command_line() {
-  std::ifstream in("/proc/self/cmdline", std::ios::binary);
-  std::string text = "nesa";
-  bool first = true;
-  for (std::string word; std::getline(in, word, '\0');) {
-    if (!first) text += " " + word;
-    first = false;
-  }
-  return text;
-}
-
-std::string grid_source(const std::string& cell, const std::string& cells_toml) {
-  auto own = own_cell(cell, cells_toml);
-  if (!own) return cell;
-  if (own->grid.empty()) throw std::runtime_error(fmt::format("{}: cell {} names no grid", cells_toml, cell));
-  return own->grid;
-}
-
 std::vector<Prepared> prepare(const MeasureOptions& options) {
   Corner corner = corner_by_name(options.corner);
   std::vector<std::string> models = model_lines(corner);
@@ -90,28 +63,14 @@ std::vector<Prepared> prepare(const MeasureOptions& options) {
     for (const auto& cell : options.cells) wanted.push_back({options.netlists.front(), cell});
   }
 
-  std::map<std::string, Table> grids;
-  std::optional<Thresholds> thresholds;
   std::vector<Prepared> cells;
   for (const auto& [netlist, name] : wanted) {
     Prepared cell;
     cell.given = relative(netlist);
-    CellSetup& setup = cell.setup;
-    setup.subckt = read_subckt(netlist, name);
-    setup.name = setup.subckt.name;
-    setup.netlist = fs::absolute(netlist).lexically_normal().string();
-    setup.logic = discover_logic(setup.subckt, DiscoverOptions{options.power, options.ground, options.allow_weak});
-    setup.arcs = find_arcs(setup.subckt, setup.logic);
-    setup.corner = corner;
-    setup.models = models;
-    setup.grid_source = grid_source(setup.name, options.cells_toml);
-    if (!grids.count(setup.grid_source)) grids[setup.grid_source] = kit_grid(corner.kit_liberty, setup.grid_source);
-    setup.kit_grid = grids.at(setup.grid_source);
-    if (!thresholds) thresholds = thresholds_from_liberty(read_liberty_cell(corner.kit_liberty, setup.grid_source),
-                                                          corner.kit_liberty);
-    setup.thresholds = *thresholds;
+    cell.setup = prepare_cell(netlist, name, corner, models, options.cells_toml,
+                              DiscoverOptions{options.power, options.ground, options.allow_weak});
     for (const auto& other : cells)
-      if (other.setup.name == setup.name) throw std::runtime_error(fmt::format("cell {} is given twice", setup.name));
+      if (other.setup.name == cell.setup.name) throw std::runtime_error(fmt::format("cell {} is given twice", cell.setup.name));
     cells.push_back(std::move(cell));
   }
   return cells;
@@ -165,17 +124,10 @@ int run_unit(const Unit& unit, const CellSetup& setup, const fs::path& folder, c
   }
 }
 
-std::string describe_status(int status) {
-  if (WIFEXITED(status)) return fmt::format("exited with {}", WEXITSTATUS(status));
-  if (WIFSIGNALED(status)) return fmt::format("was killed by signal {}", WTERMSIG(status));
-  return fmt::format("ended with status {}", status);
-}
-
 void run_measure(const MeasureOptions& options) {
   auto started = std::chrono::steady_clock::now();
   std::string command = command_line();
   int jobs = options.jobs > 0 ? options.jobs : static_cast<int>(::sysconf(_SC_NPROCESSORS_ONLN));
-  if (jobs < 1) throw std::runtime_error("--jobs must be at least 1");
   int shard = 0, shards = 1;
   if (!options.shard.empty()) {
     if (std::sscanf(options.shard.c_str(), "%d/%d", &shard, &shards) != 2 || shards < 1 || shard < 0 || shard >= shards)
@@ -201,53 +153,17 @@ void run_measure(const MeasureOptions& options) {
   std::fflush(stdout);
 
   // deal units to forked workers, one session each
-  std::map<pid_t, std::pair<std::size_t, int>> running;  // pid -> unit, slot
-  std::vector<int> free_slots;
-  for (int slot = jobs - 1; slot >= 0; --slot) free_slots.push_back(slot);
-  std::vector<std::string> failures;
-  std::vector<std::pair<std::size_t, int>> finished;  // unit, slot
-  std::size_t next = 0;
-  while (next < mine.size() || !running.empty()) {
-    while (failures.empty() && next < mine.size() && !free_slots.empty()) {
-      int slot = free_slots.back();
-      free_slots.pop_back();
-      std::fflush(stdout);
-      std::fflush(stderr);
-      pid_t pid = ::fork();
-      if (pid < 0) throw std::runtime_error("fork failed");
-      if (pid == 0) {
-        int code = run_unit(mine[next], cells[mine[next].cell].setup, run_root / fmt::format("w{}", slot), cache_folder);
-        std::fflush(stdout);
-        std::fflush(stderr);
-        ::_exit(code);
-      }
-      running[pid] = {next, slot};
-      ++next;
-    }
-    int status = 0;
-    pid_t pid = ::waitpid(-1, &status, 0);
-    if (pid < 0) throw std::runtime_error("waitpid failed with workers still counted");
-    auto found = running.find(pid);
-    if (found == running.end()) continue;
-    auto [index, slot] = found->second;
-    running.erase(found);
-    free_slots.push_back(slot);
-    const Unit& unit = mine[index];
-    std::string name = fmt::format("{} {}", cells[unit.cell].setup.name, deck_kind_name(unit.kind));
-    if (WIFEXITED(status) && WEXITSTATUS(status) == 0) {
-      finished.push_back({index, slot});
-      std::printf("nesa measure: %s done by worker w%d\n", name.c_str(), slot);
-    } else {
-      failures.push_back(fmt::format("unit {} (worker w{}) {}", name, slot, describe_status(status)));
-    }
-    std::fflush(stdout);
-  }
-  if (!failures.empty()) {
-    std::string message = "measurement failed:";
-    for (const auto& failure : failures) message += "\n  " + failure;
-    if (next < mine.size()) message += fmt::format("\n  {} units were not started", mine.size() - next);
-    throw std::runtime_error(message);
-  }
+  auto unit_name = [&](std::size_t index) {
+    return fmt::format("measure {} {}", cells[mine[index].cell].setup.name, deck_kind_name(mine[index].kind));
+  };
+  WorkerRun run = run_workers(
+      mine.size(), jobs,
+      [&](std::size_t index, int slot) {
+        return run_unit(mine[index], cells[mine[index].cell].setup, run_root / fmt::format("w{}", slot), cache_folder);
+      },
+      unit_name);
+  throw_on_failures(run, "measurement");
+  const auto& finished = run.finished;
 
   // assemble the cells whose units all ran here
   std::map<std::size_t, std::vector<std::pair<std::size_t, int>>> by_cell;

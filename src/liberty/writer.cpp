@@ -256,9 +256,8 @@ LibertyGroup timing_group(const ArcMeasurement& arc, const TableSet* tables, Tem
       delay = tables->at(edge.delay);
       if (!is_disable(arc)) transition = tables->at(edge.transition);
     } else {
-      WorstOf worst = worst_of(tables_of(arc, edge.delay));
-      delay = worst.delay;
-      if (!is_disable(arc)) transition = pick(tables_of(arc, edge.transition), worst);
+      delay = worst_of(tables_of(arc, edge.delay)).delay;
+      if (!is_disable(arc)) transition = worst_of(tables_of(arc, edge.transition)).delay;
     }
 
     // a disabled output makes no edge, so its transition is a scalar 0 as the kit writes it
@@ -546,9 +545,10 @@ std::string header_comment(const std::string& command, const std::vector<std::st
       "Leakage: power drawn from the supply sources at DC, per input state. cell_leakage_power is the mean.",
       "Internal power: charge drawn from VPWR over the edge times VDD, less the leakage over the window",
       "and the load's C VDD^2 share where the supply charges the load. three_state_disable edges give none.",
-      "Timing groups: the group without when takes at every entry the slowest delay over the arc's when",
-      "classes, with that class's transition and internal power. When an arc has more than one class,",
-      "a group with when and sdf_cond follows for each.",
+      "Timing groups: every table of a group takes at every entry the largest value over the side states",
+      "the group stands for, delays and transitions each on their own. The group without when stands for",
+      "every state of the arc, and its internal power is that of the class with the largest delay. When",
+      "an arc has more than one class, a group with when and sdf_cond follows for each.",
       "No normalized_driver_waveform or driver_waveform is written, because the ramp is what nesa",
       "simulates. The kit's wire_load tables and templates are not carried.",
   };

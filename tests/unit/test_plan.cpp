@@ -147,6 +147,97 @@ TEST_CASE("refinement in load and at centres, over rounds", "[plan]") {
   CHECK_THROWS(nesa::refine_grid(nesa::Grid{{0.01, 0.02}, {0.0, 0.1}}, ragged, nesa::Bound{}.half(), 1));
 }
 
+TEST_CASE("midpoint miss predicted from second differences", "[plan]") {
+  std::puts("plan: predicted midpoint miss of a quadratic on an uneven axis");
+  // v = 3 x^2 has curvature 6 everywhere, so each triple gives 6 and an interval of width h
+  // misses by h^2 / 8 x 6 at its midpoint: 0.75 h^2
+  std::vector<double> axis{0.0, 1.0, 3.0, 4.0};
+  std::vector<double> values;
+  for (double x : axis) values.push_back(3 * x * x);
+  CHECK(nesa::predicted_midpoint_miss(axis, values, 0) == Approx(0.75));
+  CHECK(nesa::predicted_midpoint_miss(axis, values, 1) == Approx(3.0));
+  CHECK(nesa::predicted_midpoint_miss(axis, values, 2) == Approx(0.75));
+
+  std::puts("plan: the larger neighbouring curvature, in either order");
+  // v = 0, 0, 0, 1 on 0..3: the left triple is straight, the right one has curvature 1
+  CHECK(nesa::predicted_midpoint_miss({0, 1, 2, 3}, {0, 0, 0, 1}, 1) == Approx(1.0 / 8));
+  CHECK(nesa::predicted_midpoint_miss({0, 1, 2, 3}, {1, 0, 0, 0}, 1) == Approx(1.0 / 8));
+  // unequal curvatures on the two triples, each order: 1 and 0.5, then 0.5 and 1; 2 and 1, then 1 and 2
+  CHECK(nesa::predicted_midpoint_miss({0, 1, 2, 3}, {0.5, 0, 0.5, 0.5}, 1) == Approx(1.0 / 8));
+  CHECK(nesa::predicted_midpoint_miss({0, 1, 2, 3}, {0.5, 0.5, 0, 0.5}, 1) == Approx(1.0 / 8));
+  CHECK(nesa::predicted_midpoint_miss({0, 1, 2, 3}, {0, 1, 0, 0}, 1) == Approx(2.0 / 8));
+  CHECK(nesa::predicted_midpoint_miss({0, 1, 2, 3}, {0, 0, 1, 0}, 1) == Approx(2.0 / 8));
+
+  std::puts("plan: two points cannot predict, a wrong interval fails");
+  CHECK(std::isinf(nesa::predicted_midpoint_miss({0, 1}, {0, 1}, 0)));
+  CHECK_THROWS(nesa::predicted_midpoint_miss({0, 1, 2}, {0, 1, 2}, 2));
+  CHECK_THROWS(nesa::predicted_midpoint_miss({0, 1, 2}, {0, 1}, 0));
+}
+
+TEST_CASE("refinement simulates only the midpoints predicted past the quarter bound", "[plan]") {
+  std::puts("plan: a plane on a 3 x 3 grid needs no check");
+  int points_run = 0;
+  nesa::MeasureBatch plane = [&points_run](const std::vector<nesa::Point>& points) {
+    std::vector<nesa::Figures> figures;
+    for (const auto& [slew, load] : points) {
+      ++points_run;
+      figures.push_back({0.1 + 0.2 * slew + 3 * load, 0.05 + slew});
+    }
+    return figures;
+  };
+  auto flat = nesa::refine_grid(nesa::Grid{{0.0, 0.5, 1.0}, {0.0, 0.01, 0.02}}, plane, nesa::Bound{}.half(), 3);
+  CHECK(flat.checked == 0);
+  CHECK(flat.candidates == 2 * 3 + 2 * 3 + 2 * 2);
+  CHECK(flat.additions.empty());
+  CHECK(points_run == 9);
+
+  // Curved in slew with curvature c: the midpoint of an interval of 0.5 ns misses by c x 0.25 / 8.
+  // Near 10 ps the quarter bound is its 0.5 ps floor, so c = 0.0161 ns/ns^2 predicts 0.503 ps
+  // (checked) and c = 0.0159 predicts 0.497 ps (not checked).
+  auto run_with = [](double c) {
+    nesa::MeasureBatch curved = [c](const std::vector<nesa::Point>& points) {
+      std::vector<nesa::Figures> figures;
+      for (const auto& [slew, load] : points) figures.push_back({0.01 + c / 2 * slew * slew});
+      return figures;
+    };
+    return nesa::refine_grid(nesa::Grid{{0.0, 0.5, 1.0}, {0.0, 0.01, 0.02}}, curved, nesa::Bound{}.half(), 1);
+  };
+  std::puts("plan: a predicted miss just past the quarter bound is simulated, one just inside is not");
+  auto past = run_with(0.0161);
+  CHECK(past.checked > 0);
+  CHECK(past.additions.empty());  // 0.5 ps is far inside the half bound
+  auto inside = run_with(0.0159);
+  CHECK(inside.checked == 0);
+}
+
+TEST_CASE("refinement: one curved class among flat ones adds its line for all", "[plan]") {
+  std::puts("plan: two flat classes and one curved in load");
+  // Figures: flat class, curved class, flat class. The curved one, 0.1 + 40 x load^2 (ns, pF), misses
+  // by 40 x h^2 / 4 at the midpoint of an interval h: 10 ps for h = 0.05 pF against a 2.5 ps half bound.
+  auto measure_in = [](int curved_index) {
+    return [curved_index](const std::vector<nesa::Point>& points) {
+      std::vector<nesa::Figures> figures;
+      for (const auto& [slew, load] : points) {
+        nesa::Figures f{0.1 + load, 0.1 + load, 0.1 + load};
+        f[static_cast<std::size_t>(curved_index)] = 0.1 + 40 * load * load;
+        figures.push_back(f);
+      }
+      return figures;
+    };
+  };
+  for (int curved : {0, 1, 2}) {
+    auto refined = nesa::refine_grid(nesa::Grid{{0.01, 0.02, 0.03}, {0.0, 0.05, 0.1}}, measure_in(curved),
+                                     nesa::Bound{}.half(), 1);
+    INFO("curved figure " << curved);
+    REQUIRE(refined.additions.size() == 2);
+    CHECK(refined.grid.loads == std::vector<double>{0.0, 0.025, 0.05, 0.075, 0.1});
+    CHECK(refined.grid.slews == std::vector<double>{0.01, 0.02, 0.03});
+    // every class gets the new loads at every slew
+    for (double slew : refined.grid.slews)
+      for (double load : refined.grid.loads) CHECK(refined.figures.count({slew, load}) == 1);
+  }
+}
+
 TEST_CASE("largest and nearest pick by value in either order", "[plan]") {
   std::puts("plan: largest of unequal values, nearest slew to 0.1 ns");
   CHECK(nesa::index_of_largest({0.20, 0.21}) == 1);

@@ -210,25 +210,31 @@ TEST_CASE("default and conditional timing groups", "[writer]") {
   CHECK(b1[1]->attribute("when")->values[0] == "A1&!A2");
   CHECK(b1[1]->attribute("sdf_cond")->values[0] == "A1 == 1'b1 && A2 == 1'b0");
 
-  std::puts("writer: default B1 entries are the slowest class with its transition");
+  std::puts("writer: default B1 entries are the largest delay and the largest transition over the classes");
   const auto* cell_fall = b1[0]->child("cell_fall", "del_1_9_7");
   const auto* fall_transition = b1[0]->child("fall_transition", "del_1_9_7");
   REQUIRE(cell_fall);
   REQUIRE(fall_transition);
-  std::set<std::size_t> winners;
+  std::set<std::size_t> winners, widest_winners;
   for (std::size_t i = 0; i < 9; ++i)
     for (std::size_t j = 0; j < 7; ++j) {
-      std::size_t slowest = 0;
-      for (std::size_t k = 1; k < arc.classes.size(); ++k)
+      std::size_t slowest = 0, widest = 0;
+      for (std::size_t k = 1; k < arc.classes.size(); ++k) {
         if (arc.classes[k].tables.at("cell_fall").values[i][j] > arc.classes[slowest].tables.at("cell_fall").values[i][j])
           slowest = k;
+        if (arc.classes[k].tables.at("fall_transition").values[i][j] >
+            arc.classes[widest].tables.at("fall_transition").values[i][j])
+          widest = k;
+      }
       winners.insert(slowest);
-      const auto& tables = arc.classes[slowest].tables;
-      CHECK(entry(*cell_fall, i, j) == Approx(tables.at("cell_fall").values[i][j]).epsilon(1e-9));
-      CHECK(entry(*fall_transition, i, j) == Approx(tables.at("fall_transition").values[i][j]).epsilon(1e-9));
+      widest_winners.insert(widest);
+      CHECK(entry(*cell_fall, i, j) == Approx(arc.classes[slowest].tables.at("cell_fall").values[i][j]).epsilon(1e-9));
+      CHECK(entry(*fall_transition, i, j) ==
+            Approx(arc.classes[widest].tables.at("fall_transition").values[i][j]).epsilon(1e-9));
     }
   // the test input is built so that two classes each win somewhere
   CHECK(winners.size() >= 2);
+  CHECK(widest_winners.size() >= 2);
 
   std::puts("writer: output power per related pin, without when");
   auto powers = y->children("internal_power");
