@@ -1,6 +1,6 @@
 # nesa: build, characterise every cell, sign off
 #   make          build nesa, characterise every cell at CORNER, merge the library
-#   make check    unit tests, characterisation, signoff run
+#   make check    unit tests, characterisation, nesa verify, signoff run
 
 CORNER ?= tt
 JOBS ?= $(shell nproc)
@@ -12,7 +12,7 @@ NESA := $(BUILD)/nesa
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.spice))))
 NETLISTS := $(addprefix cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps nesa test lib check signoff doc clean
+.PHONY: all deps nesa test lib verify check signoff doc clean
 
 all: lib
 
@@ -34,13 +34,18 @@ lib: nesa
 	$(NESA) lib --corner $(CORNER) --out $(BUILD)/lib/$(CORNER)
 	$(NESA) merge --corner $(CORNER) --in $(BUILD)/lib/$(CORNER) --out $(BUILD)/lib/nesa__$(CORNER).lib
 
+# the own accuracy gate: written tables against direct runs at unseen points
+verify: nesa
+	$(NESA) verify --corner $(CORNER) --jobs $(JOBS)
+
 signoff:
 	signoff run signoff/nesa.toml
 
-check: test lib signoff
+check: test lib verify signoff
 
-# reports in doc/ made from the measurements
+# reports in doc/: the stacks from the netlists, the arrangement proof from the measurements
 doc:
+	python3 scripts/stacks.py $(NESA) > doc/stacks.rst
 	python3 scripts/arrangement.py $(BUILD)/meas/$(CORNER) > doc/arrangement.rst
 
 clean:

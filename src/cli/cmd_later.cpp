@@ -1,4 +1,4 @@
-// diff and verify: named, not built yet
+// diff: named, not built yet
 #include <cstdio>
 
 #include "cli/commands.h"
@@ -20,10 +20,6 @@ void add_not_built(CLI::App& app, const char* name, const char* description) {
 
 void add_diff(CLI::App& app) {
   add_not_built(app, "diff", "Compare discovered arcs with a shipped Liberty, pin by pin (not built yet)");
-}
-
-void add_verify(CLI::App& app) {
-  add_not_built(app, "verify", "Own accuracy gate at unseen off-grid points (not built yet)");
 }
 
 }  // namespace nesa::cli

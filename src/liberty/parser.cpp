@@ -1,12 +1,14 @@
 // Liberty group parser
 #include <algorithm>
 #include <cctype>
+#include <cmath>
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
 
 #include <fmt/format.h>
 
+#include "char/tables.h"
 #include "liberty/reader.h"
 
 namespace nesa {
@@ -264,6 +266,63 @@ bool same_content(const LibertyGroup& a, const LibertyGroup& b) {
   for (std::size_t i = 0; i < a.groups.size(); ++i)
     if (!same_content(a.groups[i], b.groups[i])) return false;
   return true;
+}
+
+namespace {
+
+std::vector<double> number_list(const std::string& text, const std::string& where) {
+  std::vector<double> numbers;
+  std::istringstream items(text);
+  std::string item;
+  while (std::getline(items, item, ',')) {
+    auto first = item.find_first_not_of(" \t\\\n");
+    auto last = item.find_last_not_of(" \t\\\n");
+    std::string word = first == std::string::npos ? "" : item.substr(first, last - first + 1);
+    std::size_t used = 0;
+    double value = 0;
+    try {
+      value = std::stod(word, &used);
+    } catch (const std::exception&) {
+      used = 0;
+    }
+    if (word.empty() || used != word.size() || !std::isfinite(value))
+      throw std::runtime_error(fmt::format("{}: '{}' is not a number", where, word));
+    numbers.push_back(value);
+  }
+  if (numbers.empty()) throw std::runtime_error(where + ": no numbers");
+  return numbers;
+}
+
+}  // namespace
+
+Table read_table(const LibertyGroup& group, const std::string& origin) {
+  std::string where = fmt::format("{}:{}: {}", origin, group.line, group.type);
+  Table table;
+  for (auto [name, axis] : {std::pair{"index_1", &table.index_1}, std::pair{"index_2", &table.index_2}}) {
+    const auto* index = group.attribute(name);
+    if (!index) continue;
+    if (index->values.size() != 1) throw std::runtime_error(fmt::format("{} {} holds {} lists", where, name, index->values.size()));
+    *axis = number_list(index->values.front(), where + " " + name);
+  }
+  if (table.index_1.empty() && !table.index_2.empty()) throw std::runtime_error(where + " has index_2 without index_1");
+
+  const auto* values = group.attribute("values");
+  if (!values || values->values.empty()) throw std::runtime_error(where + " has no values");
+  if (table.index_1.empty()) {
+    if (values->values.size() != 1) throw std::runtime_error(where + ": a table without index has one value");
+    auto value = number_list(values->values.front(), where + " values");
+    if (value.size() != 1) throw std::runtime_error(where + ": a table without index has one value");
+    table.values = {{value.front()}};
+    return table;
+  }
+  if (table.index_2.empty()) {
+    if (values->values.size() != 1) throw std::runtime_error(where + ": a one-axis table has one row of values");
+    for (double value : number_list(values->values.front(), where + " values")) table.values.push_back({value});
+  } else {
+    for (const auto& row : values->values) table.values.push_back(number_list(row, where + " values"));
+  }
+  check_table(table, where);
+  return table;
 }
 
 Table kit_grid(const std::string& kit_liberty, const std::string& cell) {

@@ -42,6 +42,10 @@ LibertyGroup read_liberty_header(const std::string& path);
 bool same_content(const LibertyGroup& a, const LibertyGroup& b);
 bool same_content(const LibertyAttribute& a, const LibertyAttribute& b);
 
+// A table group (cell_rise, rise_power ...) with its index_1, index_2 and values; a scalar table has
+// values only. Throws with the origin and line on a missing, garbled or ragged part.
+Table read_table(const LibertyGroup& group, const std::string& origin);
+
 // index_1 and index_2 of the cell's first delay table (values left empty)
 Table kit_grid(const std::string& kit_liberty, const std::string& cell);
 
