@@ -36,17 +36,26 @@ std::string lower(std::string text) {
   return text;
 }
 
-// Lines ngspice writes when a load, a command or an analysis went wrong. A clean load and run
-// write nothing to stderr, so every stderr line counts.
-bool is_error(const std::string& line) {
-  if (line.rfind("stderr", 0) == 0) return true;
+}  // namespace
+
+// A clean load and run write nothing to stderr but stepping notes, so every other stderr line counts
+bool is_spice_error(const std::string& line) {
   std::string text = lower(line);
+
+  // gmin and source stepping that converge are notes; a failed step says so and stays an error
+  if (text.rfind("stderr note: ", 0) == 0 && text.find("stepping") != std::string::npos &&
+      (text.find("starting ") != std::string::npos || text.find("stepping completed") != std::string::npos) &&
+      text.find("fail") == std::string::npos)
+    return false;
+  if (line.rfind("stderr", 0) == 0) return true;
   for (const char* mark : {"error", "timestep too small", "interrupted", "aborted", "singular matrix",
                            "iteration limit", "stepping failed", "no such vector", "unknown subckt",
                            "could not find", "unable to find", "cannot open", "can't find"})
     if (text.find(mark) != std::string::npos) return true;
   return false;
 }
+
+namespace {
 
 bool is_analysis(const std::string& line) {
   std::string word = lower(line.substr(0, line.find(' ')));
@@ -107,7 +116,7 @@ void Session::on_output(const std::string& line) {
   if (log_) std::fprintf(log_, "%s\n", line.c_str());
   recent_.push_back(line);
   if (recent_.size() > 12) recent_.erase(recent_.begin());
-  if (is_error(line)) errors_.push_back(line);
+  if (is_spice_error(line)) errors_.push_back(line);
 }
 
 void Session::on_exit(int status, bool on_quit) {

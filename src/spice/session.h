@@ -52,6 +52,10 @@ class Session {
   std::string deck_;
 };
 
+// A line of libngspice output that marks a failure: anything on stderr but the notes of gmin or source
+// stepping that converged, and error words on stdout
+bool is_spice_error(const std::string& line);
+
 // The settings every session makes before its deck is loaded
 const std::vector<std::string>& session_settings();
 

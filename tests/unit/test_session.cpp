@@ -99,6 +99,20 @@ TEST_CASE("a session run of oai21_a B1 agrees with a plain ngspice deck", "[sess
   fs::remove_all(folder);
 }
 
+TEST_CASE("stepping notes that converged are no error, a failed step is", "[session]") {
+  std::puts("session: ngspice output lines sorted into errors and notes");
+  CHECK_FALSE(nesa::is_spice_error("stderr Note: Starting dynamic gmin stepping"));
+  CHECK_FALSE(nesa::is_spice_error("stderr Note: Dynamic gmin stepping completed"));
+  CHECK_FALSE(nesa::is_spice_error("stderr Note: Starting source stepping"));
+  CHECK_FALSE(nesa::is_spice_error("stderr Note: Source stepping completed"));
+  CHECK_FALSE(nesa::is_spice_error("stdout No. of Data Rows : 1"));
+  CHECK(nesa::is_spice_error("stderr Warning: Dynamic gmin stepping failed"));
+  CHECK(nesa::is_spice_error("stderr Note: gmin stepping failed"));
+  CHECK(nesa::is_spice_error("stderr Note: Transient op started"));
+  CHECK(nesa::is_spice_error("stderr Error: no such vector y"));
+  CHECK(nesa::is_spice_error("stdout doAnalyses: TRAN:  Timestep too small"));
+}
+
 TEST_CASE("a garbled deck fails loudly", "[session][spice]") {
   std::puts("session: unknown subcircuit, garbled card, failed analysis");
   auto corner = nesa::corner_by_name("tt");
