@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <map>
+#include <stdexcept>
 
 #include "arcs/stacks.h"
 #include "logic/sop.h"
@@ -46,6 +47,32 @@ bool Arc::input_rises_for(bool output_rise) const {
   bool positive = sense == TimingSense::PositiveUnate;
   if (type == TimingType::Combinational) return positive == output_rise;
   return positive;
+}
+
+std::string when_of_states(const Arc& arc, const std::vector<std::string>& inputs, const std::vector<int>& states) {
+  std::vector<std::string> side;
+  int related = -1;
+  for (std::size_t i = 0; i < inputs.size(); ++i) {
+    if (inputs[i] == arc.related_pin) related = static_cast<int>(i);
+    else side.push_back(inputs[i]);
+  }
+  if (related < 0) throw std::runtime_error("when of " + arc.related_pin + ": it is no input");
+  if (states.empty()) throw std::runtime_error("when of " + arc.related_pin + ": no states");
+
+  // pack each state's side inputs, then cover them exactly
+  const std::size_t side_states = std::size_t{1} << side.size();
+  std::vector<bool> on(side_states, false), none(side_states, false);
+  for (int s : states) {
+    std::uint32_t vector = arc.states.at(static_cast<std::size_t>(s)).vector, packed = 0;
+    for (int i = 0, j = 0; i < static_cast<int>(inputs.size()); ++i) {
+      if (i == related) continue;
+      if ((vector >> i) & 1u) packed |= 1u << j;
+      ++j;
+    }
+    on[packed] = true;
+  }
+  if (std::all_of(on.begin(), on.end(), [](bool b) { return b; })) return "";
+  return minimal_expression(side, on, none, true, "when of " + arc.output + " from " + arc.related_pin);
 }
 
 std::vector<Arc> find_arcs(const Subckt& cell, const CellLogic& logic) {
@@ -161,14 +188,7 @@ std::vector<Arc> find_arcs(const Subckt& cell, const CellLogic& logic) {
         }
 
         // exact when over the side inputs; a class holding every side state needs none
-        const std::size_t side_states = std::size_t{1} << side.size();
-        for (WhenClass& when : arc.classes) {
-          std::vector<bool> on(side_states, false), none(side_states, false);
-          for (int s : when.states) on[side_vector(arc.states[s].vector)] = true;
-          if (std::all_of(on.begin(), on.end(), [](bool b) { return b; })) continue;
-          when.when = minimal_expression(side, on, none, true,
-                                         "when of " + out.name + " from " + arc.related_pin + " (" + when.signature + ")");
-        }
+        for (WhenClass& when : arc.classes) when.when = when_of_states(arc, logic.inputs, when.states);
       }
 
       // combinational, enable, disable; positive before negative

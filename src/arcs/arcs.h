@@ -58,4 +58,8 @@ struct Arc {
 // Arcs of every output, grouped by (output, related_pin, timing_type, timing_sense)
 std::vector<Arc> find_arcs(const Subckt& cell, const CellLogic& logic);
 
+// The when of some of an arc's states: their side states as a minimal sum of products over the side
+// inputs (port order), or empty when they hold every side state
+std::string when_of_states(const Arc& arc, const std::vector<std::string>& inputs, const std::vector<int>& states);
+
 }  // namespace nesa

@@ -60,6 +60,46 @@ std::vector<std::size_t> slowest_members(const std::vector<EdgeDelays>& members)
   return {chosen.begin(), chosen.end()};
 }
 
+std::vector<std::vector<std::size_t>> merge_classes(const std::vector<std::vector<std::size_t>>& classes,
+                                                    const std::vector<Figures>& figures, const Bound& bound) {
+  auto agree = [&](std::size_t a, std::size_t b) {
+    const Figures& x = figures.at(a);
+    const Figures& y = figures.at(b);
+    if (x.empty() || x.size() != y.size()) return false;
+    for (std::size_t k = 0; k < x.size(); ++k) {
+      if (!std::isfinite(x[k]) || !std::isfinite(y[k]))
+        throw std::runtime_error(fmt::format("screening figure {} of state {} or {} is not finite", k, a, b));
+      if (std::fabs(x[k] - y[k]) > bound.allowed(std::max(std::fabs(x[k]), std::fabs(y[k])))) return false;
+    }
+    return true;
+  };
+
+  std::vector<std::vector<std::size_t>> groups;
+  std::vector<std::vector<std::size_t>> group_states;
+  for (std::size_t c = 0; c < classes.size(); ++c) {
+    if (classes[c].empty()) throw std::runtime_error(fmt::format("class {} has no states", c));
+    std::vector<std::size_t> joined = classes[c];
+    bool placed = false;
+    for (std::size_t g = 0; g < groups.size() && !placed; ++g) {
+      std::vector<std::size_t> together = group_states[g];
+      together.insert(together.end(), joined.begin(), joined.end());
+      bool all = true;
+      for (std::size_t i = 0; i < together.size() && all; ++i)
+        for (std::size_t j = i + 1; j < together.size() && all; ++j) all = agree(together[i], together[j]);
+      if (!all) continue;
+      groups[g].push_back(c);
+      group_states[g] = together;
+      placed = true;
+    }
+    if (placed) continue;
+
+    // a class whose own states disagree still stands alone
+    groups.push_back({c});
+    group_states.push_back(joined);
+  }
+  return groups;
+}
+
 std::size_t index_of_largest(const std::vector<double>& values) {
   if (values.empty()) throw std::runtime_error("no values to take the largest of");
   std::size_t best = 0;
@@ -116,13 +156,25 @@ Refinement refine_grid(const Grid& start, const MeasureBatch& measure, const Bou
   result.grid = start;
   std::size_t width = 0;
 
-  auto ensure = [&](const std::vector<Point>& points) {
+  // measure what each point still lacks of the figures it wants
+  auto ensure = [&](const std::vector<Point>& points, const std::vector<Wanted>& wanted) {
+    auto lacks = [&](const Point& point, const Wanted& want) {
+      auto found = result.figures.find(point);
+      if (found == result.figures.end()) return true;
+      for (std::size_t k = 0; k < found->second.size(); ++k)
+        if ((want.empty() || want[k]) && !std::isfinite(found->second[k])) return true;
+      return false;
+    };
     std::vector<Point> missing;
+    std::vector<Wanted> asked;
     std::set<Point> queued;
-    for (const auto& point : points)
-      if (!result.figures.count(point) && queued.insert(point).second) missing.push_back(point);
+    for (std::size_t i = 0; i < points.size(); ++i)
+      if (lacks(points[i], wanted[i]) && queued.insert(points[i]).second) {
+        missing.push_back(points[i]);
+        asked.push_back(wanted[i]);
+      }
     if (missing.empty()) return;
-    auto values = measure(missing);
+    auto values = measure(missing, asked);
     if (values.size() != missing.size())
       throw std::runtime_error(fmt::format("{} figures returned for {} points", values.size(), missing.size()));
     for (std::size_t i = 0; i < missing.size(); ++i) {
@@ -130,7 +182,14 @@ Refinement refine_grid(const Grid& start, const MeasureBatch& measure, const Bou
       if (values[i].empty() || values[i].size() != width)
         throw std::runtime_error(fmt::format("point ({:g} ns, {:g} pF) gave {} figures, not {}", missing[i].first,
                                              missing[i].second, values[i].size(), width));
-      result.figures[missing[i]] = values[i];
+      auto& stored = result.figures[missing[i]];
+      if (stored.empty()) stored.assign(width, std::numeric_limits<double>::quiet_NaN());
+      for (std::size_t k = 0; k < width; ++k) {
+        if (std::isfinite(values[i][k])) stored[k] = values[i][k];
+        if ((asked[i].empty() || asked[i][k]) && !std::isfinite(stored[k]))
+          throw std::runtime_error(fmt::format("point ({:g} ns, {:g} pF) gave no figure {}", missing[i].first,
+                                               missing[i].second, k));
+      }
     }
   };
 
@@ -141,7 +200,11 @@ Refinement refine_grid(const Grid& start, const MeasureBatch& measure, const Bou
     return points;
   };
 
-  ensure(grid_points());
+  auto measure_grid = [&] {
+    auto points = grid_points();
+    ensure(points, std::vector<Wanted>(points.size()));
+  };
+  measure_grid();
   const Bound quarter_bound = half_bound.half();
   for (int round = 1; round <= max_rounds; ++round) {
     const auto& slews = result.grid.slews;
@@ -221,19 +284,25 @@ Refinement refine_grid(const Grid& start, const MeasureBatch& measure, const Bou
       return value;
     };
     std::vector<Check> kept;
+    std::vector<Point> points;
+    std::vector<Wanted> wanted;
     for (auto& check : checks) {
-      bool wanted = false;
-      for (std::size_t k = 0; k < width && !wanted; ++k)
-        wanted = !(check.predicted[k] <= quarter_bound.allowed(interpolated(check, k)));
-      if (wanted) kept.push_back(std::move(check));
+      Wanted want(width, 0);
+      int count = 0;
+      for (std::size_t k = 0; k < width; ++k) {
+        want[k] = !(check.predicted[k] <= quarter_bound.allowed(interpolated(check, k)));
+        count += want[k];
+      }
+      if (count == 0) continue;
+      result.figures_checked += count;
+      points.push_back(check.point);
+      wanted.push_back(want);
+      kept.push_back(std::move(check));
     }
     result.candidates += static_cast<int>(checks.size());
     result.checked += static_cast<int>(kept.size());
     checks = std::move(kept);
-
-    std::vector<Point> points;
-    for (const auto& check : checks) points.push_back(check.point);
-    ensure(points);
+    ensure(points, wanted);
     result.rounds = round;
 
     // Keep each added value once, with its worst figure. A centre adds nothing of its own when an axis
@@ -243,6 +312,7 @@ Refinement refine_grid(const Grid& start, const MeasureBatch& measure, const Bou
       const Figures& measured = result.figures.at(check.point);
       double worst_ratio = 0;
       for (std::size_t k = 0; k < width; ++k) {
+        if (!std::isfinite(measured[k])) continue;
         double e = interpolated(check, k) - measured[k];
         double a = half_bound.allowed(measured[k]);
         if (std::fabs(e) / a > worst_ratio) {
@@ -281,7 +351,7 @@ Refinement refine_grid(const Grid& start, const MeasureBatch& measure, const Bou
       axis.insert(place, addition.value);
       result.additions.push_back(addition);
     }
-    ensure(grid_points());
+    measure_grid();
     if (round == max_rounds) result.unchecked = static_cast<int>(added.size());
   }
   return result;

@@ -53,8 +53,20 @@ struct Bound {
 using Figures = std::vector<double>;
 using Point = std::pair<double, double>;  // (slew, load)
 
-// Measures a batch of points, each giving Figures of one fixed length
-using MeasureBatch = std::function<std::vector<Figures>(const std::vector<Point>&)>;
+// Which figures a point needs; empty for every figure
+using Wanted = std::vector<char>;
+
+// Measures a batch of points, each giving Figures of one fixed length. A figure that the point's Wanted
+// does not ask for may be NaN, and is then not measured there.
+using MeasureBatch = std::function<std::vector<Figures>(const std::vector<Point>&, const std::vector<Wanted>&)>;
+
+// Merge when classes whose states agree: classes lists each class's states, and figures gives each
+// state's screening figures (for every output edge, the delays and the transitions at every screening
+// point). A class joins the first merged group in which every pair of states, its own included, has
+// figures of equal length agreeing within the bound at every entry; otherwise it opens a group. Groups
+// list class indices in order.
+std::vector<std::vector<std::size_t>> merge_classes(const std::vector<std::vector<std::size_t>>& classes,
+                                                    const std::vector<Figures>& figures, const Bound& bound);
 
 struct Addition {
   int round = 0;
@@ -73,7 +85,8 @@ struct Refinement {
   int rounds = 0;           // rounds that checked midpoints
   int unchecked = 0;        // points the last round added without a further check
   int candidates = 0;       // midpoints and centres of every round
-  int checked = 0;          // of those, simulated because their predicted miss passed the quarter bound
+  int checked = 0;          // of those, simulated because some figure's predicted miss passed the quarter bound
+  int figures_checked = 0;  // figures asked for at those points
   std::map<Point, Figures> figures;  // every point measured, grid and midpoints
 };
 
@@ -85,8 +98,8 @@ double predicted_midpoint_miss(const std::vector<double>& axis, const std::vecto
 // Measure the grid, then per round list every interval midpoint of each axis at every point of the
 // other and every grid-cell centre. Each figure predicts its miss there from the second differences of
 // its own grid values (a centre: the mean of its two slew and two load midpoints, summed), and a
-// candidate is simulated only where some figure's prediction passes the quarter bound (half of
-// half_bound). A simulated midpoint whose linear (bilinear at centres) interpolation misses the measured
+// candidate is simulated only for the figures whose prediction passes the quarter bound (half of
+// half_bound). A simulated midpoint whose linear (bilinear at centres) interpolation misses a measured
 // figure by more than the half bound joins its axis, the new rows and columns are measured, and the
 // next round checks again, for at most max_rounds rounds. A missed centre adds both its midpoints,
 // unless an axis check already adds a midpoint of its cell.

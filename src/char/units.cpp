@@ -167,14 +167,53 @@ std::vector<ArcMeasurement> measure_arcs(Runner& runner, Progress& progress) {
                                                arc.states[s].minterm, edge));
       if (delays[s].empty())
         throw std::runtime_error(fmt::format("{} state {}: the output does not move", arc_name, arc.states[s].minterm));
-      am.screen.push_back({arc.states[s].minterm, arc.states[s].when_class, delays[s]});
     }
+    std::vector<Edge> edges;
+    for (Edge edge : {Edge::Rise, Edge::Fall})
+      if (delays.front().count(edge_name(edge))) edges.push_back(edge);
+
+    // merge stack classes whose states agree within a quarter of the bound at every screening point
+    std::vector<Figures> screened(arc.states.size());
+    for (std::size_t s = 0; s < arc.states.size(); ++s)
+      for (Edge edge : edges) {
+        for (const auto& point : screen)
+          if (const auto* e = results.at({s, point}).output_edge(edge)) screened[s].push_back(e->delay_ns);
+        for (const auto& point : screen)
+          if (const auto* e = results.at({s, point}).output_edge(edge)) screened[s].push_back(e->transition_ns);
+      }
+    std::vector<std::vector<std::size_t>> stack_classes;
+    for (const auto& when_class : arc.classes) {
+      stack_classes.emplace_back();
+      for (int m : when_class.states) {
+        if (m < 0 || static_cast<std::size_t>(m) >= arc.states.size())
+          throw std::runtime_error(fmt::format("{}: a when class names state {}", arc_name, m));
+        stack_classes.back().push_back(static_cast<std::size_t>(m));
+      }
+    }
+    std::vector<WhenClass> classes;
+    for (const auto& group : merge_classes(stack_classes, screened, Bound{}.half().half())) {
+      WhenClass merged;
+      for (std::size_t c : group) {
+        merged.states.insert(merged.states.end(), arc.classes[c].states.begin(), arc.classes[c].states.end());
+        merged.signature += (merged.signature.empty() ? "" : "; ") + arc.classes[c].signature;
+      }
+      std::sort(merged.states.begin(), merged.states.end());
+      merged.when = when_of_states(arc, setup.logic.inputs, merged.states);
+      classes.push_back(std::move(merged));
+    }
+    std::vector<int> class_of(arc.states.size(), -1);
+    for (std::size_t c = 0; c < classes.size(); ++c)
+      for (int m : classes[c].states) class_of[static_cast<std::size_t>(m)] = static_cast<int>(c);
+    for (std::size_t s = 0; s < arc.states.size(); ++s) am.screen.push_back({arc.states[s].minterm, class_of[s], delays[s]});
+    std::printf("%s: %zu states, %zu stack classes, %zu when classes after merging those that agree within a quarter "
+                "of the bound\n",
+                arc_name.c_str(), arc.states.size(), arc.classes.size(), classes.size());
 
     // find the slowest members of each class
-    std::vector<std::vector<std::size_t>> slowest(arc.classes.size());
+    std::vector<std::vector<std::size_t>> slowest(classes.size());
     std::set<std::size_t> full;
-    for (std::size_t c = 0; c < arc.classes.size(); ++c) {
-      const auto& members = arc.classes[c].states;
+    for (std::size_t c = 0; c < classes.size(); ++c) {
+      const auto& members = classes[c].states;
       if (members.empty()) throw std::runtime_error(fmt::format("{}: when class {} has no states", arc_name, c));
       std::vector<EdgeDelays> member_delays;
       for (int m : members) {
@@ -185,7 +224,7 @@ std::vector<ArcMeasurement> measure_arcs(Runner& runner, Progress& progress) {
         for (const auto& item : delays[members.front()]) edges_of_first.insert(item.first);
         if (edges_of_member != edges_of_first)
           throw std::runtime_error(fmt::format("{}: members of class {} move the output in different directions", arc_name,
-                                               arc.classes[c].when));
+                                               classes[c].when));
         member_delays.push_back(delays[m]);
       }
       for (std::size_t index : slowest_members(member_delays)) {
@@ -193,10 +232,6 @@ std::vector<ArcMeasurement> measure_arcs(Runner& runner, Progress& progress) {
         full.insert(static_cast<std::size_t>(members[index]));
       }
     }
-    std::vector<Edge> edges;
-    for (Edge edge : {Edge::Rise, Edge::Fall})
-      if (delays.front().count(edge_name(edge))) edges.push_back(edge);
-
     // collect each class's figures, then the arc's worst-of
     // The transition is the largest on its own: taken from the slowest member, it would jump wherever two
     // members' delays cross, and no grid refinement could follow it.
@@ -213,26 +248,38 @@ std::vector<ArcMeasurement> measure_arcs(Runner& runner, Progress& progress) {
       const EdgeResult* slowest_edge = edges_here[index_of_largest(delays_here)];
       return Entry{slowest_edge->delay_ns, transitions_here[index_of_largest(transitions_here)], slowest_edge->energy_pj};
     };
+    // Figures per point: each class's delay and transition per edge, then the group without when's. A
+    // point runs the members of the classes whose figures it wants, and all of them for the default group.
     std::vector<std::size_t> all(full.begin(), full.end());
-    MeasureBatch batch = [&](const std::vector<Point>& points) {
+    const std::size_t per_group = 2 * edges.size();
+    auto group_states = [&](std::size_t group) -> const std::vector<std::size_t>& {
+      return group < classes.size() ? slowest[group] : all;
+    };
+    MeasureBatch batch = [&](const std::vector<Point>& points, const std::vector<Wanted>& wanted) {
+      std::vector<std::set<std::size_t>> needed(points.size());
       int missing = 0;
-      for (const auto& point : points)
-        for (std::size_t s : all) missing += results.count({s, point}) ? 0 : 1;
+      for (std::size_t p = 0; p < points.size(); ++p) {
+        for (std::size_t g = 0; g <= classes.size(); ++g) {
+          bool want = wanted[p].empty();
+          for (std::size_t k = g * per_group; k < (g + 1) * per_group && !want; ++k) want = wanted[p].at(k);
+          if (want) needed[p].insert(group_states(g).begin(), group_states(g).end());
+        }
+        for (std::size_t s : needed[p]) missing += results.count({s, points[p]}) ? 0 : 1;
+      }
       progress.plan("grid", missing);
       std::vector<Figures> figures;
-      for (const auto& point : points) {
-        for (std::size_t s : all) run(s, point.first, point.second, "grid");
+      for (std::size_t p = 0; p < points.size(); ++p) {
+        const Point& point = points[p];
+        for (std::size_t s : needed[p]) run(s, point.first, point.second, "grid");
         Figures f;
-        for (std::size_t c = 0; c < arc.classes.size(); ++c)
+        for (std::size_t g = 0; g <= classes.size(); ++g) {
+          bool ready = true;
+          for (std::size_t s : group_states(g)) ready = ready && results.count({s, point});
           for (Edge edge : edges) {
-            Entry e = entry(slowest[c], point, edge);
+            Entry e = ready ? entry(group_states(g), point, edge) : Entry{NAN, NAN, NAN};
             f.push_back(e.delay);
             f.push_back(e.transition);
           }
-        for (Edge edge : edges) {
-          Entry e = entry(all, point, edge);
-          f.push_back(e.delay);
-          f.push_back(e.transition);
         }
         figures.push_back(std::move(f));
       }
@@ -247,8 +294,8 @@ std::vector<ArcMeasurement> measure_arcs(Runner& runner, Progress& progress) {
       std::size_t group = k / per_group;
       Edge edge = edges[(k % per_group) / 2];
       std::string table = k % 2 == 0 ? delay_table(edge) : transition_table(edge);
-      if (group >= arc.classes.size()) return "default " + table;
-      return fmt::format("{} {}", arc.classes[group].when.empty() ? "-" : arc.classes[group].when, table);
+      if (group >= classes.size()) return "default " + table;
+      return fmt::format("{} {}", classes[group].when.empty() ? "-" : classes[group].when, table);
     };
     for (const auto& addition : refined.additions)
       std::printf("%s: round %d adds %s %.7g (%s at %.7g ns, %.7g pF missed by %.3g ps in %s, half bound %.3g ps)\n",
@@ -256,18 +303,19 @@ std::vector<ArcMeasurement> measure_arcs(Runner& runner, Progress& progress) {
                   addition.centre ? "grid-cell centre" : addition.axis == 1 ? "slew midpoint" : "load midpoint",
                   addition.at.first, addition.at.second, addition.error_ns * 1e3, figure_name(addition.figure).c_str(),
                   addition.allowed_ns * 1e3);
-    std::printf("%s: %d of %d midpoints and centres simulated, the rest predicted within a quarter of the bound\n",
-                arc_name.c_str(), refined.checked, refined.candidates);
+    std::printf("%s: %d of %d midpoints and centres simulated (%d tables asked), the rest predicted within a quarter "
+                "of the bound\n",
+                arc_name.c_str(), refined.checked, refined.candidates, refined.figures_checked);
     if (refined.unchecked > 0)
       std::printf("%s: %d points of round %d stay unchecked (round limit %d)\n", arc_name.c_str(), refined.unchecked,
                   refined.rounds, limits.refine_rounds);
     std::fflush(stdout);
 
     // fill class tables from the slowest member of each entry
-    for (std::size_t c = 0; c < arc.classes.size(); ++c) {
+    for (std::size_t c = 0; c < classes.size(); ++c) {
       ClassMeasurement cm;
-      cm.when = arc.classes[c].when;
-      for (int m : arc.classes[c].states) cm.minterms.push_back(arc.states[m].minterm);
+      cm.when = classes[c].when;
+      for (int m : classes[c].states) cm.minterms.push_back(arc.states[m].minterm);
       for (std::size_t s : slowest[c]) cm.slowest += (cm.slowest.empty() ? "" : " | ") + arc.states[s].minterm;
       for (Edge edge : edges) {
         Table delay = grid_table(refined.grid), slew = delay, power = delay;
@@ -285,7 +333,7 @@ std::vector<ArcMeasurement> measure_arcs(Runner& runner, Progress& progress) {
       am.classes.push_back(std::move(cm));
     }
     runner.stats().states += static_cast<int>(arc.states.size());
-    runner.stats().classes += static_cast<int>(arc.classes.size());
+    runner.stats().classes += static_cast<int>(classes.size());
     measured.push_back(std::move(am));
   }
   return measured;

@@ -69,7 +69,7 @@ TEST_CASE("refinement adds a midpoint just past the half bound and not one just 
   // of the ends gives 0.1 ns at the midpoint, so the miss is the bump's height. The half bound at
   // 0.1 ns is max(2.5 % x |measured|, 1 ps) = 2.5 ps for a measured value near 0.1 ns.
   auto run_with = [](double bump_ns) {
-    nesa::MeasureBatch measure = [bump_ns](const std::vector<nesa::Point>& points) {
+    nesa::MeasureBatch measure = [bump_ns](const std::vector<nesa::Point>& points, const std::vector<nesa::Wanted>&) {
       std::vector<nesa::Figures> figures;
       for (const auto& [slew, load] : points) {
         double hat = std::max(0.0, 1 - std::fabs(slew - 0.5) / 0.5);  // 1 at 0.5 ns, 0 at the ends
@@ -105,7 +105,7 @@ TEST_CASE("refinement in load and at centres, over rounds", "[plan]") {
   // midpoint by 10 x h^2 / 4: 25 ps for h = 0.1, 6.25 ps for 0.05 and 1.56 ps for 0.025, where
   // the half bound is at least 2.5 ps. So rounds 1 and 2 add load points and round 3 adds none.
   int calls = 0;
-  nesa::MeasureBatch curved = [&calls](const std::vector<nesa::Point>& points) {
+  nesa::MeasureBatch curved = [&calls](const std::vector<nesa::Point>& points, const std::vector<nesa::Wanted>&) {
     ++calls;
     std::vector<nesa::Figures> figures;
     for (const auto& [slew, load] : points) figures.push_back({0.1 + 10 * load * load, 0.05 + slew});
@@ -121,7 +121,7 @@ TEST_CASE("refinement in load and at centres, over rounds", "[plan]") {
 
   // a twist that only the centre sees: zero on every grid line, so the axis midpoints interpolate
   // exactly, and 3 ps at the centre, past its 2.5 ps half bound, so both midpoints join
-  nesa::MeasureBatch twist = [](const std::vector<nesa::Point>& points) {
+  nesa::MeasureBatch twist = [](const std::vector<nesa::Point>& points, const std::vector<nesa::Wanted>&) {
     std::vector<nesa::Figures> figures;
     for (const auto& [slew, load] : points) {
       double hat_slew = std::max(0.0, 1 - std::fabs(slew - 0.5) / 0.5);
@@ -139,12 +139,19 @@ TEST_CASE("refinement in load and at centres, over rounds", "[plan]") {
   CHECK(refined.figures.size() >= refined.grid.slews.size() * refined.grid.loads.size());
 
   // a figure list that changes length fails
-  nesa::MeasureBatch ragged = [](const std::vector<nesa::Point>& points) {
+  nesa::MeasureBatch ragged = [](const std::vector<nesa::Point>& points, const std::vector<nesa::Wanted>&) {
     std::vector<nesa::Figures> figures;
     for (std::size_t i = 0; i < points.size(); ++i) figures.push_back(nesa::Figures(i == 0 ? 1 : 2, 0.1));
     return figures;
   };
   CHECK_THROWS(nesa::refine_grid(nesa::Grid{{0.01, 0.02}, {0.0, 0.1}}, ragged, nesa::Bound{}.half(), 1));
+
+  // a grid point that comes back without a figure fails
+  nesa::MeasureBatch holed = [](const std::vector<nesa::Point>& points, const std::vector<nesa::Wanted>&) {
+    std::vector<nesa::Figures> figures(points.size(), nesa::Figures{0.1, std::nan("")});
+    return figures;
+  };
+  CHECK_THROWS(nesa::refine_grid(nesa::Grid{{0.01, 0.02}, {0.0, 0.1}}, holed, nesa::Bound{}.half(), 1));
 }
 
 TEST_CASE("midpoint miss predicted from second differences", "[plan]") {
@@ -177,7 +184,7 @@ TEST_CASE("midpoint miss predicted from second differences", "[plan]") {
 TEST_CASE("refinement simulates only the midpoints predicted past the quarter bound", "[plan]") {
   std::puts("plan: a plane on a 3 x 3 grid needs no check");
   int points_run = 0;
-  nesa::MeasureBatch plane = [&points_run](const std::vector<nesa::Point>& points) {
+  nesa::MeasureBatch plane = [&points_run](const std::vector<nesa::Point>& points, const std::vector<nesa::Wanted>&) {
     std::vector<nesa::Figures> figures;
     for (const auto& [slew, load] : points) {
       ++points_run;
@@ -195,7 +202,7 @@ TEST_CASE("refinement simulates only the midpoints predicted past the quarter bo
   // Near 10 ps the quarter bound is its 0.5 ps floor, so c = 0.0161 ns/ns^2 predicts 0.503 ps
   // (checked) and c = 0.0159 predicts 0.497 ps (not checked).
   auto run_with = [](double c) {
-    nesa::MeasureBatch curved = [c](const std::vector<nesa::Point>& points) {
+    nesa::MeasureBatch curved = [c](const std::vector<nesa::Point>& points, const std::vector<nesa::Wanted>&) {
       std::vector<nesa::Figures> figures;
       for (const auto& [slew, load] : points) figures.push_back({0.01 + c / 2 * slew * slew});
       return figures;
@@ -215,7 +222,7 @@ TEST_CASE("refinement: one curved class among flat ones adds its line for all", 
   // Figures: flat class, curved class, flat class. The curved one, 0.1 + 40 x load^2 (ns, pF), misses
   // by 40 x h^2 / 4 at the midpoint of an interval h: 10 ps for h = 0.05 pF against a 2.5 ps half bound.
   auto measure_in = [](int curved_index) {
-    return [curved_index](const std::vector<nesa::Point>& points) {
+    return [curved_index](const std::vector<nesa::Point>& points, const std::vector<nesa::Wanted>&) {
       std::vector<nesa::Figures> figures;
       for (const auto& [slew, load] : points) {
         nesa::Figures f{0.1 + load, 0.1 + load, 0.1 + load};
@@ -226,16 +233,64 @@ TEST_CASE("refinement: one curved class among flat ones adds its line for all", 
     };
   };
   for (int curved : {0, 1, 2}) {
-    auto refined = nesa::refine_grid(nesa::Grid{{0.01, 0.02, 0.03}, {0.0, 0.05, 0.1}}, measure_in(curved),
-                                     nesa::Bound{}.half(), 1);
+    // the checks ask only for the curved figure; the others come back NaN there
+    int asked_other = 0;
+    nesa::MeasureBatch masked = [&, curved](const std::vector<nesa::Point>& points, const std::vector<nesa::Wanted>& wanted) {
+      auto figures = measure_in(curved)(points, wanted);
+      for (std::size_t p = 0; p < points.size(); ++p) {
+        if (wanted[p].empty()) continue;
+        for (std::size_t k = 0; k < 3; ++k) {
+          if (static_cast<int>(k) != curved) asked_other += wanted[p][k];
+          if (!wanted[p][k]) figures[p][k] = std::nan("");
+        }
+      }
+      return figures;
+    };
+    auto refined = nesa::refine_grid(nesa::Grid{{0.01, 0.02, 0.03}, {0.0, 0.05, 0.1}}, masked, nesa::Bound{}.half(), 1);
     INFO("curved figure " << curved);
     REQUIRE(refined.additions.size() == 2);
     CHECK(refined.grid.loads == std::vector<double>{0.0, 0.025, 0.05, 0.075, 0.1});
     CHECK(refined.grid.slews == std::vector<double>{0.01, 0.02, 0.03});
-    // every class gets the new loads at every slew
+    CHECK(asked_other == 0);
+    // every class gets the new loads at every slew, with every figure
     for (double slew : refined.grid.slews)
-      for (double load : refined.grid.loads) CHECK(refined.figures.count({slew, load}) == 1);
+      for (double load : refined.grid.loads) {
+        REQUIRE(refined.figures.count({slew, load}) == 1);
+        for (double value : refined.figures.at({slew, load})) CHECK(std::isfinite(value));
+      }
   }
+}
+
+TEST_CASE("classes merge when their states agree within a quarter of the bound", "[plan]") {
+  nesa::Bound quarter = nesa::Bound{}.half().half();  // 1.25 % or 0.5 ps
+  using Groups = std::vector<std::vector<std::size_t>>;
+
+  std::puts("plan: 1.25 % of 100 ps just inside merges, just past does not, in either order");
+  std::vector<nesa::Figures> inside{{0.1, 0.05}, {0.10124, 0.05}};
+  std::vector<nesa::Figures> past{{0.1, 0.05}, {0.10128, 0.05}};
+  CHECK(nesa::merge_classes({{0}, {1}}, inside, quarter) == Groups{{0, 1}});
+  CHECK(nesa::merge_classes({{1}, {0}}, inside, quarter) == Groups{{0, 1}});
+  CHECK(nesa::merge_classes({{0}, {1}}, past, quarter) == Groups{{0}, {1}});
+  CHECK(nesa::merge_classes({{1}, {0}}, past, quarter) == Groups{{0}, {1}});
+
+  std::puts("plan: the 0.5 ps floor at 10 ps, just inside and just past, in a transition entry");
+  CHECK(nesa::merge_classes({{0}, {1}}, {{0.1, 0.0100}, {0.1, 0.01049}}, quarter) == Groups{{0, 1}});
+  CHECK(nesa::merge_classes({{0}, {1}}, {{0.1, 0.0100}, {0.1, 0.01051}}, quarter) == Groups{{0}, {1}});
+
+  std::puts("plan: every pair must agree, so a chain does not merge end to end");
+  // 100, 101, 102 ps: neighbours agree (1 ps < 1.26 ps), the ends do not (2 ps)
+  std::vector<nesa::Figures> chain{{0.100}, {0.101}, {0.102}};
+  CHECK(nesa::merge_classes({{0}, {1}, {2}}, chain, quarter) == Groups{{0, 1}, {2}});
+
+  std::puts("plan: a class whose own states disagree stays alone; a class joins the first group that fits");
+  std::vector<nesa::Figures> four{{0.100}, {0.110}, {0.1001}, {0.1101}};
+  CHECK(nesa::merge_classes({{0, 1}, {2}, {3}}, four, quarter) == Groups{{0}, {1}, {2}});
+  CHECK(nesa::merge_classes({{0}, {1}, {2}, {3}}, four, quarter) == Groups{{0, 2}, {1, 3}});
+
+  std::puts("plan: states that move the output on different edges never merge; bad input fails");
+  CHECK(nesa::merge_classes({{0}, {1}}, {{0.1, 0.05}, {0.1}}, quarter) == Groups{{0}, {1}});
+  CHECK_THROWS(nesa::merge_classes({{0}, {1}}, {{0.1}, {std::nan("")}}, quarter));
+  CHECK_THROWS(nesa::merge_classes({{0}, {}}, {{0.1}, {0.1}}, quarter));
 }
 
 TEST_CASE("largest and nearest pick by value in either order", "[plan]") {
