@@ -1,6 +1,7 @@
-# nesa: build, characterise every cell, sign off
-#   make          build nesa, characterise every cell at CORNER, merge the library
-#   make check    unit tests, characterisation, nesa verify, signoff run
+# nesa: build, characterise, verify, sign off
+#   make            build nesa, characterise every cell at CORNER, merge the library
+#   make check      unit tests, then CI's fixed sample: characterisation, nesa verify, signoff run
+#   make check-all  unit tests, then every cell: characterisation, nesa verify, signoff run
 
 CORNER ?= tt
 JOBS ?= $(shell nproc)
@@ -10,9 +11,14 @@ export PDK_ROOT
 
 NESA := $(BUILD)/nesa
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.spice))))
-NETLISTS := $(addprefix cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps nesa test lib verify check signoff doc clean
+# CI's sample is the fixed cell list of signoff/nesa.toml; it is built apart, under $(BUILD)/ci
+SAMPLE := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' signoff/nesa.toml | tr -d '",')
+CI := $(BUILD)/ci
+
+netlists = $(addprefix cells/,$(addsuffix .spice,$(1)))
+
+.PHONY: all deps nesa test lib verify signoff sample verify-sample signoff-sample check check-all doc clean
 
 all: lib
 
@@ -30,23 +36,41 @@ test: nesa
 
 # measure, write one Liberty file per cell, merge outside the per-cell folder
 lib: nesa
-	$(NESA) measure $(NETLISTS) --corner $(CORNER) --jobs $(JOBS)
+	$(NESA) measure $(call netlists,$(CELLS)) --corner $(CORNER) --jobs $(JOBS)
 	$(NESA) lib --corner $(CORNER) --out $(BUILD)/lib/$(CORNER)
 	$(NESA) merge --corner $(CORNER) --in $(BUILD)/lib/$(CORNER) --out $(BUILD)/lib/nesa__$(CORNER).lib
+
+sample: nesa
+	@test -n "$(SAMPLE)" || { echo "make: signoff/nesa.toml lists no cells"; exit 1; }
+	$(NESA) measure $(call netlists,$(SAMPLE)) --corner $(CORNER) --jobs $(JOBS) --out $(CI)/meas
+	$(NESA) lib --corner $(CORNER) --meas $(CI)/meas --out $(CI)/lib/$(CORNER)
+	$(NESA) merge --corner $(CORNER) --in $(CI)/lib/$(CORNER) --out $(CI)/lib/nesa__$(CORNER).lib
 
 # the own accuracy gate: written tables against direct runs at unseen points
 verify: nesa
 	$(NESA) verify --corner $(CORNER) --jobs $(JOBS)
 
+verify-sample: nesa
+	$(NESA) verify --corner $(CORNER) --jobs $(JOBS) --lib $(CI)/lib/$(CORNER) --meas $(CI)/meas --out $(CI)/verify
+
 signoff:
+	signoff run signoff/nesa_all.toml
+
+signoff-sample:
 	signoff run signoff/nesa.toml
 
-check: test lib verify signoff
+check: test sample verify-sample signoff-sample
 
-# reports in doc/: the stacks from the netlists, the arrangement proof from the measurements
+check-all: test lib verify signoff
+
+# reports in doc/: the stacks from the netlists; the arrangement proof and the error histograms from
+# the measurements and verify runs of the whole library
 doc:
-	python3 scripts/stacks.py $(NESA) > doc/stacks.rst
-	python3 scripts/arrangement.py $(BUILD)/meas/$(CORNER) > doc/arrangement.rst
+	python3 scripts/stacks.py $(NESA) > $(BUILD)/stacks.rst && mv $(BUILD)/stacks.rst doc/stacks.rst
+	python3 scripts/arrangement.py $(BUILD)/meas/$(CORNER) > $(BUILD)/arrangement.rst && mv $(BUILD)/arrangement.rst doc/arrangement.rst
+	python3 scripts/histograms.py $(BUILD)/verify/$(CORNER)/errors.csv --title "Own cells at $(CORNER): written tables against ngspice at unseen points" \
+	  --summary doc/errors_own.csv --png doc/errors_own.png --report doc/errors_own.rst \
+	  --run "make check-all (nesa verify --corner $(CORNER) --jobs $(JOBS))" --commit "$$(git describe --always --dirty)"
 
 clean:
 	rm -rf $(BUILD)

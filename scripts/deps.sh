@@ -3,7 +3,7 @@
 set -euo pipefail
 
 packages=(cmake g++ make pkg-config rsync patch libcli11-dev libfmt-dev nlohmann-json3-dev libtomlplusplus-dev
-          catch2 libssl-dev gnuplot-nox)
+          catch2 libssl-dev gnuplot-nox python3)
 
 # install missing Debian packages
 missing=()

@@ -40,6 +40,19 @@ std::set<std::tuple<std::string, std::string, std::string, std::string>> arc_set
   return set;
 }
 
+// related_pin, timing_type, timing_sense and the minterms of every state of every arc
+using StateSet = std::set<std::tuple<std::string, std::string, std::string, std::set<std::string>>>;
+
+StateSet state_set(const Discovered& cell) {
+  StateSet set;
+  for (const auto& arc : cell.arcs) {
+    std::set<std::string> minterms;
+    for (const auto& state : arc.states) minterms.insert(state.minterm);
+    set.insert({arc.related_pin, nesa::liberty_name(arc.type), nesa::liberty_name(arc.sense), minterms});
+  }
+  return set;
+}
+
 // B1 rise -> Y fall delay of one state at one grid point, in its own session
 double b1_fall_delay(const Discovered& cell, std::uint32_t vector, const fs::path& folder) {
   nesa::CellSetup setup;
@@ -82,4 +95,45 @@ TEST_CASE("oai21_a and oai21_b: same function and arcs, different B1 fall delay"
     if (std::string(minterm) == "A1&A2") CHECK(std::fabs(difference) > 0.02);
   }
   fs::remove_all(folder);
+}
+
+TEST_CASE("cla_e and cla_f, bridge_g and bridge_h: same function and arc states", "[arrangement]") {
+  // When classes follow the conducting stacks and may differ between arrangements, so only their counts print.
+  struct Pair {
+    const char* first;
+    const char* second;
+    std::size_t arcs, states;
+  };
+  for (const Pair& pair : {Pair{"cla_e", "cla_f", 7, 85}, Pair{"bridge_g", "bridge_h", 5, 26}}) {
+    std::printf("arrangement: discover %s and %s\n", pair.first, pair.second);
+    INFO(pair.first << " and " << pair.second);
+    auto first = discover(pair.first);
+    auto second = discover(pair.second);
+    REQUIRE(first.logic.inputs == second.logic.inputs);
+    REQUIRE(first.logic.outputs == second.logic.outputs);
+    REQUIRE(first.logic.outs.size() == 1);
+    CHECK(first.logic.outs.at(0).table == second.logic.outs.at(0).table);
+
+    StateSet states = state_set(first);
+    CHECK(states == state_set(second));
+    CHECK(states.size() == pair.arcs);
+    std::size_t count = 0;
+    for (const auto& arc : states) count += std::get<3>(arc).size();
+    CHECK(count == pair.states);
+
+    // print the class counts side by side
+    for (const auto& arc : first.arcs) {
+      const nesa::Arc* other = nullptr;
+      for (const auto& candidate : second.arcs)
+        if (candidate.related_pin == arc.related_pin && candidate.type == arc.type && candidate.sense == arc.sense)
+          other = &candidate;
+      REQUIRE(other);
+      auto classes = [](const nesa::Arc& of) {
+        return fmt::format("{} class{}", of.classes.size(), of.classes.size() == 1 ? "" : "es");
+      };
+      std::printf("  %s <- %s: %zu state%s, %s %s, %s %s\n", arc.output.c_str(), arc.related_pin.c_str(),
+                  arc.states.size(), arc.states.size() == 1 ? "" : "s", pair.first, classes(arc).c_str(), pair.second,
+                  classes(*other).c_str());
+    }
+  }
 }

@@ -110,6 +110,35 @@ TEST_CASE("Hand count: bridge through E", "[stacks]") {
                false);
 }
 
+TEST_CASE("Hand count: bridge_g through A", "[stacks]") {
+  // pull-down XNA (A) Y-n1, XNB (B) n1-VGND, XNC (C) Y-n2, XND (D) n2-VGND, XNE (E) n1-n2;
+  // pull-up XPA (A) VPWR-p1, XPC (C) p1-Y, XPB (B) VPWR-p2, XPD (D) p2-Y, XPE (E) p1-p2.
+  // A changes Y where C·D and C·E·B are false and B or E·D is true: six side states.
+  const std::string path = cell_path("bridge_g.spice");
+  check_stacks(path,
+               {
+                   {"A", comb, negative, "B&!C&!D&!E", {{"XPC", "XPA"}, {"XPD", "XPE", "XPA"}}, {{"XNA", "XNB"}}},
+                   {"A", comb, negative, "B&C&!D&!E", {{"XPD", "XPE", "XPA"}}, {{"XNA", "XNB"}}},
+                   {"A", comb, negative, "B&!C&D&!E", {{"XPC", "XPA"}}, {{"XNA", "XNB"}}},
+                   {"A", comb, negative, "B&!C&!D&E", {{"XPC", "XPA"}}, {{"XNA", "XNB"}}},
+                   {"A", comb, negative, "!B&!C&D&E", {{"XPC", "XPA"}}, {{"XNA", "XNE", "XND"}}},
+                   {"A", comb, negative, "B&!C&D&E", {{"XPC", "XPA"}}, {{"XNA", "XNB"}, {"XNA", "XNE", "XND"}}},
+               },
+               false);
+
+  // six states in all, the deepest with XPD XPE XPA or XNA XNE XND as their only stack
+  std::puts("stacks: bridge_g.spice A state count and depth range");
+  const nesa::Arc* a = nullptr;
+  std::vector<nesa::Arc> arcs = arcs_of(path);
+  for (const nesa::Arc& arc : arcs)
+    if (arc.related_pin == "A") a = &arc;
+  REQUIRE(a);
+  CHECK(a->states.size() == 6);
+  nesa::DepthRange range = nesa::depth_range(*a);
+  CHECK(range.least == 2);
+  CHECK(range.greatest == 3);
+}
+
 TEST_CASE("Hand count: multi-stage cells switch on inner nets", "[stacks]") {
   // einv: EN reaches the pull-up through the inner inverter's EN_B; a disable lists the path that drove
   check_stacks(case_path("einv.spice"),

@@ -1,12 +1,13 @@
 # Test inputs
 
-These files are written for nesa's unit tests. None of them is a measurement.
+These files are written for nesa's tests and for the runs the design review names. None of them is a measurement.
 
 | file | what it holds |
 |---|---|
 | meas/tt/oai21_a.json | hand-written measurement of oai21_a at tt for `nesa lib` and the writer tests. Its tables are filled from simple formulas by oai21_a_meas.py, so every table corner differs and the B1 when classes cross. No simulation made it. |
 | oai21_a_meas.py | writes meas/tt/oai21_a.json (`python3 tests/cases/oai21_a_meas.py` from the project folder) |
 | meas_ragged/tt/oai21_a.json | hand-written measurement whose B1 cell_fall table has a short row, which must be refused |
+| errors_small.csv | hand-written error list in the form of `nesa verify`'s errors.csv: six rows in two arc classes (combinational fall delay, combinational rise slew) with unequal errors out of order, for the histogram script's test. No simulation made it. |
 | cells_no_area.toml | an own cell listed without its area, which `nesa lib` must refuse |
 | bridge.spice | Y = !(A&B | C&D | A&E&D | C&E&B) with a five-device bridge in each plane |
 | einv.spice | Three-state inverter: Z = !A while EN is high; EN_B comes from an inner inverter |
@@ -30,3 +31,5 @@ These files are written for nesa's unit tests. None of them is a measurement.
 | vdd_vss.spice | Inverter on VDD and VSS, wells tied to the rails |
 | xnor2.spice | Two-stage XNOR2: input inverters, then Y = !((A&BN) \| (AN&B)); A and B are non-unate |
 | oai21_a_b1_plain.sp | oai21_a, B1 toggling with A1 high and A2 low: plain ngspice deck with .meas |
+| einvn_4_load.sp | sky130_fd_sc_hd__einvn_4 from the kit's netlist, A toggling with TE_B low, at 0.5 fF and then 5.1797 fF outside the cell: plain ngspice deck with .meas, run by hand (fill @PDK_ROOT@, then `ngspice -b`) |
+| einvn_4_cz.sp | sky130_fd_sc_hd__einvn_4 with TE_B high: charge into Z over a swing of a source on Z, with A low and with A high, divided by 1.8 V: plain ngspice deck with .meas, run by hand (fill @PDK_ROOT@, then `ngspice -b`) |
