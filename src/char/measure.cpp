@@ -168,7 +168,7 @@ void from_json(const nlohmann::json& j, ToggleResult& r) {
 void to_json(nlohmann::json& j, const UnitStats& s) {
   j = nlohmann::json{{"runs", s.runs},           {"simulated", s.simulated}, {"cache_hits", s.cache_hits},
                      {"reruns", s.reruns},       {"dc_points", s.dc_points}, {"loads", s.loads},
-                     {"states", s.states},       {"classes", s.classes},     {"full_grid_runs", s.full_grid_runs}};
+                     {"states", s.states},       {"stack_classes", s.stack_classes}, {"classes", s.classes},     {"full_grid_runs", s.full_grid_runs}};
 }
 
 void from_json(const nlohmann::json& j, UnitStats& s) {
@@ -179,6 +179,7 @@ void from_json(const nlohmann::json& j, UnitStats& s) {
   j.at("dc_points").get_to(s.dc_points);
   j.at("loads").get_to(s.loads);
   j.at("states").get_to(s.states);
+  j.at("stack_classes").get_to(s.stack_classes);
   j.at("classes").get_to(s.classes);
   j.at("full_grid_runs").get_to(s.full_grid_runs);
 }

@@ -128,7 +128,8 @@ struct UnitStats {
   int dc_points = 0;  // operating points for the steady supply current
   int loads = 0;
   int states = 0;
-  int classes = 0;
+  int stack_classes = 0;
+  int classes = 0;  // when classes after merging
   int full_grid_runs = 0;
 };
 

@@ -334,6 +334,7 @@ std::vector<ArcMeasurement> measure_arcs(Runner& runner, Progress& progress) {
     }
     runner.stats().states += static_cast<int>(arc.states.size());
     runner.stats().classes += static_cast<int>(classes.size());
+    runner.stats().stack_classes += static_cast<int>(arc.classes.size());
     measured.push_back(std::move(am));
   }
   return measured;

@@ -17,7 +17,7 @@
 #include "arcs/arcs.h"
 #include "char/measure.h"
 #include "cli/commands.h"
-#include "cli/workers.h"
+#include "char/workers.h"
 #include "logic/cell_logic.h"
 #include "netlist/netlist.h"
 
@@ -193,6 +193,7 @@ void run_measure(const MeasureOptions& options) {
       if (unit.kind == DeckKind::Arc) {
         m.arcs = part.arcs;
         total.states = stats.states;
+        total.stack_classes = stats.stack_classes;
         total.classes = stats.classes;
         total.full_grid_runs = stats.full_grid_runs;
       }
@@ -208,9 +209,10 @@ void run_measure(const MeasureOptions& options) {
     }
     std::string target = (out / options.corner / (setup.name + ".json")).string();
     write_measurement(target, m);
-    std::printf("%s: %d arc states, %d classes, %d full-grid runs, %d runs (%d simulated, %d reruns, %d operating points), "
-                "%d loads, %d cache hits -> %s\n",
-                setup.name.c_str(), total.states, total.classes, total.full_grid_runs, total.runs, total.simulated,
+    std::printf("%s: %d arc states, %d stack classes, %d when classes, %d full-grid runs, %d runs (%d simulated, %d reruns, "
+                "%d operating points), %d loads, %d cache hits -> %s\n",
+                setup.name.c_str(), total.states, total.stack_classes, total.classes, total.full_grid_runs, total.runs,
+                total.simulated,
                 total.reruns, total.dc_points, total.loads, total.cache_hits, relative(target).c_str());
   }
   double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();

@@ -17,7 +17,7 @@
 #include "char/measure.h"
 #include "char/verify.h"
 #include "cli/commands.h"
-#include "cli/workers.h"
+#include "char/workers.h"
 #include "liberty/reader.h"
 
 namespace fs = std::filesystem;

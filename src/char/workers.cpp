@@ -1,5 +1,5 @@
 // Forked workers
-#include "cli/workers.h"
+#include "char/workers.h"
 
 #include <sys/wait.h>
 #include <unistd.h>
@@ -14,7 +14,7 @@
 
 namespace fs = std::filesystem;
 
-namespace nesa::cli {
+namespace nesa {
 
 namespace {
 
@@ -34,7 +34,7 @@ WorkerRun run_workers(std::size_t count, int jobs, const std::function<int(std::
   std::vector<int> free_slots;
   for (int slot = jobs - 1; slot >= 0; --slot) free_slots.push_back(slot);
   std::size_t next = 0;
-  while (next < count || !running.empty()) {
+  while (!running.empty() || (run.failures.empty() && next < count)) {
     while (run.failures.empty() && next < count && !free_slots.empty()) {
       int slot = free_slots.back();
       free_slots.pop_back();
@@ -96,4 +96,4 @@ std::string relative(const std::string& path) {
   return given.lexically_relative(fs::current_path()).generic_string();
 }
 
-}  // namespace nesa::cli
+}  // namespace nesa

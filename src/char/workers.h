@@ -7,7 +7,7 @@
 #include <utility>
 #include <vector>
 
-namespace nesa::cli {
+namespace nesa {
 
 struct WorkerRun {
   std::vector<std::pair<std::size_t, int>> finished;  // unit, worker slot
@@ -29,4 +29,4 @@ std::string command_line();
 // Path relative to the working folder, so written commands are the same on every machine
 std::string relative(const std::string& path);
 
-}  // namespace nesa::cli
+}  // namespace nesa
