@@ -28,11 +28,12 @@ Grid base_grid(const Table& kit);
 // (first, last), (last, first), (last, last), then the centre (middle index of each axis)
 std::vector<std::pair<double, double>> screen_points(const Grid& grid);
 
-// Screen delays of one state, by output edge ("rise", "fall"), one value per screening point
+// Screen figures of one state by name (the delays of output edge "rise" or "fall", and also the
+// transitions as "rise transition", "fall transition"), one value per screening point
 using EdgeDelays = std::map<std::string, std::vector<double>>;
 
-// Members that are slowest at some screening point for some output edge, in member order. Of
-// equal delays the earlier member is taken
+// Members that have the largest value of some figure at some screening point, in member order. Of
+// equal values the earlier member is taken
 std::vector<std::size_t> slowest_members(const std::vector<EdgeDelays>& members);
 
 // Index of the largest value (the first of equal ones)

@@ -225,7 +225,14 @@ std::vector<ArcMeasurement> measure_arcs(Runner& runner, Progress& progress) {
         if (edges_of_member != edges_of_first)
           throw std::runtime_error(fmt::format("{}: members of class {} move the output in different directions", arc_name,
                                                classes[c].when));
-        member_delays.push_back(delays[m]);
+        // a member with the widest transition somewhere runs the full grid too, as the tables take the
+        // largest transition on its own
+        EdgeDelays figures = delays[m];
+        for (Edge edge : edges)
+          for (const auto& point : screen)
+            figures[fmt::format("{} transition", edge_name(edge))].push_back(
+                results.at({static_cast<std::size_t>(m), point}).output_edge(edge)->transition_ns);
+        member_delays.push_back(figures);
       }
       for (std::size_t index : slowest_members(member_delays)) {
         slowest[c].push_back(static_cast<std::size_t>(members[index]));

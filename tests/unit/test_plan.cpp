@@ -56,6 +56,12 @@ TEST_CASE("screening picks the larger of unequal delays in either order", "[plan
   // equal delays take the earlier member
   CHECK(nesa::slowest_members({fast, fast}) == std::vector<std::size_t>{0});
 
+  // a faster member with the wider transition runs the full grid too, in either order
+  nesa::EdgeDelays slow_narrow{{"fall", {0.10, 0.10}}, {"fall transition", {0.03, 0.03}}};
+  nesa::EdgeDelays fast_wide{{"fall", {0.09, 0.09}}, {"fall transition", {0.04, 0.04}}};
+  CHECK(nesa::slowest_members({slow_narrow, fast_wide}) == std::vector<std::size_t>{0, 1});
+  CHECK(nesa::slowest_members({fast_wide, slow_narrow}) == std::vector<std::size_t>{0, 1});
+
   // missing points or edges fail
   nesa::EdgeDelays short_one{{"rise", {0.2}}, {"fall", {0.1, 0.1}}};
   CHECK_THROWS(nesa::slowest_members({slow, short_one}));
