@@ -13,16 +13,10 @@ namespace {
 
 double number(const LibertyAttribute& attribute, std::size_t at, const std::string& origin) {
   const std::string& text = attribute.values.at(at);
-  std::size_t used = 0;
-  double value = 0;
-  try {
-    value = std::stod(text, &used);
-  } catch (const std::exception&) {
-    used = 0;
-  }
-  if (used == 0 || used != text.size())
+  auto value = liberty_number(text);
+  if (!value)
     throw std::runtime_error(fmt::format("{}:{}: {} is not a number ({})", origin, attribute.line, attribute.name, text));
-  return value;
+  return *value;
 }
 
 const LibertyAttribute& required(const LibertyGroup& group, const std::string& name, const std::string& origin) {

@@ -268,6 +268,18 @@ bool same_content(const LibertyGroup& a, const LibertyGroup& b) {
   return true;
 }
 
+std::optional<double> liberty_number(const std::string& word) {
+  std::size_t used = 0;
+  double value = 0;
+  try {
+    value = std::stod(word, &used);
+  } catch (const std::exception&) {
+    return std::nullopt;
+  }
+  if (word.empty() || used != word.size() || !std::isfinite(value)) return std::nullopt;
+  return value;
+}
+
 namespace {
 
 std::vector<double> number_list(const std::string& text, const std::string& where) {
@@ -278,16 +290,9 @@ std::vector<double> number_list(const std::string& text, const std::string& wher
     auto first = item.find_first_not_of(" \t\\\n");
     auto last = item.find_last_not_of(" \t\\\n");
     std::string word = first == std::string::npos ? "" : item.substr(first, last - first + 1);
-    std::size_t used = 0;
-    double value = 0;
-    try {
-      value = std::stod(word, &used);
-    } catch (const std::exception&) {
-      used = 0;
-    }
-    if (word.empty() || used != word.size() || !std::isfinite(value))
-      throw std::runtime_error(fmt::format("{}: '{}' is not a number", where, word));
-    numbers.push_back(value);
+    auto value = liberty_number(word);
+    if (!value) throw std::runtime_error(fmt::format("{}: '{}' is not a number", where, word));
+    numbers.push_back(*value);
   }
   if (numbers.empty()) throw std::runtime_error(where + ": no numbers");
   return numbers;

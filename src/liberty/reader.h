@@ -1,6 +1,7 @@
 // Liberty reading: groups, attributes, the kit's header and grids
 #pragma once
 
+#include <optional>
 #include <string>
 #include <utility>
 #include <vector>
@@ -41,6 +42,9 @@ LibertyGroup read_liberty_header(const std::string& path);
 // Same type, arguments, attributes and groups in the same order; line numbers are ignored
 bool same_content(const LibertyGroup& a, const LibertyGroup& b);
 bool same_content(const LibertyAttribute& a, const LibertyAttribute& b);
+
+// The value of a whole word that is one finite number ("0.05", "1e-3"), or nothing
+std::optional<double> liberty_number(const std::string& word);
 
 // A table group (cell_rise, rise_power ...) with its index_1, index_2 and values; a scalar table has
 // values only. Throws with the origin and line on a missing, garbled or ragged part.
