@@ -64,13 +64,14 @@ check: test sample verify-sample signoff-sample
 check-all: test lib verify signoff
 
 # reports in doc/: the stacks from the netlists; the arrangement proof and the error histograms from
-# the measurements and verify runs of the whole library
+# the measurements and verify runs of the whole library. RUN_COMMIT names the commit of those runs.
+RUN_COMMIT ?= $(shell git describe --always --dirty)
 doc:
 	python3 scripts/stacks.py $(NESA) > $(BUILD)/stacks.rst && mv $(BUILD)/stacks.rst doc/stacks.rst
 	python3 scripts/arrangement.py $(BUILD)/meas/$(CORNER) > $(BUILD)/arrangement.rst && mv $(BUILD)/arrangement.rst doc/arrangement.rst
 	python3 scripts/histograms.py $(BUILD)/verify/$(CORNER)/errors.csv --title "Own cells at $(CORNER): written tables against ngspice at unseen points" \
 	  --summary doc/errors_own.csv --png doc/errors_own.png --report doc/errors_own.rst \
-	  --run "make check-all (nesa verify --corner $(CORNER) --jobs $(JOBS))" --commit "$$(git describe --always --dirty)"
+	  --run "make check-all (nesa verify --corner $(CORNER))" --commit "$(RUN_COMMIT)"
 
 clean:
 	rm -rf $(BUILD)

@@ -9,6 +9,11 @@ its fix and the test or run that covers it. A finding whose fix belongs to a
 part not built yet is marked open, with that part named; the part stands on
 ``signoff/pending``.
 
+A second reading of the plan against the requirements reopened R9 and added
+R13. A later reading of the changed parts (the three-state load rule,
+``nesa verify`` and the cost of measurement) added R14 to R17. Rows B1 and B2
+were found while building, by nesa's own runs.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 28 30
@@ -58,17 +63,25 @@ part not built yet is marked open, with that part named; the part stands on
      - high
      - Models loaded file by file, ``ng_nomodcheck``, one thread; whole
        (cell, deck kind) units dealt to workers; screening at five points and
-       full grids only for the slowest state of each stack class.
-     - The wall time of ``.ci/run`` on two workers, which it prints. The full
-       sample of fourteen cells is open (issue 3 and the kit cells).
+       full grids only for the slowest states of each class; refinement checks
+       only where a table predicts a miss (R14). CI characterises a fixed
+       sample, the cells that ``signoff/nesa.toml`` lists.
+     - The wall time of ``.ci/run`` on two workers, which it prints: 44 min 33 s
+       for the sample oai21_a/b and bridge_g/h at commit 5ddb68b, on two cores
+       of a machine that was running other simulations. cla_e alone takes
+       18,250 runs (``make lib`` at commit 1feeb60), most of them in its arc
+       deck at about 0.27 s a run, so the CLA pair stays out of CI's sample and
+       on ``signoff/pending`` until the measurement cost comes down.
    * - R6
      - einvp_8 enable fall in the shipped last slew interval (0.6507 to
        1.5 ns): linear interpolation misses by about 5 times the bound.
      - high
      - The last slew interval gains its thirds; every interval whose measured
        midpoint misses half the bound gains its midpoint.
-     - signoff arcs between grid points on the OAI21 tables. The midpoints in
-       ``nesa verify`` are open (issue 3).
+     - ``nesa verify`` simulates the midpoint of every interval of both axes of
+       every arc, at a random position on the other axis, beside four random
+       points. On all six own cells (``make lib verify`` at commit 1feeb60),
+       13,208 comparisons gave a worst error of 0.52 of the bound and no miss.
    * - R7
      - A table with 9 slews under a 7-point template reaches ``abc -liberty``,
        which asserts.
@@ -85,22 +98,49 @@ part not built yet is marked open, with that part named; the part stands on
        (``A1&!A2`` to ``A1&A2``), where the inverted state still sensitises
        with a clearly different delay, and only ``nesa lib`` is rebuilt from
        the stored measurements. Netlist faults have no build.
-     - The ``[[fault]]`` of ``signoff/nesa.toml``, which must fail the arcs item
-       of that arc. The bridge fault is open (issue 3).
+     - The two ``[[fault]]`` entries of ``signoff/nesa.toml``. In ``.ci/run``
+       at commit 5ddb68b, the when inversion was caught by
+       ``arcs:oai21_a/tt/delay/B1-Y@A1&A2~neg/fall`` (table 598.7 ps against
+       515.2 ps from ngspice), and bridge_g without XNE, simulated against the
+       clean Liberty, by ``arcs:bridge_g/tt/delay/E-Y/fall`` (Y never crosses
+       from A=1 B=0 C=0 D=1). The faults of the three-state parts are open.
    * - R9
-     - einvn_4 at a light load: OpenSTA adds the driver's own Z capacitance to
-       the index_2 load, so a path can read about 50 % slow.
-     - medium
-     - Cload = index_2 as signoff simulates it; the header states the
-       convention; the pessimism is measured on a timed path.
-     - Open: timed paths and the three-state cells.
+     - einvn_4 A to Z with 0.5 fF outside the cell. OpenSTA adds the written
+       Z capacitance C_Z (4.68 fF in the kit's Liberty) and looks the delay up
+       at index_2 = 5.18 fF, which the kit's entry means as 0.5 fF outside. A
+       table simulated with index_2 outside the cell, as signoff places it,
+       counts C_Z twice and so holds about ten times the real external load at
+       that entry. The 25 % median and 10 % path bounds can hide this.
+     - high
+     - On a three-state output the external capacitor is index_2 − C_Z, with
+       C_Z measured with the driver off. An output that never floats keeps
+       index_2. Own three-state cells take a kit three-state cell's external
+       loads plus their own C_Z as index_2. signoff's own placement stands as a
+       ``tool:`` row on ``signoff/pending``, narrowed to the items it fails,
+       and nesa's own checks stand in for those items (the held-item check of
+       R15, ``nesa verify`` and a timed path with a lone three-state driver).
+     - ``tests/cases/einvn_4_load.sp`` runs the kit's einvn_4 netlist, which
+       holds transistors only, at tt with a 0.122474 ns slew. With 0.5 fF
+       outside, cell_rise is 58.0 ps and cell_fall 22.2 ps (transitions 32.8
+       and 18.4 ps). With 5.1797 fF outside they are 87.2 and 41.3 ps (56.4 and
+       30.6 ps). The kit's entry at index_2 = 0.0051797 pF is 71.0 and 33.8 ps
+       (45.1 and 23.1 ps). Every kit figure lies between the two runs. Against
+       the kit, the 0.5 fF run is 18 to 34 % lower and the 5.18 fF run 22 to
+       32 % higher. ``tests/cases/einvn_4_cz.sp`` gives C_Z = 6.05 fF with A
+       low and 5.14 fF with A high, against 4.68 fF in the kit.
+       Open: the three-state measurement is not built yet (the einv_own
+       issue), so the rule stands on ``signoff/pending`` with the einv_own and
+       kit three-state rows.
    * - R10
      - A conditional arc per state makes the committed Liberty about 1.9 MB at
        tt.
      - medium
-     - Conditional arcs per stack class; only the CI sample is committed;
+     - Conditional arcs per stack class, and stack classes whose states agree
+       within a quarter of the bound merge; only the CI sample is committed;
        ``[[rebuilt]]`` names exactly those files.
-     - The size of ``lib/``, which ``.ci/run`` prints.
+     - The size of ``lib/``, which ``.ci/run`` prints: 792 KiB for oai21_a/b
+       and bridge_g/h. The whole own library is 1.6 MB, of which cla_e and
+       cla_f are 375 and 417 KB (``make lib`` at commit 1feeb60).
    * - R11
      - At eight workers, static shards make every worker load every deck.
      - medium
@@ -113,3 +153,92 @@ part not built yet is marked open, with that part named; the part stands on
      - The merged library is ``build/lib/nesa__tt.lib``. ``diff`` reads
        Liberty's full expression syntax.
      - The Makefile's merge target. The diff test on einvp_8 is open (diff).
+   * - R13
+     - An arc whose true delay at an unseen point is 100 ps interpolates to
+       108 ps. The first plan let a class of arcs take a bound of up to twice
+       5 % given a measured reason such as curvature, so the arc would pass
+       and ship.
+     - high
+     - There is no wider bound for any class. An arc that misses 5 % or 2 ps
+       gains grid points, or its cell is left out of the library and listed by
+       name with its error.
+     - Unit test ``verify bound: 5 % or 2 ps, just inside and just past``: a
+       case just past 5 % and one just past 2 ps fail, both signs, and the
+       review's 108 ps against 100 ps fails. ``nesa verify`` has no other
+       bound.
+   * - R14
+     - oai21_b B1 fall at 1.5 ns between 1.17 and 2.72 fF. Refining only for
+       the slowest class (A1&!A2, 0.26 of its bound at the midpoint) adds no
+       load point, while !A1&A2 and A1&A2 miss by 1.07 and 1.03 of their
+       bounds. Faster classes have smaller bounds and often more curvature.
+     - high
+     - Every class predicts the error at its own midpoints and centres from
+       second differences of its grid. Checks are run only where a prediction
+       exceeds a quarter of the bound, and the union of the lines added serves
+       every class of the arc.
+     - Unit tests ``refinement: one curved class among flat ones adds its line
+       for all`` and ``refinement simulates only the midpoints predicted past
+       the quarter bound``; ``nesa verify`` on every class of the six own
+       cells. Budget and parallel work stay open (R17, the measurement-cost
+       issue).
+   * - R15
+     - A ``tool:`` row on oai21_a B1 A1&A2 fall held a miss of +27.8 % (the
+       table scaled by 1.3) and signoff still exited 0. ``nesa verify`` runs
+       nesa's own deck, so it cannot see a fault in the C_Z subtraction or in
+       the enable pull.
+     - high
+     - Every held item is simulated again in a plain deck written apart from
+       ``decks/``. With index_2 outside it must reproduce signoff's figure
+       within the bound, and with index_2 − C_Z it must match the table within
+       5 % or 2 ps. CI fails otherwise.
+     - The held-item check, which must catch a planted table scale. Open: it
+       comes with the three-state measurement (einv_own issue), because only
+       three-state items can be held.
+   * - R16
+     - A verify point that drives a refinement is run again next to the new
+       grid line and passes. A merged class's representative passes where
+       signoff, taking the slowest state the ``when`` allows, fails.
+     - medium
+     - ``nesa verify`` never adds grid points, and its points avoid grid lines
+       and check points. Every member of a class is run at each point.
+     - Unit tests ``verify points stay off the grid, with one in each last
+       interval`` (every position at 0.15 to 0.4 or 0.6 to 0.85 of an interval
+       on each random axis) and ``verify compares each group with its slowest
+       allowed member`` (both orders). The first full run found such a miss
+       (B2).
+   * - R17
+     - A budget of 1.5 runs per final table entry cannot be met on oai21_a.
+       One check round on its 9 × 7 grid for each of the three refined arcs
+       already makes 1.71.
+     - medium
+     - The budget is 2.0 runs per entry. ``nesa measure`` prints the runs per
+       entry, the total runs per cell and the parallel efficiency, and the CI
+       sample is a fixed list of cells.
+     - The figures ``nesa measure`` prints, and the bench report. Open: the
+       measurement-cost issue.
+   * - B1
+     - The group without ``when`` took its transition from the class with the
+       largest delay. That transition jumps wherever two classes' delays cross,
+       and refinement chased the jump: at commit ce1318e, ``nesa measure
+       cells/bridge_g.spice --corner tt`` added 29 lines to bridge_g's A arc in
+       three rounds and still left misses, nearly all in the default
+       ``fall_transition``.
+     - high
+     - Every delay and transition table takes the largest value over the
+       states its group stands for, each on its own. Internal power stays with
+       the class of the largest delay.
+     - Unit test ``default and conditional timing groups`` (the default
+       transition is the largest class transition where the classes cross).
+       With the change, the A arc of bridge_g gains 5 lines in one round.
+   * - B2
+     - Only the members with the largest screened delay ran the full grid, but
+       the tables take the largest transition. ``nesa verify`` at commit
+       6e5e573 found cla_f G2 ``fall_transition`` 12 % low at
+       0.0202 ns and 0.75 fF, in state C0&G0&G1&!P0&!P1&!P2, which has the
+       widest transition there with a smaller delay.
+     - high
+     - A member with the largest screened transition at some point runs the
+       full grid too.
+     - Unit test ``screening picks the larger of unequal delays in either
+       order`` (a faster member with the wider transition, both orders), and
+       ``nesa verify`` on all six own cells at commit 1feeb60: no miss.

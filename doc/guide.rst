@@ -11,9 +11,32 @@ Building
 --------
 
 ``make`` installs the missing Debian packages, builds ``build/nesa`` with CMake
-and characterises every cell in ``cells/`` at tt. ``make check`` adds the unit
-tests and ``signoff run signoff/nesa.toml``. Set ``JOBS`` to limit the number
-of ngspice workers and ``PDK_ROOT`` if the kit is not under ``/opt/pdk``.
+and characterises every cell in ``cells/`` at tt into ``build/lib/tt`` and the
+merged ``build/lib/nesa__tt.lib``. Set ``JOBS`` to limit the number of ngspice
+workers and ``PDK_ROOT`` if the kit is not under ``/opt/pdk``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Cells
+     - Does
+   * - ``make check``
+     - CI's fixed sample, the cells that ``signoff/nesa.toml`` lists
+     - unit tests, then characterisation under ``build/ci``, ``nesa verify``
+       and ``signoff run signoff/nesa.toml``
+   * - ``make check-all``
+     - every own cell
+     - unit tests, then characterisation under ``build``, ``nesa verify`` and
+       ``signoff run signoff/nesa_all.toml``
+   * - ``make doc``
+     - every own cell
+     - writes the reports of ``doc/`` from the netlists and from the last
+       ``make check-all``
+
+The sample leaves out cla_e and cla_f, whose characterisation alone takes
+longer than CI's 60 minutes on two cores. Both stand on ``signoff/pending``
+until the measurement cost comes down.
 
 Commands
 --------
@@ -37,8 +60,12 @@ Commands
      - Writes one Liberty file per measured cell, ``DIR/CELL.lib``.
    * - ``nesa merge --corner tt``
      - Joins the per-cell files into ``build/lib/nesa__tt.lib``.
-   * - ``nesa diff``, ``nesa verify``
-     - Not built yet. Both exit with status 2 and stand on
+   * - ``nesa verify --corner tt [--jobs N]``
+     - Compares every table of ``build/lib/tt`` with direct ngspice runs at
+       unseen points and writes ``build/verify/tt/errors.csv``; exits with
+       status 1 on any miss of 5 % or 2 ps.
+   * - ``nesa diff``
+     - Not built yet. It exits with status 2 and stands on
        ``signoff/pending``.
 
 A netlist file holds one ``.subckt``, or several with ``--cell`` naming one.
@@ -95,26 +122,36 @@ path:
    A1&A2   rise  fall  combinational  negative_unate  A1&A2   2      XN1 XN3
                                                               2      XN2 XN3
 
-States of one arc are grouped into when classes by their stack signature, the
-set of conducting stacks of both output edges, by device. Each class becomes a
-conditional timing group; the group without ``when`` takes the slowest class at
-every table entry.
+States of one arc are grouped into classes by their stack signature, the set
+of conducting stacks of both output edges, by device. ``discover`` and
+``sensitise`` print these stack classes; ``doc/stacks.rst`` lists them for
+every own cell, with every stack of every state (``make doc`` writes it with
+``scripts/stacks.py``). ``nesa measure`` then merges stack classes whose states
+agree within a quarter of the bound at all five screening points, and each
+resulting when class becomes a conditional timing group.
 
 Measuring and writing Liberty
 -----------------------------
 
 ``nesa measure`` deals whole (cell, deck kind) units to forked workers, largest
 first, so every deck is loaded once per corner; each worker has its own
-libngspice session and run folder ``build/run/wN``. It prints progress by count
-and a summary per cell:
+libngspice session and run folder ``build/run/wN``. It prints progress by count,
+per arc the class counts, the grid refinement and how many refinement
+candidates were simulated, and a summary per cell:
 
 .. code-block:: text
 
-   $ build/nesa measure cells/oai21_a.spice cells/oai21_b.spice --corner tt --jobs 2
+   $ build/nesa measure cells/bridge_g.spice --corner tt --jobs 3     # at commit e0e9afa
    ...
-   oai21_a Y<-B1: round 1 adds load 0.0246739 (load midpoint missed by -11.4 ps, half bound 10.7 ps)
-   oai21_a: 5 arc states, 5 classes, 2562 full-grid runs, 2663 runs (2663 simulated, 8 reruns,
-            15 operating points), 3 loads, 0 cache hits -> build/meas/tt/oai21_a.json
+   bridge_g Y<-E: 2 states, 2 stack classes, 1 when classes after merging those that agree within a quarter of the bound
+   ...
+   bridge_g Y<-A: round 1 adds slew 0.466527 (slew midpoint at 0.466527 ns, 0.0005 pF missed by -2.74 ps
+                  in B&!C&D&E cell_fall, half bound 1.76 ps)
+   bridge_g Y<-A: 180 of 429 midpoints and centres simulated (1550 tables asked), the rest predicted within
+                  a quarter of the bound
+
+The refinement and the merging of classes are defined in
+``doc/measurement.rst``.
 
 Every run is cached in ``build/cache`` under a key computed from the content of
 everything that sets its result: the subcircuit text, the model files, the
@@ -125,8 +162,37 @@ that several machines can share a corner.
 
 ``nesa lib`` writes ``DIR/CELL.lib`` from the stored measurements alone, with
 the header attributes of the shipped sky130_fd_sc_hd Liberty of the corner and
-one ``lu_table_template`` per table shape. ``make doc`` writes the reports in
-``doc/`` that are made from measurements (``doc/arrangement.rst``).
+one ``lu_table_template`` per table shape.
+
+Checking at unseen points
+-------------------------
+
+``nesa verify`` is nesa's own accuracy gate. It reads the written libraries,
+rediscovers each cell from the netlist its measurement names, and for every
+arc simulates every state at points that no measurement ran: four random
+points and the midpoint of every interval of both axes, each from a fixed seed.
+Every timing group is compared with the largest delay and transition of the
+states its ``when`` allows, and the worst error must stay within 5 % or 2 ps:
+
+.. code-block:: text
+
+   $ build/nesa verify --corner tt --jobs 6
+   ...
+   arc               groups points  runs  worst delay                            worst slew                             verdict
+   bridge_g Y<-A          6     23   138  -7.34 ps (-2.28 %, 0.46 of the bound)  +4.42 ps (+1.66 %, 0.33 of the bound)  pass
+   cla_e OUT<-G2         12     26  1118  -7.76 ps (-2.24 %, 0.45 of the bound)  +0.71 ps (+2.63 %, 0.35 of the bound)  pass
+   oai21_a Y<-B1          4     25    75  -0.72 ps (-2.39 %, 0.36 of the bound)  +5.13 ps (+1.91 %, 0.38 of the bound)  pass
+   ...
+
+These lines come from ``make lib verify JOBS=6`` at commit 1feeb60; over all six
+own cells that run made 13,208 comparisons with a worst error of 0.52 of the
+bound.
+
+A miss ends the command with status 1 and lists the points, largest first. The
+points, the bound and what to do about a miss are given in
+``doc/measurement.rst``. ``make doc`` draws the error histograms of
+``doc/errors_own.rst`` from ``build/verify/tt/errors.csv``, and the arrangement
+proof of ``doc/arrangement.rst`` from the measurements.
 
 Own cells
 ---------
@@ -143,20 +209,62 @@ Own cells
    * - oai21_b
      - Y = !((A1+A2)·B1)
      - B1 at Y, A1‖A2 at VGND
+   * - cla_e
+     - OUT = !(G2 + P2·(G1 + P1·(G0 + P0·C0)))
+     - P2 at OUT, the nested groups at VGND
+   * - cla_f
+     - OUT = !(G2 + P2·(G1 + P1·(G0 + P0·C0)))
+     - the nested groups at OUT, P2 at VGND
+   * - bridge_g
+     - Y = !(A·B + C·D + A·E·D + C·E·B)
+     - five-device bridge: A and B in series, C and D in series, E between their midpoints
+   * - bridge_h
+     - Y = !(A·B + C·D + A·E·D + C·E·B)
+     - series-parallel A·(B + E·D) ‖ C·(D + E·B), A and C at Y
 
-Both use nfet_01v8 with W 0.65 µm and pfet_01v8_hvt with W 1.0 µm, L 0.15 µm,
-and the same pull-up (A1 and A2 in series, beside B1), so they differ only in
-the order of the pull-down stack. They are the OAI21 pair of "Aging Aware
-Design Techniques and CMOS Gate Degradation Estimative", §6.1 (Table 6.2).
+Every own cell uses nfet_01v8 with W 0.65 µm and pfet_01v8_hvt with W 1.0 µm,
+L 0.15 µm. The two cells of a pair have the same function, and the cells of the
+OAI21 and CLA pairs also have the same devices, so they differ only in how the
+devices are arranged. The pairs come from "Aging Aware Design Techniques and
+CMOS Gate Degradation Estimative", §6.1: the OAI21 pair from Table 6.2, the
+CLA and bridge pairs from Tables 6.1 and 6.2. oai21_a and oai21_b have the
+same pull-up (A1 and A2 in series, beside B1) and differ in the order of the
+pull-down stack. In cla_e and cla_f, G2 is a single device from OUT to VGND,
+and the pull-up is the dual network, with its nested groups at VPWR in cla_e
+and at OUT in cla_f. bridge_g has the dual bridge as its pull-up (A and C in
+series, B and D in series, E between their midpoints), and bridge_h the
+series-parallel dual (A ‖ B·(E ‖ D)) in series with (C ‖ D·(E ‖ B)). bridge_h
+therefore has 16 devices against 10 in bridge_g, because B, D and E appear
+twice in each plane.
+
 ``cells/cells.toml`` names the kit cell whose index grids each own cell takes
-(sky130_fd_sc_hd__o21ai_1) and the area written to Liberty.
+and the area written to Liberty, which is that kit cell's area, because no
+layout is drawn:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - Grid source
+     - Area (µm²)
+   * - oai21_a, oai21_b
+     - sky130_fd_sc_hd__o21ai_1
+     - 5.0048
+   * - cla_e, cla_f
+     - sky130_fd_sc_hd__a2111oi_1
+     - 10.0096
+   * - bridge_g, bridge_h
+     - sky130_fd_sc_hd__a221oi_1
+     - 8.7584
 
 Sign-off
 --------
 
-``signoff run signoff/nesa.toml`` (kind models) simulates the written Liberty
-again: logic, the Liberty read by OpenSTA and Yosys, delays and slews at grid
-points and between them, capacitance, leakage and energy. Its last line is the
-verdict, and only ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that
-every failure stands on ``signoff/pending``, the list of figures not yet met
-and of parts not yet built.
+``signoff run`` (kind models) simulates the written Liberty again: logic, the
+Liberty read by OpenSTA and Yosys, delays and slews at grid points and between
+them, capacitance, leakage and energy, and the planted faults of
+``tests/faults``. ``signoff/nesa.toml`` covers CI's sample under ``build/ci``
+and ``signoff/nesa_all.toml`` the whole own library under ``build``. The last
+line is the verdict, and only ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN``
+means that every failure stands on ``signoff/pending``, the list of figures not
+yet met and of parts not yet built.

@@ -60,8 +60,11 @@ the same state.
    * - transition (``rise_transition``, ``fall_transition``)
      - output 20 % to 80 % time, divided by ``slew_derate_from_library`` (1.0)
    * - load
-     - ``Cload`` = index_2, an external capacitor on the output, as signoff
-       places it
+     - An output that never floats has no written capacitance, so its external
+       capacitor ``Cload`` is index_2. A three-state output has its Z
+       capacitance C_Z written, which OpenSTA adds to the net, so ``Cload`` is
+       index_2 − C_Z, with C_Z measured with the driver off. nesa writes no
+       three-state output yet.
 
 A run whose output does not cross, or has not settled within 1 % of VDD of its
 rail before the next edge, is repeated with twice the period, at most three
@@ -108,15 +111,63 @@ Tables and grids
 
 Each own cell takes the index grids of the kit cell that ``cells/cells.toml``
 names (sky130_fd_sc_hd__o21ai_1 for the OAI21 cells). The last slew interval
-gains its thirds (0.9338 and 1.2169 ns). Then, in at most three rounds, every
-interval midpoint along each axis and every grid-cell centre is simulated and
-compared with linear (bilinear at centres) interpolation of the grid; where it
-misses by more than half the bound, max(2.5 %, 1 ps), the midpoint joins the
-grid. All when classes of one arc share one grid.
+gains its thirds (0.9338 and 1.2169 ns). All when classes of one arc share one
+grid, which is then refined in at most three rounds.
+
+In each round every interval midpoint along each axis and every grid-cell
+centre is a candidate. Each table of each class, and of the group without
+``when``, predicts its linear interpolation error at a midpoint from the
+second divided differences of its own grid values on the two neighbouring
+point triples: h²/8 times the larger curvature, where h is the interval. A
+centre predicts the mean of its two slew midpoints plus the mean of its two
+load midpoints. A candidate is simulated only where some table's prediction
+passes a quarter of the bound, max(1.25 %, 0.5 ps); an axis of two points
+cannot predict, so all its candidates are simulated. A simulated midpoint whose
+linear (bilinear at centres) interpolation misses the measured value by more
+than half the bound, max(2.5 %, 1 ps), joins the grid, and every class of the
+arc runs the new line. ``nesa measure`` prints, per arc, how many candidates
+were simulated and which table and point made each addition.
 
 The states of an arc are first run at the four grid corners and the centre.
 States are grouped into when classes by their conducting stacks, and the full
-grid is run for the slowest member of each class. A conditional timing group is
-written per class when an arc has more than one. The timing group without
-``when`` takes at every entry the slowest class, with that class's transition
-and internal power.
+grid is run for the slowest members of each class (a member that is slowest at
+any screening point, for either output edge). Every table of a class takes at
+each entry the largest value over those members, delays and transitions each on
+their own. A conditional timing group is written per class when an arc has more
+than one. The timing group without ``when`` stands for every state: its delay
+and transition tables take the largest value over the classes, each on its own,
+and its internal power is that of the class with the largest delay.
+
+The transition is not taken from the member or class with the largest delay,
+because that choice jumps wherever two delays cross, and no refinement can
+follow a jump. At commit ce1318e, which took it so, ``nesa measure
+cells/bridge_g.spice --corner tt`` added 29 lines to the A arc of bridge_g in
+three rounds and still left misses; a rerun that named the table behind each
+addition showed the default ``fall_transition`` behind nearly all of them. The
+largest transition is continuous. signoff judges the transition of a group
+against the span of its states.
+
+Unseen points
+-------------
+
+``nesa verify --corner tt`` checks the written tables at points that no
+measurement or refinement ran. For each arc it draws, from a fixed seed and
+the arc's names, four random points inside the final grid (the first in the
+last slew interval, the second in the last load interval) and, for each
+interval of each axis, its midpoint at a random position on the other axis.
+Random positions lie at 0.15 to 0.4 or 0.6 to 0.85 of an interval, so no point
+falls on a grid line, a refinement candidate or a point that ``verify`` could
+have added. At each point every state of the arc is simulated directly in the
+arc deck, with a period and step sized from the written tables. Each timing
+group of the arc is then compared: its delay table, interpolated bilinearly as
+OpenSTA does, against the largest delay over the states its ``when`` allows,
+and its transition table against the largest transition over those states.
+
+The bound is 5 % or 2 ps, whichever is larger, for every comparison, with no
+wider bound for any arc or class. Any miss makes ``nesa verify`` exit with
+status 1, and ``make check`` fails. An arc that misses gains grid points by the
+refinement above, never from ``verify``'s own points. A cell that still misses
+is left out of the written library and stands on ``signoff/pending`` by name
+with its measured error. Every comparison is written to
+``build/verify/tt/errors.csv``, from which ``make doc`` draws the error
+histograms of ``doc/errors_own.rst``.

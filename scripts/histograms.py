@@ -13,9 +13,10 @@ GENERATOR = "scripts/histograms.py"
 DESCRIPTION = (
     "``nesa verify`` compares the written Liberty tables with direct ngspice runs at points off the "
     "characterisation grid, drawn either at random inside a grid interval or at the midpoint of one. "
-    "The table value at each point is interpolated bilinearly, as OpenSTA does it, and compared with the "
-    "slowest member state of the timing group at that point. The error is the table value less the "
-    "ngspice value. Each comparison is allowed 5 % of the ngspice value or 2 ps, whichever is larger."
+    "The table value at each point is interpolated bilinearly, as OpenSTA does it. A delay table is "
+    "compared with the largest delay, and a transition table with the largest transition, over the "
+    "states that the timing group's when allows. The error is the table value less the ngspice value. "
+    "Each comparison is allowed 5 % of the ngspice value or 2 ps, whichever is larger."
 )
 
 

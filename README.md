@@ -13,12 +13,16 @@ Two commands do all set-up on a fresh machine:
 | command | does |
 |---|---|
 | `make` | installs missing packages, builds nesa, characterises every cell in `cells/` at tt and merges `build/lib/nesa__tt.lib` |
-| `make check` | the same build, then the unit tests, the characterisation and `signoff run signoff/nesa.toml` |
+| `make check` | the same build, then the unit tests, and for CI's fixed sample of cells (the list in `signoff/nesa.toml`) the characterisation, `nesa verify` and `signoff run signoff/nesa.toml` |
+
+`make check-all` runs the same checks on every own cell, with
+`signoff/nesa_all.toml`. The sample leaves out the two CLA cells, whose
+characterisation alone takes longer than CI's 60 minutes on two cores.
 
 `JOBS=N` sets the number of ngspice workers (default: every core). Both
 commands run `scripts/deps.sh` first, which installs the Debian packages nesa
 builds with (CMake, g++, CLI11, fmt, nlohmann-json, toml++, Catch2, OpenSSL,
-gnuplot) and checks for the tools it needs from the machine:
+gnuplot, python3) and checks for the tools it needs from the machine:
 
 | tool | used for |
 |---|---|
@@ -29,9 +33,12 @@ gnuplot) and checks for the tools it needs from the machine:
 
 Only a `signoff run` that ends `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed stands on `signoff/pending`, which lists every
-figure not yet met and every part not yet built. CI (`.ci/run`) runs
-`make check` on two workers, prints that list and its own wall time, and fails
-on `SIGNOFF FAIL`.
+figure not yet met and every part not yet built. `nesa verify` is the project's
+own accuracy gate: every written table against direct ngspice runs at unseen
+points, within 5 % or 2 ps. CI (`.ci/run`) runs `make check` on two workers,
+prints that list and its own wall time, and fails on a `nesa verify` miss or on
+`SIGNOFF FAIL`.
 
 The user guide is `doc/guide.rst`; the measurement definitions are in
-`doc/measurement.rst`.
+`doc/measurement.rst`, and the design review's findings with the runs that
+cover them in `doc/design_review.rst`.
