@@ -229,9 +229,13 @@ std::vector<ArcMeasurement> measure_arcs(Runner& runner, Progress& progress) {
         // largest transition on its own
         EdgeDelays figures = delays[m];
         for (Edge edge : edges)
-          for (const auto& point : screen)
-            figures[fmt::format("{} transition", edge_name(edge))].push_back(
-                results.at({static_cast<std::size_t>(m), point}).output_edge(edge)->transition_ns);
+          for (const auto& point : screen) {
+            const auto* e = results.at({static_cast<std::size_t>(m), point}).output_edge(edge);
+            if (!e)
+              throw std::runtime_error(fmt::format("{} state {}: no output {} at a screening point", arc_name,
+                                                   arc.states[m].minterm, edge_name(edge)));
+            figures[fmt::format("{} transition", edge_name(edge))].push_back(e->transition_ns);
+          }
         member_delays.push_back(figures);
       }
       for (std::size_t index : slowest_members(member_delays)) {
@@ -297,7 +301,6 @@ std::vector<ArcMeasurement> measure_arcs(Runner& runner, Progress& progress) {
     runner.stats().full_grid_runs += runner.stats().runs - before;
     // name a figure: class, edge, delay or transition; the default group's come last
     auto figure_name = [&](std::size_t k) {
-      std::size_t per_group = 2 * edges.size();
       std::size_t group = k / per_group;
       Edge edge = edges[(k % per_group) / 2];
       std::string table = k % 2 == 0 ? delay_table(edge) : transition_table(edge);
@@ -318,7 +321,7 @@ std::vector<ArcMeasurement> measure_arcs(Runner& runner, Progress& progress) {
                   refined.rounds, limits.refine_rounds);
     std::fflush(stdout);
 
-    // fill class tables from the slowest member of each entry
+    // fill class tables from the slowest members: largest delay and transition, energy of the slowest
     for (std::size_t c = 0; c < classes.size(); ++c) {
       ClassMeasurement cm;
       cm.when = classes[c].when;

@@ -11,6 +11,7 @@
 
 #include "char/corner.h"
 #include "char/measurements.h"
+#include "char/workers.h"
 #include "cli/commands.h"
 #include "liberty/area.h"
 #include "liberty/header.h"
@@ -22,13 +23,6 @@ namespace fs = std::filesystem;
 namespace nesa::cli {
 
 namespace {
-
-// Paths in a written command are relative to the working folder, so the header is the same on every machine
-std::string relative(const std::string& path) {
-  fs::path given(path);
-  if (given.is_relative()) return given.lexically_normal().generic_string();
-  return fs::path(given).lexically_relative(fs::current_path()).generic_string();
-}
 
 std::vector<fs::path> files_with(const fs::path& folder, const std::string& extension) {
   if (!fs::is_directory(folder)) throw std::runtime_error("no folder " + folder.string());
