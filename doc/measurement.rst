@@ -116,12 +116,13 @@ grid, which is then refined in at most three rounds.
 
 In each round every interval midpoint along each axis and every grid-cell
 centre is a candidate. Each table of each class, and of the group without
-``when``, predicts its linear interpolation error at a midpoint from the
-second divided differences of its own grid values on the two neighbouring
-point triples: h²/8 times the larger curvature, where h is the interval. A
-centre predicts the mean of its two slew midpoints plus the mean of its two
-load midpoints. A candidate is simulated only where some table's prediction
-passes a quarter of the bound, max(1.25 %, 0.5 ps); an axis of two points
+``when``, predicts its linear interpolation error at a midpoint from the second
+divided differences of its own grid values on the two neighbouring point
+triples: h²/8 times the larger curvature, where h is the interval. A centre
+predicts the mean of its two slew midpoints plus the mean of its two load
+midpoints. At a candidate, only the states behind the tables whose prediction
+passes a quarter of the bound, max(1.25 %, 0.5 ps), are simulated (the slowest
+members of every class for a table of the group without ``when``); an axis of two points
 cannot predict, so all its candidates are simulated. A simulated midpoint whose
 linear (bilinear at centres) interpolation misses the measured value by more
 than half the bound, max(2.5 %, 1 ps), joins the grid, and every class of the
@@ -129,9 +130,13 @@ arc runs the new line. ``nesa measure`` prints, per arc, how many candidates
 were simulated and which table and point made each addition.
 
 The states of an arc are first run at the four grid corners and the centre.
-States are grouped into when classes by their conducting stacks, and the full
-grid is run for the slowest members of each class (a member that is slowest at
-any screening point, for either output edge). Every table of a class takes at
+States are grouped into classes by their conducting stacks. Stack classes then
+merge into one when class where every pair of their states agrees within a
+quarter of the bound, max(1.25 %, 0.5 ps), in the delays and transitions of
+both output edges at all five points; the ``when`` of a merged class is the
+minimal sum of products of its states. The full grid is run for the slowest
+members of each class: every member with the largest delay or the largest
+transition of its class at some screening point, for either output edge. Every table of a class takes at
 each entry the largest value over those members, delays and transitions each on
 their own. A conditional timing group is written per class when an arc has more
 than one. The timing group without ``when`` stands for every state: its delay
