@@ -68,10 +68,10 @@ check-all: test lib verify signoff
 RUN_COMMIT ?= $(shell git describe --always --dirty)
 doc:
 	python3 scripts/stacks.py $(NESA) > $(BUILD)/stacks.rst && mv $(BUILD)/stacks.rst doc/stacks.rst
-	python3 scripts/arrangement.py $(BUILD)/meas/$(CORNER) > $(BUILD)/arrangement.rst && mv $(BUILD)/arrangement.rst doc/arrangement.rst
+	python3 scripts/arrangement.py $(BUILD)/meas/$(CORNER) "$(RUN_COMMIT)" > $(BUILD)/arrangement.rst && mv $(BUILD)/arrangement.rst doc/arrangement.rst
 	python3 scripts/histograms.py $(BUILD)/verify/$(CORNER)/errors.csv --title "Own cells at $(CORNER): written tables against ngspice at unseen points" \
 	  --summary doc/errors_own.csv --png doc/errors_own.png --report doc/errors_own.rst \
-	  --run "make check-all (nesa verify --corner $(CORNER))" --commit "$(RUN_COMMIT)"
+	  --run "make lib verify (nesa verify --corner $(CORNER))" --commit "$(RUN_COMMIT)"
 
 clean:
 	rm -rf $(BUILD)

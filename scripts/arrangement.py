@@ -301,8 +301,9 @@ def main():
         if not cell.get("command"):
             fail(f"{cell['cell']}: the measurements name no command, so the run cannot be named")
     commands = sorted({cell["command"] for cell in cells})
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip()
+    # the commit of the measuring run, given by the caller; the checkout's head otherwise
+    commit = sys.argv[2] if len(sys.argv) > 2 else subprocess.run(
+        ["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
 
     names = ", ".join(cell["cell"] for cell in cells)
     lines = [
