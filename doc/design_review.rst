@@ -67,11 +67,12 @@ were found while building, by nesa's own runs.
        only where a table predicts a miss (R14). CI characterises a fixed
        sample, the cells that ``signoff/nesa.toml`` lists.
      - The wall time of ``.ci/run`` on two workers, which it prints: 44 min 33 s
-       for the sample oai21_a/b and bridge_g/h at commit 5ddb68b, on two cores
-       of a machine that was running other simulations. cla_e alone takes
-       18,250 runs (``make lib`` at commit 1feeb60), most of them in its arc
-       deck at about 0.27 s a run, so the CLA pair stays out of CI's sample and
-       on ``signoff/pending`` until the measurement cost comes down.
+       for the sample oai21_a/b and bridge_g/h at commit 5ddb68b, and 37 min
+       44 s at commit 630b400, each on two cores of a machine that was running
+       other simulations. cla_e alone takes 18,250 runs (``make lib`` at
+       commit 1feeb60), most of them in its arc deck at about 0.27 s a run, so
+       the CLA pair stays out of CI's sample and on ``signoff/pending`` until
+       the measurement cost comes down.
    * - R6
      - einvp_8 enable fall in the shipped last slew interval (0.6507 to
        1.5 ns): linear interpolation misses by about 5 times the bound.

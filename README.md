@@ -16,8 +16,8 @@ Two commands do all set-up on a fresh machine:
 | `make check` | the same build, then the unit tests, and for CI's fixed sample of cells (the list in `signoff/nesa.toml`) the characterisation, `nesa verify` and `signoff run signoff/nesa.toml` |
 
 `make check-all` runs the same checks on every own cell, with
-`signoff/nesa_all.toml`. The sample leaves out the two CLA cells, whose
-characterisation alone takes longer than CI's 60 minutes on two cores.
+`signoff/nesa_all.toml`. The sample leaves out the two CLA cells: cla_e alone
+needs 18,250 ngspice runs, some 70 minutes of one core, beyond CI's 60 minutes.
 
 `JOBS=N` sets the number of ngspice workers (default: every core). Both
 commands run `scripts/deps.sh` first, which installs the Debian packages nesa
