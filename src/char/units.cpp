@@ -154,13 +154,19 @@ std::vector<ArcMeasurement> measure_arcs(Runner& runner, Progress& progress) {
     // screen every state at the corners and the centre
     ArcMeasurement am{arc.output, arc.related_pin, liberty_name(arc.type), liberty_name(arc.sense), {}, {}};
     progress.plan("screen", static_cast<int>(arc.states.size() * screen.size()));
-    std::vector<EdgeDelays> delays(arc.states.size());
+    // delays by output edge ("rise"), and the same with the transitions added ("rise transition")
+    std::vector<EdgeDelays> delays(arc.states.size()), screen_figures(arc.states.size());
+    auto transition_key = [](Edge edge) { return fmt::format("{} transition", edge_name(edge)); };
     for (std::size_t s = 0; s < arc.states.size(); ++s) {
       for (const auto& [slew, load] : screen) {
         const auto& result = run(s, slew, load, "screen");
         for (Edge edge : {Edge::Rise, Edge::Fall})
-          if (const auto* e = result.output_edge(edge)) delays[s][edge_name(edge)].push_back(e->delay_ns);
+          if (const auto* e = result.output_edge(edge)) {
+            delays[s][edge_name(edge)].push_back(e->delay_ns);
+            screen_figures[s][transition_key(edge)].push_back(e->transition_ns);
+          }
       }
+      for (const auto& [edge, values] : delays[s]) screen_figures[s][edge] = values;
       for (const auto& [edge, values] : delays[s])
         if (values.size() != screen.size())
           throw std::runtime_error(fmt::format("{} state {}: the output {} at some screening points only", arc_name,
@@ -175,12 +181,11 @@ std::vector<ArcMeasurement> measure_arcs(Runner& runner, Progress& progress) {
     // merge stack classes whose states agree within a quarter of the bound at every screening point
     std::vector<Figures> screened(arc.states.size());
     for (std::size_t s = 0; s < arc.states.size(); ++s)
-      for (Edge edge : edges) {
-        for (const auto& point : screen)
-          if (const auto* e = results.at({s, point}).output_edge(edge)) screened[s].push_back(e->delay_ns);
-        for (const auto& point : screen)
-          if (const auto* e = results.at({s, point}).output_edge(edge)) screened[s].push_back(e->transition_ns);
-      }
+      for (Edge edge : edges)
+        for (const std::string& key : {std::string(edge_name(edge)), transition_key(edge)}) {
+          auto found = screen_figures[s].find(key);
+          if (found != screen_figures[s].end()) screened[s].insert(screened[s].end(), found->second.begin(), found->second.end());
+        }
     std::vector<std::vector<std::size_t>> stack_classes;
     for (const auto& when_class : arc.classes) {
       stack_classes.emplace_back();
@@ -227,16 +232,7 @@ std::vector<ArcMeasurement> measure_arcs(Runner& runner, Progress& progress) {
                                                classes[c].when));
         // a member with the widest transition somewhere runs the full grid too, as the tables take the
         // largest transition on its own
-        EdgeDelays figures = delays[m];
-        for (Edge edge : edges)
-          for (const auto& point : screen) {
-            const auto* e = results.at({static_cast<std::size_t>(m), point}).output_edge(edge);
-            if (!e)
-              throw std::runtime_error(fmt::format("{} state {}: no output {} at a screening point", arc_name,
-                                                   arc.states[m].minterm, edge_name(edge)));
-            figures[fmt::format("{} transition", edge_name(edge))].push_back(e->transition_ns);
-          }
-        member_delays.push_back(figures);
+        member_delays.push_back(screen_figures[m]);
       }
       for (std::size_t index : slowest_members(member_delays)) {
         slowest[c].push_back(static_cast<std::size_t>(members[index]));

@@ -176,12 +176,11 @@ double Comparison::ratio() const { return std::fabs(error_ns()) / allowed_ns(); 
 const Comparison& worst_comparison(const std::vector<Comparison>& comparisons) {
   if (comparisons.empty()) throw std::runtime_error("no comparisons to take the worst of");
   const Comparison* worst = &comparisons.front();
-  for (const auto& comparison : comparisons)
-    if (!std::isfinite(comparison.ratio()) || comparison.ratio() > worst->ratio()) {
-      if (!std::isfinite(comparison.ratio()))
-        throw std::runtime_error(fmt::format("comparison of {} is not finite", comparison.table));
-      worst = &comparison;
-    }
+  for (const auto& comparison : comparisons) {
+    if (!std::isfinite(comparison.ratio()))
+      throw std::runtime_error(fmt::format("comparison of {} is not finite", comparison.table));
+    if (comparison.ratio() > worst->ratio()) worst = &comparison;
+  }
   return *worst;
 }
 

@@ -217,7 +217,7 @@ void run_verify(const VerifyOptions& options) {
       });
   throw_on_failures(run, "verification");
 
-  // compare every written group with the slowest member it allows
+  // compare every written group with the largest delay and transition of the states it allows
   fs::create_directories(out);
   std::ofstream csv(out / "errors.csv");
   csv << "cell,output,related_pin,timing_type,timing_sense,when,table,edge,figure,point,slew_ns,load_pf,state,table_ns,"
