@@ -134,11 +134,13 @@ resulting when class becomes a conditional timing group.
 Measuring and writing Liberty
 -----------------------------
 
-``nesa measure`` deals whole (cell, deck kind) units to forked workers, largest
-first, so every deck is loaded once per corner; each worker has its own
-libngspice session and run folder ``build/run/wN``. It prints progress by count,
-per arc the class counts, the grid refinement and how many refinement
-candidates were simulated, and a summary per cell:
+``nesa measure`` cuts the runs of every arc into work units of one class each
+and deals them to forked workers, largest first. A worker keeps its deck loaded
+and takes the next unit of the same cell and deck before another cell's; each
+worker has its own libngspice session and run folder ``build/run/wN``. It
+prints progress by unit, per arc the class counts, the grid refinement and how
+many refinement candidates were simulated, and per cell the runs per table
+entry, the loads, the CPU time of the runs and the parallel efficiency:
 
 .. code-block:: text
 
@@ -158,8 +160,8 @@ Every run is cached in ``build/cache`` under a key computed from the content of
 everything that sets its result: the subcircuit text, the model files, the
 corner, the run's parameters, the libngspice build and the definitions version.
 A changed device size therefore misses the cache, and a repeated ``make`` with
-nothing changed simulates nothing. ``--shard i/N`` keeps every N-th unit, so
-that several machines can share a corner.
+nothing changed simulates nothing. ``--shard i/N`` keeps every N-th
+(cell, deck kind) pair, so that several machines can share a corner.
 
 ``nesa lib`` writes ``DIR/CELL.lib`` from the stored measurements alone, with
 the header attributes of the shipped sky130_fd_sc_hd Liberty of the corner and

@@ -152,6 +152,54 @@ addition showed the default ``fall_transition`` behind nearly all of them. The
 largest transition is continuous. signoff judges the transition of a group
 against the span of its states.
 
+Work units and cost
+-------------------
+
+Each arc of each cell is measured on its own: screening, merging, then the
+grid and its refinement rounds. Every batch of runs that a step needs is cut
+into work units of at most 24 runs, each holding the runs of one class (a stack
+class while screening, a when class afterwards). The capacitance and the
+leakage deck of a cell are one unit each. An arc that waits for the units of
+its batch holds no worker, so the units of other arcs and cells run meanwhile,
+and one cell spreads over every worker.
+
+Workers are forked processes, ``--jobs`` of them, each with one libngspice
+session and one deck loaded at a time. A worker that falls idle takes the
+largest ready unit of the cell and deck kind it holds, else of its cell with
+another deck, else of any cell, so a deck load (about 1 s against 0.08 s for a
+run) is paid about once per worker and deck. Equal sizes go in the order they
+were asked for.
+
+The period and step of a run come from the runs its state made before the
+batch and from the earlier runs of its own unit. The tables therefore do not
+depend on the number of workers or on the order in which units are dealt.
+
+``nesa measure`` prints for every cell, and for all cells together:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Definition
+   * - runs an entry
+     - Arc deck runs (screening, grid and refinement checks, cache hits
+       included) over the final table entries. An entry is one when class at
+       one point of its arc's final grid. The group without ``when`` is a copy
+       and is not counted. The budget is 2.0.
+   * - runs, simulated
+     - Every run asked for in the three decks, and those not found in the cache.
+   * - loads
+     - Deck loads over all workers.
+   * - CPU in runs, CPU in loads
+     - Process CPU time of the simulated runs (operating points of the supply
+       current included) and of the deck loads.
+   * - parallel efficiency
+     - CPU in runs over (wall time × workers). For one cell the wall time is the
+       span from its first unit dealt to its last unit finished. For all cells
+       it is the wall time of the command. The budget is 0.9 at two workers on
+       one cell.
+
 Unseen points
 -------------
 

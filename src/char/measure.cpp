@@ -1,6 +1,8 @@
 // Arc, pin and leakage runs
 #include "char/measure.h"
 
+#include <ctime>
+
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
@@ -168,7 +170,8 @@ void from_json(const nlohmann::json& j, ToggleResult& r) {
 void to_json(nlohmann::json& j, const UnitStats& s) {
   j = nlohmann::json{{"runs", s.runs},           {"simulated", s.simulated}, {"cache_hits", s.cache_hits},
                      {"reruns", s.reruns},       {"dc_points", s.dc_points}, {"loads", s.loads},
-                     {"states", s.states},       {"stack_classes", s.stack_classes}, {"classes", s.classes},     {"full_grid_runs", s.full_grid_runs}};
+                     {"states", s.states},       {"stack_classes", s.stack_classes}, {"classes", s.classes},     {"full_grid_runs", s.full_grid_runs},
+                     {"run_seconds", s.run_seconds}, {"load_seconds", s.load_seconds}};
 }
 
 void from_json(const nlohmann::json& j, UnitStats& s) {
@@ -182,6 +185,8 @@ void from_json(const nlohmann::json& j, UnitStats& s) {
   j.at("stack_classes").get_to(s.stack_classes);
   j.at("classes").get_to(s.classes);
   j.at("full_grid_runs").get_to(s.full_grid_runs);
+  j.at("run_seconds").get_to(s.run_seconds);
+  j.at("load_seconds").get_to(s.load_seconds);
 }
 
 void Progress::plan(const std::string& phase, int runs) {
@@ -206,6 +211,16 @@ void Progress::print() {
   std::printf("%s\n", line.c_str());
   std::fflush(stdout);
 }
+
+namespace {
+
+double cpu_seconds() {
+  timespec now{};
+  ::clock_gettime(CLOCK_PROCESS_CPUTIME_ID, &now);
+  return static_cast<double>(now.tv_sec) + 1e-9 * static_cast<double>(now.tv_nsec);
+}
+
+}  // namespace
 
 Runner::Runner(const CellSetup& setup, DeckKind kind, Cache& cache, std::string run_dir, RunLimits limits)
     : setup_(setup), kind_(kind), cache_(cache), run_dir_(std::move(run_dir)), limits_(limits) {
@@ -259,8 +274,10 @@ Session& Runner::session() {
   }
   for (const auto& pin : deck_.outputs) neutral.load[pin] = 0;
   auto lines = build_deck(kind_, template_text_, deck_, setup_.corner, setup_.models, neutral);
+  double before = cpu_seconds();
   session_->load(lines, fmt::format("{} {} deck", setup_.name, deck_kind_name(kind_)));
-  stats_.loads = session_->loads();
+  stats_.load_seconds += cpu_seconds() - before;
+  ++stats_.loads;
   std::printf("%s %s: deck loaded (load %d)\n", setup_.name.c_str(), deck_kind_name(kind_), session_->loads());
   std::fflush(stdout);
   return *session_;
@@ -460,6 +477,8 @@ ToggleResult Runner::toggle(const ToggleSpec& spec, const std::string& what) {
   }
 
   double period = spec.period_ns, step = spec.step_ns;
+  // a first run loads the deck, and the load is counted apart
+  double started = cpu_seconds(), loading = stats_.load_seconds;
   for (int attempt = 0;; ++attempt) {
     ToggleResult result;
     std::string reason;
@@ -475,6 +494,7 @@ ToggleResult Runner::toggle(const ToggleSpec& spec, const std::string& what) {
       result.reruns = attempt;
       stats_.reruns += attempt;
       ++stats_.simulated;
+      stats_.run_seconds += cpu_seconds() - started - (stats_.load_seconds - loading);
       cache_.store(run_key, result);
       return result;
     }
@@ -495,6 +515,7 @@ double Runner::leakage_nw(std::uint32_t vector) {
     return stored->get<double>();
   }
   Session& spice = session();
+  double started = cpu_seconds();
   Stimulus levels;
   for (std::size_t i = 0; i < deck_.inputs.size(); ++i)
     levels.dc[deck_.inputs[i]] = ((vector >> i) & 1u) ? setup_.corner.vdd : 0.0;
@@ -513,6 +534,7 @@ double Runner::leakage_nw(std::uint32_t vector) {
   double nanowatts = power * 1e9;
   if (!std::isfinite(nanowatts)) throw std::runtime_error(what + ": leakage is not finite");
   ++stats_.simulated;
+  stats_.run_seconds += cpu_seconds() - started;
   cache_.store(run_key, nanowatts);
   return nanowatts;
 }

@@ -131,6 +131,8 @@ struct UnitStats {
   int stack_classes = 0;
   int classes = 0;  // when classes after merging
   int full_grid_runs = 0;
+  double run_seconds = 0;   // CPU time of the simulated runs
+  double load_seconds = 0;  // CPU time of the deck loads
 };
 
 void to_json(nlohmann::json& j, const UnitStats& s);
@@ -194,8 +196,72 @@ class Runner {
 // Input vector as a minterm over every input in port order (!A1&!A2&B1)
 std::string full_minterm(const CellLogic& logic, std::uint32_t vector);
 
-// The three units of a cell
-std::vector<ArcMeasurement> measure_arcs(Runner& runner, Progress& progress);
+// Period and step estimates of one state, from the runs it has made. Inside the rectangle of the four
+// screening corners the estimate is bilinear over them. Elsewhere the nearest run is scaled by load.
+class Estimates {
+ public:
+  struct Seen {
+    double slew, load, settle, transition;
+  };
+  void add(double slew, double load, const ToggleResult& result);
+  // period and step limit (ns) for a run at (slew ns, load pF)
+  std::pair<double, double> period_step(double slew, double load, const RunLimits& limits) const;
+  const std::vector<Seen>& seen() const { return seen_; }
+  std::vector<Seen>& seen() { return seen_; }
+
+ private:
+  const Seen& closest(double slew, double load) const;
+  const Seen* at(double slew, double load) const;
+  std::pair<double, double> from_corners(double slew, double load) const;
+  std::vector<Seen> seen_;
+};
+
+// Runs of one state of an arc at points, in order, with the estimates the state had when they were asked
+struct StateRuns {
+  std::size_t state = 0;
+  std::vector<Point> points;
+  Estimates estimates;
+};
+
+// One unit of an arc's runs: some states of one class at some points
+struct ArcUnit {
+  std::size_t arc = 0;
+  std::string label;
+  std::vector<StateRuns> runs;
+  long size() const;
+};
+
+void to_json(nlohmann::json& j, const ArcUnit& unit);
+void from_json(const nlohmann::json& j, ArcUnit& unit);
+
+// Results of a unit, one list per StateRuns in its order
+using ArcUnitResults = std::vector<std::vector<ToggleResult>>;
+
+// Runs units and returns their results in the order given
+using RunArcUnits = std::function<std::vector<ArcUnitResults>(const std::vector<ArcUnit>&)>;
+
+// The worker's part: each state's points in order, the state's estimates updated run by run
+ArcUnitResults run_arc_unit(Runner& runner, const ArcUnit& unit);
+
+// One output edge of a class at one point: the largest delay and the largest transition over the members,
+// each on its own, and the energy of the member with the largest delay (the first of equal ones)
+struct ClassEntry {
+  double delay_ns = 0, transition_ns = 0, energy_pj = 0;
+};
+ClassEntry class_entry(const std::vector<const EdgeResult*>& members);
+
+// One arc measured through units: screening by stack class, merging, then the grid and its refinement
+// by when class. Units hold at most chunk_runs runs.
+struct ArcOutcome {
+  ArcMeasurement measurement;
+  int states = 0, stack_classes = 0, classes = 0;
+  long screen_runs = 0, grid_runs = 0;  // asked, cache hits included; grid_runs holds the refinement checks
+  long entries = 0;                     // when classes x points of the final grid
+};
+ArcOutcome measure_arc(const CellSetup& setup, std::size_t arc_index, const RunArcUnits& run, const RunLimits& limits,
+                       long chunk_runs);
+
+// The pin and leakage units of a cell
 std::vector<PinMeasurement> measure_pins(Runner& runner, Progress& progress);
 std::vector<LeakageState> measure_leakage(Runner& runner, Progress& progress);
 

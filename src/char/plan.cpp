@@ -151,6 +151,20 @@ double predicted_midpoint_miss(const std::vector<double>& axis, const std::vecto
   return width * width / 8 * largest;
 }
 
+std::vector<Point> check_locations(const Grid& grid) {
+  std::vector<double> slew_middles, load_middles;
+  for (std::size_t i = 0; i + 1 < grid.slews.size(); ++i) slew_middles.push_back(round_index((grid.slews[i] + grid.slews[i + 1]) / 2));
+  for (std::size_t j = 0; j + 1 < grid.loads.size(); ++j) load_middles.push_back(round_index((grid.loads[j] + grid.loads[j + 1]) / 2));
+  std::vector<Point> points;
+  for (double slew : slew_middles)
+    for (double load : grid.loads) points.push_back({slew, load});
+  for (double load : load_middles)
+    for (double slew : grid.slews) points.push_back({slew, load});
+  for (double slew : slew_middles)
+    for (double load : load_middles) points.push_back({slew, load});
+  return points;
+}
+
 Refinement refine_grid(const Grid& start, const MeasureBatch& measure, const Bound& half_bound, int max_rounds) {
   Refinement result;
   result.grid = start;

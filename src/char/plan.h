@@ -96,6 +96,10 @@ struct Refinement {
 // curvature. Infinite where the axis has no triple (two points).
 double predicted_midpoint_miss(const std::vector<double>& axis, const std::vector<double>& values, std::size_t interval);
 
+// Every point a refinement round may simulate on the grid: the midpoint of each slew interval at every
+// load, of each load interval at every slew, and each grid-cell centre, rounded as added points are
+std::vector<Point> check_locations(const Grid& grid);
+
 // Measure the grid, then per round list every interval midpoint of each axis at every point of the
 // other and every grid-cell centre. Each figure predicts its miss there from the second differences of
 // its own grid values (a centre: the mean of its two slew and two load midpoints, summed), and a

@@ -15,86 +15,8 @@ namespace nesa {
 
 namespace {
 
-// Period and step estimates per state, from the runs it has made. Inside the rectangle of the four
-// screening corners the estimate is bilinear over them. Elsewhere the nearest run is scaled by load.
-class Estimates {
- public:
-  void add(double slew, double load, const ToggleResult& result) {
-    double settle = 0, transition = std::numeric_limits<double>::infinity();
-    for (const auto& edge : result.edges)
-      if (edge.output_moves) {
-        settle = std::max(settle, edge.delay_ns + 3 * edge.transition_ns);
-        transition = std::min(transition, edge.transition_ns);
-      }
-    if (settle > 0 && transition > 0) seen_.push_back({slew, load, settle, transition});
-  }
-
-  // period and step limit (ns) for a run at (slew ns, load pF)
-  std::pair<double, double> period_step(double slew, double load, const RunLimits& limits) const {
-    // an untried state: settling through 30 kOhm and a transition through 3 kOhm, both on the safe side
-    double settle = 0.05 + 30 * load;
-    double transition = 0.005 + 3 * load;
-    if (!seen_.empty()) {
-      auto [s, t] = from_corners(slew, load);
-      if (s > 0) {
-        settle = s;
-        transition = t;
-      } else {
-        const Seen& nearest = closest(slew, load);
-        double ratio = (load + c0) / (nearest.load + c0);
-        settle = nearest.settle * ratio;
-        transition = nearest.transition * ratio;
-      }
-    }
-    return toggle_window(slew, settle, transition, limits);
-  }
-
- private:
-  static constexpr double c0 = 0.002;  // pF, a rough output capacitance of the cell itself
-  struct Seen {
-    double slew, load, settle, transition;
-  };
-
-  const Seen& closest(double slew, double load) const {
-    const Seen* nearest = &seen_.front();
-    double best = std::numeric_limits<double>::infinity();
-    for (const auto& s : seen_) {
-      double distance = std::fabs(std::log(slew / s.slew)) + std::fabs(std::log((load + c0) / (s.load + c0)));
-      if (distance < best) {
-        best = distance;
-        nearest = &s;
-      }
-    }
-    return *nearest;
-  }
-
-  const Seen* at(double slew, double load) const {
-    for (const auto& s : seen_)
-      if (s.slew == slew && s.load == load) return &s;
-    return nullptr;
-  }
-
-  // interpolate settle and transition over the corners of the runs so far (zero outside them)
-  std::pair<double, double> from_corners(double slew, double load) const {
-    double s0 = seen_.front().slew, s1 = s0, c_low = seen_.front().load, c_high = c_low;
-    for (const auto& s : seen_) {
-      s0 = std::min(s0, s.slew);
-      s1 = std::max(s1, s.slew);
-      c_low = std::min(c_low, s.load);
-      c_high = std::max(c_high, s.load);
-    }
-    const Seen *a = at(s0, c_low), *b = at(s0, c_high), *c = at(s1, c_low), *d = at(s1, c_high);
-    if (!a || !b || !c || !d || s1 == s0 || c_high == c_low) return {0, 0};
-    if (slew < s0 || slew > s1 || load < c_low || load > c_high) return {0, 0};
-    double u = (slew - s0) / (s1 - s0), v = (load - c_low) / (c_high - c_low);
-    auto mix = [&](double Seen::*field) {
-      return (1 - u) * (1 - v) * a->*field + (1 - u) * v * b->*field + u * (1 - v) * c->*field + u * v * d->*field;
-    };
-    return {mix(&Seen::settle), mix(&Seen::transition)};
-  }
-
-  std::vector<Seen> seen_;
-};
+// a rough output capacitance of the cell itself, pF
+constexpr double own_capacitance = 0.002;
 
 Table grid_table(const Grid& grid) {
   Table table;
@@ -108,242 +30,425 @@ const char* delay_table(Edge edge) { return edge == Edge::Rise ? "cell_rise" : "
 const char* transition_table(Edge edge) { return edge == Edge::Rise ? "rise_transition" : "fall_transition"; }
 const char* power_table(Edge edge) { return edge == Edge::Rise ? "rise_power" : "fall_power"; }
 
-// One output edge at one point over some members: the largest delay and the largest transition, each on
-// its own, and the energy of the member with the largest delay
-struct Entry {
-  double delay = 0, transition = 0, energy = 0;
-};
+ToggleSpec arc_spec(const Arc& arc, const ArcState& state, const Point& point, double base_load, const Estimates& estimates,
+                    const RunLimits& limits) {
+  ToggleSpec spec;
+  spec.pin = arc.related_pin;
+  spec.vector = state.vector;
+  spec.output = arc.output;
+  spec.slew_ns = point.first;
+  spec.load_pf = point.second;
+  spec.base_load_pf = base_load;
+  std::tie(spec.period_ns, spec.step_ns) = estimates.period_step(point.first, point.second, limits);
+  return spec;
+}
 
 }  // namespace
 
-std::vector<ArcMeasurement> measure_arcs(Runner& runner, Progress& progress) {
+void Estimates::add(double slew, double load, const ToggleResult& result) {
+  double settle = 0, transition = std::numeric_limits<double>::infinity();
+  for (const auto& edge : result.edges)
+    if (edge.output_moves) {
+      settle = std::max(settle, edge.delay_ns + 3 * edge.transition_ns);
+      transition = std::min(transition, edge.transition_ns);
+    }
+  if (settle > 0 && transition > 0) seen_.push_back({slew, load, settle, transition});
+}
+
+std::pair<double, double> Estimates::period_step(double slew, double load, const RunLimits& limits) const {
+  // an untried state: settling through 30 kOhm and a transition through 3 kOhm, both on the safe side
+  double settle = 0.05 + 30 * load;
+  double transition = 0.005 + 3 * load;
+  if (!seen_.empty()) {
+    auto [s, t] = from_corners(slew, load);
+    if (s > 0) {
+      settle = s;
+      transition = t;
+    } else {
+      const Seen& nearest = closest(slew, load);
+      double ratio = (load + own_capacitance) / (nearest.load + own_capacitance);
+      settle = nearest.settle * ratio;
+      transition = nearest.transition * ratio;
+    }
+  }
+  return toggle_window(slew, settle, transition, limits);
+}
+
+const Estimates::Seen& Estimates::closest(double slew, double load) const {
+  const Seen* nearest = &seen_.front();
+  double best = std::numeric_limits<double>::infinity();
+  for (const auto& s : seen_) {
+    double distance = std::fabs(std::log(slew / s.slew)) +
+                      std::fabs(std::log((load + own_capacitance) / (s.load + own_capacitance)));
+    if (distance < best) {
+      best = distance;
+      nearest = &s;
+    }
+  }
+  return *nearest;
+}
+
+const Estimates::Seen* Estimates::at(double slew, double load) const {
+  for (const auto& s : seen_)
+    if (s.slew == slew && s.load == load) return &s;
+  return nullptr;
+}
+
+// interpolate settle and transition over the corners of the runs so far (zero outside them)
+std::pair<double, double> Estimates::from_corners(double slew, double load) const {
+  double s0 = seen_.front().slew, s1 = s0, c_low = seen_.front().load, c_high = c_low;
+  for (const auto& s : seen_) {
+    s0 = std::min(s0, s.slew);
+    s1 = std::max(s1, s.slew);
+    c_low = std::min(c_low, s.load);
+    c_high = std::max(c_high, s.load);
+  }
+  const Seen *a = at(s0, c_low), *b = at(s0, c_high), *c = at(s1, c_low), *d = at(s1, c_high);
+  if (!a || !b || !c || !d || s1 == s0 || c_high == c_low) return {0, 0};
+  if (slew < s0 || slew > s1 || load < c_low || load > c_high) return {0, 0};
+  double u = (slew - s0) / (s1 - s0), v = (load - c_low) / (c_high - c_low);
+  auto mix = [&](double Seen::*field) {
+    return (1 - u) * (1 - v) * a->*field + (1 - u) * v * b->*field + u * (1 - v) * c->*field + u * v * d->*field;
+  };
+  return {mix(&Seen::settle), mix(&Seen::transition)};
+}
+
+long ArcUnit::size() const {
+  long count = 0;
+  for (const auto& state : runs) count += static_cast<long>(state.points.size());
+  return count;
+}
+
+void to_json(nlohmann::json& j, const ArcUnit& unit) {
+  j = nlohmann::json{{"arc", unit.arc}, {"label", unit.label}, {"runs", nlohmann::json::array()}};
+  for (const auto& state : unit.runs) {
+    nlohmann::json seen = nlohmann::json::array();
+    for (const auto& s : state.estimates.seen()) seen.push_back({s.slew, s.load, s.settle, s.transition});
+    j["runs"].push_back({{"state", state.state}, {"points", state.points}, {"seen", seen}});
+  }
+}
+
+void from_json(const nlohmann::json& j, ArcUnit& unit) {
+  j.at("arc").get_to(unit.arc);
+  j.at("label").get_to(unit.label);
+  unit.runs.clear();
+  for (const auto& item : j.at("runs")) {
+    StateRuns state;
+    item.at("state").get_to(state.state);
+    item.at("points").get_to(state.points);
+    for (const auto& s : item.at("seen"))
+      state.estimates.seen().push_back({s.at(0).get<double>(), s.at(1).get<double>(), s.at(2).get<double>(),
+                                        s.at(3).get<double>()});
+    unit.runs.push_back(std::move(state));
+  }
+}
+
+ArcUnitResults run_arc_unit(Runner& runner, const ArcUnit& unit) {
   const CellSetup& setup = runner.setup();
-  const RunLimits& limits = runner.limits();
+  if (unit.arc >= setup.arcs.size()) throw std::runtime_error(fmt::format("{}: no arc {}", setup.name, unit.arc));
+  const Arc& arc = setup.arcs[unit.arc];
+  double base_load = base_grid(setup.kit_grid).loads.front();
+  ArcUnitResults results;
+  for (const auto& state : unit.runs) {
+    if (state.state >= arc.states.size())
+      throw std::runtime_error(fmt::format("{} {}<-{}: no state {}", setup.name, arc.output, arc.related_pin, state.state));
+    const ArcState& s = arc.states[state.state];
+    Estimates estimates = state.estimates;
+    results.emplace_back();
+    for (const Point& point : state.points) {
+      ToggleSpec spec = arc_spec(arc, s, point, base_load, estimates, runner.limits());
+      auto result = runner.toggle(spec, fmt::format("{} {}<-{} state {} slew {:g} ns load {:g} pF", setup.name, arc.output,
+                                                    arc.related_pin, s.minterm, point.first, point.second));
+      estimates.add(point.first, point.second, result);
+      results.back().push_back(result);
+    }
+  }
+  return results;
+}
+
+ClassEntry class_entry(const std::vector<const EdgeResult*>& members) {
+  if (members.empty()) throw std::runtime_error("a class entry needs a member");
+  std::vector<double> delays, transitions;
+  for (const auto* member : members) {
+    if (!member) throw std::runtime_error("a member has no run of this edge");
+    delays.push_back(member->delay_ns);
+    transitions.push_back(member->transition_ns);
+  }
+  const EdgeResult* slowest = members[index_of_largest(delays)];
+  return {slowest->delay_ns, transitions[index_of_largest(transitions)], slowest->energy_pj};
+}
+
+ArcOutcome measure_arc(const CellSetup& setup, std::size_t arc_index, const RunArcUnits& run_units, const RunLimits& limits,
+                       long chunk_runs) {
+  if (arc_index >= setup.arcs.size()) throw std::runtime_error(fmt::format("{}: no arc {}", setup.name, arc_index));
+  if (chunk_runs < 1) throw std::runtime_error("a unit must hold one run or more");
+  const Arc& arc = setup.arcs[arc_index];
   Grid start = base_grid(setup.kit_grid);
   auto screen = screen_points(start);
-  double base_load = start.loads.front();
-  std::vector<ArcMeasurement> measured;
+  std::string arc_name = fmt::format("{} {}<-{}", setup.name, arc.output, arc.related_pin);
+  if (arc.type != TimingType::Combinational)
+    throw std::runtime_error(fmt::format("{}: {} arcs are not measured yet", arc_name, liberty_name(arc.type)));
+  if (arc.states.empty() || arc.classes.empty())
+    throw std::runtime_error(arc_name + ": the arc has no states or no when classes");
+  ArcOutcome outcome;
 
-  for (const Arc& arc : setup.arcs) {
-    std::string arc_name = fmt::format("{} {}<-{}", setup.name, arc.output, arc.related_pin);
-    if (arc.type != TimingType::Combinational)
-      throw std::runtime_error(fmt::format("{}: {} arcs are not measured yet", arc_name, liberty_name(arc.type)));
-    if (arc.states.empty() || arc.classes.empty())
-      throw std::runtime_error(arc_name + ": the arc has no states or no when classes");
-
-    std::vector<Estimates> estimates(arc.states.size());
-    std::map<std::pair<std::size_t, Point>, ToggleResult> results;
-    auto run = [&](std::size_t state, double slew, double load, const char* phase) -> const ToggleResult& {
-      auto found = results.find({state, {slew, load}});
-      if (found != results.end()) return found->second;
-      const ArcState& s = arc.states[state];
-      ToggleSpec spec;
-      spec.pin = arc.related_pin;
-      spec.vector = s.vector;
-      spec.output = arc.output;
-      spec.slew_ns = slew;
-      spec.load_pf = load;
-      spec.base_load_pf = base_load;
-      std::tie(spec.period_ns, spec.step_ns) = estimates[state].period_step(slew, load, limits);
-      auto result = runner.toggle(spec, fmt::format("{} state {} slew {:g} ns load {:g} pF", arc_name, s.minterm, slew, load));
-      estimates[state].add(slew, load, result);
-      progress.done(phase);
-      return results[{state, {slew, load}}] = result;
-    };
-
-    // screen every state at the corners and the centre
-    ArcMeasurement am{arc.output, arc.related_pin, liberty_name(arc.type), liberty_name(arc.sense), {}, {}};
-    progress.plan("screen", static_cast<int>(arc.states.size() * screen.size()));
-    // delays by output edge ("rise"), and the same with the transitions added ("rise transition")
-    std::vector<EdgeDelays> delays(arc.states.size()), screen_figures(arc.states.size());
-    auto transition_key = [](Edge edge) { return fmt::format("{} transition", edge_name(edge)); };
-    for (std::size_t s = 0; s < arc.states.size(); ++s) {
-      for (const auto& [slew, load] : screen) {
-        const auto& result = run(s, slew, load, "screen");
-        for (Edge edge : {Edge::Rise, Edge::Fall})
-          if (const auto* e = result.output_edge(edge)) {
-            delays[s][edge_name(edge)].push_back(e->delay_ns);
-            screen_figures[s][transition_key(edge)].push_back(e->transition_ns);
-          }
+  // Run (state, point) pairs as units of one group each (a stack class while screening, a when class
+  // after), at most chunk_runs runs a unit. Every run of a batch takes the estimates its state had
+  // before the batch and those of its own unit's earlier runs, so results do not depend on the dealing.
+  std::vector<Estimates> estimates(arc.states.size());
+  std::map<std::pair<std::size_t, Point>, ToggleResult> results;
+  auto run_batch = [&](const std::vector<std::pair<std::size_t, Point>>& wanted, const std::vector<int>& group_of,
+                       const std::vector<std::string>& group_names, const std::string& phase) {
+    std::map<int, std::map<std::size_t, std::vector<Point>>> by_group;
+    for (const auto& [state, point] : wanted)
+      if (!results.count({state, point})) {
+        auto& points = by_group[group_of.at(state)][state];
+        if (std::find(points.begin(), points.end(), point) == points.end()) points.push_back(point);
       }
-      for (const auto& [edge, values] : delays[s]) screen_figures[s][edge] = values;
-      for (const auto& [edge, values] : delays[s])
-        if (values.size() != screen.size())
-          throw std::runtime_error(fmt::format("{} state {}: the output {} at some screening points only", arc_name,
-                                               arc.states[s].minterm, edge));
-      if (delays[s].empty())
-        throw std::runtime_error(fmt::format("{} state {}: the output does not move", arc_name, arc.states[s].minterm));
-    }
-    std::vector<Edge> edges;
-    for (Edge edge : {Edge::Rise, Edge::Fall})
-      if (delays.front().count(edge_name(edge))) edges.push_back(edge);
-
-    // merge stack classes whose states agree within a quarter of the bound at every screening point
-    std::vector<Figures> screened(arc.states.size());
-    for (std::size_t s = 0; s < arc.states.size(); ++s)
-      for (Edge edge : edges)
-        for (const std::string& key : {std::string(edge_name(edge)), transition_key(edge)}) {
-          auto found = screen_figures[s].find(key);
-          if (found != screen_figures[s].end()) screened[s].insert(screened[s].end(), found->second.begin(), found->second.end());
+    std::vector<ArcUnit> units;
+    for (const auto& [group, states] : by_group) {
+      std::size_t first = units.size();
+      auto open_unit = [&] {
+        units.push_back({arc_index, "", {}});
+      };
+      open_unit();
+      for (const auto& [state, points] : states)
+        for (const Point& point : points) {
+          if (units.back().size() >= chunk_runs) open_unit();
+          auto& runs = units.back().runs;
+          if (runs.empty() || runs.back().state != state) runs.push_back({state, {}, estimates[state]});
+          runs.back().points.push_back(point);
         }
-    std::vector<std::vector<std::size_t>> stack_classes;
-    for (const auto& when_class : arc.classes) {
-      stack_classes.emplace_back();
-      for (int m : when_class.states) {
-        if (m < 0 || static_cast<std::size_t>(m) >= arc.states.size())
-          throw std::runtime_error(fmt::format("{}: a when class names state {}", arc_name, m));
-        stack_classes.back().push_back(static_cast<std::size_t>(m));
-      }
+      for (std::size_t u = first; u < units.size(); ++u)
+        units[u].label = fmt::format("{} {} {} {}/{}", arc_name, phase, group_names.at(static_cast<std::size_t>(group)),
+                                     u - first + 1, units.size() - first);
     }
-    std::vector<WhenClass> classes;
-    for (const auto& group : merge_classes(stack_classes, screened, Bound{}.half().half())) {
-      WhenClass merged;
-      for (std::size_t c : group) {
-        merged.states.insert(merged.states.end(), arc.classes[c].states.begin(), arc.classes[c].states.end());
-        merged.signature += (merged.signature.empty() ? "" : "; ") + arc.classes[c].signature;
-      }
-      std::sort(merged.states.begin(), merged.states.end());
-      merged.when = when_of_states(arc, setup.logic.inputs, merged.states);
-      classes.push_back(std::move(merged));
-    }
-    std::vector<int> class_of(arc.states.size(), -1);
-    for (std::size_t c = 0; c < classes.size(); ++c)
-      for (int m : classes[c].states) class_of[static_cast<std::size_t>(m)] = static_cast<int>(c);
-    for (std::size_t s = 0; s < arc.states.size(); ++s) am.screen.push_back({arc.states[s].minterm, class_of[s], delays[s]});
-    std::printf("%s: %zu states, %zu stack classes, %zu when classes after merging those that agree within a quarter "
-                "of the bound\n",
-                arc_name.c_str(), arc.states.size(), arc.classes.size(), classes.size());
-
-    // find the slowest members of each class
-    std::vector<std::vector<std::size_t>> slowest(classes.size());
-    std::set<std::size_t> full;
-    for (std::size_t c = 0; c < classes.size(); ++c) {
-      const auto& members = classes[c].states;
-      if (members.empty()) throw std::runtime_error(fmt::format("{}: when class {} has no states", arc_name, c));
-      std::vector<EdgeDelays> member_delays;
-      for (int m : members) {
-        if (m < 0 || static_cast<std::size_t>(m) >= arc.states.size())
-          throw std::runtime_error(fmt::format("{}: when class {} names state {}", arc_name, c, m));
-        std::set<std::string> edges_of_member, edges_of_first;
-        for (const auto& item : delays[m]) edges_of_member.insert(item.first);
-        for (const auto& item : delays[members.front()]) edges_of_first.insert(item.first);
-        if (edges_of_member != edges_of_first)
-          throw std::runtime_error(fmt::format("{}: members of class {} move the output in different directions", arc_name,
-                                               classes[c].when));
-        // a member with the widest transition somewhere runs the full grid too, as the tables take the
-        // largest transition on its own
-        member_delays.push_back(screen_figures[m]);
-      }
-      for (std::size_t index : slowest_members(member_delays)) {
-        slowest[c].push_back(static_cast<std::size_t>(members[index]));
-        full.insert(static_cast<std::size_t>(members[index]));
-      }
-    }
-    // collect each class's figures, then the arc's worst-of
-    // The transition is the largest on its own: taken from the slowest member, it would jump wherever two
-    // members' delays cross, and no grid refinement could follow it.
-    auto entry = [&](const std::vector<std::size_t>& states, const Point& point, Edge edge) {
-      std::vector<const EdgeResult*> edges_here;
-      std::vector<double> delays_here, transitions_here;
-      for (std::size_t s : states) {
-        const auto* e = results.at({s, point}).output_edge(edge);
-        if (!e) throw std::runtime_error(fmt::format("{} state {}: no output {}", arc_name, arc.states[s].minterm, edge_name(edge)));
-        edges_here.push_back(e);
-        delays_here.push_back(e->delay_ns);
-        transitions_here.push_back(e->transition_ns);
-      }
-      const EdgeResult* slowest_edge = edges_here[index_of_largest(delays_here)];
-      return Entry{slowest_edge->delay_ns, transitions_here[index_of_largest(transitions_here)], slowest_edge->energy_pj};
-    };
-    // Figures per point: each class's delay and transition per edge, then the group without when's. A
-    // point runs the members of the classes whose figures it wants, and all of them for the default group.
-    std::vector<std::size_t> all(full.begin(), full.end());
-    const std::size_t per_group = 2 * edges.size();
-    auto group_states = [&](std::size_t group) -> const std::vector<std::size_t>& {
-      return group < classes.size() ? slowest[group] : all;
-    };
-    MeasureBatch batch = [&](const std::vector<Point>& points, const std::vector<Wanted>& wanted) {
-      std::vector<std::set<std::size_t>> needed(points.size());
-      int missing = 0;
-      for (std::size_t p = 0; p < points.size(); ++p) {
-        for (std::size_t g = 0; g <= classes.size(); ++g) {
-          bool want = wanted[p].empty();
-          for (std::size_t k = g * per_group; k < (g + 1) * per_group && !want; ++k) want = wanted[p].at(k);
-          if (want) needed[p].insert(group_states(g).begin(), group_states(g).end());
+    if (units.empty()) return;
+    auto unit_results = run_units(units);
+    if (unit_results.size() != units.size())
+      throw std::runtime_error(fmt::format("{}: {} results for {} units", arc_name, unit_results.size(), units.size()));
+    for (std::size_t u = 0; u < units.size(); ++u) {
+      const auto& unit = units[u];
+      if (unit_results[u].size() != unit.runs.size())
+        throw std::runtime_error(fmt::format("{}: unit {} returned {} states, not {}", arc_name, unit.label,
+                                             unit_results[u].size(), unit.runs.size()));
+      for (std::size_t r = 0; r < unit.runs.size(); ++r) {
+        const auto& state = unit.runs[r];
+        if (unit_results[u][r].size() != state.points.size())
+          throw std::runtime_error(fmt::format("{}: unit {} returned {} runs, not {}", arc_name, unit.label,
+                                               unit_results[u][r].size(), state.points.size()));
+        for (std::size_t p = 0; p < state.points.size(); ++p) {
+          const auto& result = unit_results[u][r][p];
+          estimates[state.state].add(state.points[p].first, state.points[p].second, result);
+          results[{state.state, state.points[p]}] = result;
         }
-        for (std::size_t s : needed[p]) missing += results.count({s, points[p]}) ? 0 : 1;
       }
-      progress.plan("grid", missing);
-      std::vector<Figures> figures;
-      for (std::size_t p = 0; p < points.size(); ++p) {
-        const Point& point = points[p];
-        for (std::size_t s : needed[p]) run(s, point.first, point.second, "grid");
-        Figures f;
-        for (std::size_t g = 0; g <= classes.size(); ++g) {
-          bool ready = true;
-          for (std::size_t s : group_states(g)) ready = ready && results.count({s, point});
-          for (Edge edge : edges) {
-            Entry e = ready ? entry(group_states(g), point, edge) : Entry{NAN, NAN, NAN};
-            f.push_back(e.delay);
-            f.push_back(e.transition);
-          }
-        }
-        figures.push_back(std::move(f));
-      }
-      return figures;
-    };
-    int before = runner.stats().runs;
-    Refinement refined = refine_grid(start, batch, Bound{}.half(), limits.refine_rounds);
-    runner.stats().full_grid_runs += runner.stats().runs - before;
-    // name a figure: class, edge, delay or transition; the default group's come last
-    auto figure_name = [&](std::size_t k) {
-      std::size_t group = k / per_group;
-      Edge edge = edges[(k % per_group) / 2];
-      std::string table = k % 2 == 0 ? delay_table(edge) : transition_table(edge);
-      if (group >= classes.size()) return "default " + table;
-      return fmt::format("{} {}", classes[group].when.empty() ? "-" : classes[group].when, table);
-    };
-    for (const auto& addition : refined.additions)
-      std::printf("%s: round %d adds %s %.7g (%s at %.7g ns, %.7g pF missed by %.3g ps in %s, half bound %.3g ps)\n",
-                  arc_name.c_str(), addition.round, addition.axis == 1 ? "slew" : "load", addition.value,
-                  addition.centre ? "grid-cell centre" : addition.axis == 1 ? "slew midpoint" : "load midpoint",
-                  addition.at.first, addition.at.second, addition.error_ns * 1e3, figure_name(addition.figure).c_str(),
-                  addition.allowed_ns * 1e3);
-    std::printf("%s: %d of %d midpoints and centres simulated (%d tables asked), the rest predicted within a quarter "
-                "of the bound\n",
-                arc_name.c_str(), refined.checked, refined.candidates, refined.figures_checked);
-    if (refined.unchecked > 0)
-      std::printf("%s: %d points of round %d stay unchecked (round limit %d)\n", arc_name.c_str(), refined.unchecked,
-                  refined.rounds, limits.refine_rounds);
-    std::fflush(stdout);
-
-    // fill class tables from the slowest members: largest delay and transition, energy of the slowest
-    for (std::size_t c = 0; c < classes.size(); ++c) {
-      ClassMeasurement cm;
-      cm.when = classes[c].when;
-      for (int m : classes[c].states) cm.minterms.push_back(arc.states[m].minterm);
-      for (std::size_t s : slowest[c]) cm.slowest += (cm.slowest.empty() ? "" : " | ") + arc.states[s].minterm;
-      for (Edge edge : edges) {
-        Table delay = grid_table(refined.grid), slew = delay, power = delay;
-        for (std::size_t i = 0; i < refined.grid.slews.size(); ++i)
-          for (std::size_t j = 0; j < refined.grid.loads.size(); ++j) {
-            Entry e = entry(slowest[c], {refined.grid.slews[i], refined.grid.loads[j]}, edge);
-            delay.values[i][j] = e.delay;
-            slew.values[i][j] = e.transition;
-            power.values[i][j] = e.energy;
-          }
-        cm.tables[delay_table(edge)] = delay;
-        cm.tables[transition_table(edge)] = slew;
-        cm.tables[power_table(edge)] = power;
-      }
-      am.classes.push_back(std::move(cm));
     }
-    runner.stats().states += static_cast<int>(arc.states.size());
-    runner.stats().classes += static_cast<int>(classes.size());
-    runner.stats().stack_classes += static_cast<int>(arc.classes.size());
-    measured.push_back(std::move(am));
+    long count = 0;
+    for (const auto& unit : units) count += unit.size();
+    (phase == "screen" ? outcome.screen_runs : outcome.grid_runs) += count;
+  };
+
+  // screen every state at the corners and the centre, by stack class
+  std::vector<int> stack_class_of(arc.states.size(), -1);
+  std::vector<std::string> stack_names;
+  for (std::size_t c = 0; c < arc.classes.size(); ++c) {
+    for (int m : arc.classes[c].states) {
+      if (m < 0 || static_cast<std::size_t>(m) >= arc.states.size())
+        throw std::runtime_error(fmt::format("{}: a when class names state {}", arc_name, m));
+      stack_class_of[static_cast<std::size_t>(m)] = static_cast<int>(c);
+    }
+    stack_names.push_back(arc.classes[c].when.empty() ? "-" : arc.classes[c].when);
   }
-  return measured;
+  for (std::size_t s = 0; s < arc.states.size(); ++s)
+    if (stack_class_of[s] < 0) throw std::runtime_error(fmt::format("{}: state {} is in no class", arc_name, arc.states[s].minterm));
+  std::vector<std::pair<std::size_t, Point>> screen_runs;
+  for (std::size_t s = 0; s < arc.states.size(); ++s)
+    for (const auto& point : screen) screen_runs.push_back({s, point});
+  run_batch(screen_runs, stack_class_of, stack_names, "screen");
+
+  ArcMeasurement am{arc.output, arc.related_pin, liberty_name(arc.type), liberty_name(arc.sense), {}, {}};
+  // delays by output edge ("rise"), and the same with the transitions added ("rise transition")
+  std::vector<EdgeDelays> delays(arc.states.size()), screen_figures(arc.states.size());
+  auto transition_key = [](Edge edge) { return fmt::format("{} transition", edge_name(edge)); };
+  for (std::size_t s = 0; s < arc.states.size(); ++s) {
+    for (const auto& point : screen) {
+      const auto& result = results.at({s, point});
+      for (Edge edge : {Edge::Rise, Edge::Fall})
+        if (const auto* e = result.output_edge(edge)) {
+          delays[s][edge_name(edge)].push_back(e->delay_ns);
+          screen_figures[s][transition_key(edge)].push_back(e->transition_ns);
+        }
+    }
+    for (const auto& [edge, values] : delays[s]) screen_figures[s][edge] = values;
+    for (const auto& [edge, values] : delays[s])
+      if (values.size() != screen.size())
+        throw std::runtime_error(fmt::format("{} state {}: the output {} at some screening points only", arc_name,
+                                             arc.states[s].minterm, edge));
+    if (delays[s].empty())
+      throw std::runtime_error(fmt::format("{} state {}: the output does not move", arc_name, arc.states[s].minterm));
+  }
+  std::vector<Edge> edges;
+  for (Edge edge : {Edge::Rise, Edge::Fall})
+    if (delays.front().count(edge_name(edge))) edges.push_back(edge);
+
+  // merge stack classes whose states agree within a quarter of the bound at every screening point
+  std::vector<Figures> screened(arc.states.size());
+  for (std::size_t s = 0; s < arc.states.size(); ++s)
+    for (Edge edge : edges)
+      for (const std::string& key : {std::string(edge_name(edge)), transition_key(edge)}) {
+        auto found = screen_figures[s].find(key);
+        if (found != screen_figures[s].end()) screened[s].insert(screened[s].end(), found->second.begin(), found->second.end());
+      }
+  std::vector<std::vector<std::size_t>> stack_classes;
+  for (const auto& when_class : arc.classes) {
+    stack_classes.emplace_back();
+    for (int m : when_class.states) stack_classes.back().push_back(static_cast<std::size_t>(m));
+  }
+  std::vector<WhenClass> classes;
+  for (const auto& group : merge_classes(stack_classes, screened, Bound{}.half().half())) {
+    WhenClass merged;
+    for (std::size_t c : group) {
+      merged.states.insert(merged.states.end(), arc.classes[c].states.begin(), arc.classes[c].states.end());
+      merged.signature += (merged.signature.empty() ? "" : "; ") + arc.classes[c].signature;
+    }
+    std::sort(merged.states.begin(), merged.states.end());
+    merged.when = when_of_states(arc, setup.logic.inputs, merged.states);
+    classes.push_back(std::move(merged));
+  }
+  std::vector<int> class_of(arc.states.size(), -1);
+  std::vector<std::string> class_names;
+  for (std::size_t c = 0; c < classes.size(); ++c) {
+    for (int m : classes[c].states) class_of[static_cast<std::size_t>(m)] = static_cast<int>(c);
+    class_names.push_back(classes[c].when.empty() ? "-" : classes[c].when);
+  }
+  for (std::size_t s = 0; s < arc.states.size(); ++s) am.screen.push_back({arc.states[s].minterm, class_of[s], delays[s]});
+  std::printf("%s: %zu states, %zu stack classes, %zu when classes after merging those that agree within a quarter "
+              "of the bound\n",
+              arc_name.c_str(), arc.states.size(), arc.classes.size(), classes.size());
+  std::fflush(stdout);
+
+  // find the slowest members of each class
+  std::vector<std::vector<std::size_t>> slowest(classes.size());
+  std::set<std::size_t> full;
+  for (std::size_t c = 0; c < classes.size(); ++c) {
+    const auto& members = classes[c].states;
+    if (members.empty()) throw std::runtime_error(fmt::format("{}: when class {} has no states", arc_name, c));
+    std::vector<EdgeDelays> member_delays;
+    for (int m : members) {
+      std::set<std::string> edges_of_member, edges_of_first;
+      for (const auto& item : delays[m]) edges_of_member.insert(item.first);
+      for (const auto& item : delays[members.front()]) edges_of_first.insert(item.first);
+      if (edges_of_member != edges_of_first)
+        throw std::runtime_error(fmt::format("{}: members of class {} move the output in different directions", arc_name,
+                                             classes[c].when));
+      // a member with the widest transition somewhere runs the full grid too, as the tables take the
+      // largest transition on its own
+      member_delays.push_back(screen_figures[m]);
+    }
+    for (std::size_t index : slowest_members(member_delays)) {
+      slowest[c].push_back(static_cast<std::size_t>(members[index]));
+      full.insert(static_cast<std::size_t>(members[index]));
+    }
+  }
+  // The transition is the largest on its own: taken from the slowest member, it would jump wherever two
+  // members' delays cross, and no grid refinement could follow it.
+  auto entry = [&](const std::vector<std::size_t>& states, const Point& point, Edge edge) {
+    std::vector<const EdgeResult*> members;
+    for (std::size_t s : states) {
+      const auto* e = results.at({s, point}).output_edge(edge);
+      if (!e) throw std::runtime_error(fmt::format("{} state {}: no output {}", arc_name, arc.states[s].minterm, edge_name(edge)));
+      members.push_back(e);
+    }
+    return class_entry(members);
+  };
+  // Figures per point: each class's delay and transition per edge, then the group without when's. A
+  // point runs the members of the classes whose figures it wants, and all of them for the default group.
+  std::vector<std::size_t> all(full.begin(), full.end());
+  const std::size_t per_group = 2 * edges.size();
+  auto group_states = [&](std::size_t group) -> const std::vector<std::size_t>& {
+    return group < classes.size() ? slowest[group] : all;
+  };
+  MeasureBatch batch = [&](const std::vector<Point>& points, const std::vector<Wanted>& wanted) {
+    std::vector<std::pair<std::size_t, Point>> runs;
+    for (std::size_t p = 0; p < points.size(); ++p) {
+      std::set<std::size_t> needed;
+      for (std::size_t g = 0; g <= classes.size(); ++g) {
+        bool want = wanted[p].empty();
+        for (std::size_t k = g * per_group; k < (g + 1) * per_group && !want; ++k) want = wanted[p].at(k);
+        if (want) needed.insert(group_states(g).begin(), group_states(g).end());
+      }
+      for (std::size_t s : needed) runs.push_back({s, points[p]});
+    }
+    run_batch(runs, class_of, class_names, "grid");
+    std::vector<Figures> figures;
+    for (const Point& point : points) {
+      Figures f;
+      for (std::size_t g = 0; g <= classes.size(); ++g) {
+        bool ready = true;
+        for (std::size_t s : group_states(g)) ready = ready && results.count({s, point});
+        for (Edge edge : edges) {
+          ClassEntry e = ready ? entry(group_states(g), point, edge) : ClassEntry{NAN, NAN, NAN};
+          f.push_back(e.delay_ns);
+          f.push_back(e.transition_ns);
+        }
+      }
+      figures.push_back(std::move(f));
+    }
+    return figures;
+  };
+  Refinement refined = refine_grid(start, batch, Bound{}.half(), limits.refine_rounds);
+  // name a figure: class, edge, delay or transition; the default group's come last
+  auto figure_name = [&](std::size_t k) {
+    std::size_t group = k / per_group;
+    Edge edge = edges[(k % per_group) / 2];
+    std::string table = k % 2 == 0 ? delay_table(edge) : transition_table(edge);
+    if (group >= classes.size()) return "default " + table;
+    return fmt::format("{} {}", class_names[group], table);
+  };
+  std::string report;
+  for (const auto& addition : refined.additions)
+    report += fmt::format("{}: round {} adds {} {:.7g} ({} at {:.7g} ns, {:.7g} pF missed by {:.3g} ps in {}, half bound {:.3g} ps)\n",
+                          arc_name, addition.round, addition.axis == 1 ? "slew" : "load", addition.value,
+                          addition.centre ? "grid-cell centre" : addition.axis == 1 ? "slew midpoint" : "load midpoint",
+                          addition.at.first, addition.at.second, addition.error_ns * 1e3, figure_name(addition.figure),
+                          addition.allowed_ns * 1e3);
+  report += fmt::format("{}: {} of {} midpoints and centres simulated ({} tables asked), the rest predicted within a "
+                        "quarter of the bound\n",
+                        arc_name, refined.checked, refined.candidates, refined.figures_checked);
+  if (refined.unchecked > 0)
+    report += fmt::format("{}: {} points of round {} stay unchecked (round limit {})\n", arc_name, refined.unchecked,
+                          refined.rounds, limits.refine_rounds);
+  std::fputs(report.c_str(), stdout);
+  std::fflush(stdout);
+
+  // fill class tables from the slowest members: largest delay and transition, energy of the slowest
+  for (std::size_t c = 0; c < classes.size(); ++c) {
+    ClassMeasurement cm;
+    cm.when = classes[c].when;
+    for (int m : classes[c].states) cm.minterms.push_back(arc.states[m].minterm);
+    for (std::size_t s : slowest[c]) cm.slowest += (cm.slowest.empty() ? "" : " | ") + arc.states[s].minterm;
+    for (Edge edge : edges) {
+      Table delay = grid_table(refined.grid), slew = delay, power = delay;
+      for (std::size_t i = 0; i < refined.grid.slews.size(); ++i)
+        for (std::size_t j = 0; j < refined.grid.loads.size(); ++j) {
+          ClassEntry e = entry(slowest[c], {refined.grid.slews[i], refined.grid.loads[j]}, edge);
+          delay.values[i][j] = e.delay_ns;
+          slew.values[i][j] = e.transition_ns;
+          power.values[i][j] = e.energy_pj;
+        }
+      cm.tables[delay_table(edge)] = delay;
+      cm.tables[transition_table(edge)] = slew;
+      cm.tables[power_table(edge)] = power;
+    }
+    am.classes.push_back(std::move(cm));
+  }
+  outcome.states = static_cast<int>(arc.states.size());
+  outcome.classes = static_cast<int>(classes.size());
+  outcome.stack_classes = static_cast<int>(arc.classes.size());
+  outcome.entries = static_cast<long>(classes.size() * refined.grid.slews.size() * refined.grid.loads.size());
+  outcome.measurement = std::move(am);
+  return outcome;
 }
 
 std::vector<PinMeasurement> measure_pins(Runner& runner, Progress& progress) {

@@ -8,15 +8,21 @@
 #include <fstream>
 #include <map>
 #include <memory>
+#include <mutex>
+#include <set>
+#include <thread>
 #include <stdexcept>
 #include <string>
 #include <vector>
+#include <functional>
 
 #include <fmt/format.h>
 
 #include "arcs/arcs.h"
 #include "char/measure.h"
 #include "cli/commands.h"
+#include "char/budget.h"
+#include "char/pool.h"
 #include "char/workers.h"
 #include "logic/cell_logic.h"
 #include "netlist/netlist.h"
@@ -37,12 +43,6 @@ struct MeasureOptions {
   std::string shard;
   std::vector<std::string> power, ground;
   bool allow_weak = false;
-};
-
-struct Unit {
-  std::size_t cell = 0;
-  DeckKind kind = DeckKind::Arc;
-  long size = 0;  // runs expected, to deal the largest first
 };
 
 struct Prepared {
@@ -76,56 +76,81 @@ std::vector<Prepared> prepare(const MeasureOptions& options) {
   return cells;
 }
 
+// runs of a pin or leakage unit, to deal the largest first
 long unit_size(const CellSetup& setup, DeckKind kind) {
   long inputs = static_cast<long>(setup.logic.inputs.size());
-  long grid = static_cast<long>((setup.kit_grid.index_1.size() + 2) * setup.kit_grid.index_2.size());
-  switch (kind) {
-    case DeckKind::Arc: {
-      long runs = 0;
-      for (const auto& arc : setup.arcs)
-        runs += 5 * static_cast<long>(arc.states.size()) + 3 * grid * static_cast<long>(arc.classes.size());
-      return runs;
-    }
-    case DeckKind::Capacitance: return inputs * (1L << (inputs - 1)) * static_cast<long>(setup.kit_grid.index_1.size() + 2);
-    case DeckKind::Leakage: return 1L << inputs;
-  }
-  return 0;
+  long slews = static_cast<long>(setup.kit_grid.index_1.size() + 2);
+  if (kind == DeckKind::Capacitance) return inputs * (1L << (inputs - 1)) * (1 + slews / 2);
+  return 1L << inputs;
 }
 
-std::string unit_file(const fs::path& run, const Unit& unit, const CellSetup& setup) {
-  return (run / fmt::format("{}.{}.json", setup.name, deck_kind_name(unit.kind))).string();
-}
+// A worker holds one deck at a time and keeps it while its units come from the same cell and kind
+struct WorkerSide {
+  const std::vector<Prepared>* cells = nullptr;
+  fs::path run_root, cache_folder;
+  std::unique_ptr<Cache> cache;
+  std::unique_ptr<Runner> runner;
+  std::size_t cell = 0;
+  DeckKind kind = DeckKind::Arc;
+};
 
-// A worker: one unit in one libngspice session, results to its run folder
-int run_unit(const Unit& unit, const CellSetup& setup, const fs::path& folder, const fs::path& cache_folder) {
-  try {
+nlohmann::json serve_unit(WorkerSide& side, int slot, const Unit& unit) {
+  if (unit.cell >= side.cells->size()) throw std::runtime_error(fmt::format("no cell {}", unit.cell));
+  const CellSetup& setup = (*side.cells)[unit.cell].setup;
+  if (!side.cache) side.cache = std::make_unique<Cache>(side.cache_folder.string());
+  if (!side.runner || side.cell != unit.cell || side.kind != unit.kind) {
+    side.runner.reset();
+    fs::path folder = side.run_root / fmt::format("w{}", slot);
     fs::create_directories(folder);
-    Cache cache(cache_folder.string());
-    Runner runner(setup, unit.kind, cache, folder.string());
-    Progress progress(setup.name, deck_kind_name(unit.kind));
-    CellMeasurement part;
-    part.cell = setup.name;
-    part.corner = setup.corner.name;
-    part.definitions_version = definitions_version;
-    switch (unit.kind) {
-      case DeckKind::Arc: part.arcs = measure_arcs(runner, progress); break;
-      case DeckKind::Capacitance: part.pins = measure_pins(runner, progress); break;
-      case DeckKind::Leakage: part.leakage = measure_leakage(runner, progress); break;
-    }
-    part.runs = runner.stats().runs;
-    write_measurement(unit_file(folder, unit, setup), part);
-    std::ofstream stats(unit_file(folder, unit, setup) + ".stats");
-    stats << nlohmann::json(runner.stats()).dump() << '\n';
-    if (!stats) throw std::runtime_error("cannot write the statistics of the unit");
-    return 0;
-  } catch (const std::exception& error) {
-    std::fprintf(stderr, "nesa measure: error: %s %s: %s\n", setup.name.c_str(), deck_kind_name(unit.kind), error.what());
-    return exit_error;
+    side.runner = std::make_unique<Runner>(setup, unit.kind, *side.cache, folder.string());
+    side.cell = unit.cell;
+    side.kind = unit.kind;
   }
+  Runner& runner = *side.runner;
+  UnitStats before = runner.stats();
+
+  nlohmann::json result;
+  CellMeasurement part;
+  part.cell = setup.name;
+  part.corner = setup.corner.name;
+  part.definitions_version = definitions_version;
+  switch (unit.kind) {
+    case DeckKind::Arc: result["results"] = run_arc_unit(runner, unit.task.get<ArcUnit>()); break;
+    case DeckKind::Capacitance: {
+      Progress progress(setup.name, "capacitance");
+      part.pins = measure_pins(runner, progress);
+      result["part"] = part;
+      break;
+    }
+    case DeckKind::Leakage: {
+      Progress progress(setup.name, "leakage");
+      part.leakage = measure_leakage(runner, progress);
+      result["part"] = part;
+      break;
+    }
+  }
+
+  // the unit's share of the session's counts
+  const UnitStats& after = runner.stats();
+  result["stats"] = {{"runs", after.runs - before.runs},
+                     {"simulated", after.simulated - before.simulated},
+                     {"cache_hits", after.cache_hits - before.cache_hits},
+                     {"reruns", after.reruns - before.reruns},
+                     {"dc_points", after.dc_points - before.dc_points},
+                     {"loads", after.loads - before.loads},
+                     {"run_seconds", after.run_seconds - before.run_seconds},
+                     {"load_seconds", after.load_seconds - before.load_seconds}};
+  return result;
 }
+
+// Largest arc units: small enough that the last units of a cell spread over the workers
+constexpr long chunk_runs = 24;
 
 void run_measure(const MeasureOptions& options) {
   auto started = std::chrono::steady_clock::now();
+  auto seconds_since = [](std::chrono::steady_clock::time_point from) {
+    return std::chrono::duration<double>(std::chrono::steady_clock::now() - from).count();
+  };
   std::string command = command_line();
   int jobs = options.jobs > 0 ? options.jobs : static_cast<int>(::sysconf(_SC_NPROCESSORS_ONLN));
   int shard = 0, shards = 1;
@@ -139,41 +164,85 @@ void run_measure(const MeasureOptions& options) {
   fs::path work = out.has_parent_path() ? out.parent_path() : fs::path(".");
   fs::path run_root = work / "run", cache_folder = work / "cache";
 
-  // take this shard's units, largest first
-  std::vector<Unit> units;
+  // this shard's (cell, deck kind) pairs
+  std::vector<std::pair<std::size_t, DeckKind>> mine;
+  std::size_t index = 0;
   for (std::size_t c = 0; c < cells.size(); ++c)
     for (DeckKind kind : {DeckKind::Arc, DeckKind::Capacitance, DeckKind::Leakage})
-      units.push_back({c, kind, unit_size(cells[c].setup, kind)});
-  std::vector<Unit> mine;
-  for (std::size_t i = 0; i < units.size(); ++i)
-    if (static_cast<int>(i % static_cast<std::size_t>(shards)) == shard) mine.push_back(units[i]);
-  std::stable_sort(mine.begin(), mine.end(), [](const Unit& a, const Unit& b) { return a.size > b.size; });
-  std::printf("nesa measure: %zu cells, %zu units at %s on %d workers (runs in %s, cache in %s)\n", cells.size(), mine.size(),
-              options.corner.c_str(), jobs, run_root.string().c_str(), cache_folder.string().c_str());
+      if (static_cast<int>(index++ % static_cast<std::size_t>(shards)) == shard) mine.push_back({c, kind});
+  std::printf("nesa measure: %zu cells at %s on %d workers, %zu cell decks in this shard (runs in %s, cache in %s), "
+              "set up in %.1f s\n",
+              cells.size(), options.corner.c_str(), jobs, mine.size(), run_root.string().c_str(),
+              cache_folder.string().c_str(), seconds_since(started));
   std::fflush(stdout);
 
-  // deal units to forked workers, one session each
-  auto unit_name = [&](std::size_t index) {
-    return fmt::format("measure {} {}", cells[mine[index].cell].setup.name, deck_kind_name(mine[index].kind));
-  };
-  WorkerRun run = run_workers(
-      mine.size(), jobs,
-      [&](std::size_t index, int slot) {
-        return run_unit(mine[index], cells[mine[index].cell].setup, run_root / fmt::format("w{}", slot), cache_folder);
-      },
-      unit_name);
-  throw_on_failures(run, "measurement");
-  const auto& finished = run.finished;
+  // fork the workers before any thread starts
+  WorkerSide side;
+  side.cells = &cells;
+  side.run_root = run_root;
+  side.cache_folder = cache_folder;
+  WorkerPool pool(jobs, [&side](int slot, const Unit& unit) { return serve_unit(side, slot, unit); });
+  auto pool_started = std::chrono::steady_clock::now();
 
-  // assemble the cells whose units all ran here
-  std::map<std::size_t, std::vector<std::pair<std::size_t, int>>> by_cell;
-  for (const auto& item : finished) by_cell[mine[item.first].cell].push_back(item);
+  // one thread drives each arc and each pin or leakage unit; the workers run what they ask
+  std::vector<std::vector<ArcOutcome>> arcs(cells.size());
+  std::vector<CellMeasurement> pins(cells.size()), leakage(cells.size());
+  std::vector<std::set<DeckKind>> done(cells.size());
+  std::vector<std::string> errors;
+  std::mutex guard;
+  std::vector<std::thread> drivers;
+  auto drive = [&](const std::string& what, std::function<void()> work) {
+    drivers.emplace_back([&, what, work] {
+      try {
+        work();
+      } catch (const std::exception& error) {
+        std::lock_guard<std::mutex> lock(guard);
+        errors.push_back(fmt::format("{}: {}", what, error.what()));
+      }
+    });
+  };
+  for (const auto& [c, kind] : mine) {
+    const CellSetup& setup = cells[c].setup;
+    if (kind == DeckKind::Arc) {
+      arcs[c].resize(setup.arcs.size());
+      for (std::size_t a = 0; a < setup.arcs.size(); ++a)
+        drive(fmt::format("{} {}<-{}", setup.name, setup.arcs[a].output, setup.arcs[a].related_pin), [&, c = c, a] {
+          RunArcUnits run_units = [&, c](const std::vector<ArcUnit>& units) {
+            std::vector<Unit> work;
+            for (const auto& unit : units)
+              work.push_back({c, DeckKind::Arc, unit.size(), "measure " + unit.label, nlohmann::json(unit)});
+            std::vector<ArcUnitResults> results;
+            for (auto& result : pool.run(work)) results.push_back(result.at("results").get<ArcUnitResults>());
+            return results;
+          };
+          arcs[c][a] = measure_arc(cells[c].setup, a, run_units, RunLimits{}, chunk_runs);
+        });
+      continue;
+    }
+    drive(fmt::format("{} {}", setup.name, deck_kind_name(kind)), [&, c = c, kind = kind] {
+      Unit unit{c, kind, unit_size(cells[c].setup, kind), fmt::format("measure {} {}", cells[c].setup.name, deck_kind_name(kind)), {}};
+      auto part = pool.run({unit}).at(0).at("part").get<CellMeasurement>();
+      (kind == DeckKind::Capacitance ? pins : leakage)[c] = std::move(part);
+    });
+  }
+  for (auto& driver : drivers) driver.join();
+  auto records = pool.finish();
+  double dealing = seconds_since(pool_started);
+  if (!errors.empty()) {
+    std::string message = "measurement failed:";
+    for (const auto& error : errors) message += "\n  " + error;
+    throw std::runtime_error(message);
+  }
+  for (const auto& [c, kind] : mine) done[c].insert(kind);
+
+  // assemble the cells whose decks all ran here, and count their runs
+  auto budgets = budgets_by_cell(records);
   for (std::size_t c = 0; c < cells.size(); ++c) {
     const CellSetup& setup = cells[c].setup;
-    if (by_cell[c].size() != 3) {
-      if (!by_cell[c].empty())
-        std::printf("nesa measure: %s: %zu of 3 units in this shard; its runs are in the cache for an unsharded run\n",
-                    setup.name.c_str(), by_cell[c].size());
+    if (done[c].size() != 3) {
+      if (!done[c].empty())
+        std::printf("nesa measure: %s: %zu of 3 decks in this shard; its runs are in the cache for an unsharded run\n",
+                    setup.name.c_str(), done[c].size());
       continue;
     }
     CellMeasurement m;
@@ -182,41 +251,39 @@ void run_measure(const MeasureOptions& options) {
     m.netlist = cells[c].given;
     m.command = command;
     m.definitions_version = definitions_version;
-    UnitStats total;
-    for (const auto& [index, slot] : by_cell[c]) {
-      const Unit& unit = mine[index];
-      std::string file = unit_file(run_root / fmt::format("w{}", slot), unit, setup);
-      CellMeasurement part = read_measurement(file);
-      std::ifstream stats_file(file + ".stats");
-      if (!stats_file) throw std::runtime_error("cannot read " + file + ".stats");
-      UnitStats stats = nlohmann::json::parse(stats_file).get<UnitStats>();
-      if (unit.kind == DeckKind::Arc) {
-        m.arcs = part.arcs;
-        total.states = stats.states;
-        total.stack_classes = stats.stack_classes;
-        total.classes = stats.classes;
-        total.full_grid_runs = stats.full_grid_runs;
-      }
-      if (unit.kind == DeckKind::Capacitance) m.pins = part.pins;
-      if (unit.kind == DeckKind::Leakage) m.leakage = part.leakage;
-      m.runs += stats.runs;
-      total.runs += stats.runs;
-      total.simulated += stats.simulated;
-      total.cache_hits += stats.cache_hits;
-      total.reruns += stats.reruns;
-      total.loads += stats.loads;
-      total.dc_points += stats.dc_points;
+    m.pins = pins[c].pins;
+    m.leakage = leakage[c].leakage;
+    int states = 0, stack_classes = 0, classes = 0;
+    Budget& budget = budgets[c];
+    for (auto& outcome : arcs[c]) {
+      m.arcs.push_back(outcome.measurement);
+      states += outcome.states;
+      stack_classes += outcome.stack_classes;
+      classes += outcome.classes;
+      budget.entries += outcome.entries;
     }
+    m.runs = static_cast<int>(budget.runs);
     std::string target = (out / options.corner / (setup.name + ".json")).string();
     write_measurement(target, m);
-    std::printf("%s: %d arc states, %d stack classes, %d when classes, %d full-grid runs, %d runs (%d simulated, %d reruns, "
-                "%d operating points), %d loads, %d cache hits -> %s\n",
-                setup.name.c_str(), total.states, total.stack_classes, total.classes, total.full_grid_runs, total.runs,
-                total.simulated,
-                total.reruns, total.dc_points, total.loads, total.cache_hits, relative(target).c_str());
+    double per_entry = budget.runs_per_entry();
+    std::printf("%s: %d arc states, %d stack classes, %d when classes after merging -> %s\n", setup.name.c_str(), states,
+                stack_classes, classes, relative(target).c_str());
+    std::printf("%s: %ld arc runs for %ld table entries, %.2f runs an entry (budget %.1f%s); %ld runs in all, %ld "
+                "simulated, %d loads, %.1f s CPU in runs and %.1f s in loads; %d units over %.1f s, parallel efficiency "
+                "%.2f at %d workers\n",
+                setup.name.c_str(), budget.arc_runs, budget.entries, per_entry, runs_per_entry_budget,
+                per_entry > runs_per_entry_budget ? ", over it" : "", budget.runs, budget.simulated, budget.loads,
+                budget.run_seconds, budget.load_seconds, budget.units, budget.span(),
+                budget.span() > 0 ? parallel_efficiency(budget.run_seconds, budget.span(), jobs) : 0.0, jobs);
   }
-  double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
-  std::printf("nesa measure: done in %.1f s\n", seconds);
+  Budget total = total_budget(budgets);
+  double wall = seconds_since(started);
+  std::printf("nesa measure: in all %ld runs (%ld simulated), %d loads, %.1f s CPU in runs and %.1f s in loads, "
+              "wall %.1f s (%.1f s with the workers); parallel efficiency %.2f at %d workers (CPU in runs over wall x "
+              "workers)\n",
+              total.runs, total.simulated, total.loads, total.run_seconds, total.load_seconds, wall, dealing,
+              parallel_efficiency(total.run_seconds, wall, jobs), jobs);
+  std::printf("nesa measure: done in %.1f s\n", wall);
 }
 
 }  // namespace
@@ -230,7 +297,7 @@ void add_measure(CLI::App& app) {
   command->add_option("--jobs", options->jobs, "worker processes (default: the number of processors)");
   command->add_option("--cells", options->cells_toml, "own cells and their grid source")->capture_default_str();
   command->add_option("--out", options->out, "folder for CORNER/CELL.json")->capture_default_str();
-  command->add_option("--shard", options->shard, "take the units whose index modulo N is i (i/N)");
+  command->add_option("--shard", options->shard, "take the (cell, deck kind) pairs whose index modulo N is i (i/N)");
   command->add_option("--power", options->power, "Power port (repeatable; replaces VPWR/VDD)")->allow_extra_args(false);
   command->add_option("--ground", options->ground, "Ground port (repeatable; replaces VGND/VSS)")->allow_extra_args(false);
   command->add_flag("--allow-weak", options->allow_weak, "Accept outputs and gate nets driven through pass devices");

@@ -1,12 +1,15 @@
 // nesa verify: unseen points, written groups, the bound and the worst pick
 #include <cmath>
 #include <cstdio>
+#include <algorithm>
+#include <cstdint>
 #include <set>
 
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include "char/plan.h"
 #include "char/verify.h"
 #include "liberty/reader.h"
 
@@ -135,6 +138,23 @@ TEST_CASE("verify points stay off the grid, with one in each last interval", "[v
   CHECK_THROWS(nesa::verify_points(slews, {0.002, 0.001}, 1));
 }
 
+TEST_CASE("verify never draws a refinement check location nor a grid point", "[verify]") {
+  nesa::Grid grid{slews, loads};
+  auto checks = nesa::check_locations(grid);
+  std::printf("verify: %zu check locations of a 7 x 6 grid against the points of 20 seeds\n", checks.size());
+  REQUIRE(checks.size() == 6 * 6 + 5 * 7 + 6 * 5);
+  auto near = [](double a, double b) { return std::fabs(a - b) <= 1e-9 * std::max(std::fabs(a), std::fabs(b)); };
+  int drawn = 0;
+  for (std::uint64_t seed = 1; seed <= 20; ++seed)
+    for (const auto& point : nesa::verify_points(slews, loads, seed)) {
+      ++drawn;
+      for (const auto& [slew, load] : checks) CHECK_FALSE((near(point.slew, slew) && near(point.load, load)));
+      for (double slew : slews) CHECK_FALSE(near(point.slew, slew));
+      for (double load : loads) CHECK_FALSE(near(point.load, load));
+    }
+  CHECK(drawn == 20 * 15);
+}
+
 TEST_CASE("verify bound: 5 % or 2 ps, just inside and just past", "[verify]") {
   std::puts("verify: 5 % of 100 ps, both signs");
   CHECK(comparison(0.10499, 0.1).within());
@@ -222,6 +242,37 @@ TEST_CASE("verify compares each group with its slowest allowed member", "[verify
   std::vector<nesa::ToggleResult> still(3);
   nesa::ResultAt none = [&](std::size_t state, std::size_t) -> const nesa::ToggleResult& { return still.at(state); };
   CHECK_THROWS(nesa::compare_group(arc, groups[0], members, points, none));
+}
+
+TEST_CASE("verify fails a class whose slower member differs from its representative", "[verify]") {
+  nesa::Arc arc = oai21_b1_arc();
+  std::vector<std::string> inputs{"A1", "A2", "B1"};
+  auto library = nesa::parse_liberty(liberty_text("\"0.01, 0.02\", \"0.03, 0.04\""), "test.lib");
+  auto groups = nesa::written_groups(cell_of(library), arc, "test.lib");
+  REQUIRE(groups.size() == 2);
+  REQUIRE(groups[0].when.empty());
+
+  // the table holds 25 ps at the centre, as the representative ran; another member takes 27.5 ps there
+  std::vector<nesa::VerifyPoint> points{{0.3, 0.0055, false}};
+  for (std::size_t slower : {std::size_t{0}, std::size_t{2}}) {
+    std::printf("verify: member %zu is 10 %% slower than the table\n", slower);
+    std::vector<nesa::ToggleResult> results(3);
+    for (std::size_t s = 0; s < 3; ++s) {
+      auto& fall = results[s].edges[1];
+      fall.output_moves = true;
+      fall.output = nesa::Edge::Fall;
+      fall.delay_ns = s == slower ? 0.0275 : 0.025;
+      fall.transition_ns = 0.035;
+    }
+    nesa::ResultAt at = [&](std::size_t state, std::size_t) -> const nesa::ToggleResult& { return results.at(state); };
+    auto compared = nesa::compare_group(arc, groups[0], nesa::when_members(arc, inputs, ""), points, at);
+    REQUIRE(compared.size() == 2);
+    CHECK(compared[0].table == "cell_fall");
+    CHECK(compared[0].state == arc.states[slower].minterm);
+    CHECK(compared[0].ngspice_ns == Approx(0.0275));
+    CHECK_FALSE(compared[0].within());
+    CHECK(compared[1].within());
+  }
 }
 
 TEST_CASE("verify refuses a missing table and a garbled Liberty", "[verify]") {
