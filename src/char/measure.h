@@ -196,6 +196,11 @@ class Runner {
 // Input vector as a minterm over every input in port order (!A1&!A2&B1)
 std::string full_minterm(const CellLogic& logic, std::uint32_t vector);
 
+// The toggle run of an arc's state at (slew ns, load pF), the other outputs at base_load, with the
+// given period and step limit (ns)
+ToggleSpec arc_toggle_spec(const Arc& arc, const ArcState& state, double slew, double load, double base_load,
+                           std::pair<double, double> period_step);
+
 // Period and step estimates of one state, from the runs it has made. Inside the rectangle of the four
 // screening corners the estimate is bilinear over them. Elsewhere the nearest run is scaled by load.
 class Estimates {

@@ -60,6 +60,36 @@ std::vector<std::size_t> slowest_members(const std::vector<EdgeDelays>& members)
   return {chosen.begin(), chosen.end()};
 }
 
+std::vector<std::size_t> full_grid_members(const std::vector<EdgeDelays>& members, const Bound& agreement) {
+  std::vector<std::size_t> slowest = slowest_members(members);
+  if (members.size() < 2) return slowest;
+
+  // every pair of members within the bound, every figure at every point
+  for (const auto& member : members)
+    if (member.size() != members.front().size()) return slowest;
+  for (const auto& [name, first] : members.front())
+    for (std::size_t a = 0; a < members.size(); ++a)
+      for (std::size_t b = a + 1; b < members.size(); ++b) {
+        auto x = members[a].find(name), y = members[b].find(name);
+        if (x == members[a].end() || y == members[b].end() || x->second.size() != y->second.size()) return slowest;
+        for (std::size_t k = 0; k < x->second.size(); ++k) {
+          double u = x->second[k], v = y->second[k];
+          if (std::fabs(u - v) > agreement.allowed(std::max(std::fabs(u), std::fabs(v)))) return slowest;
+        }
+      }
+
+  // one member stands for the rest: the largest sum of delays
+  std::vector<double> sums;
+  for (const auto& member : members) {
+    double sum = 0;
+    for (const auto& [name, values] : member)
+      if (name.find("transition") == std::string::npos)
+        for (double value : values) sum += value;
+    sums.push_back(sum);
+  }
+  return {index_of_largest(sums)};
+}
+
 std::vector<std::vector<std::size_t>> merge_classes(const std::vector<std::vector<std::size_t>>& classes,
                                                     const std::vector<Figures>& figures, const Bound& bound) {
   auto agree = [&](std::size_t a, std::size_t b) {

@@ -30,20 +30,20 @@ const char* delay_table(Edge edge) { return edge == Edge::Rise ? "cell_rise" : "
 const char* transition_table(Edge edge) { return edge == Edge::Rise ? "rise_transition" : "fall_transition"; }
 const char* power_table(Edge edge) { return edge == Edge::Rise ? "rise_power" : "fall_power"; }
 
-ToggleSpec arc_spec(const Arc& arc, const ArcState& state, const Point& point, double base_load, const Estimates& estimates,
-                    const RunLimits& limits) {
+}  // namespace
+
+ToggleSpec arc_toggle_spec(const Arc& arc, const ArcState& state, double slew, double load, double base_load,
+                           std::pair<double, double> period_step) {
   ToggleSpec spec;
   spec.pin = arc.related_pin;
   spec.vector = state.vector;
   spec.output = arc.output;
-  spec.slew_ns = point.first;
-  spec.load_pf = point.second;
+  spec.slew_ns = slew;
+  spec.load_pf = load;
   spec.base_load_pf = base_load;
-  std::tie(spec.period_ns, spec.step_ns) = estimates.period_step(point.first, point.second, limits);
+  std::tie(spec.period_ns, spec.step_ns) = period_step;
   return spec;
 }
-
-}  // namespace
 
 void Estimates::add(double slew, double load, const ToggleResult& result) {
   double settle = 0, transition = std::numeric_limits<double>::infinity();
@@ -156,7 +156,8 @@ ArcUnitResults run_arc_unit(Runner& runner, const ArcUnit& unit) {
     Estimates estimates = state.estimates;
     results.emplace_back();
     for (const Point& point : state.points) {
-      ToggleSpec spec = arc_spec(arc, s, point, base_load, estimates, runner.limits());
+      ToggleSpec spec = arc_toggle_spec(arc, s, point.first, point.second, base_load,
+                                        estimates.period_step(point.first, point.second, runner.limits()));
       auto result = runner.toggle(spec, fmt::format("{} {}<-{} state {} slew {:g} ns load {:g} pF", setup.name, arc.output,
                                                     arc.related_pin, s.minterm, point.first, point.second));
       estimates.add(point.first, point.second, result);
@@ -342,11 +343,11 @@ ArcOutcome measure_arc(const CellSetup& setup, std::size_t arc_index, const RunA
       if (edges_of_member != edges_of_first)
         throw std::runtime_error(fmt::format("{}: members of class {} move the output in different directions", arc_name,
                                              classes[c].when));
-      // a member with the widest transition somewhere runs the full grid too, as the tables take the
-      // largest transition on its own
+      // Unless every member agrees within a quarter of the bound, a member with the widest transition
+      // somewhere runs the full grid too, as the tables take the largest transition on its own.
       member_delays.push_back(screen_figures[m]);
     }
-    for (std::size_t index : slowest_members(member_delays)) {
+    for (std::size_t index : full_grid_members(member_delays, Bound{}.half().half())) {
       slowest[c].push_back(static_cast<std::size_t>(members[index]));
       full.insert(static_cast<std::size_t>(members[index]));
     }

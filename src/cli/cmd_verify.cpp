@@ -137,14 +137,8 @@ int run_unit(const CellPlan& cell, const Unit& unit, const fs::path& folder, con
     for (const ArcState& state : arc.states) {
       nlohmann::json row = nlohmann::json::array();
       for (const VerifyPoint& point : plan.points) {
-        ToggleSpec spec;
-        spec.pin = arc.related_pin;
-        spec.vector = state.vector;
-        spec.output = arc.output;
-        spec.slew_ns = point.slew;
-        spec.load_pf = point.load;
-        spec.base_load_pf = base_load;
-        std::tie(spec.period_ns, spec.step_ns) = verify_window(plan.groups, point, runner.limits());
+        ToggleSpec spec = arc_toggle_spec(arc, state, point.slew, point.load, base_load,
+                                          verify_window(plan.groups, point, runner.limits()));
         auto result = runner.toggle(spec, fmt::format("{} state {} slew {:g} ns load {:g} pF", arc_label(setup, arc),
                                                       state.minterm, point.slew, point.load));
         row.push_back(result);

@@ -35,4 +35,9 @@ Vz1 Z1 0 PWL(0 0 1n 0 1.2041233n 1.8 4n 1.8 4.2041233n 0 7n 0 7.2041233n 1.8)
 .meas tran cz_fall_a0 param='q_fall_a0/1.8'
 .meas tran cz_rise_a1 param='-q_rise_a1/1.8'
 .meas tran cz_fall_a1 param='q_fall_a1/1.8'
+
+* One simulator thread: two decks on two cores otherwise slow each other down some thirty times
+.control
+set num_threads=1
+.endc
 .end

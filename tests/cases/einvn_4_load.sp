@@ -27,6 +27,7 @@ Cout Z 0 0.5f
 .meas tran fall_transition trig v(z) val=1.44 fall=2 targ v(z) val=0.36 fall=2
 
 .control
+set num_threads=1
 echo "run 1: 0.5 fF outside"
 run
 alter cout 5.1797f

@@ -23,4 +23,9 @@ Cout Y 0 0.0063473p
 .meas tran power_rise integ i(vpower) from=6.75n to=9.75n
 .meas tran well_rise integ i(vwell) from=6.75n to=9.75n
 .meas tran pin_rise integ i(vb1) from=6.75n to=9.75n
+
+* One simulator thread: two decks on two cores otherwise slow each other down some thirty times
+.control
+set num_threads=1
+.endc
 .end

@@ -29,4 +29,9 @@ Cout Y 0 0.0063473p
 .meas tran y_fall80 when v(y)=1.44 fall=2
 .meas tran y_fall20 when v(y)=0.36 fall=2
 .meas tran fall_transition param='y_fall20-y_fall80'
+
+* One simulator thread: two decks on two cores otherwise slow each other down some thirty times
+.control
+set num_threads=1
+.endc
 .end

@@ -1,5 +1,6 @@
 #include <cmath>
 #include <cstdio>
+#include <set>
 
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
@@ -223,6 +224,29 @@ TEST_CASE("refinement simulates only the midpoints predicted past the quarter bo
   CHECK(inside.checked == 0);
 }
 
+TEST_CASE("refinement checks land on the one curved interval", "[plan]") {
+  // Flat up to 0.75 ns, then 2 x (slew - 0.75)^2: only the triple 0.5, 0.75, 1.0 has curvature, so only
+  // the intervals beside 0.75 predict a miss. At 0.875 the chord misses by 31 ps; at 0.625 by nothing.
+  std::set<double> checked_slews;
+  nesa::MeasureBatch kinked = [&](const std::vector<nesa::Point>& points, const std::vector<nesa::Wanted>& wanted) {
+    std::vector<nesa::Figures> figures;
+    for (std::size_t p = 0; p < points.size(); ++p) {
+      auto [slew, load] = points[p];
+      if (!wanted[p].empty()) checked_slews.insert(slew);
+      double bend = slew > 0.75 ? 2 * (slew - 0.75) * (slew - 0.75) : 0.0;
+      figures.push_back({0.1 + 0.2 * load + bend});
+    }
+    return figures;
+  };
+  std::puts("plan: a table curved in its last two slew intervals only");
+  auto refined = nesa::refine_grid(nesa::Grid{{0.0, 0.25, 0.5, 0.75, 1.0}, {0.0, 0.01, 0.02}}, kinked, nesa::Bound{}.half(), 1);
+  CHECK(checked_slews == std::set<double>{0.625, 0.875});
+  REQUIRE(refined.additions.size() == 1);
+  CHECK(refined.additions[0].axis == 1);
+  CHECK(refined.additions[0].value == 0.875);
+  CHECK(refined.grid.loads == std::vector<double>{0.0, 0.01, 0.02});
+}
+
 TEST_CASE("refinement: one curved class among flat ones adds its line for all", "[plan]") {
   std::puts("plan: two flat classes and one curved in load");
   // Figures: flat class, curved class, flat class. The curved one, 0.1 + 40 x load^2 (ns, pF), misses
@@ -297,6 +321,34 @@ TEST_CASE("classes merge when their states agree within a quarter of the bound",
   CHECK(nesa::merge_classes({{0}, {1}}, {{0.1, 0.05}, {0.1}}, quarter) == Groups{{0}, {1}});
   CHECK_THROWS(nesa::merge_classes({{0}, {1}}, {{0.1}, {std::nan("")}}, quarter));
   CHECK_THROWS(nesa::merge_classes({{0}, {}}, {{0.1}, {0.1}}, quarter));
+}
+
+TEST_CASE("members that agree within a quarter of the bound run one full grid", "[plan]") {
+  nesa::Bound quarter = nesa::Bound{}.half().half();  // 1.25 % or 0.5 ps
+  using Members = std::vector<nesa::EdgeDelays>;
+  // two screening points; the second member is 1 ps slower at 100 ps (inside 1.25 ps)
+  nesa::EdgeDelays fast{{"fall", {0.100, 0.200}}, {"fall transition", {0.050, 0.080}}};
+  nesa::EdgeDelays slow{{"fall", {0.101, 0.201}}, {"fall transition", {0.0504, 0.0796}}};
+
+  std::puts("plan: agreeing members give the one with the larger sum of delays, in either order");
+  CHECK(nesa::full_grid_members(Members{fast, slow}, quarter) == std::vector<std::size_t>{1});
+  CHECK(nesa::full_grid_members(Members{slow, fast}, quarter) == std::vector<std::size_t>{0});
+
+  std::puts("plan: a transition just past the quarter bound keeps every member that is largest somewhere");
+  // 1.25 % of 80 ps is 1 ps: 81.01 ps against 80 ps is just past it
+  nesa::EdgeDelays wide = slow;
+  wide["fall transition"] = {0.0504, 0.08101};
+  CHECK(nesa::full_grid_members(Members{fast, wide}, quarter) == std::vector<std::size_t>{1});
+  nesa::EdgeDelays crossing = fast;
+  crossing["fall transition"] = {0.0504, 0.08101};
+  CHECK(nesa::full_grid_members(Members{crossing, slow}, quarter) == std::vector<std::size_t>{0, 1});
+  CHECK(nesa::full_grid_members(Members{slow, crossing}, quarter) == std::vector<std::size_t>{0, 1});
+  std::puts("plan: a delay just inside the bound still agrees, and one member is its own");
+  nesa::EdgeDelays inside = fast;
+  inside["fall"] = {0.10124, 0.200};
+  CHECK(nesa::full_grid_members(Members{fast, inside}, quarter) == std::vector<std::size_t>{1});
+  CHECK(nesa::full_grid_members(Members{fast}, quarter) == std::vector<std::size_t>{0});
+  CHECK_THROWS(nesa::full_grid_members(Members{}, quarter));
 }
 
 TEST_CASE("largest and nearest pick by value in either order", "[plan]") {

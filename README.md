@@ -40,5 +40,6 @@ prints that list and its own wall time, and fails on a `nesa verify` miss or on
 `SIGNOFF FAIL`.
 
 The user guide is `doc/guide.rst`; the measurement definitions are in
-`doc/measurement.rst`, and the design review's findings with the runs that
-cover them in `doc/design_review.rst`.
+`doc/measurement.rst`, the design review's findings with the runs that
+cover them in `doc/design_review.rst`, and the cost of measurement against
+one `ngspice -b` per table entry (`bench/measure_cost.sh`) in `doc/bench.rst`.
