@@ -136,8 +136,11 @@ quarter of the bound, max(1.25 %, 0.5 ps), in the delays and transitions of
 both output edges at all five points; the ``when`` of a merged class is the
 minimal sum of products of its states. The full grid is run for the slowest
 members of each class: every member with the largest delay or the largest
-transition of its class at some screening point, for either output edge. Every table of a class takes at
-each entry the largest value over those members, delays and transitions each on
+transition of its class at some screening point, for either output edge. Where
+every pair of a class's members agrees within a quarter of the bound at all
+five points, one member stands for the class: the one with the largest sum of
+screening delays. Every table of a class takes at
+each entry the largest value over its full-grid members, delays and transitions each on
 their own. A conditional timing group is written per class when an arc has more
 than one. The timing group without ``when`` stands for every state: its delay
 and transition tables take the largest value over the classes, each on its own,

@@ -200,9 +200,13 @@ Refinement refine_grid(const Grid& start, const MeasureBatch& measure, const Bou
   result.grid = start;
   std::size_t width = 0;
 
-  // measure what each point still lacks of the figures it wants
-  auto ensure = [&](const std::vector<Point>& points, const std::vector<Wanted>& wanted) {
+  // Measure what each point still lacks of the figures it wants. A check point's figures may come from
+  // fewer runs than a grid point's, so a point that joins the grid is measured again in full.
+  std::set<Point> complete;
+  auto ensure = [&](const std::vector<Point>& points, const std::vector<Wanted>& wanted, const std::vector<Around>& around) {
     auto lacks = [&](const Point& point, const Wanted& want) {
+      if (want.empty()) return !complete.count(point);
+      if (complete.count(point)) return false;
       auto found = result.figures.find(point);
       if (found == result.figures.end()) return true;
       for (std::size_t k = 0; k < found->second.size(); ++k)
@@ -211,14 +215,16 @@ Refinement refine_grid(const Grid& start, const MeasureBatch& measure, const Bou
     };
     std::vector<Point> missing;
     std::vector<Wanted> asked;
+    std::vector<Around> from;
     std::set<Point> queued;
     for (std::size_t i = 0; i < points.size(); ++i)
       if (lacks(points[i], wanted[i]) && queued.insert(points[i]).second) {
         missing.push_back(points[i]);
         asked.push_back(wanted[i]);
+        from.push_back(around[i]);
       }
     if (missing.empty()) return;
-    auto values = measure(missing, asked);
+    auto values = measure(missing, asked, from);
     if (values.size() != missing.size())
       throw std::runtime_error(fmt::format("{} figures returned for {} points", values.size(), missing.size()));
     for (std::size_t i = 0; i < missing.size(); ++i) {
@@ -234,6 +240,7 @@ Refinement refine_grid(const Grid& start, const MeasureBatch& measure, const Bou
           throw std::runtime_error(fmt::format("point ({:g} ns, {:g} pF) gave no figure {}", missing[i].first,
                                                missing[i].second, k));
       }
+      if (asked[i].empty()) complete.insert(missing[i]);
     }
   };
 
@@ -246,7 +253,7 @@ Refinement refine_grid(const Grid& start, const MeasureBatch& measure, const Bou
 
   auto measure_grid = [&] {
     auto points = grid_points();
-    ensure(points, std::vector<Wanted>(points.size()));
+    ensure(points, std::vector<Wanted>(points.size()), std::vector<Around>(points.size()));
   };
   measure_grid();
   const Bound quarter_bound = half_bound.half();
@@ -330,6 +337,7 @@ Refinement refine_grid(const Grid& start, const MeasureBatch& measure, const Bou
     std::vector<Check> kept;
     std::vector<Point> points;
     std::vector<Wanted> wanted;
+    std::vector<Around> around;
     for (auto& check : checks) {
       Wanted want(width, 0);
       int count = 0;
@@ -341,12 +349,14 @@ Refinement refine_grid(const Grid& start, const MeasureBatch& measure, const Bou
       result.figures_checked += count;
       points.push_back(check.point);
       wanted.push_back(want);
+      around.emplace_back();
+      for (const auto& [grid_point, weight] : check.around) around.back().push_back(grid_point);
       kept.push_back(std::move(check));
     }
     result.candidates += static_cast<int>(checks.size());
     result.checked += static_cast<int>(kept.size());
     checks = std::move(kept);
-    ensure(points, wanted);
+    ensure(points, wanted, around);
     result.rounds = round;
 
     // Keep each added value once, with its worst figure. A centre adds nothing of its own when an axis

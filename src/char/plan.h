@@ -62,9 +62,13 @@ using Point = std::pair<double, double>;  // (slew, load)
 // Which figures a point needs; empty for every figure
 using Wanted = std::vector<char>;
 
+// The grid points a check point is interpolated from; empty for a grid point
+using Around = std::vector<Point>;
+
 // Measures a batch of points, each giving Figures of one fixed length. A figure that the point's Wanted
 // does not ask for may be NaN, and is then not measured there.
-using MeasureBatch = std::function<std::vector<Figures>(const std::vector<Point>&, const std::vector<Wanted>&)>;
+using MeasureBatch =
+    std::function<std::vector<Figures>(const std::vector<Point>&, const std::vector<Wanted>&, const std::vector<Around>&)>;
 
 // Merge when classes whose states agree: classes lists each class's states, and figures gives each
 // state's screening figures (for every output edge, the delays and the transitions at every screening

@@ -363,35 +363,56 @@ ArcOutcome measure_arc(const CellSetup& setup, std::size_t arc_index, const RunA
     }
     return class_entry(members);
   };
-  // Figures per point: each class's delay and transition per edge, then the group without when's. A
-  // point runs the members of the classes whose figures it wants, and all of them for the default group.
+  // Figures per point: each class's delay and transition per edge, then the group without when's. A grid
+  // point runs every full-grid member. A check point runs, for each figure it asks, the members that hold
+  // the largest value of that figure at the grid points it is interpolated from, and gives only the
+  // figures it asks.
   std::vector<std::size_t> all(full.begin(), full.end());
   const std::size_t per_group = 2 * edges.size();
   auto group_states = [&](std::size_t group) -> const std::vector<std::size_t>& {
     return group < classes.size() ? slowest[group] : all;
   };
-  MeasureBatch batch = [&](const std::vector<Point>& points, const std::vector<Wanted>& wanted) {
+  auto largest_at = [&](const std::vector<std::size_t>& states, const Point& point, Edge edge, bool transition) {
+    std::vector<double> values;
+    for (std::size_t s : states) {
+      const auto* e = results.at({s, point}).output_edge(edge);
+      if (!e) throw std::runtime_error(fmt::format("{} state {}: no output {}", arc_name, arc.states[s].minterm, edge_name(edge)));
+      values.push_back(transition ? e->transition_ns : e->delay_ns);
+    }
+    return states[index_of_largest(values)];
+  };
+  MeasureBatch batch = [&](const std::vector<Point>& points, const std::vector<Wanted>& wanted,
+                           const std::vector<Around>& around) {
+    auto asks = [&](std::size_t p, std::size_t k) { return wanted[p].empty() || wanted[p].at(k); };
+    std::vector<std::vector<std::vector<std::size_t>>> over(points.size(), std::vector<std::vector<std::size_t>>(classes.size() + 1));
     std::vector<std::pair<std::size_t, Point>> runs;
     for (std::size_t p = 0; p < points.size(); ++p) {
-      std::set<std::size_t> needed;
       for (std::size_t g = 0; g <= classes.size(); ++g) {
-        bool want = wanted[p].empty();
-        for (std::size_t k = g * per_group; k < (g + 1) * per_group && !want; ++k) want = wanted[p].at(k);
-        if (want) needed.insert(group_states(g).begin(), group_states(g).end());
+        std::set<std::size_t> chosen;
+        for (std::size_t k = g * per_group; k < (g + 1) * per_group; ++k) {
+          if (!asks(p, k)) continue;
+          if (around[p].empty()) {
+            chosen.insert(group_states(g).begin(), group_states(g).end());
+            continue;
+          }
+          for (const Point& from : around[p])
+            chosen.insert(largest_at(group_states(g), from, edges[(k % per_group) / 2], k % 2 == 1));
+        }
+        over[p][g].assign(chosen.begin(), chosen.end());
+        for (std::size_t s : chosen) runs.push_back({s, points[p]});
       }
-      for (std::size_t s : needed) runs.push_back({s, points[p]});
     }
     run_batch(runs, class_of, class_names, "grid");
     std::vector<Figures> figures;
-    for (const Point& point : points) {
-      Figures f;
+    for (std::size_t p = 0; p < points.size(); ++p) {
+      Figures f(per_group * (classes.size() + 1), NAN);
       for (std::size_t g = 0; g <= classes.size(); ++g) {
-        bool ready = true;
-        for (std::size_t s : group_states(g)) ready = ready && results.count({s, point});
-        for (Edge edge : edges) {
-          ClassEntry e = ready ? entry(group_states(g), point, edge) : ClassEntry{NAN, NAN, NAN};
-          f.push_back(e.delay_ns);
-          f.push_back(e.transition_ns);
+        if (over[p][g].empty()) continue;
+        for (std::size_t e = 0; e < edges.size(); ++e) {
+          ClassEntry entry_here = entry(over[p][g], points[p], edges[e]);
+          std::size_t k = g * per_group + 2 * e;
+          if (asks(p, k)) f[k] = entry_here.delay_ns;
+          if (asks(p, k + 1)) f[k + 1] = entry_here.transition_ns;
         }
       }
       figures.push_back(std::move(f));

@@ -1,5 +1,6 @@
 #include <cmath>
 #include <cstdio>
+#include <map>
 #include <set>
 
 #include <catch2/catch_approx.hpp>
@@ -76,7 +77,7 @@ TEST_CASE("refinement adds a midpoint just past the half bound and not one just 
   // of the ends gives 0.1 ns at the midpoint, so the miss is the bump's height. The half bound at
   // 0.1 ns is max(2.5 % x |measured|, 1 ps) = 2.5 ps for a measured value near 0.1 ns.
   auto run_with = [](double bump_ns) {
-    nesa::MeasureBatch measure = [bump_ns](const std::vector<nesa::Point>& points, const std::vector<nesa::Wanted>&) {
+    nesa::MeasureBatch measure = [bump_ns](const std::vector<nesa::Point>& points, const std::vector<nesa::Wanted>&, const std::vector<nesa::Around>&) {
       std::vector<nesa::Figures> figures;
       for (const auto& [slew, load] : points) {
         double hat = std::max(0.0, 1 - std::fabs(slew - 0.5) / 0.5);  // 1 at 0.5 ns, 0 at the ends
@@ -112,7 +113,7 @@ TEST_CASE("refinement in load and at centres, over rounds", "[plan]") {
   // midpoint by 10 x h^2 / 4: 25 ps for h = 0.1, 6.25 ps for 0.05 and 1.56 ps for 0.025, where
   // the half bound is at least 2.5 ps. So rounds 1 and 2 add load points and round 3 adds none.
   int calls = 0;
-  nesa::MeasureBatch curved = [&calls](const std::vector<nesa::Point>& points, const std::vector<nesa::Wanted>&) {
+  nesa::MeasureBatch curved = [&calls](const std::vector<nesa::Point>& points, const std::vector<nesa::Wanted>&, const std::vector<nesa::Around>&) {
     ++calls;
     std::vector<nesa::Figures> figures;
     for (const auto& [slew, load] : points) figures.push_back({0.1 + 10 * load * load, 0.05 + slew});
@@ -128,7 +129,7 @@ TEST_CASE("refinement in load and at centres, over rounds", "[plan]") {
 
   // a twist that only the centre sees: zero on every grid line, so the axis midpoints interpolate
   // exactly, and 3 ps at the centre, past its 2.5 ps half bound, so both midpoints join
-  nesa::MeasureBatch twist = [](const std::vector<nesa::Point>& points, const std::vector<nesa::Wanted>&) {
+  nesa::MeasureBatch twist = [](const std::vector<nesa::Point>& points, const std::vector<nesa::Wanted>&, const std::vector<nesa::Around>&) {
     std::vector<nesa::Figures> figures;
     for (const auto& [slew, load] : points) {
       double hat_slew = std::max(0.0, 1 - std::fabs(slew - 0.5) / 0.5);
@@ -146,7 +147,7 @@ TEST_CASE("refinement in load and at centres, over rounds", "[plan]") {
   CHECK(refined.figures.size() >= refined.grid.slews.size() * refined.grid.loads.size());
 
   // a figure list that changes length fails
-  nesa::MeasureBatch ragged = [](const std::vector<nesa::Point>& points, const std::vector<nesa::Wanted>&) {
+  nesa::MeasureBatch ragged = [](const std::vector<nesa::Point>& points, const std::vector<nesa::Wanted>&, const std::vector<nesa::Around>&) {
     std::vector<nesa::Figures> figures;
     for (std::size_t i = 0; i < points.size(); ++i) figures.push_back(nesa::Figures(i == 0 ? 1 : 2, 0.1));
     return figures;
@@ -154,7 +155,7 @@ TEST_CASE("refinement in load and at centres, over rounds", "[plan]") {
   CHECK_THROWS(nesa::refine_grid(nesa::Grid{{0.01, 0.02}, {0.0, 0.1}}, ragged, nesa::Bound{}.half(), 1));
 
   // a grid point that comes back without a figure fails
-  nesa::MeasureBatch holed = [](const std::vector<nesa::Point>& points, const std::vector<nesa::Wanted>&) {
+  nesa::MeasureBatch holed = [](const std::vector<nesa::Point>& points, const std::vector<nesa::Wanted>&, const std::vector<nesa::Around>&) {
     std::vector<nesa::Figures> figures(points.size(), nesa::Figures{0.1, std::nan("")});
     return figures;
   };
@@ -191,7 +192,7 @@ TEST_CASE("midpoint miss predicted from second differences", "[plan]") {
 TEST_CASE("refinement simulates only the midpoints predicted past the quarter bound", "[plan]") {
   std::puts("plan: a plane on a 3 x 3 grid needs no check");
   int points_run = 0;
-  nesa::MeasureBatch plane = [&points_run](const std::vector<nesa::Point>& points, const std::vector<nesa::Wanted>&) {
+  nesa::MeasureBatch plane = [&points_run](const std::vector<nesa::Point>& points, const std::vector<nesa::Wanted>&, const std::vector<nesa::Around>&) {
     std::vector<nesa::Figures> figures;
     for (const auto& [slew, load] : points) {
       ++points_run;
@@ -209,7 +210,7 @@ TEST_CASE("refinement simulates only the midpoints predicted past the quarter bo
   // Near 10 ps the quarter bound is its 0.5 ps floor, so c = 0.0161 ns/ns^2 predicts 0.503 ps
   // (checked) and c = 0.0159 predicts 0.497 ps (not checked).
   auto run_with = [](double c) {
-    nesa::MeasureBatch curved = [c](const std::vector<nesa::Point>& points, const std::vector<nesa::Wanted>&) {
+    nesa::MeasureBatch curved = [c](const std::vector<nesa::Point>& points, const std::vector<nesa::Wanted>&, const std::vector<nesa::Around>&) {
       std::vector<nesa::Figures> figures;
       for (const auto& [slew, load] : points) figures.push_back({0.01 + c / 2 * slew * slew});
       return figures;
@@ -228,11 +229,16 @@ TEST_CASE("refinement checks land on the one curved interval", "[plan]") {
   // Flat up to 0.75 ns, then 2 x (slew - 0.75)^2: only the triple 0.5, 0.75, 1.0 has curvature, so only
   // the intervals beside 0.75 predict a miss. At 0.875 the chord misses by 31 ps; at 0.625 by nothing.
   std::set<double> checked_slews;
-  nesa::MeasureBatch kinked = [&](const std::vector<nesa::Point>& points, const std::vector<nesa::Wanted>& wanted) {
+  std::map<nesa::Point, nesa::Around> sources;
+  std::set<nesa::Point> in_full;
+  nesa::MeasureBatch kinked = [&](const std::vector<nesa::Point>& points, const std::vector<nesa::Wanted>& wanted,
+                                  const std::vector<nesa::Around>& around) {
     std::vector<nesa::Figures> figures;
     for (std::size_t p = 0; p < points.size(); ++p) {
       auto [slew, load] = points[p];
       if (!wanted[p].empty()) checked_slews.insert(slew);
+      if (wanted[p].empty()) in_full.insert(points[p]);
+      sources.emplace(points[p], around[p]);
       double bend = slew > 0.75 ? 2 * (slew - 0.75) * (slew - 0.75) : 0.0;
       figures.push_back({0.1 + 0.2 * load + bend});
     }
@@ -241,6 +247,12 @@ TEST_CASE("refinement checks land on the one curved interval", "[plan]") {
   std::puts("plan: a table curved in its last two slew intervals only");
   auto refined = nesa::refine_grid(nesa::Grid{{0.0, 0.25, 0.5, 0.75, 1.0}, {0.0, 0.01, 0.02}}, kinked, nesa::Bound{}.half(), 1);
   CHECK(checked_slews == std::set<double>{0.625, 0.875});
+  std::puts("plan: a check names the grid points it is interpolated from, a grid point none");
+  CHECK(sources.at({0.875, 0.01}) == nesa::Around{{0.75, 0.01}, {1.0, 0.01}});
+  CHECK(sources.at({0.875, 0.005}).size() == 4);
+  CHECK(sources.at({0.0, 0.0}).empty());
+  std::puts("plan: a check point that joins the grid is measured again in full");
+  for (double load : {0.0, 0.01, 0.02}) CHECK(in_full.count({0.875, load}) == 1);
   REQUIRE(refined.additions.size() == 1);
   CHECK(refined.additions[0].axis == 1);
   CHECK(refined.additions[0].value == 0.875);
@@ -252,7 +264,7 @@ TEST_CASE("refinement: one curved class among flat ones adds its line for all", 
   // Figures: flat class, curved class, flat class. The curved one, 0.1 + 40 x load^2 (ns, pF), misses
   // by 40 x h^2 / 4 at the midpoint of an interval h: 10 ps for h = 0.05 pF against a 2.5 ps half bound.
   auto measure_in = [](int curved_index) {
-    return [curved_index](const std::vector<nesa::Point>& points, const std::vector<nesa::Wanted>&) {
+    return [curved_index](const std::vector<nesa::Point>& points, const std::vector<nesa::Wanted>&, const std::vector<nesa::Around>&) {
       std::vector<nesa::Figures> figures;
       for (const auto& [slew, load] : points) {
         nesa::Figures f{0.1 + load, 0.1 + load, 0.1 + load};
@@ -265,8 +277,8 @@ TEST_CASE("refinement: one curved class among flat ones adds its line for all", 
   for (int curved : {0, 1, 2}) {
     // the checks ask only for the curved figure; the others come back NaN there
     int asked_other = 0;
-    nesa::MeasureBatch masked = [&, curved](const std::vector<nesa::Point>& points, const std::vector<nesa::Wanted>& wanted) {
-      auto figures = measure_in(curved)(points, wanted);
+    nesa::MeasureBatch masked = [&, curved](const std::vector<nesa::Point>& points, const std::vector<nesa::Wanted>& wanted, const std::vector<nesa::Around>&) {
+      auto figures = measure_in(curved)(points, wanted, {});
       for (std::size_t p = 0; p < points.size(); ++p) {
         if (wanted[p].empty()) continue;
         for (std::size_t k = 0; k < 3; ++k) {
