@@ -120,10 +120,14 @@ centre is a candidate. Each table of each class, and of the group without
 divided differences of its own grid values on the two neighbouring point
 triples: h²/8 times the larger curvature, where h is the interval. A centre
 predicts the mean of its two slew midpoints plus the mean of its two load
-midpoints. At a candidate, only the states behind the tables whose prediction
-passes a quarter of the bound, max(1.25 %, 0.5 ps), are simulated (the slowest
-members of every class for a table of the group without ``when``); an axis of two points
-cannot predict, so all its candidates are simulated. A simulated midpoint whose
+midpoints. A candidate is simulated only for the tables whose prediction
+passes a quarter of the bound, max(1.25 %, 0.5 ps); an axis of two points
+cannot predict, so all its candidates are simulated. For each such table, the
+full-grid members that hold the table's largest value at the grid points the
+candidate is interpolated from are run there (for the group without ``when``,
+over the full-grid members of every class), and the table's value at the
+candidate is the largest over them. A candidate that later joins the grid is
+run again for every full-grid member. A simulated midpoint whose
 linear (bilinear at centres) interpolation misses the measured value by more
 than half the bound, max(2.5 %, 1 ps), joins the grid, and every class of the
 arc runs the new line. ``nesa measure`` prints, per arc, how many candidates
