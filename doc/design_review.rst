@@ -11,7 +11,7 @@ part not built yet is marked open, with that part named; the part stands on
 
 A second reading of the plan against the requirements reopened R9 and added
 R13. A later reading of the changed parts (the three-state load rule,
-``nesa verify`` and the cost of measurement) added R14 to R17. Rows B1 and B2
+``nesa verify`` and the cost of measurement) added R14 to R17. Rows B1 to B3
 were found while building, by nesa's own runs.
 
 .. list-table::
@@ -178,10 +178,11 @@ were found while building, by nesa's own runs.
        exceeds a quarter of the bound, and the union of the lines added serves
        every class of the arc.
      - Unit tests ``refinement: one curved class among flat ones adds its line
-       for all`` and ``refinement simulates only the midpoints predicted past
-       the quarter bound``; ``nesa verify`` on every class of the six own
-       cells. Budget and parallel work stay open (R17, the measurement-cost
-       issue).
+       for all``, ``refinement simulates only the midpoints predicted past
+       the quarter bound`` and ``refinement checks land on the one curved
+       interval``. ``make lib verify`` on the six own cells at commit 57cf165:
+       13,208 comparisons at unseen points over every class, worst 0.52 of the
+       bound, no miss.
    * - R15
      - A ``tool:`` row on oai21_a B1 A1&A2 fall held a miss of +27.8 % (the
        table scaled by 1.3) and signoff still exited 0. ``nesa verify`` runs
@@ -204,9 +205,11 @@ were found while building, by nesa's own runs.
        and check points. Every member of a class is run at each point.
      - Unit tests ``verify points stay off the grid, with one in each last
        interval`` (every position at 0.15 to 0.4 or 0.6 to 0.85 of an interval
-       on each random axis) and ``verify compares each group with its slowest
-       allowed member`` (both orders). The first full run found such a miss
-       (B2).
+       on each random axis), ``verify never draws a refinement check location
+       nor a grid point`` (20 seeds on a 7 × 6 grid), ``verify compares each
+       group with its slowest allowed member`` (both orders) and ``verify fails
+       a class whose slower member differs from its representative``. The
+       first full run found such a miss (B2).
    * - R17
      - A budget of 1.5 runs per final table entry cannot be met on oai21_a.
        One check round on its 9 × 7 grid for each of the three refined arcs
@@ -214,9 +217,17 @@ were found while building, by nesa's own runs.
      - medium
      - The budget is 2.0 runs per entry. ``nesa measure`` prints the runs per
        entry, the total runs per cell and the parallel efficiency, and the CI
-       sample is a fixed list of cells.
-     - The figures ``nesa measure`` prints, and the bench report. Open: the
-       measurement-cost issue.
+       sample is a fixed list of cells. Work units hold one class each, so one
+       cell spreads over every worker. Members that agree within a quarter of
+       the bound run one full grid, and a refinement check runs only the
+       members that hold a table's value at the grid points it interpolates
+       from.
+     - ``doc/bench.rst`` at commit f164509: oai21_a at two workers took 1.62
+       runs an entry with a parallel efficiency of 0.96 to 0.97, and 0.437 of
+       the wall time of one worker. ``make lib`` at commit 57cf165: bridge_g
+       1.89, bridge_h 1.64, oai21_a 1.62 and oai21_b 1.64 runs an entry.
+       cla_e (3.27) and cla_f (2.27) miss the budget and stand on
+       ``signoff/pending``. Unit test ``run figures against a hand count``.
    * - B1
      - The group without ``when`` took its transition from the class with the
        largest delay. That transition jumps wherever two classes' delays cross,
@@ -243,3 +254,14 @@ were found while building, by nesa's own runs.
      - Unit test ``screening picks the larger of unequal delays in either
        order`` (a faster member with the wider transition, both orders), and
        ``nesa verify`` on all six own cells at commit 1feeb60: no miss.
+   * - B3
+     - The plain ``ngspice -b`` decks of the session tests set no thread
+       count. Two of them at once on two cores took 7 min 28 s, against 15 s
+       with each pinned to a core of its own, and CI spent 280 to 515 s on
+       each.
+     - medium
+     - The decks in ``tests/cases`` set ``num_threads=1`` in a control
+       section, as nesa's sessions do. The B1 deck prints the same delays and
+       transitions to the last digit.
+     - The two decks at once on two cores: 12.5 s. ``ctest`` on two cores at
+       commit 57cf165: 117 tests in 15 s.

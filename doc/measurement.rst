@@ -202,10 +202,12 @@ depend on the number of workers or on the order in which units are dealt.
      - Process CPU time of the simulated runs (operating points of the supply
        current included) and of the deck loads.
    * - parallel efficiency
-     - CPU in runs over (wall time × workers). For one cell the wall time is the
-       span from its first unit dealt to its last unit finished. For all cells
-       it is the wall time of the command. The budget is 0.9 at two workers on
-       one cell.
+     - CPU in runs over (wall time × workers). For all cells the wall time is
+       that of the command. A cell measured alone also gets a figure of its
+       own, over the span from its first unit dealt to its last unit finished.
+       Beside other cells, a cell's line gives instead the worker time its
+       units held and the share of it spent in runs. The budget is 0.9 at two
+       workers on one cell.
 
 Unseen points
 -------------

@@ -38,6 +38,7 @@ std::map<std::size_t, Budget> budgets_by_cell(const std::vector<UnitRecord>& rec
     cell.load_seconds += stats.at("load_seconds").get<double>();
     cell.first_dealt = first ? record.dealt : std::min(cell.first_dealt, record.dealt);
     cell.last_finished = first ? record.finished : std::max(cell.last_finished, record.finished);
+    cell.held += record.finished - record.dealt;
     ++cell.units;
   }
   return cells;
@@ -56,6 +57,7 @@ Budget total_budget(const std::map<std::size_t, Budget>& cells) {
     total.load_seconds += cell.load_seconds;
     total.first_dealt = first ? cell.first_dealt : std::min(total.first_dealt, cell.first_dealt);
     total.last_finished = first ? cell.last_finished : std::max(total.last_finished, cell.last_finished);
+    total.held += cell.held;
     total.units += cell.units;
     first = false;
   }

@@ -24,6 +24,7 @@ struct Budget {
   double run_seconds = 0;   // CPU time of the simulated runs
   double load_seconds = 0;  // CPU time of the deck loads
   double first_dealt = 0, last_finished = 0;  // seconds since the workers started
+  double held = 0;  // worker seconds its units held, dealing to reply
   int units = 0;
 
   double runs_per_entry() const;  // arc runs over entries; throws without entries

@@ -6,24 +6,24 @@
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
+#include <functional>
 #include <map>
 #include <memory>
 #include <mutex>
 #include <set>
-#include <thread>
 #include <stdexcept>
 #include <string>
+#include <thread>
 #include <vector>
-#include <functional>
 
 #include <fmt/format.h>
 
 #include "arcs/arcs.h"
-#include "char/measure.h"
-#include "cli/commands.h"
 #include "char/budget.h"
+#include "char/measure.h"
 #include "char/pool.h"
 #include "char/workers.h"
+#include "cli/commands.h"
 #include "logic/cell_logic.h"
 #include "netlist/netlist.h"
 
@@ -268,13 +268,17 @@ void run_measure(const MeasureOptions& options) {
     double per_entry = budget.runs_per_entry();
     std::printf("%s: %d arc states, %d stack classes, %d when classes after merging -> %s\n", setup.name.c_str(), states,
                 stack_classes, classes, relative(target).c_str());
+    // A cell measured alone has a parallel efficiency of its own; beside others, the share of the worker
+    // time its units held that went into runs.
+    std::string use = budget.held > 0 ? fmt::format("{:.2f} of it in runs", budget.run_seconds / budget.held) : "";
+    if (budget.span() > 0 && cells.size() == 1)
+      use = fmt::format("parallel efficiency {:.2f} at {} workers", parallel_efficiency(budget.run_seconds, budget.span(), jobs), jobs);
     std::printf("%s: %ld arc runs for %ld table entries, %.2f runs an entry (budget %.1f%s); %ld runs in all, %ld "
-                "simulated, %d loads, %.1f s CPU in runs and %.1f s in loads; %d units over %.1f s, parallel efficiency "
-                "%.2f at %d workers\n",
+                "simulated, %d loads, %.1f s CPU in runs and %.1f s in loads; %d units held the workers %.1f s over "
+                "%.1f s, %s\n",
                 setup.name.c_str(), budget.arc_runs, budget.entries, per_entry, runs_per_entry_budget,
                 per_entry > runs_per_entry_budget ? ", over it" : "", budget.runs, budget.simulated, budget.loads,
-                budget.run_seconds, budget.load_seconds, budget.units, budget.span(),
-                budget.span() > 0 ? parallel_efficiency(budget.run_seconds, budget.span(), jobs) : 0.0, jobs);
+                budget.run_seconds, budget.load_seconds, budget.units, budget.held, budget.span(), use.c_str());
   }
   Budget total = total_budget(budgets);
   double wall = seconds_since(started);

@@ -150,6 +150,7 @@ TEST_CASE("run figures against a hand count", "[pool]") {
   CHECK(cell.load_seconds == Approx(1.0));
   CHECK(cell.runs_per_entry() == Approx(2.0));
   CHECK(cell.span() == Approx(7.0));
+  CHECK(cell.held == Approx(5.0 + 3.0 + 2.0));
   CHECK(nesa::parallel_efficiency(cell.run_seconds, cell.span(), 2) == Approx(8.0 / 14));
 
   std::puts("pool: all cells, 8.2 s of runs over a 10 s wall at two workers");
@@ -157,6 +158,7 @@ TEST_CASE("run figures against a hand count", "[pool]") {
   CHECK(total.runs == 22);
   CHECK(total.loads == 3);
   CHECK(total.span() == Approx(7.0));
+  CHECK(total.held == Approx(11.0));
   CHECK(nesa::parallel_efficiency(total.run_seconds, 10.0, 2) == Approx(0.41));
 
   std::puts("pool: no entries, no wall time, no workers or a record without its counts fail");
