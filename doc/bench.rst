@@ -101,3 +101,32 @@ Before work units were cut by class, a cell's arc deck was one unit, and a
 second worker had nothing of the cell to take. At commit 438bdcb, one run of
 ``nesa measure cells/oai21_a.spice --corner tt --jobs 1`` took 101.1 s for the
 same 1,218 runs, with the same tables as at f164509.
+
+A larger cell
+-------------
+
+sky130_fd_sc_hd__a222oi_1 has six arcs of nine states each. One run of
+``nesa measure $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+--cell sky130_fd_sc_hd__a222oi_1 --corner tt --jobs 2`` at commit 57cf165, with
+an empty cache and pinned to two cores, printed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - stack classes, when classes after merging
+     - 54, 48 (9 and 8 on each arc)
+   * - arc runs, table entries
+     - 8,329 for 4,592 (1.81 runs an entry)
+   * - runs in all
+     - 9,689
+   * - loads
+     - 6
+   * - CPU in runs
+     - 1,872.6 s
+   * - wall time
+     - 944.4 s
+   * - parallel efficiency
+     - 0.99 at two workers
