@@ -61,18 +61,21 @@ were found while building, by nesa's own runs.
    * - R5
      - CI at tt on two cores estimated at 70–76 minutes against 60.
      - high
-     - Models loaded file by file, ``ng_nomodcheck``, one thread; whole
-       (cell, deck kind) units dealt to workers; screening at five points and
+     - Models loaded file by file, ``ng_nomodcheck``, one thread; work units
+       of one class each dealt to workers that keep their deck loaded;
+       screening at five points and
        full grids only for the slowest states of each class; refinement checks
        only where a table predicts a miss (R14). CI characterises a fixed
        sample, the cells that ``signoff/nesa.toml`` lists.
      - The wall time of ``.ci/run`` on two workers, which it prints: 44 min 33 s
-       for the sample oai21_a/b and bridge_g/h at commit 5ddb68b, and 37 min
-       44 s at commit 630b400, each on two cores of a machine that was running
-       other simulations. cla_e alone takes 18,250 runs (``make lib`` at
-       commit 1feeb60), most of them in its arc deck at about 0.27 s a run, so
-       the CLA pair stays out of CI's sample and on ``signoff/pending`` until
-       the measurement cost comes down.
+       for the sample oai21_a/b and bridge_g/h at commit 5ddb68b, 37 min 44 s
+       at commit 630b400, and 30 min 47 s at commit bb06301, where work units
+       of one class each brought ``nesa measure`` to 1,188 s (parallel
+       efficiency 0.99) and the thread count of B3 brought the unit tests to
+       21 s. Each ran on two cores of a machine that was running other
+       simulations. cla_e alone takes 13,928 runs at about 0.31 s of CPU a run
+       (``make lib`` at commit 57cf165), some 36 minutes of the two workers, so
+       the CLA pair stays out of CI's sample and on ``signoff/pending``.
    * - R6
      - einvp_8 enable fall in the shipped last slew interval (0.6507 to
        1.5 ns): linear interpolation misses by about 5 times the bound.
