@@ -10,8 +10,8 @@
 #include <fmt/format.h>
 
 #include "char/corner.h"
+#include "char/invocation.h"
 #include "char/measurements.h"
-#include "char/workers.h"
 #include "cli/commands.h"
 #include "liberty/area.h"
 #include "liberty/header.h"

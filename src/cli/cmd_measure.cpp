@@ -20,9 +20,9 @@
 
 #include "arcs/arcs.h"
 #include "char/budget.h"
+#include "char/invocation.h"
 #include "char/measure.h"
 #include "char/pool.h"
-#include "char/workers.h"
 #include "cli/commands.h"
 #include "logic/cell_logic.h"
 #include "netlist/netlist.h"

@@ -14,10 +14,11 @@
 #include <fmt/format.h>
 #include <nlohmann/json.hpp>
 
+#include "char/invocation.h"
 #include "char/measure.h"
+#include "char/pool.h"
 #include "char/verify.h"
 #include "cli/commands.h"
-#include "char/workers.h"
 #include "liberty/reader.h"
 
 namespace fs = std::filesystem;
@@ -50,7 +51,7 @@ struct CellPlan {
   std::vector<ArcPlan> arcs;
 };
 
-struct Unit {
+struct ArcJob {
   std::size_t cell = 0;
   std::size_t arc = 0;  // index into CellPlan::arcs
   long runs = 0;
@@ -116,47 +117,49 @@ std::vector<CellPlan> plan_cells(const VerifyOptions& options, const std::string
   return cells;
 }
 
-fs::path unit_file(const fs::path& folder, const CellPlan& cell, const Unit& unit) {
-  return folder / fmt::format("{}.verify.{}.json", cell.setup.name, unit.arc);
-}
+// A worker keeps one cell's arc deck loaded while its arcs come in turn
+struct VerifySide {
+  const std::vector<CellPlan>* cells = nullptr;
+  fs::path run_root, cache_folder;
+  std::unique_ptr<Cache> cache;
+  std::unique_ptr<Runner> runner;
+  std::size_t cell = 0;
+};
 
-// A worker: every state of one arc at each of its points, in one session
-int run_unit(const CellPlan& cell, const Unit& unit, const fs::path& folder, const fs::path& cache_folder) {
+// Every state of one arc at each of its points
+nlohmann::json verify_arc(VerifySide& side, int slot, const Unit& unit) {
+  std::size_t c = unit.task.at("cell").get<std::size_t>(), a = unit.task.at("arc").get<std::size_t>();
+  const CellPlan& cell = side.cells->at(c);
   const CellSetup& setup = cell.setup;
-  const ArcPlan& plan = cell.arcs[unit.arc];
+  const ArcPlan& plan = cell.arcs.at(a);
   const Arc& arc = setup.arcs[plan.arc];
-  try {
+  if (!side.cache) side.cache = std::make_unique<Cache>(side.cache_folder.string());
+  if (!side.runner || side.cell != c) {
+    side.runner.reset();
+    fs::path folder = side.run_root / fmt::format("w{}", slot);
     fs::create_directories(folder);
-    Cache cache(cache_folder.string());
-    Runner runner(setup, DeckKind::Arc, cache, folder.string());
-    Progress progress(setup.name, "verify");
-    progress.plan(fmt::format("{}<-{}", arc.output, arc.related_pin), static_cast<int>(unit.runs));
-    double base_load = plan.groups.front().tables.begin()->second.index_2.front();
-
-    nlohmann::json results = nlohmann::json::array();
-    for (const ArcState& state : arc.states) {
-      nlohmann::json row = nlohmann::json::array();
-      for (const VerifyPoint& point : plan.points) {
-        ToggleSpec spec = arc_toggle_spec(arc, state, point.slew, point.load, base_load,
-                                          verify_window(plan.groups, point, runner.limits()));
-        auto result = runner.toggle(spec, fmt::format("{} state {} slew {:g} ns load {:g} pF", arc_label(setup, arc),
-                                                      state.minterm, point.slew, point.load));
-        row.push_back(result);
-        progress.done(fmt::format("{}<-{}", arc.output, arc.related_pin));
-      }
-      results.push_back(std::move(row));
-    }
-    std::string target = unit_file(folder, cell, unit).string();
-    std::ofstream out(target + ".tmp");
-    out << results.dump() << '\n';
-    if (!out.flush()) throw std::runtime_error("cannot write " + target);
-    out.close();
-    fs::rename(target + ".tmp", target);
-    return 0;
-  } catch (const std::exception& error) {
-    std::fprintf(stderr, "nesa verify: error: %s: %s\n", arc_label(setup, arc).c_str(), error.what());
-    return exit_error;
+    side.runner = std::make_unique<Runner>(setup, DeckKind::Arc, *side.cache, folder.string());
+    side.cell = c;
   }
+  Runner& runner = *side.runner;
+  Progress progress(setup.name, "verify");
+  progress.plan(fmt::format("{}<-{}", arc.output, arc.related_pin), static_cast<int>(unit.size));
+  double base_load = plan.groups.front().tables.begin()->second.index_2.front();
+
+  nlohmann::json results = nlohmann::json::array();
+  for (const ArcState& state : arc.states) {
+    nlohmann::json row = nlohmann::json::array();
+    for (const VerifyPoint& point : plan.points) {
+      ToggleSpec spec = arc_toggle_spec(arc, state, point.slew, point.load, base_load,
+                                        verify_window(plan.groups, point, runner.limits()));
+      auto result = runner.toggle(spec, fmt::format("{} state {} slew {:g} ns load {:g} pF", arc_label(setup, arc),
+                                                    state.minterm, point.slew, point.load));
+      row.push_back(result);
+      progress.done(fmt::format("{}<-{}", arc.output, arc.related_pin));
+    }
+    results.push_back(std::move(row));
+  }
+  return {{"results", results}};
 }
 
 std::string csv_field(const std::string& text) { return text.empty() ? "-" : text; }
@@ -178,15 +181,14 @@ void run_verify(const VerifyOptions& options) {
   int jobs = options.jobs > 0 ? options.jobs : static_cast<int>(::sysconf(_SC_NPROCESSORS_ONLN));
   std::vector<CellPlan> cells = plan_cells(options, lib_folder);
 
-  // deal arcs, largest first
-  std::vector<Unit> units;
+  // one unit an arc
+  std::vector<ArcJob> units;
   for (std::size_t c = 0; c < cells.size(); ++c)
     for (std::size_t a = 0; a < cells[c].arcs.size(); ++a) {
       const auto& plan = cells[c].arcs[a];
       long runs = static_cast<long>(cells[c].setup.arcs[plan.arc].states.size() * plan.points.size());
       units.push_back({c, a, runs});
     }
-  std::stable_sort(units.begin(), units.end(), [](const Unit& x, const Unit& y) { return x.runs > y.runs; });
   long total_runs = 0;
   for (const auto& unit : units) total_runs += unit.runs;
 
@@ -198,18 +200,24 @@ void run_verify(const VerifyOptions& options) {
               cache_folder.string().c_str());
   std::fflush(stdout);
 
-  WorkerRun run = run_workers(
-      units.size(), jobs,
-      [&](std::size_t index, int slot) {
-        const Unit& unit = units[index];
-        return run_unit(cells[unit.cell], unit, run_root / fmt::format("w{}", slot), cache_folder);
-      },
-      [&](std::size_t index) {
-        const Unit& unit = units[index];
-        const CellSetup& setup = cells[unit.cell].setup;
-        return "verify " + arc_label(setup, setup.arcs[cells[unit.cell].arcs[unit.arc].arc]);
-      });
-  throw_on_failures(run, "verification");
+  // deal the arcs to workers, largest first
+  VerifySide side;
+  side.cells = &cells;
+  side.run_root = run_root;
+  side.cache_folder = cache_folder;
+  std::vector<nlohmann::json> replies;
+  {
+    WorkerPool pool(jobs, [&side](int slot, const Unit& unit) { return verify_arc(side, slot, unit); });
+    std::vector<Unit> work;
+    for (const auto& unit : units) {
+      const CellSetup& setup = cells[unit.cell].setup;
+      work.push_back({unit.cell, DeckKind::Arc, unit.runs,
+                      "verify " + arc_label(setup, setup.arcs[cells[unit.cell].arcs[unit.arc].arc]),
+                      {{"cell", unit.cell}, {"arc", unit.arc}}});
+    }
+    replies = pool.run(work);
+    pool.finish();
+  }
 
   // compare every written group with the largest delay and transition of the states it allows
   fs::create_directories(out);
@@ -219,19 +227,17 @@ void run_verify(const VerifyOptions& options) {
   std::vector<ArcVerdict> verdicts;
   std::vector<std::pair<std::string, Comparison>> misses;
   std::vector<Comparison> every;
-  for (const auto& [index, slot] : run.finished) {
-    const Unit& unit = units[index];
+  for (std::size_t index = 0; index < units.size(); ++index) {
+    const ArcJob& unit = units[index];
     const CellPlan& cell = cells[unit.cell];
     const ArcPlan& plan = cell.arcs[unit.arc];
     const Arc& arc = cell.setup.arcs[plan.arc];
-    fs::path file = unit_file(run_root / fmt::format("w{}", slot), cell, unit);
-    std::ifstream in(file);
-    if (!in) throw std::runtime_error("cannot read " + file.string());
-    nlohmann::json stored = nlohmann::json::parse(in);
-    if (stored.size() != arc.states.size()) throw std::runtime_error(file.string() + ": not one row per state");
+    const nlohmann::json& stored = replies.at(index).at("results");
+    std::string label = arc_label(cell.setup, arc);
+    if (stored.size() != arc.states.size()) throw std::runtime_error(label + ": not one row per state");
     std::vector<std::vector<ToggleResult>> results;
     for (const auto& row : stored) {
-      if (row.size() != plan.points.size()) throw std::runtime_error(file.string() + ": not one run per point");
+      if (row.size() != plan.points.size()) throw std::runtime_error(label + ": not one run per point");
       results.push_back(row.get<std::vector<ToggleResult>>());
     }
     ResultAt at = [&](std::size_t state, std::size_t point) -> const ToggleResult& { return results.at(state).at(point); };
