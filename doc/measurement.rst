@@ -220,7 +220,8 @@ interval of each axis, its midpoint at a random position on the other axis.
 Random positions lie at 0.15 to 0.4 or 0.6 to 0.85 of an interval, so no point
 falls on a grid line, a refinement candidate or a point that ``verify`` could
 have added. At each point every state of the arc is simulated directly in the
-arc deck, with a period and step sized from the written tables. Each timing
+arc deck, with a period and step sized from the written tables. Each arc is one
+work unit, dealt to the workers as the units of a measurement are. Each timing
 group of the arc is then compared: its delay table, interpolated bilinearly as
 OpenSTA does, against the largest delay over the states its ``when`` allows,
 and its transition table against the largest transition over those states.
