@@ -253,7 +253,8 @@ were found while building, by nesa's own runs.
        widest transition there with a smaller delay.
      - high
      - A member with the largest screened transition at some point runs the
-       full grid too.
+       full grid too, where it passes the members already taken by more than
+       a quarter of the bound.
      - Unit test ``screening picks the larger of unequal delays in either
        order`` (a faster member with the wider transition, both orders), and
        ``nesa verify`` on all six own cells at commit 1feeb60: no miss.

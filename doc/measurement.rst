@@ -139,11 +139,11 @@ merge into one when class where every pair of their states agrees within a
 quarter of the bound, max(1.25 %, 0.5 ps), in the delays and transitions of
 both output edges at all five points; the ``when`` of a merged class is the
 minimal sum of products of its states. The full grid is run for the slowest
-members of each class: every member with the largest delay or the largest
-transition of its class at some screening point, for either output edge. Where
-every pair of a class's members agrees within a quarter of the bound at all
-five points, one member stands for the class: the one with the largest sum of
-screening delays. Every table of a class takes at
+members of each class. The first is the member with the largest sum of
+screening delays. Then, for each delay and transition of either output edge at
+each screening point, the member with the largest value joins them if it passes
+every member taken so far by more than a quarter of the bound. Members that
+agree within a quarter of the bound everywhere are thus run as one. Every table of a class takes at
 each entry the largest value over its full-grid members, delays and transitions each on
 their own. A conditional timing group is written per class when an arc has more
 than one. The timing group without ``when`` stands for every state: its delay

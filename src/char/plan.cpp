@@ -64,21 +64,7 @@ std::vector<std::size_t> full_grid_members(const std::vector<EdgeDelays>& member
   std::vector<std::size_t> slowest = slowest_members(members);
   if (members.size() < 2) return slowest;
 
-  // every pair of members within the bound, every figure at every point
-  for (const auto& member : members)
-    if (member.size() != members.front().size()) return slowest;
-  for (const auto& [name, first] : members.front())
-    for (std::size_t a = 0; a < members.size(); ++a)
-      for (std::size_t b = a + 1; b < members.size(); ++b) {
-        auto x = members[a].find(name), y = members[b].find(name);
-        if (x == members[a].end() || y == members[b].end() || x->second.size() != y->second.size()) return slowest;
-        for (std::size_t k = 0; k < x->second.size(); ++k) {
-          double u = x->second[k], v = y->second[k];
-          if (std::fabs(u - v) > agreement.allowed(std::max(std::fabs(u), std::fabs(v)))) return slowest;
-        }
-      }
-
-  // one member stands for the rest: the largest sum of delays
+  // start from the largest sum of delays
   std::vector<double> sums;
   for (const auto& member : members) {
     double sum = 0;
@@ -87,7 +73,19 @@ std::vector<std::size_t> full_grid_members(const std::vector<EdgeDelays>& member
         for (double value : values) sum += value;
     sums.push_back(sum);
   }
-  return {index_of_largest(sums)};
+  std::set<std::size_t> chosen{index_of_largest(sums)};
+
+  // add a figure's leader wherever it passes every chosen member by more than the bound
+  for (const auto& [name, first] : members.front())
+    for (std::size_t k = 0; k < first.size(); ++k) {
+      std::vector<double> values;
+      for (const auto& member : members) values.push_back(member.at(name).at(k));
+      std::size_t leader = index_of_largest(values);
+      double best = -std::numeric_limits<double>::infinity();
+      for (std::size_t m : chosen) best = std::max(best, values[m]);
+      if (values[leader] - best > agreement.allowed(values[leader])) chosen.insert(leader);
+    }
+  return {chosen.begin(), chosen.end()};
 }
 
 std::vector<std::vector<std::size_t>> merge_classes(const std::vector<std::vector<std::size_t>>& classes,

@@ -50,9 +50,10 @@ struct Bound {
   Bound half() const { return {relative / 2, absolute_ns / 2}; }
 };
 
-// Members whose full grid fills a class's tables. Members whose screening figures agree pairwise within
-// the agreement bound at every point stand as one state, and the one with the largest sum of screening
-// delays is taken (the earlier of equal sums). Otherwise every member of slowest_members is taken.
+// Members whose full grid fills a class's tables: the one with the largest sum of screening delays (the
+// earlier of equal sums), then, figure by figure and point by point, the member with the largest value
+// wherever it passes every member taken so far by more than the agreement bound. Members that agree within
+// the bound everywhere are thus one state.
 std::vector<std::size_t> full_grid_members(const std::vector<EdgeDelays>& members, const Bound& agreement);
 
 // Figures the grid must hold at one point: the delays and transitions of every table of the arc

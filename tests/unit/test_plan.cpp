@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <map>
@@ -361,6 +362,22 @@ TEST_CASE("members that agree within a quarter of the bound run one full grid", 
   CHECK(nesa::full_grid_members(Members{fast, inside}, quarter) == std::vector<std::size_t>{1});
   CHECK(nesa::full_grid_members(Members{fast}, quarter) == std::vector<std::size_t>{0});
   CHECK_THROWS(nesa::full_grid_members(Members{}, quarter));
+
+  std::puts("plan: a member that leads one figure by less than the bound is not taken beside one that leads by more");
+  // near leads the first fall delay by 1 ps over slow (inside 1.25 ps); wide leads a transition by 1.41 ps
+  nesa::EdgeDelays near = fast;
+  near["fall"] = {0.102, 0.195};
+  for (bool reversed : {false, true}) {
+    Members three{slow, near, crossing};
+    if (reversed) std::reverse(three.begin(), three.end());
+    auto taken = nesa::full_grid_members(three, quarter);
+    INFO("members in " << (reversed ? "reverse" : "given") << " order");
+    // slow has the largest sum of delays and crossing passes it in the second fall transition; both sit
+    // at the ends of the list in either order
+    CHECK(taken == std::vector<std::size_t>{0, 2});
+  }
+  std::puts("plan: a member without every figure fails");
+  CHECK_THROWS(nesa::full_grid_members(Members{fast, nesa::EdgeDelays{{"fall", {0.1, 0.2}}}}, quarter));
 }
 
 TEST_CASE("largest and nearest pick by value in either order", "[plan]") {
