@@ -73,9 +73,10 @@ were found while building, by nesa's own runs.
        of one class each brought ``nesa measure`` to 1,188 s (parallel
        efficiency 0.99) and the thread count of B3 brought the unit tests to
        21 s. Each ran on two cores of a machine that was running other
-       simulations. cla_e alone takes 13,928 runs at about 0.31 s of CPU a run
-       (``make lib`` at commit 57cf165), some 36 minutes of the two workers, so
-       the CLA pair stays out of CI's sample and on ``signoff/pending``.
+       simulations. cla_e alone takes 9,552 runs at about 0.31 s of CPU a run
+       (``make lib`` at commit 8639917), some 25 minutes of the two workers on
+       top of the sample's 31, so the CLA pair stays out of CI's sample and on
+       ``signoff/pending``.
    * - R6
      - einvp_8 enable fall in the shipped last slew interval (0.6507 to
        1.5 ns): linear interpolation misses by about 5 times the bound.
@@ -183,9 +184,9 @@ were found while building, by nesa's own runs.
      - Unit tests ``refinement: one curved class among flat ones adds its line
        for all``, ``refinement simulates only the midpoints predicted past
        the quarter bound`` and ``refinement checks land on the one curved
-       interval``. ``make lib verify`` on the six own cells at commit 57cf165:
-       13,208 comparisons at unseen points over every class, worst 0.52 of the
-       bound, no miss.
+       interval``. ``make lib verify`` on the six own cells at commits 57cf165
+       and 8639917: 13,208 comparisons at unseen points over every class, worst
+       0.52 of the bound, no miss.
    * - R15
      - A ``tool:`` row on oai21_a B1 A1&A2 fall held a miss of +27.8 % (the
        table scaled by 1.3) and signoff still exited 0. ``nesa verify`` runs
@@ -227,10 +228,12 @@ were found while building, by nesa's own runs.
        from.
      - ``doc/bench.rst`` at commit f164509: oai21_a at two workers took 1.62
        runs an entry with a parallel efficiency of 0.96 to 0.97, and 0.437 of
-       the wall time of one worker. ``make lib`` at commit 57cf165: bridge_g
-       1.89, bridge_h 1.64, oai21_a 1.62 and oai21_b 1.64 runs an entry.
-       cla_e (3.27) and cla_f (2.27) miss the budget and stand on
-       ``signoff/pending``. Unit test ``run figures against a hand count``.
+       the wall time of one worker. ``make lib`` at commit 8639917: bridge_g
+       1.89, bridge_h 1.64, cla_e 1.90, oai21_a 1.62 and oai21_b 1.64 runs an
+       entry; cla_f (2.25) misses the budget and stands on
+       ``signoff/pending``. sky130_fd_sc_hd__a222oi_1 at commit 57cf165: 1.81
+       runs an entry, 944 s at two workers (``doc/bench.rst``). Unit test
+       ``run figures against a hand count``.
    * - B1
      - The group without ``when`` took its transition from the class with the
        largest delay. That transition jumps wherever two classes' delays cross,
@@ -255,9 +258,11 @@ were found while building, by nesa's own runs.
      - A member with the largest screened transition at some point runs the
        full grid too, where it passes the members already taken by more than
        a quarter of the bound.
-     - Unit test ``screening picks the larger of unequal delays in either
-       order`` (a faster member with the wider transition, both orders), and
-       ``nesa verify`` on all six own cells at commit 1feeb60: no miss.
+     - Unit tests ``screening picks the larger of unequal delays in either
+       order`` (a faster member with the wider transition, both orders) and
+       ``members that agree within a quarter of the bound run one full grid``,
+       and ``nesa verify`` on all six own cells at commits 1feeb60 and
+       8639917: no miss.
    * - B3
      - The plain ``ngspice -b`` decks of the session tests set no thread
        count. Two of them at once on two cores took 7 min 28 s, against 15 s

@@ -34,10 +34,10 @@ workers and ``PDK_ROOT`` if the kit is not under ``/opt/pdk``.
      - writes the reports of ``doc/`` from the netlists and from the last
        ``make check-all``
 
-The sample leaves out cla_e and cla_f. cla_e alone needs 13,928 ngspice runs
-(``make lib`` at commit 57cf165) at about 0.31 s of CPU a run, some 36 minutes
-of CI's two workers on top of the sample's own time, and cla_f 10,942. Both
-stand on ``signoff/pending`` until the measurement cost comes down.
+The sample leaves out cla_e and cla_f. cla_e alone needs 9,552 ngspice runs
+(``make lib`` at commit 8639917) at about 0.31 s of CPU a run, some 25 minutes
+of CI's two workers on top of the sample's own 31 minutes, and cla_f 10,882.
+Both stand on ``signoff/pending`` until the measurement cost comes down.
 
 Commands
 --------
