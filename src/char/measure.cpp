@@ -451,6 +451,19 @@ Runner::Verdict Runner::simulate(const ToggleSpec& spec, double period_ns, doubl
   return Verdict::Good;
 }
 
+Runner& HeldDeck::runner(const CellSetup& setup, std::size_t cell, DeckKind kind, int slot) {
+  if (!cache_) cache_ = std::make_unique<Cache>(cache_folder_);
+  if (!runner_ || cell_ != cell || kind_ != kind) {
+    runner_.reset();
+    std::string folder = fmt::format("{}/w{}", run_root_, slot);
+    std::filesystem::create_directories(folder);
+    runner_ = std::make_unique<Runner>(setup, kind, *cache_, folder);
+    cell_ = cell;
+    kind_ = kind;
+  }
+  return *runner_;
+}
+
 std::string Runner::toggle_key(const ToggleSpec& spec) const {
   return key({{"run", "toggle"},
               {"pin", spec.pin},

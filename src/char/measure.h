@@ -193,6 +193,22 @@ class Runner {
   UnitStats stats_;
 };
 
+// The deck of a worker process: one Runner at a time, kept while units come from the same cell and deck
+// kind, in the worker's run folder run_root/wSLOT
+class HeldDeck {
+ public:
+  HeldDeck(std::string run_root, std::string cache_folder)
+      : run_root_(std::move(run_root)), cache_folder_(std::move(cache_folder)) {}
+  Runner& runner(const CellSetup& setup, std::size_t cell, DeckKind kind, int slot);
+
+ private:
+  std::string run_root_, cache_folder_;
+  std::unique_ptr<Cache> cache_;
+  std::unique_ptr<Runner> runner_;
+  std::size_t cell_ = 0;
+  DeckKind kind_ = DeckKind::Arc;
+};
+
 // Input vector as a minterm over every input in port order (!A1&!A2&B1)
 std::string full_minterm(const CellLogic& logic, std::uint32_t vector);
 

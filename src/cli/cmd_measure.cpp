@@ -84,29 +84,10 @@ long unit_size(const CellSetup& setup, DeckKind kind) {
   return 1L << inputs;
 }
 
-// A worker holds one deck at a time and keeps it while its units come from the same cell and kind
-struct WorkerSide {
-  const std::vector<Prepared>* cells = nullptr;
-  fs::path run_root, cache_folder;
-  std::unique_ptr<Cache> cache;
-  std::unique_ptr<Runner> runner;
-  std::size_t cell = 0;
-  DeckKind kind = DeckKind::Arc;
-};
-
-nlohmann::json serve_unit(WorkerSide& side, int slot, const Unit& unit) {
-  if (unit.cell >= side.cells->size()) throw std::runtime_error(fmt::format("no cell {}", unit.cell));
-  const CellSetup& setup = (*side.cells)[unit.cell].setup;
-  if (!side.cache) side.cache = std::make_unique<Cache>(side.cache_folder.string());
-  if (!side.runner || side.cell != unit.cell || side.kind != unit.kind) {
-    side.runner.reset();
-    fs::path folder = side.run_root / fmt::format("w{}", slot);
-    fs::create_directories(folder);
-    side.runner = std::make_unique<Runner>(setup, unit.kind, *side.cache, folder.string());
-    side.cell = unit.cell;
-    side.kind = unit.kind;
-  }
-  Runner& runner = *side.runner;
+nlohmann::json serve_unit(const std::vector<Prepared>& cells, HeldDeck& deck, int slot, const Unit& unit) {
+  if (unit.cell >= cells.size()) throw std::runtime_error(fmt::format("no cell {}", unit.cell));
+  const CellSetup& setup = cells[unit.cell].setup;
+  Runner& runner = deck.runner(setup, unit.cell, unit.kind, slot);
   UnitStats before = runner.stats();
 
   nlohmann::json result;
@@ -177,11 +158,8 @@ void run_measure(const MeasureOptions& options) {
   std::fflush(stdout);
 
   // fork the workers before any thread starts
-  WorkerSide side;
-  side.cells = &cells;
-  side.run_root = run_root;
-  side.cache_folder = cache_folder;
-  WorkerPool pool(jobs, [&side](int slot, const Unit& unit) { return serve_unit(side, slot, unit); });
+  HeldDeck deck(run_root.string(), cache_folder.string());
+  WorkerPool pool(jobs, [&cells, &deck](int slot, const Unit& unit) { return serve_unit(cells, deck, slot, unit); });
   auto pool_started = std::chrono::steady_clock::now();
 
   // one thread drives each arc and each pin or leakage unit; the workers run what they ask

@@ -117,31 +117,14 @@ std::vector<CellPlan> plan_cells(const VerifyOptions& options, const std::string
   return cells;
 }
 
-// A worker keeps one cell's arc deck loaded while its arcs come in turn
-struct VerifySide {
-  const std::vector<CellPlan>* cells = nullptr;
-  fs::path run_root, cache_folder;
-  std::unique_ptr<Cache> cache;
-  std::unique_ptr<Runner> runner;
-  std::size_t cell = 0;
-};
-
 // Every state of one arc at each of its points
-nlohmann::json verify_arc(VerifySide& side, int slot, const Unit& unit) {
+nlohmann::json verify_arc(const std::vector<CellPlan>& cells, HeldDeck& deck, int slot, const Unit& unit) {
   std::size_t c = unit.task.at("cell").get<std::size_t>(), a = unit.task.at("arc").get<std::size_t>();
-  const CellPlan& cell = side.cells->at(c);
+  const CellPlan& cell = cells.at(c);
   const CellSetup& setup = cell.setup;
   const ArcPlan& plan = cell.arcs.at(a);
   const Arc& arc = setup.arcs[plan.arc];
-  if (!side.cache) side.cache = std::make_unique<Cache>(side.cache_folder.string());
-  if (!side.runner || side.cell != c) {
-    side.runner.reset();
-    fs::path folder = side.run_root / fmt::format("w{}", slot);
-    fs::create_directories(folder);
-    side.runner = std::make_unique<Runner>(setup, DeckKind::Arc, *side.cache, folder.string());
-    side.cell = c;
-  }
-  Runner& runner = *side.runner;
+  Runner& runner = deck.runner(setup, c, DeckKind::Arc, slot);
   Progress progress(setup.name, "verify");
   progress.plan(fmt::format("{}<-{}", arc.output, arc.related_pin), static_cast<int>(unit.size));
   double base_load = plan.groups.front().tables.begin()->second.index_2.front();
@@ -201,13 +184,10 @@ void run_verify(const VerifyOptions& options) {
   std::fflush(stdout);
 
   // deal the arcs to workers, largest first
-  VerifySide side;
-  side.cells = &cells;
-  side.run_root = run_root;
-  side.cache_folder = cache_folder;
+  HeldDeck deck(run_root.string(), cache_folder.string());
   std::vector<nlohmann::json> replies;
   {
-    WorkerPool pool(jobs, [&side](int slot, const Unit& unit) { return verify_arc(side, slot, unit); });
+    WorkerPool pool(jobs, [&cells, &deck](int slot, const Unit& unit) { return verify_arc(cells, deck, slot, unit); });
     std::vector<Unit> work;
     for (const auto& unit : units) {
       const CellSetup& setup = cells[unit.cell].setup;
