@@ -168,25 +168,22 @@ void from_json(const nlohmann::json& j, ToggleResult& r) {
 }
 
 void to_json(nlohmann::json& j, const UnitStats& s) {
-  j = nlohmann::json{{"runs", s.runs},           {"simulated", s.simulated}, {"cache_hits", s.cache_hits},
-                     {"reruns", s.reruns},       {"dc_points", s.dc_points}, {"loads", s.loads},
-                     {"states", s.states},       {"stack_classes", s.stack_classes}, {"classes", s.classes},     {"full_grid_runs", s.full_grid_runs},
+  j = nlohmann::json{{"runs", s.runs},         {"simulated", s.simulated},     {"cache_hits", s.cache_hits},
+                     {"reruns", s.reruns},     {"dc_points", s.dc_points},     {"loads", s.loads},
                      {"run_seconds", s.run_seconds}, {"load_seconds", s.load_seconds}};
 }
 
-void from_json(const nlohmann::json& j, UnitStats& s) {
-  j.at("runs").get_to(s.runs);
-  j.at("simulated").get_to(s.simulated);
-  j.at("cache_hits").get_to(s.cache_hits);
-  j.at("reruns").get_to(s.reruns);
-  j.at("dc_points").get_to(s.dc_points);
-  j.at("loads").get_to(s.loads);
-  j.at("states").get_to(s.states);
-  j.at("stack_classes").get_to(s.stack_classes);
-  j.at("classes").get_to(s.classes);
-  j.at("full_grid_runs").get_to(s.full_grid_runs);
-  j.at("run_seconds").get_to(s.run_seconds);
-  j.at("load_seconds").get_to(s.load_seconds);
+UnitStats UnitStats::since(const UnitStats& before) const {
+  UnitStats d;
+  d.runs = runs - before.runs;
+  d.simulated = simulated - before.simulated;
+  d.cache_hits = cache_hits - before.cache_hits;
+  d.reruns = reruns - before.reruns;
+  d.dc_points = dc_points - before.dc_points;
+  d.loads = loads - before.loads;
+  d.run_seconds = run_seconds - before.run_seconds;
+  d.load_seconds = load_seconds - before.load_seconds;
+  return d;
 }
 
 void Progress::plan(const std::string& phase, int runs) {

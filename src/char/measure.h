@@ -127,16 +127,14 @@ struct UnitStats {
   int reruns = 0;
   int dc_points = 0;  // operating points for the steady supply current
   int loads = 0;
-  int states = 0;
-  int stack_classes = 0;
-  int classes = 0;  // when classes after merging
-  int full_grid_runs = 0;
   double run_seconds = 0;   // CPU time of the simulated runs
   double load_seconds = 0;  // CPU time of the deck loads
+
+  // The counts made since before
+  UnitStats since(const UnitStats& before) const;
 };
 
 void to_json(nlohmann::json& j, const UnitStats& s);
-void from_json(const nlohmann::json& j, UnitStats& s);
 
 // Progress lines by count ("oai21_a arc: 25/25 screen, 189/315 grid")
 class Progress {

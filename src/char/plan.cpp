@@ -61,8 +61,8 @@ std::vector<std::size_t> slowest_members(const std::vector<EdgeDelays>& members)
 }
 
 std::vector<std::size_t> full_grid_members(const std::vector<EdgeDelays>& members, const Bound& agreement) {
-  std::vector<std::size_t> slowest = slowest_members(members);
-  if (members.size() < 2) return slowest;
+  // every member must have every figure at every point
+  slowest_members(members);
 
   // start from the largest sum of delays
   std::vector<double> sums;

@@ -343,8 +343,8 @@ ArcOutcome measure_arc(const CellSetup& setup, std::size_t arc_index, const RunA
       if (edges_of_member != edges_of_first)
         throw std::runtime_error(fmt::format("{}: members of class {} move the output in different directions", arc_name,
                                              classes[c].when));
-      // Unless every member agrees within a quarter of the bound, a member with the widest transition
-      // somewhere runs the full grid too, as the tables take the largest transition on its own.
+      // A member with the widest transition somewhere runs the full grid too where it passes the others
+      // by more than a quarter of the bound, as the tables take the largest transition on its own.
       member_delays.push_back(screen_figures[m]);
     }
     for (std::size_t index : full_grid_members(member_delays, Bound{}.half().half())) {
@@ -354,14 +354,17 @@ ArcOutcome measure_arc(const CellSetup& setup, std::size_t arc_index, const RunA
   }
   // The transition is the largest on its own: taken from the slowest member, it would jump wherever two
   // members' delays cross, and no grid refinement could follow it.
-  auto entry = [&](const std::vector<std::size_t>& states, const Point& point, Edge edge) {
+  auto edges_at = [&](const std::vector<std::size_t>& states, const Point& point, Edge edge) {
     std::vector<const EdgeResult*> members;
     for (std::size_t s : states) {
       const auto* e = results.at({s, point}).output_edge(edge);
       if (!e) throw std::runtime_error(fmt::format("{} state {}: no output {}", arc_name, arc.states[s].minterm, edge_name(edge)));
       members.push_back(e);
     }
-    return class_entry(members);
+    return members;
+  };
+  auto entry = [&](const std::vector<std::size_t>& states, const Point& point, Edge edge) {
+    return class_entry(edges_at(states, point, edge));
   };
   // Figures per point: each class's delay and transition per edge, then the group without when's. A grid
   // point runs every full-grid member. A check point runs, for each figure it asks, the members that hold
@@ -374,11 +377,7 @@ ArcOutcome measure_arc(const CellSetup& setup, std::size_t arc_index, const RunA
   };
   auto largest_at = [&](const std::vector<std::size_t>& states, const Point& point, Edge edge, bool transition) {
     std::vector<double> values;
-    for (std::size_t s : states) {
-      const auto* e = results.at({s, point}).output_edge(edge);
-      if (!e) throw std::runtime_error(fmt::format("{} state {}: no output {}", arc_name, arc.states[s].minterm, edge_name(edge)));
-      values.push_back(transition ? e->transition_ns : e->delay_ns);
-    }
+    for (const auto* e : edges_at(states, point, edge)) values.push_back(transition ? e->transition_ns : e->delay_ns);
     return states[index_of_largest(values)];
   };
   MeasureBatch batch = [&](const std::vector<Point>& points, const std::vector<Wanted>& wanted,
@@ -562,7 +561,6 @@ std::vector<PinMeasurement> measure_pins(Runner& runner, Progress& progress) {
     }
     pins.push_back(std::move(pin));
   }
-  runner.stats().states += static_cast<int>(pins.size());
   return pins;
 }
 
@@ -575,7 +573,6 @@ std::vector<LeakageState> measure_leakage(Runner& runner, Progress& progress) {
     states.push_back({full_minterm(logic, vector), runner.leakage_nw(vector)});
     progress.done("leakage");
   }
-  runner.stats().states += static_cast<int>(count);
   return states;
 }
 

@@ -112,15 +112,7 @@ nlohmann::json serve_unit(const std::vector<Prepared>& cells, HeldDeck& deck, in
   }
 
   // the unit's share of the session's counts
-  const UnitStats& after = runner.stats();
-  result["stats"] = {{"runs", after.runs - before.runs},
-                     {"simulated", after.simulated - before.simulated},
-                     {"cache_hits", after.cache_hits - before.cache_hits},
-                     {"reruns", after.reruns - before.reruns},
-                     {"dc_points", after.dc_points - before.dc_points},
-                     {"loads", after.loads - before.loads},
-                     {"run_seconds", after.run_seconds - before.run_seconds},
-                     {"load_seconds", after.load_seconds - before.load_seconds}};
+  result["stats"] = runner.stats().since(before);
   return result;
 }
 
