@@ -18,7 +18,8 @@ CI := $(BUILD)/ci
 
 netlists = $(addprefix cells/,$(addsuffix .spice,$(1)))
 
-.PHONY: all deps nesa test lib verify signoff sample verify-sample signoff-sample check check-all doc clean
+.PHONY: all deps nesa test lib verify signoff sample verify-sample signoff-sample disable-check held-check \
+  lone-driver-check held-record check check-all doc clean
 
 all: lib
 
@@ -59,7 +60,25 @@ signoff:
 signoff-sample:
 	signoff run signoff/nesa.toml
 
-check: test sample verify-sample signoff-sample
+# disable delays of the sample against plain ngspice decks (signoff does not simulate them)
+disable-check: sample
+	python3 scripts/disable_check.py --lib $(CI)/lib/$(CORNER)/*.lib --netlist 'cells/{cell}.spice' --out $(CI)/disable_check
+
+# stand-ins for the signoff arcs items that 'tool:' rows of signoff/pending hold
+held-check:
+	python3 scripts/held_items.py --report $(BUILD)/signoff/nesa/report.json --check-record signoff/held.csv \
+	  --lib $(CI)/lib/$(CORNER)/*.lib --netlist 'cells/{cell}.spice' --out $(CI)/held
+
+# rewrite signoff/held.csv from the last signoff run of the sample
+held-record:
+	python3 scripts/held_items.py --report $(BUILD)/signoff/nesa/report.json --write-record signoff/held.csv
+
+# a lone three-state driver timed in OpenSTA against ngspice
+lone-driver-check: sample
+	python3 scripts/lone_driver.py $(CI)/lone_driver/einv_own --liberty $(CI)/lib/nesa__$(CORNER).lib \
+	  --netlist cells/einv_own.spice --cell einv_own --verilog sta/designs/lone_einv_own.v --enable EN --enable-level 1
+
+check: test sample verify-sample disable-check lone-driver-check signoff-sample held-check
 
 check-all: test lib verify signoff
 

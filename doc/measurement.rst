@@ -15,8 +15,10 @@ Decks
 The templates are in ``decks/``. Each holds the corner's model lines, the cell
 netlist, ``.temp``, the supplies (VPWR and VPB at VDD, VGND and VNB at 0 V), one
 PWL source per input and one load capacitor per output, and no analysis card.
-A deck is loaded once per worker session; each run changes only the input PWLs
-and the loads with ``alter``. Sessions run one thread with ``ng_nomodcheck`` and
+The enable deck adds a pull on each output and the disable deck holds each
+output with a source instead of a load. A deck is loaded once per worker
+session; each run changes only the input PWLs, the loads, the pull controls and
+the output sources with ``alter``. Sessions run one thread with ``ng_nomodcheck`` and
 the kit's ``ngbehavior=hsa``.
 
 .. list-table::
@@ -34,6 +36,13 @@ the kit's ``ngbehavior=hsa``.
    * - ``leakage.sp``
      - one operating point per input vector
      - ``leakage_power`` per state
+   * - ``enable.sp``
+     - one transient per state and grid point of a ``three_state_enable`` arc
+     - delay, transition and internal power of the enabling edge
+   * - ``disable.sp``
+     - one transient per state and slew of a ``three_state_disable`` arc, and
+       one per disabled state for C_Z
+     - disable delay, and the capacitance C_Z of a three-state output
 
 Delay and transition
 --------------------
@@ -60,11 +69,11 @@ the same state.
    * - transition (``rise_transition``, ``fall_transition``)
      - output 20 % to 80 % time, divided by ``slew_derate_from_library`` (1.0)
    * - load
-     - An output that never floats has no written capacitance, so its external
-       capacitor ``Cload`` is index_2. A three-state output has its Z
-       capacitance C_Z written, which OpenSTA adds to the net, so ``Cload`` is
-       index_2 − C_Z, with C_Z measured with the driver off. nesa writes no
-       three-state output yet.
+     - index_2 is the total capacitance on the output net as OpenSTA sums it.
+       An output that never floats has no written capacitance, so its external
+       capacitor ``Cload`` is index_2. A three-state output has its capacitance
+       C_Z written, which OpenSTA adds to the net, so ``Cload`` is index_2 −
+       C_Z (see Three-state outputs).
 
 A run whose output does not cross, or has not settled within 1 % of VDD of its
 rail before the next edge, is repeated with twice the period, at most three
@@ -73,6 +82,63 @@ state, slew and load. No table entry is ever filled with a default. The
 transient step is limited to a twentieth of the expected transition. Against a
 run with ``reltol=1e-5``, ``trtol=1`` and 0.2 ps steps at the grid corners and
 centre of oai21_a B1, the largest difference was 0.93 ps (0.13 %).
+
+Three-state outputs
+-------------------
+
+An output whose ``three_state`` is not empty is measured in three decks. Its
+capacitance C_Z comes first, because it sets the load of every other run.
+
+C_Z is measured in the disable deck with the driver off. The inputs are held
+at a state that disables the output, and the source on the output rises,
+falls and rises again with the ramp of the slew nearest 0.1 ns. The charge
+that flows into the output over each of the last two edges, divided by VDD,
+gives a rise and a fall figure, and the largest over the disabled states is
+written as the pin's ``capacitance``. einv_own's C_Z is 0.512 fF (``nesa
+measure cells/einv_own.spice --corner tt``).
+
+OpenSTA looks a table up at the external load plus the capacitance of every
+pin on the net, the driver's own included, so every timing and power run of
+a three-state output places index_2 − C_Z outside the cell, with C_Z exactly
+as written. The kit's tables follow the same rule (sky130_fd_sc_hd__einvn_4:
+index_2 0.0051797 pF = 0.0005 pF outside + 0.00468 pF C_Z). An own
+three-state cell takes its grid source's external loads (index_2 less the
+source's C_Z) plus its own C_Z as index_2, so the external loads are the
+kit's and none is negative. A kit cell keeps its shipped index_2. An index_2
+at or below C_Z stops ``nesa measure`` with a message naming the cell, the
+output and the entry.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Definition
+   * - ``three_state_enable``
+     - The related pin first enables the output in the side state, so it
+       drives its level v, and then disables it. While it is disabled, a pull
+       of 100 Ω to the other rail holds the output there. The pull is a
+       behavioural current source whose control PWL is altered per run, and it
+       lets go a quarter of the free time before the enabling edge, so the
+       output starts that edge at 0 V (Z to 1) or at VDD (Z to 0) with the
+       inner stack nodes as they are in use. Delay and transition are defined
+       as for ``combinational`` arcs; v = 1 fills ``cell_rise`` and
+       ``rise_transition``, v = 0 the fall tables.
+   * - ``three_state_disable``
+     - The output is tied to an ideal source at VDD/2, and the current the cell
+       drives into it is read from the source. The delay runs from the related
+       pin crossing its input threshold to the output current falling to 10 %
+       of its enabled value, which is the current at the start of the
+       disabling ramp. The edge couples into the output and can dip the current
+       below 10 % for a moment before the stack turns off, so the last fall
+       through 10 % in the window is taken. ``cell_rise`` is the 0 to Z delay
+       (the pull-down was on), ``cell_fall`` the 1 to Z delay. The figure does
+       not depend on the load, so the tables keep the grid and are constant
+       along index_2. The transitions are a scalar 0 and no power is written.
+
+Each state of a three-state arc makes one edge, so each when class holds the
+tables of that edge only, and classes merge only with classes of the same
+edge. The group without ``when`` takes each edge from the classes that make
+it.
 
 Internal power
 --------------
@@ -190,8 +256,9 @@ depend on the number of workers or on the order in which units are dealt.
    * - Figure
      - Definition
    * - runs an entry
-     - Arc deck runs (screening, grid and refinement checks, cache hits
-       included) over the final table entries. An entry is one when class at
+     - Runs of the arc, enable and disable decks (screening, grid and
+       refinement checks, a three-state output's C_Z, cache hits included)
+       over the final table entries. An entry is one when class at
        one point of its arc's final grid. The group without ``when`` is a copy
        and is not counted. The budget is 2.0.
    * - runs, simulated

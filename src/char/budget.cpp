@@ -31,7 +31,8 @@ std::map<std::size_t, Budget> budgets_by_cell(const std::vector<UnitRecord>& rec
     Budget& cell = cells[record.cell];
     long runs = stats.at("runs").get<long>();
     cell.runs += runs;
-    if (record.kind == DeckKind::Arc) cell.arc_runs += runs;
+    // the disable deck also measures a three-state output's capacitance, which sets the arcs' loads
+    if (record.kind == DeckKind::Arc || record.kind == DeckKind::Enable || record.kind == DeckKind::Disable) cell.arc_runs += runs;
     cell.simulated += stats.at("simulated").get<long>();
     cell.loads += stats.at("loads").get<int>();
     cell.run_seconds += stats.at("run_seconds").get<double>();

@@ -8,6 +8,7 @@
 #include <cstdio>
 #include <filesystem>
 #include <limits>
+#include <optional>
 #include <set>
 #include <stdexcept>
 
@@ -269,7 +270,11 @@ Session& Runner::session() {
     neutral.pwl[pin] = {{0, 0}};
     neutral.dc[pin] = 0;
   }
-  for (const auto& pin : deck_.outputs) neutral.load[pin] = 0;
+  for (const auto& pin : deck_.outputs) {
+    neutral.load[pin] = 0;
+    neutral.pull_up[pin] = neutral.pull_down[pin] = {{0, 0}};
+    neutral.tie[pin] = {{0, setup_.corner.vdd / 2}};
+  }
   auto lines = build_deck(kind_, template_text_, deck_, setup_.corner, setup_.models, neutral);
   double before = cpu_seconds();
   session_->load(lines, fmt::format("{} {} deck", setup_.name, deck_kind_name(kind_)));
@@ -291,7 +296,10 @@ double Runner::steady_supply_current(std::uint32_t vector) {
   Stimulus levels;
   for (std::size_t i = 0; i < deck_.inputs.size(); ++i)
     levels.pwl[deck_.inputs[i]] = {{0, ((vector >> i) & 1u) ? setup_.corner.vdd : 0.0}};
-  for (const auto& pin : deck_.outputs) levels.load[pin] = 0;
+  for (const auto& pin : deck_.outputs) {
+    levels.load[pin] = 0;
+    levels.pull_up[pin] = levels.pull_down[pin] = {{0, 0}};
+  }
   for (const auto& command : alter_commands(kind_, deck_, levels)) spice.command(command);
   spice.command("op");
   double current = 0;
@@ -301,20 +309,116 @@ double Runner::steady_supply_current(std::uint32_t vector) {
   return steady_[vector] = current;
 }
 
+namespace {
+
+bool is_output(const DeckCell& cell, const std::string& pin) {
+  return std::find(cell.outputs.begin(), cell.outputs.end(), pin) != cell.outputs.end();
+}
+
+// A control PWL that is 1 from on to off (seconds), with 1 ps ramps
+Pwl control(double on, double off) {
+  constexpr double ramp = 1e-12;
+  if (!(off > on + 2 * ramp)) return {{0, 0}};
+  return {{0, 0}, {on, 0}, {on + ramp, 1}, {off - ramp, 1}, {off, 0}};
+}
+
+}  // namespace
+
+double last_fall(const Waveform& current, double enabled, double start, double end) {
+  double share = disable_current_share;
+  auto above = [&](std::size_t i) { return current.value[i] / enabled > share; };
+  const auto& t = current.time;
+  if (t.empty() || value_at(current, end) / enabled > share) return -1;
+  double found = -1;
+  for (std::size_t i = 0; i + 1 < t.size() && t[i] < end; ++i) {
+    if (t[i + 1] < start || !above(i) || above(i + 1)) continue;
+    double a = current.value[i] / enabled, b = current.value[i + 1] / enabled;
+    found = t[i] + (a - share) / (a - b) * (t[i + 1] - t[i]);
+  }
+  return found;
+}
+
+EnableEdges enable_edges(const CellLogic& logic, std::size_t output, std::uint32_t low, std::uint32_t high) {
+  Level at_low = level_of(logic, output, low), at_high = level_of(logic, output, high);
+  if (driven(at_low) == driven(at_high))
+    throw std::runtime_error(fmt::format("{}: output {} does not change between enabled and disabled for vectors {} and {}",
+                                         logic.cell, logic.outs.at(output).name, low, high));
+  EnableEdges edges;
+  edges.enabled_high = driven(at_high);
+  edges.level = edges.enabled_high ? at_high : at_low;
+  // the toggle rises (history), falls (first measured edge) and rises (second)
+  edges.disable_edge = edges.enabled_high ? 0 : -1;
+  edges.enable_edge = edges.enabled_high ? 1 : 0;
+  return edges;
+}
+
+Stimulus run_stimulus(DeckKind kind, const DeckCell& cell, const CellLogic& logic, double vdd, const ToggleSpec& spec,
+                      double period_ns) {
+  ToggleTimes t = toggle_times(period_ns);
+  double ramp = spec.slew_ns / 0.6 * 1e-9;
+
+  // swing an output of a disabled cell through its tie
+  if (is_output(cell, spec.pin)) {
+    if (kind != DeckKind::Disable) throw std::runtime_error(fmt::format("{} {}: an output swings in the disable deck only", cell.subckt, spec.pin));
+    if (!(spec.slew_ns > 0) || !(period_ns * 1e-9 > ramp))
+      throw std::runtime_error(fmt::format("{} {}: slew {:g} ns does not fit a period of {:g} ns", cell.subckt, spec.pin,
+                                           spec.slew_ns, period_ns));
+    Stimulus stimulus;
+    for (std::size_t i = 0; i < cell.inputs.size(); ++i) stimulus.pwl[cell.inputs[i]] = {{0, ((spec.vector >> i) & 1u) ? vdd : 0.0}};
+    for (const auto& pin : cell.outputs)
+      stimulus.tie[pin] = pin == spec.pin ? Pwl{{0, 0}, {t.history, 0}, {t.history + ramp, vdd}, {t.first, vdd},
+                                               {t.first + ramp, 0}, {t.second, 0}, {t.second + ramp, vdd}}
+                                          : Pwl{{0, vdd / 2}};
+    return stimulus;
+  }
+
+  Stimulus stimulus = toggle_stimulus(cell, vdd, spec, period_ns);
+  if (kind == DeckKind::Disable) {
+    stimulus.load.clear();
+    for (const auto& pin : cell.outputs) stimulus.tie[pin] = {{0, vdd / 2}};
+  }
+  if (kind != DeckKind::Enable) return stimulus;
+
+  // hold the measured output at the rail opposite its enabled level from the end of the disabling
+  // ramp until shortly before the enabling edge
+  for (const auto& pin : cell.outputs) {
+    stimulus.pull_up[pin] = {{0, 0}};
+    stimulus.pull_down[pin] = {{0, 0}};
+  }
+  auto found = std::find(cell.outputs.begin(), cell.outputs.end(), spec.output);
+  if (found == cell.outputs.end()) throw std::runtime_error(fmt::format("{}: no output {}", cell.subckt, spec.output));
+  std::size_t output = static_cast<std::size_t>(found - cell.outputs.begin());
+  int bit = static_cast<int>(std::find(cell.inputs.begin(), cell.inputs.end(), spec.pin) - cell.inputs.begin());
+  std::uint32_t low = spec.vector & ~(1u << bit), high = low | (1u << bit);
+  EnableEdges edges = enable_edges(logic, output, low, high);
+  double starts[3] = {t.history, t.first, t.second};
+  double disabled = starts[edges.disable_edge + 1] + ramp;
+  double enabling = starts[edges.enable_edge + 1];
+  double release = enabling - pull_release_share * (t.first - t.history - ramp);
+  Pwl pull = control(disabled, release);
+  (edges.level == Level::One ? stimulus.pull_down : stimulus.pull_up)[spec.output] = pull;
+  return stimulus;
+}
+
 Runner::Verdict Runner::simulate(const ToggleSpec& spec, double period_ns, double step_ns, ToggleResult& result,
                                  std::string& reason) {
   const double vdd = setup_.corner.vdd;
   const auto& thresholds = setup_.thresholds;
-  int bit = index_of(deck_.inputs, spec.pin, setup_.name);
-  std::uint32_t low = spec.vector & ~(1u << bit);
-  std::uint32_t high = low | (1u << bit);
+  const bool swing = is_output(deck_, spec.pin);
+  const bool tied = kind_ == DeckKind::Disable;
+  std::uint32_t low = spec.vector, high = spec.vector;
+  if (!swing) {
+    int bit = index_of(deck_.inputs, spec.pin, setup_.name);
+    low = spec.vector & ~(1u << bit);
+    high = low | (1u << bit);
+  }
 
   // Take the steady supply currents first, because their operating points alter the sources too.
-  double steady_low = steady_supply_current(low);
-  double steady_high = steady_supply_current(high);
+  double steady_low = tied ? 0 : steady_supply_current(low);
+  double steady_high = tied ? 0 : steady_supply_current(high);
 
   Session& spice = session();
-  Stimulus stimulus = toggle_stimulus(deck_, vdd, spec, period_ns);
+  Stimulus stimulus = run_stimulus(kind_, deck_, setup_.logic, vdd, spec, period_ns);
   for (const auto& command : alter_commands(kind_, deck_, stimulus)) spice.command(command);
   ToggleTimes times = toggle_times(period_ns);
   double t2 = times.first, t3 = times.second, stop = times.stop;
@@ -324,31 +428,56 @@ Runner::Verdict Runner::simulate(const ToggleSpec& spec, double period_ns, doubl
                                          stop * 1e9, limits_.most_time_points));
   spice.command(fmt::format("tran {:.10g} {:.10g} 0 {:.10g}", step_ns * 1e-9, stop, step_ns * 1e-9));
 
-  Waveform pin{spice.vector("time"), spice.vector(lower(spec.pin)), spec.pin};
-  std::vector<Waveform> outputs;
-  for (const auto& name : deck_.outputs) outputs.push_back({pin.time, spice.vector(lower(name)), name});
-  Waveform supply{pin.time, std::vector<double>(pin.time.size(), 0.0), "supply current"};
-  for (const auto& port : deck_.power) {
-    auto current = spice.vector(supply_name(port) + "#branch");
-    if (current.size() != supply.value.size())
-      throw std::runtime_error("vector " + supply_name(port) + "#branch is not as long as time");
-    for (std::size_t i = 0; i < current.size(); ++i) supply.value[i] -= current[i];
+  // read the vectors
+  std::vector<double> time = spice.vector("time");
+  auto read = [&](const std::string& vector, const std::string& name) {
+    Waveform wave{time, spice.vector(vector), name};
+    if (wave.value.size() != time.size()) throw std::runtime_error("vector " + vector + " is not as long as time");
+    return wave;
+  };
+  Waveform pin = read(lower(spec.pin), spec.pin);
+  std::vector<Waveform> outputs, ties;
+  for (const auto& name : deck_.outputs) {
+    outputs.push_back(read(lower(name), name));
+    if (tied) ties.push_back(read(tie_name(name) + "#branch", name + " current"));
   }
-  Waveform into_pin{pin.time, spice.vector(source_name(spec.pin) + "#branch"), spec.pin + " current"};
+  Waveform supply{time, std::vector<double>(time.size(), 0.0), "supply current"};
+  for (const auto& port : deck_.power) {
+    Waveform current = read(supply_name(port) + "#branch", port + " current");
+    for (std::size_t i = 0; i < current.value.size(); ++i) supply.value[i] -= current.value[i];
+  }
+  Waveform into_pin = swing ? Waveform{} : read(source_name(spec.pin) + "#branch", spec.pin + " current");
   for (double& value : into_pin.value) value = -value;
   spice.command("destroy all");
-  for (const auto* wave : {&pin, &supply, &into_pin})
-    if (wave->value.size() != pin.time.size()) throw std::runtime_error("vector " + wave->name + " is not as long as time");
-  for (const auto& out : outputs)
-    if (out.value.size() != pin.time.size()) throw std::runtime_error("vector " + out.name + " is not as long as time");
   // the last window ends at the last time point, which ngspice places at the stop time up to rounding
-  if (pin.time.empty() || std::fabs(pin.time.back() - stop) > 1e-6 * stop)
-    throw std::runtime_error(fmt::format("the run ended at {:g} s, not at {:g} s", pin.time.empty() ? 0.0 : pin.time.back(), stop));
-  stop = pin.time.back();
+  if (time.empty() || std::fabs(time.back() - stop) > 1e-6 * stop)
+    throw std::runtime_error(fmt::format("the run ended at {:g} s, not at {:g} s", time.empty() ? 0.0 : time.back(), stop));
+  stop = time.back();
+  const double starts[2] = {t2, t3};
+  const double ends[2] = {t3, stop};
+
+  int measured = -1;
+  for (std::size_t o = 0; o < outputs.size(); ++o)
+    if (deck_.outputs[o] == spec.output) measured = static_cast<int>(o);
+
+  // charge into a swung output of the disabled cell: the tie's branch current flows out of the cell
+  if (swing) {
+    int o = static_cast<int>(std::find(deck_.outputs.begin(), deck_.outputs.end(), spec.pin) - deck_.outputs.begin());
+    if (driven(level_of(setup_.logic, static_cast<std::size_t>(o), spec.vector)))
+      throw std::runtime_error(fmt::format("output {} is driven in state {}", spec.pin, full_minterm(setup_.logic, spec.vector)));
+    for (int e = 0; e < 2; ++e) {
+      EdgeResult& edge = result.edges[e];
+      edge = EdgeResult{};
+      edge.input = e == 0 ? Edge::Fall : Edge::Rise;
+      edge.pin_charge_pc = -integrate(ties[static_cast<std::size_t>(o)], starts[e], ends[e]) * 1e12;
+    }
+    return Verdict::Good;
+  }
 
   bool longer = false;
   double finer = 0;
   auto settled = [&](std::uint32_t vector, double at, const char* when) {
+    if (tied) return;
     for (std::size_t o = 0; o < outputs.size(); ++o) {
       Level level = level_of(setup_.logic, o, vector);
       if (!driven(level)) continue;
@@ -365,12 +494,23 @@ Runner::Verdict Runner::simulate(const ToggleSpec& spec, double period_ns, doubl
   // check that the history edge settled
   settled(high, t2, "before the first measured edge");
 
-  int measured = -1;
-  for (std::size_t o = 0; o < outputs.size(); ++o)
-    if (deck_.outputs[o] == spec.output) measured = static_cast<int>(o);
+  // the enable deck's pulled output must sit at its rail when the pull lets go
+  std::optional<EnableEdges> enable;
+  if (kind_ == DeckKind::Enable) {
+    if (measured < 0) throw std::runtime_error("the enable deck needs a measured output");
+    enable = enable_edges(setup_.logic, static_cast<std::size_t>(measured), low, high);
+    const Pwl& control = (enable->level == Level::One ? stimulus.pull_down : stimulus.pull_up).at(spec.output);
+    if (control.size() < 5) throw std::runtime_error("the period leaves no time to pull the output to its rail");
+    double release = control[3].first;
+    double rail = enable->level == Level::One ? 0.0 : vdd;
+    double value = value_at(outputs[static_cast<std::size_t>(measured)], release);
+    if (std::fabs(value - rail) > limits_.settle_fraction * vdd) {
+      longer = true;
+      reason = fmt::format("output {} at {:.4g} V, not within {:g} % of {:g} V when the pull lets go", spec.output, value,
+                           100 * limits_.settle_fraction, rail);
+    }
+  }
 
-  const double starts[2] = {t2, t3};
-  const double ends[2] = {t3, stop};
   for (int e = 0; e < 2; ++e) {
     EdgeResult& edge = result.edges[e];
     edge = EdgeResult{};
@@ -384,22 +524,42 @@ Runner::Verdict Runner::simulate(const ToggleSpec& spec, double period_ns, doubl
     double input_cross = crossing(pin, in_level, edge.input, start);
     double split = input_cross;
 
-    // sum the loads the supply charges
-    double load_share = 0;
-    for (std::size_t o = 0; o < outputs.size(); ++o) {
-      Level from = level_of(setup_.logic, o, before), to = level_of(setup_.logic, o, after);
-      if (from == Level::Zero && to == Level::One) {
-        double load = (deck_.outputs[o] == spec.output ? spec.load_pf : spec.base_load_pf) * 1e-12;
-        load_share += load * vdd * vdd;
-      }
-    }
-
     if (measured >= 0) {
       Level from = level_of(setup_.logic, measured, before), to = level_of(setup_.logic, measured, after);
-      if (driven(from) && driven(to) && from != to) {
+      // an enabling edge starts from the rail the pull held
+      if (enable && e == enable->enable_edge) from = enable->level == Level::One ? Level::Zero : Level::One;
+      const Waveform& out = outputs[measured];
+
+      // disable: the current into the tie falls to a share of its enabled value
+      if (tied && driven(from) && !driven(to)) {
+        edge.output_moves = true;
+        edge.output = from == Level::Zero ? Edge::Rise : Edge::Fall;
+        const Waveform& current = ties[static_cast<std::size_t>(measured)];
+        double enabled = value_at(current, start);
+        double earlier = value_at(current, start - 0.1 * (ends[0] - starts[0]));
+        if (!(std::fabs(enabled) > least_enabled_amps))
+          throw std::runtime_error(fmt::format("output {} drives {:.3g} A into its tie before the disabling edge", out.name, enabled));
+        if (std::fabs(earlier - enabled) > limits_.settle_fraction * std::fabs(enabled)) {
+          longer = true;
+          reason = fmt::format("the current into the tie of {} still moves before the disabling edge ({:.4g} A, then {:.4g} A)",
+                               out.name, earlier, enabled);
+        }
+        // The input's edge couples into the output and can dip the current below the share for a moment
+        // before the stack turns off, so the disable ends at the last fall through the share.
+        double off = last_fall(current, enabled, start, end);
+        if (off < 0) {
+          longer = true;
+          reason = fmt::format("the current into the tie of {} is above {:g} of its enabled value at the end of the window",
+                               out.name, disable_current_share);
+        } else {
+          edge.delay_ns = (off - input_cross) * 1e9;
+        }
+        continue;
+      }
+
+      if (!tied && driven(from) && driven(to) && from != to) {
         edge.output_moves = true;
         edge.output = to == Level::One ? Edge::Rise : Edge::Fall;
-        const Waveform& out = outputs[measured];
         try {
           double out_level = vdd * (edge.output == Edge::Rise ? thresholds.output_rise : thresholds.output_fall);
           double output_cross = crossing(out, out_level, edge.output, start);
@@ -425,6 +585,19 @@ Runner::Verdict Runner::simulate(const ToggleSpec& spec, double period_ns, doubl
           longer = true;
           reason = error.what();
         }
+      }
+    }
+    if (tied) continue;
+
+    // sum the loads the supply charges, from the level each output starts at
+    double load_share = 0;
+    for (std::size_t o = 0; o < outputs.size(); ++o) {
+      Level from = level_of(setup_.logic, o, before), to = level_of(setup_.logic, o, after);
+      if (enable && static_cast<int>(o) == measured && e == enable->enable_edge)
+        from = enable->level == Level::One ? Level::Zero : Level::One;
+      if (from == Level::Zero && to == Level::One) {
+        double load = (deck_.outputs[o] == spec.output ? spec.load_pf : spec.base_load_pf) * 1e-12;
+        load_share += load * vdd * vdd;
       }
     }
 

@@ -40,6 +40,7 @@ struct CellSetup {
   Thresholds thresholds;            // from the kit Liberty header
   std::string grid_source;          // kit cell whose grid the cell takes
   Table kit_grid;                   // its index_1 and index_2
+  double kit_output_capacitance = 0;  // the grid source's three-state output capacitance (pF), 0 if none
 };
 
 DeckCell deck_cell(const CellSetup& setup);
@@ -93,6 +94,36 @@ ToggleTimes toggle_times(double period_ns);
 // Sources and loads of a toggle run: the pin's PWL with its three ramps, the other inputs held at
 // their levels in spec.vector
 Stimulus toggle_stimulus(const DeckCell& cell, double vdd, const ToggleSpec& spec, double period_ns);
+
+// The edges of an enable pin's toggle (-1 history, 0 first measured, 1 second measured) that disable
+// and enable an output, and the level it is enabled at
+struct EnableEdges {
+  bool enabled_high = true;  // the pin's high level enables
+  Level level = Level::One;
+  int disable_edge = 0, enable_edge = 1;
+};
+EnableEdges enable_edges(const CellLogic& logic, std::size_t output, std::uint32_t low, std::uint32_t high);
+
+// Share of the time between the end of the disabling ramp and the enabling edge by which the pull lets
+// go of the output before the enabling edge
+constexpr double pull_release_share = 0.25;
+
+// A disable ends when the current into the tie falls to this share of its enabled value
+constexpr double disable_current_share = 0.1;
+
+// The last time in [start, end] at which current / enabled falls through disable_current_share, by
+// linear interpolation; -1 when it is above the share at end
+double last_fall(const Waveform& current, double enabled, double start, double end);
+
+// An enabled output drives at least this current into a tie at VDD/2
+constexpr double least_enabled_amps = 1e-7;
+
+// Sources and loads of one run of a deck kind: the toggle of the related pin, with the enable deck's
+// pull holding the measured output at the rail opposite its enabled level while it is disabled, the
+// disable deck's ties at VDD/2, or (disable deck, pin an output) the output swung through its tie with
+// the inputs held at spec.vector
+Stimulus run_stimulus(DeckKind kind, const DeckCell& cell, const CellLogic& logic, double vdd, const ToggleSpec& spec,
+                      double period_ns);
 
 struct EdgeResult {
   Edge input = Edge::Rise;
@@ -169,6 +200,7 @@ class Runner {
   const UnitStats& stats() const { return stats_; }
   UnitStats& stats() { return stats_; }
   const RunLimits& limits() const { return limits_; }
+  DeckKind kind() const { return kind_; }
   const CellSetup& setup() const { return setup_; }
 
  private:
@@ -242,13 +274,41 @@ struct StateRuns {
   Estimates estimates;
 };
 
-// One unit of an arc's runs: some states of one class at some points
+// One unit of an arc's runs: some states of one class at some points. A point's load is index_2, and
+// the capacitor placed outside the cell is index_2 less load_offset_pf.
 struct ArcUnit {
   std::size_t arc = 0;
   std::string label;
   std::vector<StateRuns> runs;
+  DeckKind kind = DeckKind::Arc;
+  double load_offset_pf = 0;
   long size() const;
 };
+
+// The deck an arc's runs take: arc, enable or disable
+DeckKind arc_deck(const Arc& arc);
+
+// Period and step limit (ns) of a disable run at the given slew; the load plays no part
+std::pair<double, double> disable_window(double slew_ns, const RunLimits& limits);
+
+// Index grid of the arcs to one output, and the capacitor placed outside the cell. index_2 is the total
+// capacitance on the output net as OpenSTA sums it, which holds the output's own written capacitance.
+// An output that never floats writes none, so its external capacitor is index_2. A three-state output
+// writes C_Z, so its external capacitor is index_2 - C_Z: an own cell takes its grid source's external
+// loads (index_2 less the source's C_Z) plus its own C_Z as index_2, and a kit cell keeps its index_2.
+struct ArcGrid {
+  Grid start;                  // with the thirds of the last slew interval
+  double own_capacitance = 0;  // C_Z, subtracted from index_2 in every run
+};
+ArcGrid arc_grid(const CellSetup& setup, const std::string& output, double own_capacitance);
+
+// C_Z of a three-state output, pF: the charge into it over a swing of its tie divided by VDD, with the
+// driver off, the largest over the states that disable it, rise and fall apart
+struct OutputCapacitance {
+  double rise = 0, fall = 0;
+  double written() const;  // the larger, rounded as Liberty writes it
+};
+OutputCapacitance measure_output_capacitance(Runner& runner, const std::string& output, Progress& progress);
 
 void to_json(nlohmann::json& j, const ArcUnit& unit);
 void from_json(const nlohmann::json& j, ArcUnit& unit);
@@ -258,6 +318,10 @@ using ArcUnitResults = std::vector<std::vector<ToggleResult>>;
 
 // Runs units and returns their results in the order given
 using RunArcUnits = std::function<std::vector<ArcUnitResults>(const std::vector<ArcUnit>&)>;
+
+// The capacitor placed outside the cell for a point of the unit at index_2 (pF): index_2 less the unit's
+// load offset, and 0 for a disable run, which ties the output to VDD/2. Throws when nothing is left.
+double external_load(const ArcUnit& unit, double index_2);
 
 // The worker's part: each state's points in order, the state's estimates updated run by run
 ArcUnitResults run_arc_unit(Runner& runner, const ArcUnit& unit);
@@ -277,11 +341,11 @@ struct ArcOutcome {
   long screen_runs = 0, grid_runs = 0;  // asked, cache hits included; grid_runs holds the refinement checks
   long entries = 0;                     // when classes x points of the final grid
 };
-ArcOutcome measure_arc(const CellSetup& setup, std::size_t arc_index, const RunArcUnits& run, const RunLimits& limits,
-                       long chunk_runs);
+ArcOutcome measure_arc(const CellSetup& setup, std::size_t arc_index, const ArcGrid& grid, const RunArcUnits& run,
+                       const RunLimits& limits, long chunk_runs);
 
-// The pin and leakage units of a cell
-std::vector<PinMeasurement> measure_pins(Runner& runner, Progress& progress);
+// The pin and leakage units of a cell; base_load_pf is the capacitor outside each output in pin runs
+std::vector<PinMeasurement> measure_pins(Runner& runner, double base_load_pf, Progress& progress);
 std::vector<LeakageState> measure_leakage(Runner& runner, Progress& progress);
 
 }  // namespace nesa

@@ -38,12 +38,6 @@ std::string describe_status(int status) {
   return fmt::format("ended with status {}", status);
 }
 
-DeckKind kind_from_name(const std::string& name) {
-  for (DeckKind kind : {DeckKind::Arc, DeckKind::Capacitance, DeckKind::Leakage})
-    if (name == deck_kind_name(kind)) return kind;
-  throw std::runtime_error("unknown deck kind " + name);
-}
-
 }  // namespace
 
 std::size_t pick_unit(const std::vector<Candidate>& ready, const std::optional<Held>& held) {
@@ -136,7 +130,7 @@ void WorkerPool::serve_requests(int slot, int request_fd, int reply_fd) {
       reply["order"] = request.at("order");
       Unit unit;
       unit.cell = request.at("cell").get<std::size_t>();
-      unit.kind = kind_from_name(request.at("kind").get<std::string>());
+      unit.kind = deck_kind_named(request.at("kind").get<std::string>());
       unit.size = request.at("size").get<long>();
       unit.label = request.at("label").get<std::string>();
       unit.task = request.at("task");

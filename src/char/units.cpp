@@ -45,6 +45,90 @@ ToggleSpec arc_toggle_spec(const Arc& arc, const ArcState& state, double slew, d
   return spec;
 }
 
+DeckKind arc_deck(const Arc& arc) {
+  switch (arc.type) {
+    case TimingType::Combinational: return DeckKind::Arc;
+    case TimingType::ThreeStateEnable: return DeckKind::Enable;
+    case TimingType::ThreeStateDisable: return DeckKind::Disable;
+  }
+  throw std::runtime_error("unknown timing type");
+}
+
+std::pair<double, double> disable_window(double slew_ns, const RunLimits& limits) {
+  // the current follows the input ramp, so the ramp sets both
+  double ramp = slew_ns / 0.6;
+  return {limits.period_multiple * (ramp + 0.2), (ramp + 0.02) / (2.5 * limits.steps_per_transition)};
+}
+
+ArcGrid arc_grid(const CellSetup& setup, const std::string& output, double own_capacitance) {
+  const OutputLogic& out = setup.logic.output(output);
+  ArcGrid grid;
+  Table table = setup.kit_grid;
+  if (!out.three_state.empty()) {
+    if (!(own_capacitance > 0))
+      throw std::runtime_error(fmt::format("{}/{}: a three-state output needs its measured capacitance", setup.name, output));
+    grid.own_capacitance = own_capacitance;
+
+    // an own cell places its grid source's external loads outside and adds its own C_Z to index_2
+    if (setup.grid_source != setup.name)
+      for (std::size_t j = 0; j < table.index_2.size(); ++j) {
+        double external = table.index_2[j] - setup.kit_output_capacitance;
+        if (!(external > 0))
+          throw std::runtime_error(fmt::format("{}/{}: index_2 entry {} of {} ({:g} pF) is not above its C_Z ({:g} pF)", setup.name,
+                                               output, j + 1, setup.grid_source, table.index_2[j], setup.kit_output_capacitance));
+        table.index_2[j] = round_index(external + own_capacitance);
+      }
+    for (std::size_t j = 0; j < table.index_2.size(); ++j)
+      if (!(table.index_2[j] - own_capacitance > 0))
+        throw std::runtime_error(fmt::format("{}/{}: index_2 entry {} ({:g} pF) is not above the output's C_Z ({:g} pF), so "
+                                             "its external load would be {:g} pF",
+                                             setup.name, output, j + 1, table.index_2[j], own_capacitance,
+                                             table.index_2[j] - own_capacitance));
+  }
+  grid.start = base_grid(table);
+  return grid;
+}
+
+double OutputCapacitance::written() const {
+  return std::stod(fmt::format("{:.10g}", std::max(rise, fall)));
+}
+
+OutputCapacitance measure_output_capacitance(Runner& runner, const std::string& output, Progress& progress) {
+  const CellSetup& setup = runner.setup();
+  const CellLogic& logic = setup.logic;
+  const OutputLogic& out = logic.output(output);
+  Grid grid = base_grid(setup.kit_grid);
+  double slew = nearest_value(grid.slews, 0.1);
+
+  std::vector<std::uint32_t> disabled;
+  for (std::uint32_t vector = 0; vector < out.table.size(); ++vector)
+    if (out.table[vector] == Level::Z) disabled.push_back(vector);
+  if (disabled.empty()) throw std::runtime_error(fmt::format("{}/{}: the output is never disabled", setup.name, output));
+  progress.plan("output capacitance", static_cast<int>(disabled.size()));
+
+  OutputCapacitance capacitance;
+  for (std::uint32_t vector : disabled) {
+    ToggleSpec spec;
+    spec.pin = output;
+    spec.vector = vector;
+    spec.slew_ns = slew;
+    double ramp = slew / 0.6;
+    spec.period_ns = runner.limits().period_multiple * (ramp + 0.1);
+    spec.step_ns = ramp / runner.limits().steps_per_transition;
+    auto result = runner.toggle(spec, fmt::format("{} output {} capacitance state {} slew {:g} ns", setup.name, output,
+                                                  full_minterm(logic, vector), slew));
+    for (const auto& edge : result.edges) {
+      double value = std::fabs(edge.pin_charge_pc) / setup.corner.vdd;
+      double& largest = edge.input == Edge::Rise ? capacitance.rise : capacitance.fall;
+      largest = std::max(largest, value);
+    }
+    progress.done("output capacitance");
+  }
+  if (!(capacitance.rise > 0) || !(capacitance.fall > 0))
+    throw std::runtime_error(fmt::format("{}/{}: no charge flows into the disabled output", setup.name, output));
+  return capacitance;
+}
+
 void Estimates::add(double slew, double load, const ToggleResult& result) {
   double settle = 0, transition = std::numeric_limits<double>::infinity();
   for (const auto& edge : result.edges)
@@ -120,7 +204,11 @@ long ArcUnit::size() const {
 }
 
 void to_json(nlohmann::json& j, const ArcUnit& unit) {
-  j = nlohmann::json{{"arc", unit.arc}, {"label", unit.label}, {"runs", nlohmann::json::array()}};
+  j = nlohmann::json{{"arc", unit.arc},
+                     {"label", unit.label},
+                     {"kind", deck_kind_name(unit.kind)},
+                     {"load_offset_pf", unit.load_offset_pf},
+                     {"runs", nlohmann::json::array()}};
   for (const auto& state : unit.runs) {
     nlohmann::json seen = nlohmann::json::array();
     for (const auto& s : state.estimates.seen()) seen.push_back({s.slew, s.load, s.settle, s.transition});
@@ -131,6 +219,8 @@ void to_json(nlohmann::json& j, const ArcUnit& unit) {
 void from_json(const nlohmann::json& j, ArcUnit& unit) {
   j.at("arc").get_to(unit.arc);
   j.at("label").get_to(unit.label);
+  unit.kind = deck_kind_named(j.at("kind").get<std::string>());
+  j.at("load_offset_pf").get_to(unit.load_offset_pf);
   unit.runs.clear();
   for (const auto& item : j.at("runs")) {
     StateRuns state;
@@ -147,6 +237,9 @@ ArcUnitResults run_arc_unit(Runner& runner, const ArcUnit& unit) {
   const CellSetup& setup = runner.setup();
   if (unit.arc >= setup.arcs.size()) throw std::runtime_error(fmt::format("{}: no arc {}", setup.name, unit.arc));
   const Arc& arc = setup.arcs[unit.arc];
+  if (runner.kind() != unit.kind || arc_deck(arc) != unit.kind)
+    throw std::runtime_error(fmt::format("{}: unit {} asks the {} deck of a {} arc from the {} deck", setup.name, unit.label,
+                                         deck_kind_name(unit.kind), liberty_name(arc.type), deck_kind_name(runner.kind())));
   double base_load = base_grid(setup.kit_grid).loads.front();
   ArcUnitResults results;
   for (const auto& state : unit.runs) {
@@ -156,15 +249,28 @@ ArcUnitResults run_arc_unit(Runner& runner, const ArcUnit& unit) {
     Estimates estimates = state.estimates;
     results.emplace_back();
     for (const Point& point : state.points) {
-      ToggleSpec spec = arc_toggle_spec(arc, s, point.first, point.second, base_load,
-                                        estimates.period_step(point.first, point.second, runner.limits()));
-      auto result = runner.toggle(spec, fmt::format("{} {}<-{} state {} slew {:g} ns load {:g} pF", setup.name, arc.output,
-                                                    arc.related_pin, s.minterm, point.first, point.second));
+      double external = external_load(unit, point.second);
+      auto window = unit.kind == DeckKind::Disable ? disable_window(point.first, runner.limits())
+                                                   : estimates.period_step(point.first, point.second, runner.limits());
+      ToggleSpec spec = arc_toggle_spec(arc, s, point.first, external, base_load, window);
+      auto result = runner.toggle(spec, fmt::format("{} {}<-{} {} state {} slew {:g} ns load {:g} pF ({:g} pF outside)",
+                                                    setup.name, arc.output, arc.related_pin, liberty_name(arc.type), s.minterm,
+                                                    point.first, point.second, external));
       estimates.add(point.first, point.second, result);
       results.back().push_back(result);
     }
   }
   return results;
+}
+
+double external_load(const ArcUnit& unit, double index_2) {
+  // a disable run holds the output at VDD/2, so its load plays no part and runs of one slew are one run
+  if (unit.kind == DeckKind::Disable) return 0;
+  double external = index_2 - unit.load_offset_pf;
+  if (!(external > 0))
+    throw std::runtime_error(fmt::format("{}: index_2 {:g} pF less C_Z {:g} pF leaves no external load", unit.label, index_2,
+                                         unit.load_offset_pf));
+  return external;
 }
 
 ClassEntry class_entry(const std::vector<const EdgeResult*>& members) {
@@ -179,16 +285,17 @@ ClassEntry class_entry(const std::vector<const EdgeResult*>& members) {
   return {slowest->delay_ns, transitions[index_of_largest(transitions)], slowest->energy_pj};
 }
 
-ArcOutcome measure_arc(const CellSetup& setup, std::size_t arc_index, const RunArcUnits& run_units, const RunLimits& limits,
-                       long chunk_runs) {
+ArcOutcome measure_arc(const CellSetup& setup, std::size_t arc_index, const ArcGrid& grid, const RunArcUnits& run_units,
+                       const RunLimits& limits, long chunk_runs) {
   if (arc_index >= setup.arcs.size()) throw std::runtime_error(fmt::format("{}: no arc {}", setup.name, arc_index));
   if (chunk_runs < 1) throw std::runtime_error("a unit must hold one run or more");
   const Arc& arc = setup.arcs[arc_index];
-  Grid start = base_grid(setup.kit_grid);
+  const Grid& start = grid.start;
+  const DeckKind kind = arc_deck(arc);
+  const bool disable = kind == DeckKind::Disable;
   auto screen = screen_points(start);
   std::string arc_name = fmt::format("{} {}<-{}", setup.name, arc.output, arc.related_pin);
-  if (arc.type != TimingType::Combinational)
-    throw std::runtime_error(fmt::format("{}: {} arcs are not measured yet", arc_name, liberty_name(arc.type)));
+  if (arc.type != TimingType::Combinational) arc_name += " " + std::string(liberty_name(arc.type));
   if (arc.states.empty() || arc.classes.empty())
     throw std::runtime_error(arc_name + ": the arc has no states or no when classes");
   ArcOutcome outcome;
@@ -210,7 +317,7 @@ ArcOutcome measure_arc(const CellSetup& setup, std::size_t arc_index, const RunA
     for (const auto& [group, states] : by_group) {
       std::size_t first = units.size();
       auto open_unit = [&] {
-        units.push_back({arc_index, "", {}});
+        units.push_back({arc_index, "", {}, kind, grid.own_capacitance});
       };
       open_unit();
       for (const auto& [state, points] : states)
@@ -291,7 +398,9 @@ ArcOutcome measure_arc(const CellSetup& setup, std::size_t arc_index, const RunA
   }
   std::vector<Edge> edges;
   for (Edge edge : {Edge::Rise, Edge::Fall})
-    if (delays.front().count(edge_name(edge))) edges.push_back(edge);
+    for (const auto& state_delays : delays)
+      if (state_delays.count(edge_name(edge)) && std::find(edges.begin(), edges.end(), edge) == edges.end()) edges.push_back(edge);
+  auto has_edge = [&](std::size_t state, Edge edge) { return delays[state].count(edge_name(edge)) > 0; };
 
   // merge stack classes whose states agree within a quarter of the bound at every screening point
   std::vector<Figures> screened(arc.states.size());
@@ -306,8 +415,26 @@ ArcOutcome measure_arc(const CellSetup& setup, std::size_t arc_index, const RunA
     stack_classes.emplace_back();
     for (int m : when_class.states) stack_classes.back().push_back(static_cast<std::size_t>(m));
   }
+  // only classes that move the output the same ways may merge (the two edges of a three-state arc
+  // come from different states)
+  std::map<std::string, std::vector<std::size_t>> by_edges;
+  for (std::size_t c = 0; c < stack_classes.size(); ++c) {
+    std::string moves;
+    for (const auto& item : delays[stack_classes[c].front()]) moves += item.first + " ";
+    by_edges[moves].push_back(c);
+  }
+  std::vector<std::vector<std::size_t>> merged_groups;
+  for (const auto& [moves, members] : by_edges) {
+    std::vector<std::vector<std::size_t>> subset;
+    for (std::size_t c : members) subset.push_back(stack_classes[c]);
+    for (const auto& group : merge_classes(subset, screened, Bound{}.half().half())) {
+      merged_groups.emplace_back();
+      for (std::size_t index : group) merged_groups.back().push_back(members[index]);
+    }
+  }
+  std::sort(merged_groups.begin(), merged_groups.end());
   std::vector<WhenClass> classes;
-  for (const auto& group : merge_classes(stack_classes, screened, Bound{}.half().half())) {
+  for (const auto& group : merged_groups) {
     WhenClass merged;
     for (std::size_t c : group) {
       merged.states.insert(merged.states.end(), arc.classes[c].states.begin(), arc.classes[c].states.end());
@@ -366,6 +493,13 @@ ArcOutcome measure_arc(const CellSetup& setup, std::size_t arc_index, const RunA
   auto entry = [&](const std::vector<std::size_t>& states, const Point& point, Edge edge) {
     return class_entry(edges_at(states, point, edge));
   };
+  // the states of a group that make an edge: a three-state class makes one edge only
+  auto with_edge = [&](const std::vector<std::size_t>& states, Edge edge) {
+    std::vector<std::size_t> kept;
+    for (std::size_t s : states)
+      if (has_edge(s, edge)) kept.push_back(s);
+    return kept;
+  };
   // Figures per point: each class's delay and transition per edge, then the group without when's. A grid
   // point runs every full-grid member. A check point runs, for each figure it asks, the members that hold
   // the largest value of that figure at the grid points it is interpolated from, and gives only the
@@ -394,8 +528,10 @@ ArcOutcome measure_arc(const CellSetup& setup, std::size_t arc_index, const RunA
             chosen.insert(group_states(g).begin(), group_states(g).end());
             continue;
           }
-          for (const Point& from : around[p])
-            chosen.insert(largest_at(group_states(g), from, edges[(k % per_group) / 2], k % 2 == 1));
+          Edge edge = edges[(k % per_group) / 2];
+          std::vector<std::size_t> making = with_edge(group_states(g), edge);
+          if (making.empty()) continue;
+          for (const Point& from : around[p]) chosen.insert(largest_at(making, from, edge, k % 2 == 1));
         }
         over[p][g].assign(chosen.begin(), chosen.end());
         for (std::size_t s : chosen) runs.push_back({s, points[p]});
@@ -408,7 +544,9 @@ ArcOutcome measure_arc(const CellSetup& setup, std::size_t arc_index, const RunA
       for (std::size_t g = 0; g <= classes.size(); ++g) {
         if (over[p][g].empty()) continue;
         for (std::size_t e = 0; e < edges.size(); ++e) {
-          ClassEntry entry_here = entry(over[p][g], points[p], edges[e]);
+          // an edge the group never makes is a flat zero, which asks for no check
+          std::vector<std::size_t> making = with_edge(over[p][g], edges[e]);
+          ClassEntry entry_here = making.empty() ? ClassEntry{} : entry(making, points[p], edges[e]);
           std::size_t k = g * per_group + 2 * e;
           if (asks(p, k)) f[k] = entry_here.delay_ns;
           if (asks(p, k + 1)) f[k + 1] = entry_here.transition_ns;
@@ -450,6 +588,7 @@ ArcOutcome measure_arc(const CellSetup& setup, std::size_t arc_index, const RunA
     for (int m : classes[c].states) cm.minterms.push_back(arc.states[m].minterm);
     for (std::size_t s : slowest[c]) cm.slowest += (cm.slowest.empty() ? "" : " | ") + arc.states[s].minterm;
     for (Edge edge : edges) {
+      if (!has_edge(slowest[c].front(), edge)) continue;
       Table delay = grid_table(refined.grid), slew = delay, power = delay;
       for (std::size_t i = 0; i < refined.grid.slews.size(); ++i)
         for (std::size_t j = 0; j < refined.grid.loads.size(); ++j) {
@@ -459,6 +598,8 @@ ArcOutcome measure_arc(const CellSetup& setup, std::size_t arc_index, const RunA
           power.values[i][j] = e.energy_pj;
         }
       cm.tables[delay_table(edge)] = delay;
+      // a disabled output makes no edge: its transition is written as a scalar 0, and it draws no power
+      if (disable) continue;
       cm.tables[transition_table(edge)] = slew;
       cm.tables[power_table(edge)] = power;
     }
@@ -472,7 +613,7 @@ ArcOutcome measure_arc(const CellSetup& setup, std::size_t arc_index, const RunA
   return outcome;
 }
 
-std::vector<PinMeasurement> measure_pins(Runner& runner, Progress& progress) {
+std::vector<PinMeasurement> measure_pins(Runner& runner, double base_load_pf, Progress& progress) {
   const CellSetup& setup = runner.setup();
   const CellLogic& logic = setup.logic;
   const double vdd = setup.corner.vdd;
@@ -480,15 +621,15 @@ std::vector<PinMeasurement> measure_pins(Runner& runner, Progress& progress) {
 
   // measure capacitance at the slew nearest 0.1 ns and the first load
   double cap_slew = nearest_value(grid.slews, 0.1);
-  double cap_load = grid.loads.front();
+  double cap_load = base_load_pf;
+  if (!(cap_load > 0)) throw std::runtime_error(fmt::format("{}: pin runs need an external load, not {:g} pF", setup.name, cap_load));
 
   std::vector<PinMeasurement> pins;
   for (const auto& port : setup.subckt.ports) {
     auto output = std::find(logic.outputs.begin(), logic.outputs.end(), port);
     if (output != logic.outputs.end()) {
+      // a three-state output's capacitance comes from the disable deck
       const OutputLogic& out = logic.outs.at(static_cast<std::size_t>(output - logic.outputs.begin()));
-      if (!out.three_state.empty())
-        throw std::runtime_error(fmt::format("{} {}: the capacitance of a three-state output is not measured yet", setup.name, port));
       pins.push_back({port, "output", out.function, out.three_state, 0, 0, {}});
       continue;
     }

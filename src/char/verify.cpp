@@ -112,7 +112,10 @@ std::vector<WrittenGroup> written_groups(const LibertyGroup& cell, const Arc& ar
         throw std::runtime_error(fmt::format("{}:{}: empty when", origin, timing->line));
       group.when = when->values.front();
     }
+    // a disable's transitions are the scalar 0 that is written for a disabled output
+    bool disable = arc.type == TimingType::ThreeStateDisable;
     for (const char* table : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}) {
+      if (disable && std::string(table).find("transition") != std::string::npos) continue;
       auto found = timing->children(table);
       if (found.size() > 1) throw std::runtime_error(fmt::format("{}:{}: {} twice", origin, timing->line, table));
       if (!found.empty()) group.tables[table] = read_table(*found.front(), origin);
@@ -134,7 +137,7 @@ std::vector<WrittenGroup> written_groups(const LibertyGroup& cell, const Arc& ar
     for (Edge edge : {Edge::Rise, Edge::Fall}) {
       bool delay = group.tables.count(delay_name(edge)) > 0;
       bool transition = group.tables.count(transition_name(edge)) > 0;
-      if (delay != transition)
+      if (delay != transition && arc.type != TimingType::ThreeStateDisable)
         throw std::runtime_error(fmt::format("{}:{}: {} and {} come in pairs", origin, group.line, delay_name(edge),
                                              transition_name(edge)));
     }
@@ -184,6 +187,14 @@ const Comparison& worst_comparison(const std::vector<Comparison>& comparisons) {
   return *worst;
 }
 
+bool makes_edge(const Arc& arc, const ArcState& state, Edge edge) {
+  if (arc.type == TimingType::Combinational) return true;
+  Level driven = state.y_low == Level::Z ? state.y_high : state.y_low;
+  // an enable goes to the driven level; a disable's cell_rise is 0 to Z
+  bool rise = arc.type == TimingType::ThreeStateEnable ? driven == Level::One : driven == Level::Zero;
+  return rise == (edge == Edge::Rise);
+}
+
 std::vector<Comparison> compare_group(const Arc& arc, const WrittenGroup& group, const std::vector<std::size_t>& members,
                                       const std::vector<VerifyPoint>& points, const ResultAt& result) {
   if (members.empty()) throw std::runtime_error("a timing group without member states");
@@ -191,13 +202,22 @@ std::vector<Comparison> compare_group(const Arc& arc, const WrittenGroup& group,
   for (Edge edge : {Edge::Rise, Edge::Fall}) {
     auto delay = group.tables.find(delay_name(edge));
     if (delay == group.tables.end()) continue;
-    const Table& transition = group.tables.at(transition_name(edge));
+    bool disable = arc.type == TimingType::ThreeStateDisable;
+    const Table* transition = disable ? nullptr : &group.tables.at(transition_name(edge));
+
+    // the members that make this edge: each state of a three-state arc makes one edge only
+    std::vector<std::size_t> making;
+    for (std::size_t s : members)
+      if (makes_edge(arc, arc.states.at(s), edge)) making.push_back(s);
+    if (making.empty())
+      throw std::runtime_error(fmt::format("{} <- {}: timing group \"{}\" has {} but no state makes that edge", arc.output,
+                                           arc.related_pin, group.when, delay_name(edge)));
     for (std::size_t p = 0; p < points.size(); ++p) {
       const VerifyPoint& point = points[p];
 
       // take the largest delay and the largest transition over the members at this point
       std::vector<double> delays, transitions;
-      for (std::size_t s : members) {
+      for (std::size_t s : making) {
         const EdgeResult* e = result(s, p).output_edge(edge);
         if (!e)
           throw std::runtime_error(fmt::format("{} <- {} state {}: the output does not {} at {:g} ns, {:g} pF", arc.output,
@@ -209,10 +229,11 @@ std::vector<Comparison> compare_group(const Arc& arc, const WrittenGroup& group,
       std::size_t slowest = index_of_largest(delays);
       std::size_t widest = index_of_largest(transitions);
 
-      comparisons.push_back({group.when, delay_name(edge), point, arc.states.at(members[slowest]).minterm,
+      comparisons.push_back({group.when, delay_name(edge), point, arc.states.at(making[slowest]).minterm,
                              interpolate(delay->second, point.slew, point.load), delays[slowest]});
-      comparisons.push_back({group.when, transition_name(edge), point, arc.states.at(members[widest]).minterm,
-                             interpolate(transition, point.slew, point.load), transitions[widest]});
+      if (transition)
+        comparisons.push_back({group.when, transition_name(edge), point, arc.states.at(making[widest]).minterm,
+                               interpolate(*transition, point.slew, point.load), transitions[widest]});
     }
   }
   if (comparisons.empty()) throw std::runtime_error(fmt::format("timing group \"{}\" has no delay table", group.when));

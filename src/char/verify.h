@@ -69,6 +69,10 @@ const Comparison& worst_comparison(const std::vector<Comparison>& comparisons);
 // The run of one state at one point
 using ResultAt = std::function<const ToggleResult&(std::size_t state, std::size_t point)>;
 
+// Whether a state of the arc makes the output edge: every state of a combinational arc makes both, a
+// three-state state the one its driven level gives (enable: Z to that level; disable: cell_rise is 0 to Z)
+bool makes_edge(const Arc& arc, const ArcState& state, Edge edge);
+
 // Every table of the group at every point against the runs of its members: the largest delay for the
 // delay table and the largest transition for the transition table, as the tables are written
 std::vector<Comparison> compare_group(const Arc& arc, const WrittenGroup& group, const std::vector<std::size_t>& members,

@@ -7,6 +7,8 @@
 #include <filesystem>
 #include <fstream>
 #include <functional>
+#include <future>
+#include <limits>
 #include <map>
 #include <memory>
 #include <mutex>
@@ -14,6 +16,7 @@
 #include <stdexcept>
 #include <string>
 #include <thread>
+#include <tuple>
 #include <vector>
 
 #include <fmt/format.h>
@@ -96,10 +99,20 @@ nlohmann::json serve_unit(const std::vector<Prepared>& cells, HeldDeck& deck, in
   part.corner = setup.corner.name;
   part.definitions_version = definitions_version;
   switch (unit.kind) {
-    case DeckKind::Arc: result["results"] = run_arc_unit(runner, unit.task.get<ArcUnit>()); break;
+    case DeckKind::Disable:
+      if (unit.task.contains("output")) {
+        Progress progress(setup.name, "disable");
+        OutputCapacitance capacitance = measure_output_capacitance(runner, unit.task.at("output").get<std::string>(), progress);
+        result["rise"] = capacitance.rise;
+        result["fall"] = capacitance.fall;
+        break;
+      }
+      [[fallthrough]];
+    case DeckKind::Arc:
+    case DeckKind::Enable: result["results"] = run_arc_unit(runner, unit.task.get<ArcUnit>()); break;
     case DeckKind::Capacitance: {
       Progress progress(setup.name, "capacitance");
-      part.pins = measure_pins(runner, progress);
+      part.pins = measure_pins(runner, unit.task.at("base_load_pf").get<double>(), progress);
       result["part"] = part;
       break;
     }
@@ -154,6 +167,24 @@ void run_measure(const MeasureOptions& options) {
   WorkerPool pool(jobs, [&cells, &deck](int slot, const Unit& unit) { return serve_unit(cells, deck, slot, unit); });
   auto pool_started = std::chrono::steady_clock::now();
 
+  // The three-state outputs' capacitance comes first, because it sets the loads of every run there.
+  std::vector<std::map<std::string, std::shared_future<OutputCapacitance>>> own_capacitance(cells.size());
+  std::vector<std::promise<OutputCapacitance>> promised;
+  std::vector<std::tuple<std::size_t, std::string, std::size_t>> capacitance_units;
+  // a shard with the cell's arc or pin deck measures it; the cache serves a second shard
+  std::set<std::size_t> wanting;
+  for (const auto& [c, kind] : mine)
+    if (kind != DeckKind::Leakage) wanting.insert(c);
+  for (std::size_t c : wanting)
+    for (const auto& out : cells[c].setup.logic.outs)
+      if (!out.three_state.empty()) capacitance_units.push_back({c, out.name, 0});
+  promised.resize(capacitance_units.size());
+  for (std::size_t i = 0; i < capacitance_units.size(); ++i) {
+    auto& [c, output, index] = capacitance_units[i];
+    index = i;
+    own_capacitance[c][output] = promised[i].get_future().share();
+  }
+
   // one thread drives each arc and each pin or leakage unit; the workers run what they ask
   std::vector<std::vector<ArcOutcome>> arcs(cells.size());
   std::vector<CellMeasurement> pins(cells.size()), leakage(cells.size());
@@ -171,6 +202,24 @@ void run_measure(const MeasureOptions& options) {
       }
     });
   };
+  for (std::size_t i = 0; i < capacitance_units.size(); ++i) {
+    const auto& [c, output, index] = capacitance_units[i];
+    drive(fmt::format("{} {} capacitance", cells[c].setup.name, output), [&, c = c, output = output, i] {
+      try {
+        Unit unit{c, DeckKind::Disable, 4, fmt::format("measure {} {} capacitance", cells[c].setup.name, output), {{"output", output}}};
+        auto reply = pool.run({unit}).at(0);
+        promised[i].set_value({reply.at("rise").get<double>(), reply.at("fall").get<double>()});
+      } catch (...) {
+        promised[i].set_exception(std::current_exception());
+        throw;
+      }
+    });
+  }
+  // the capacitor outside an output in arc and pin runs: index_2 less its capacitance when it floats
+  auto grid_of = [&](std::size_t c, const std::string& output) {
+    auto found = own_capacitance[c].find(output);
+    return arc_grid(cells[c].setup, output, found == own_capacitance[c].end() ? 0.0 : found->second.get().written());
+  };
   for (const auto& [c, kind] : mine) {
     const CellSetup& setup = cells[c].setup;
     if (kind == DeckKind::Arc) {
@@ -179,18 +228,28 @@ void run_measure(const MeasureOptions& options) {
         drive(fmt::format("{} {}<-{}", setup.name, setup.arcs[a].output, setup.arcs[a].related_pin), [&, c = c, a] {
           RunArcUnits run_units = [&, c](const std::vector<ArcUnit>& units) {
             std::vector<Unit> work;
-            for (const auto& unit : units)
-              work.push_back({c, DeckKind::Arc, unit.size(), "measure " + unit.label, nlohmann::json(unit)});
+            for (const auto& unit : units) work.push_back({c, unit.kind, unit.size(), "measure " + unit.label, nlohmann::json(unit)});
             std::vector<ArcUnitResults> results;
             for (auto& result : pool.run(work)) results.push_back(result.at("results").get<ArcUnitResults>());
             return results;
           };
-          arcs[c][a] = measure_arc(cells[c].setup, a, run_units, RunLimits{}, chunk_runs);
+          ArcGrid grid = grid_of(c, cells[c].setup.arcs[a].output);
+          arcs[c][a] = measure_arc(cells[c].setup, a, grid, run_units, RunLimits{}, chunk_runs);
         });
       continue;
     }
     drive(fmt::format("{} {}", setup.name, deck_kind_name(kind)), [&, c = c, kind = kind] {
-      Unit unit{c, kind, unit_size(cells[c].setup, kind), fmt::format("measure {} {}", cells[c].setup.name, deck_kind_name(kind)), {}};
+      nlohmann::json task = nlohmann::json::object();
+      if (kind == DeckKind::Capacitance) {
+        // every output takes the external load of its first index_2
+        double base = std::numeric_limits<double>::infinity();
+        for (const auto& output : cells[c].setup.logic.outputs) {
+          ArcGrid grid = grid_of(c, output);
+          base = std::min(base, grid.start.loads.front() - grid.own_capacitance);
+        }
+        task["base_load_pf"] = base;
+      }
+      Unit unit{c, kind, unit_size(cells[c].setup, kind), fmt::format("measure {} {}", cells[c].setup.name, deck_kind_name(kind)), task};
       auto part = pool.run({unit}).at(0).at("part").get<CellMeasurement>();
       (kind == DeckKind::Capacitance ? pins : leakage)[c] = std::move(part);
     });
@@ -222,6 +281,12 @@ void run_measure(const MeasureOptions& options) {
     m.command = command;
     m.definitions_version = definitions_version;
     m.pins = pins[c].pins;
+    for (auto& pin : m.pins) {
+      auto found = own_capacitance[c].find(pin.name);
+      if (found == own_capacitance[c].end()) continue;
+      pin.rise_capacitance = found->second.get().rise;
+      pin.fall_capacitance = found->second.get().fall;
+    }
     m.leakage = leakage[c].leakage;
     int states = 0, stack_classes = 0, classes = 0;
     Budget& budget = budgets[c];

@@ -7,6 +7,7 @@
 #include <filesystem>
 #include <fstream>
 #include <memory>
+#include <optional>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -40,6 +41,7 @@ struct VerifyOptions {
 
 struct ArcPlan {
   std::size_t arc = 0;
+  double own_capacitance = 0;  // written C_Z of a three-state output, subtracted from index_2 in runs
   std::vector<WrittenGroup> groups;
   std::vector<std::vector<std::size_t>> members;  // per group
   std::vector<VerifyPoint> points;
@@ -58,7 +60,8 @@ struct ArcJob {
 };
 
 std::string arc_label(const CellSetup& setup, const Arc& arc) {
-  return fmt::format("{} {}<-{}", setup.name, arc.output, arc.related_pin);
+  if (arc.type == TimingType::Combinational) return fmt::format("{} {}<-{}", setup.name, arc.output, arc.related_pin);
+  return fmt::format("{} {}<-{} {}", setup.name, arc.output, arc.related_pin, liberty_name(arc.type));
 }
 
 std::vector<fs::path> liberty_files(const fs::path& folder) {
@@ -69,6 +72,17 @@ std::vector<fs::path> liberty_files(const fs::path& folder) {
   std::sort(files.begin(), files.end());
   if (files.empty()) throw std::runtime_error("no .lib files in " + folder.string());
   return files;
+}
+
+// The capacitance written on a three-state output, 0 on an output that never floats
+double written_capacitance(const LibertyGroup& cell, const CellSetup& setup, const std::string& output, const std::string& origin) {
+  if (setup.logic.output(output).three_state.empty()) return 0;
+  const LibertyGroup* pin = cell.child("pin", output);
+  const auto* attribute = pin ? pin->attribute("capacitance") : nullptr;
+  auto value = attribute && attribute->values.size() == 1 ? liberty_number(attribute->values.front()) : std::nullopt;
+  if (!value || !(*value > 0))
+    throw std::runtime_error(fmt::format("{}: three-state pin {} has no capacitance", origin, output));
+  return *value;
 }
 
 std::vector<CellPlan> plan_cells(const VerifyOptions& options, const std::string& lib_folder) {
@@ -98,6 +112,7 @@ std::vector<CellPlan> plan_cells(const VerifyOptions& options, const std::string
       ArcPlan arc_plan;
       arc_plan.arc = a;
       arc_plan.groups = written_groups(*cell, arc, origin);
+      arc_plan.own_capacitance = written_capacitance(*cell, plan.setup, arc.output, origin);
       for (const auto& group : arc_plan.groups)
         arc_plan.members.push_back(when_members(arc, plan.setup.logic.inputs, group.when));
       const Table& grid = arc_plan.groups.front().tables.begin()->second;
@@ -124,17 +139,23 @@ nlohmann::json verify_arc(const std::vector<CellPlan>& cells, HeldDeck& deck, in
   const CellSetup& setup = cell.setup;
   const ArcPlan& plan = cell.arcs.at(a);
   const Arc& arc = setup.arcs[plan.arc];
-  Runner& runner = deck.runner(setup, c, DeckKind::Arc, slot);
+  DeckKind kind = arc_deck(arc);
+  Runner& runner = deck.runner(setup, c, kind, slot);
   Progress progress(setup.name, "verify");
   progress.plan(fmt::format("{}<-{}", arc.output, arc.related_pin), static_cast<int>(unit.size));
-  double base_load = plan.groups.front().tables.begin()->second.index_2.front();
+  double base_load = plan.groups.front().tables.begin()->second.index_2.front() - plan.own_capacitance;
 
   nlohmann::json results = nlohmann::json::array();
   for (const ArcState& state : arc.states) {
     nlohmann::json row = nlohmann::json::array();
     for (const VerifyPoint& point : plan.points) {
-      ToggleSpec spec = arc_toggle_spec(arc, state, point.slew, point.load, base_load,
-                                        verify_window(plan.groups, point, runner.limits()));
+      // the external capacitor is index_2 less C_Z, and a disable run holds its output at VDD/2
+      bool disable = kind == DeckKind::Disable;
+      double external = disable ? 0 : point.load - plan.own_capacitance;
+      if (!disable && !(external > 0))
+        throw std::runtime_error(fmt::format("{}: load {:g} pF leaves no external load", arc_label(setup, arc), point.load));
+      auto window = disable ? disable_window(point.slew, runner.limits()) : verify_window(plan.groups, point, runner.limits());
+      ToggleSpec spec = arc_toggle_spec(arc, state, point.slew, external, base_load, window);
       auto result = runner.toggle(spec, fmt::format("{} state {} slew {:g} ns load {:g} pF", arc_label(setup, arc),
                                                     state.minterm, point.slew, point.load));
       row.push_back(result);
@@ -191,7 +212,7 @@ void run_verify(const VerifyOptions& options) {
     std::vector<Unit> work;
     for (const auto& unit : units) {
       const CellSetup& setup = cells[unit.cell].setup;
-      work.push_back({unit.cell, DeckKind::Arc, unit.runs,
+      work.push_back({unit.cell, arc_deck(setup.arcs[cells[unit.cell].arcs[unit.arc].arc]), unit.runs,
                       "verify " + arc_label(setup, setup.arcs[cells[unit.cell].arcs[unit.arc].arc]),
                       {{"cell", unit.cell}, {"arc", unit.arc}}});
     }
@@ -247,7 +268,7 @@ void run_verify(const VerifyOptions& options) {
                            c.allowed_ns() * 1e3, c.within() ? 1 : 0);
       }
     verdict.worst_delay = worst_comparison(delays);
-    verdict.worst_slew = worst_comparison(slews);
+    if (!slews.empty()) verdict.worst_slew = worst_comparison(slews);
     verdicts.push_back(verdict);
   }
   if (!csv.flush()) throw std::runtime_error("cannot write " + (out / "errors.csv").string());
@@ -258,7 +279,7 @@ void run_verify(const VerifyOptions& options) {
               "verdict");
   for (const auto& v : verdicts)
     std::printf("%-22s %6zu %6zu %6zu  %-40s  %-40s  %s\n", v.label.c_str(), v.groups, v.points, v.runs,
-                describe(v.worst_delay).c_str(), describe(v.worst_slew).c_str(),
+                describe(v.worst_delay).c_str(), v.worst_slew.table.empty() ? "-" : describe(v.worst_slew).c_str(),
                 v.misses ? fmt::format("{} misses", v.misses).c_str() : "pass");
   const Comparison& worst = worst_comparison(every);
   double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();

@@ -191,7 +191,13 @@ void check_measurement(const CellMeasurement& m) {
     if (arc.classes.empty()) throw std::runtime_error(what + ": no when classes");
     outputs_with_arcs.insert(arc.output);
 
+    // A three-state arc's classes may each make one edge, so each table is held to the first class
+    // that has it. Combinational classes hold the same tables.
     const auto& first = arc.classes.front();
+    bool three_state = arc.timing_type != "combinational";
+    std::map<std::string, const Table*> grid_of;
+    for (const auto& when_class : arc.classes)
+      for (const auto& [name, table] : when_class.tables) grid_of.emplace(name, &table);
     std::set<std::string> whens;
     for (const auto& when_class : arc.classes) {
       std::string where = fmt::format("{}, class {}", what, when_class.when);
@@ -204,10 +210,10 @@ void check_measurement(const CellMeasurement& m) {
       for (const auto& [name, table] : when_class.tables) {
         if (!table_names.count(name)) throw std::runtime_error(fmt::format("{}: unknown table {}", where, name));
         check_table(table, fmt::format("{} {}", where, name));
-        if (!first.tables.count(name) || !same_grid(table, first.tables.at(name)))
+        if (!same_grid(table, *grid_of.at(name)) || (!three_state && !first.tables.count(name)))
           throw std::runtime_error(fmt::format("{}: {} is not on the grid of the arc's first class", where, name));
       }
-      if (when_class.tables.size() != first.tables.size())
+      if (!three_state && when_class.tables.size() != first.tables.size())
         throw std::runtime_error(where + ": tables differ from the arc's first class");
 
       const auto& tables = when_class.tables;
@@ -234,9 +240,11 @@ void check_measurement(const CellMeasurement& m) {
 
 // Build the cell
 
+// The classes' tables of one name; a three-state class that makes the other edge has none
 std::vector<const Table*> tables_of(const ArcMeasurement& arc, const std::string& name) {
   std::vector<const Table*> tables;
-  for (const auto& when_class : arc.classes) tables.push_back(&when_class.tables.at(name));
+  for (const auto& when_class : arc.classes)
+    if (when_class.tables.count(name)) tables.push_back(&when_class.tables.at(name));
   return tables;
 }
 
@@ -248,9 +256,8 @@ LibertyGroup timing_group(const ArcMeasurement& arc, const TableSet* tables, Tem
   timing.attributes.push_back(simple("timing_sense", arc.timing_sense));
   timing.attributes.push_back(simple("timing_type", arc.timing_type));
 
-  const TableSet& first = arc.classes.front().tables;
   for (const auto& edge : edges) {
-    if (!first.count(edge.delay)) continue;
+    if (tables ? !tables->count(edge.delay) : tables_of(arc, edge.delay).empty()) continue;
     Table delay, transition;
     if (tables) {
       delay = tables->at(edge.delay);
@@ -420,9 +427,10 @@ LibertyGroup cell_group(const LibertyGroup& header, const CellMeasurement& m, do
 
     // write an output pin
     group.attributes.push_back(simple("function", pin.function));
+    // OpenSTA adds this capacitance to the net of the driver itself, and the tables subtract exactly it
     if (!pin.three_state.empty()) {
       group.attributes.push_back(simple("three_state", pin.three_state));
-      add_capacitance(group, pin);
+      group.attributes.push_back(simple("capacitance", number(std::max(pin.rise_capacitance, pin.fall_capacitance))));
     }
     group.attributes.push_back(simple("related_power_pin", "VPWR"));
     group.attributes.push_back(simple("related_ground_pin", "VGND"));

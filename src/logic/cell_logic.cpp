@@ -80,6 +80,10 @@ CellLogic discover_logic(const Subckt& cell, const DiscoverOptions& options) {
   SwitchGraph graph(cell, power, ground);
   const auto& devices = cell.devices;
 
+  // every port, wells included, must reach a device
+  for (const std::string& port : cell.ports)
+    if (!graph.touched(graph.net(port))) throw NetlistError(where + ": port " + port + " is touched by no device");
+
   // inputs touch only gates, outputs lie on a channel
   for (const std::string& port : cell.ports) {
     int net = graph.net(port);

@@ -48,11 +48,13 @@ SwitchGraph::SwitchGraph(const Subckt& cell, const std::vector<std::string>& pow
 
   on_channel_.assign(count, 0);
   drives_gate_.assign(count, 0);
+  touched_.assign(count, 0);
   channel_devices_.assign(count, {});
   for (std::size_t d = 0; d < terminals_.size(); ++d) {
     const Terminals& t = terminals_[d];
     on_channel_[t.drain] = on_channel_[t.source] = 1;
     drives_gate_[t.gate] = 1;
+    touched_[t.drain] = touched_[t.gate] = touched_[t.source] = touched_[net(cell.devices[d].bulk)] = 1;
     channel_devices_[t.drain].push_back(static_cast<int>(d));
     if (t.source != t.drain) channel_devices_[t.source].push_back(static_cast<int>(d));
   }

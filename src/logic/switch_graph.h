@@ -34,6 +34,7 @@ class SwitchGraph {
   bool is_supply(int net) const { return role_[net] != 0; }
   bool on_channel(int net) const { return on_channel_[net]; }
   bool drives_gate(int net) const { return drives_gate_[net]; }
+  bool touched(int net) const { return touched_[net]; }  // some device has its drain, gate, source or bulk on net
   int first_gate_device(int net) const;     // device whose gate is on net, or -1
   int first_channel_device(int net) const;  // device with drain or source on net, or -1
   const std::vector<int>& channel_devices(int net) const { return channel_devices_[net]; }
@@ -59,7 +60,7 @@ class SwitchGraph {
   const Subckt& cell_;
   std::vector<std::string> nets_;
   std::vector<std::uint8_t> role_;  // 0 signal, 1 power, 2 ground
-  std::vector<std::uint8_t> on_channel_, drives_gate_;
+  std::vector<std::uint8_t> on_channel_, drives_gate_, touched_;
   std::vector<Terminals> terminals_;
   std::vector<std::vector<int>> channel_devices_;  // per net, devices with drain or source on it
   std::vector<Component> components_;

@@ -51,8 +51,16 @@ const char* deck_kind_name(DeckKind kind) {
     case DeckKind::Arc: return "arc";
     case DeckKind::Capacitance: return "capacitance";
     case DeckKind::Leakage: return "leakage";
+    case DeckKind::Enable: return "enable";
+    case DeckKind::Disable: return "disable";
   }
   return "unknown";
+}
+
+DeckKind deck_kind_named(const std::string& name) {
+  for (DeckKind kind : {DeckKind::Arc, DeckKind::Capacitance, DeckKind::Leakage, DeckKind::Enable, DeckKind::Disable})
+    if (name == deck_kind_name(kind)) return kind;
+  throw std::runtime_error("unknown deck kind " + name);
 }
 
 std::string template_path(DeckKind kind) {
@@ -100,6 +108,23 @@ std::string fill_template(const std::string& text, const std::map<std::string, s
 std::string source_name(const std::string& pin) { return "vin_" + lower(pin); }
 std::string supply_name(const std::string& port) { return "vsup_" + lower(port); }
 std::string load_name(const std::string& pin) { return "cload_" + lower(pin); }
+std::string tie_name(const std::string& pin) { return "vtie_" + lower(pin); }
+std::string pull_up_name(const std::string& pin) { return "vpullup_" + lower(pin); }
+std::string pull_down_name(const std::string& pin) { return "vpulldown_" + lower(pin); }
+
+namespace {
+
+const Pwl& output_pwl(const std::map<std::string, Pwl>& waves, const std::string& pin, const char* what,
+                      const std::string& cell) {
+  auto found = waves.find(pin);
+  if (found == waves.end()) throw std::runtime_error(fmt::format("{}: no {} on output {}", cell, what, pin));
+  return found->second;
+}
+
+// Control nodes of the pulls are named after the sources that drive them
+std::string control_node(const std::string& source) { return source.substr(1); }
+
+}  // namespace
 
 std::string pwl_text(const Pwl& points) {
   if (points.empty()) throw std::runtime_error("empty PWL");
@@ -149,7 +174,12 @@ std::vector<std::string> build_deck(DeckKind kind, const std::string& template_t
       {"sources", join(sources, "\n")},
       {"instance", fmt::format("xdut {} {}", join(cell.ports, " "), cell.subckt)},
   };
-  if (kind != DeckKind::Leakage) {
+  if (kind == DeckKind::Disable) {
+    std::vector<std::string> ties;
+    for (const auto& pin : cell.outputs)
+      ties.push_back(fmt::format("{} {} 0 PWL({})", tie_name(pin), pin, pwl_text(output_pwl(stimulus.tie, pin, "tie", cell.subckt))));
+    values["ties"] = join(ties, "\n");
+  } else if (kind != DeckKind::Leakage) {
     std::vector<std::string> loads;
     for (const auto& pin : cell.outputs) {
       auto load = stimulus.load.find(pin);
@@ -157,6 +187,20 @@ std::vector<std::string> build_deck(DeckKind kind, const std::string& template_t
       loads.push_back(fmt::format("{} {} 0 {}", load_name(pin), pin, number(load->second)));
     }
     values["loads"] = join(loads, "\n");
+  }
+
+  // pull each output to a rail through pull_ohms while a control is at 1, and draw nothing at 0
+  if (kind == DeckKind::Enable) {
+    std::vector<std::string> pulls;
+    for (const auto& pin : cell.outputs) {
+      std::string up = pull_up_name(pin), down = pull_down_name(pin), node = lower(pin);
+      pulls.push_back(fmt::format("{} {} 0 PWL({})", up, control_node(up), pwl_text(output_pwl(stimulus.pull_up, pin, "pull-up control", cell.subckt))));
+      pulls.push_back(fmt::format("{} {} 0 PWL({})", down, control_node(down),
+                                  pwl_text(output_pwl(stimulus.pull_down, pin, "pull-down control", cell.subckt))));
+      pulls.push_back(fmt::format("bpull_{} {} 0 I = (v({}) * (v({}) - {}) + v({}) * v({})) / {}", node, pin, control_node(up), node,
+                                  number(corner.vdd), control_node(down), node, number(pull_ohms)));
+    }
+    values["pulls"] = join(pulls, "\n");
   }
 
   std::string origin = std::string("decks/") + deck_kind_name(kind) + ".sp";
@@ -181,11 +225,20 @@ std::vector<std::string> alter_commands(DeckKind kind, const DeckCell& cell, con
       commands.push_back(fmt::format("alter @{}[pwl] = [ {} ]", source_name(pin), pwl_text(wave->second)));
     }
   }
-  if (kind != DeckKind::Leakage)
+  if (kind == DeckKind::Disable)
+    for (const auto& pin : cell.outputs)
+      commands.push_back(fmt::format("alter @{}[pwl] = [ {} ]", tie_name(pin), pwl_text(output_pwl(stimulus.tie, pin, "tie", cell.subckt))));
+  else if (kind != DeckKind::Leakage)
     for (const auto& pin : cell.outputs) {
       auto load = stimulus.load.find(pin);
       if (load == stimulus.load.end()) throw std::runtime_error(fmt::format("{}: no load on output {}", cell.subckt, pin));
       commands.push_back(fmt::format("alter {} = {}", load_name(pin), number(load->second)));
+    }
+  if (kind == DeckKind::Enable)
+    for (const auto& pin : cell.outputs) {
+      commands.push_back(fmt::format("alter @{}[pwl] = [ {} ]", pull_up_name(pin), pwl_text(output_pwl(stimulus.pull_up, pin, "pull-up control", cell.subckt))));
+      commands.push_back(fmt::format("alter @{}[pwl] = [ {} ]", pull_down_name(pin),
+                                     pwl_text(output_pwl(stimulus.pull_down, pin, "pull-down control", cell.subckt))));
     }
   return commands;
 }

@@ -1,5 +1,8 @@
 // Arc and when-class tests
+#include <algorithm>
 #include <cstdio>
+#include <fstream>
+#include <sstream>
 #include <string>
 
 #include <catch2/catch_test_macros.hpp>
@@ -40,6 +43,52 @@ std::vector<std::string> minterms(const nesa::Arc& arc) {
   std::vector<std::string> list;
   for (const nesa::ArcState& state : arc.states) list.push_back(state.minterm);
   return list;
+}
+
+// Read a netlist with its .subckt line given other ports, the devices untouched
+nesa::Subckt with_ports(const std::string& path, const std::string& ports) {
+  std::ifstream file(path);
+  std::stringstream text, rewritten;
+  text << file.rdbuf();
+  std::string line;
+  while (std::getline(text, line)) {
+    std::istringstream words(line);
+    std::string card, name;
+    words >> card >> name;
+    if (card == ".subckt") line = card + " " + name + " " + ports;
+    rewritten << line << "\n";
+  }
+  return nesa::parse_subckt(rewritten.str(), path + " (ports " + ports + ")");
+}
+
+const nesa::ArcState& state_of(const nesa::Arc& arc, const std::string& minterm) {
+  for (const nesa::ArcState& state : arc.states)
+    if (state.minterm == minterm) return state;
+  FAIL("no state " << minterm << " in the " << nesa::liberty_name(arc.type) << " arc from " << arc.related_pin);
+  throw;
+}
+
+// Every arc as text without its vector bits, sorted, so two port orders compare equal
+std::vector<std::string> arc_lines(const std::vector<nesa::Arc>& arcs) {
+  auto stack_text = [](const std::vector<nesa::Stack>& stacks) {
+    std::string text;
+    for (const nesa::Stack& stack : stacks) {
+      text += "[";
+      for (const std::string& device : stack.devices) text += " " + device;
+      text += " ]";
+    }
+    return text;
+  };
+  std::vector<std::string> lines;
+  for (const nesa::Arc& arc : arcs)
+    for (const nesa::ArcState& state : arc.states)
+      lines.push_back(arc.output + " " + arc.related_pin + " " + nesa::liberty_name(arc.type) + " " +
+                      nesa::liberty_name(arc.sense) + " " + state.minterm + " when " +
+                      arc.classes.at(state.when_class).when + " " +
+                      std::to_string(static_cast<int>(state.y_low)) + std::to_string(static_cast<int>(state.y_high)) +
+                      " rise" + stack_text(state.rise_stacks) + " fall" + stack_text(state.fall_stacks));
+  std::sort(lines.begin(), lines.end());
+  return lines;
 }
 
 }  // namespace
@@ -118,6 +167,79 @@ TEST_CASE("Three-state inverter arcs", "[arcs]") {
   CHECK_FALSE(disable.states[0].fall_stacks.empty());
   CHECK_FALSE(disable.states[1].rise_stacks.empty());
   CHECK(disable.states[1].fall_stacks.empty());
+}
+
+TEST_CASE("Enable senses of three-state inverters whatever the port order", "[arcs]") {
+  struct Cell {
+    std::string path, enable, active, ports, swapped;
+    bool active_high;
+  };
+  for (const Cell& cell : {
+           Cell{cell_path("einv_own.spice"), "EN", "EN", "A EN VGND VNB VPB VPWR Z", "EN A VGND VNB VPB VPWR Z", true},
+           Cell{case_path("einvn.spice"), "TE_B", "!TE_B", "A TE_B VGND VNB VPB VPWR Z", "TE_B A VGND VNB VPB VPWR Z",
+                false},
+       }) {
+    const TimingSense enable_sense = cell.active_high ? TimingSense::PositiveUnate : TimingSense::NegativeUnate;
+    const TimingSense disable_sense = cell.active_high ? TimingSense::NegativeUnate : TimingSense::PositiveUnate;
+    std::vector<std::string> first_order;
+
+    const std::string reversed = "Z VPWR VPB VNB VGND " + cell.enable + " A";
+    for (const std::string& ports : {cell.ports, cell.swapped, reversed}) {
+      std::printf("arcs: %s with ports %s\n", cell.path.c_str(), ports.c_str());
+      INFO(cell.path << " with ports " << ports);
+      nesa::Subckt subckt = with_ports(cell.path, ports);
+      nesa::CellLogic logic = nesa::discover_logic(subckt);
+      std::vector<std::string> inputs;
+      std::istringstream words(ports);
+      for (std::string word; words >> word;)
+        if (word == "A" || word == cell.enable) inputs.push_back(word);
+      CHECK(logic.inputs == inputs);
+      CHECK(logic.output("Z").function == "(!A)");
+      CHECK(logic.output("Z").three_state == (cell.active_high ? "(!EN)" : "(TE_B)"));
+      std::vector<nesa::Arc> arcs = nesa::find_arcs(subckt, logic);
+      REQUIRE(arcs.size() == 3);
+
+      // data arc while enabled
+      const nesa::Arc& data = arc(arcs, "A", TimingType::Combinational, TimingSense::NegativeUnate);
+      CHECK(minterms(data) == std::vector<std::string>{cell.active});
+      CHECK(whens(data) == std::vector<std::string>{cell.active});
+
+      // enable: A=0 drives Z->1 (rise tables), A=1 drives Z->0 (fall tables)
+      const nesa::Arc& enable = arc(arcs, cell.enable, TimingType::ThreeStateEnable, enable_sense);
+      CHECK(enable.states.size() == 2);
+      CHECK(enable.input_rises_for(true) == cell.active_high);
+      CHECK(enable.input_rises_for(false) == cell.active_high);
+      const nesa::ArcState& enable_low = state_of(enable, "!A");
+      const nesa::ArcState& enable_high = state_of(enable, "A");
+      CHECK((cell.active_high ? enable_low.y_low : enable_low.y_high) == nesa::Level::Z);
+      CHECK((cell.active_high ? enable_low.y_high : enable_low.y_low) == nesa::Level::One);
+      CHECK((cell.active_high ? enable_high.y_high : enable_high.y_low) == nesa::Level::Zero);
+      CHECK_FALSE(enable_low.rise_stacks.empty());
+      CHECK(enable_low.fall_stacks.empty());
+      CHECK(enable_high.rise_stacks.empty());
+      CHECK_FALSE(enable_high.fall_stacks.empty());
+
+      // disable: A=1 leaves 0->Z (cell_rise), A=0 leaves 1->Z (cell_fall)
+      const nesa::Arc& disable = arc(arcs, cell.enable, TimingType::ThreeStateDisable, disable_sense);
+      CHECK(disable.states.size() == 2);
+      CHECK(disable.input_rises_for(true) == !cell.active_high);
+      CHECK(disable.input_rises_for(false) == !cell.active_high);
+      const nesa::ArcState& disable_low = state_of(disable, "!A");
+      const nesa::ArcState& disable_high = state_of(disable, "A");
+      CHECK_FALSE(disable_high.rise_stacks.empty());
+      CHECK(disable_high.fall_stacks.empty());
+      CHECK(disable_low.rise_stacks.empty());
+      CHECK_FALSE(disable_low.fall_stacks.empty());
+      CHECK(disable.has_rise());
+      CHECK(disable.has_fall());
+
+      // the same arcs whatever the port order
+      if (first_order.empty())
+        first_order = arc_lines(arcs);
+      else
+        CHECK(arc_lines(arcs) == first_order);
+    }
+  }
 }
 
 TEST_CASE("Disable arcs with one driven level fill one edge", "[arcs]") {

@@ -93,6 +93,8 @@ TEST_CASE("Loud failures of discovery", "[logic]") {
            Failure{"output_to_gate.spice", {"port Y is both", "XP2", "XP1"}},
            Failure{"nor17.spice", {"17 inputs", "at most 16"}},
            Failure{"own_rails.spice", {"no power port"}},
+           Failure{"always_z.spice", {"unresolvable enable", "output Z", "every input vector"}},
+           Failure{"oai21_b_bulk_vgnd.spice", {"port VNB", "touched by no device"}},
        }) {
     std::printf("logic: %s fails\n", failure.file);
     INFO(failure.file);

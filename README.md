@@ -13,7 +13,7 @@ Two commands do all set-up on a fresh machine:
 | command | does |
 |---|---|
 | `make` | installs missing packages, builds nesa, characterises every cell in `cells/` at tt and merges `build/lib/nesa__tt.lib` |
-| `make check` | the same build, then the unit tests, and for CI's fixed sample of cells (the list in `signoff/nesa.toml`) the characterisation, `nesa verify` and `signoff run signoff/nesa.toml` |
+| `make check` | the same build, then the unit tests, and for CI's fixed sample of cells (the list in `signoff/nesa.toml`) the characterisation, `nesa verify`, the disable check, the lone-driver check, `signoff run signoff/nesa.toml` and the held-item check |
 
 `make check-all` runs the same checks on every own cell, with
 `signoff/nesa_all.toml`. The sample leaves out the two CLA cells: cla_e alone
@@ -30,14 +30,25 @@ gnuplot, python3) and checks for the tools it needs from the machine:
 | ngspice 45 and libngspice (`/usr/local`) | every measurement; Debian's ngspice package is older and is not used |
 | the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`) | device models, the shipped Liberty header and index grids |
 | `signoff` | the project's sign-off (kind models): it re-simulates the written Liberty |
-| `sta`, `yosys` | read by signoff |
+| `sta`, `yosys` | read by signoff; `sta` also times the lone three-state driver |
 
 Only a `signoff run` that ends `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed stands on `signoff/pending`, which lists every
-figure not yet met and every part not yet built. `nesa verify` is the project's
-own accuracy gate: every written table against direct ngspice runs at unseen
-points, within 5 % or 2 ps. CI (`.ci/run`) runs `make check` on two workers,
-prints that list and its own wall time, and fails on a `nesa verify` miss or on
+figure not yet met and every part not yet built. nesa's own checks are gates
+too, each within 5 % or 2 ps:
+
+| check | compares |
+|---|---|
+| `nesa verify` | every written table against direct ngspice runs at unseen points |
+| disable check (`scripts/disable_check.py`) | every `three_state_disable` table at one grid point against a plain `ngspice -b` deck, because signoff does not simulate disable arcs |
+| held-item check (`scripts/held_items.py`) | each signoff arcs item held by a `tool:` row of `signoff/pending`, simulated again in a plain deck: with index_2 outside the cell it must give signoff's figure, with index_2 − C_Z the table |
+| lone-driver check (`scripts/lone_driver.py`, `sta/lone_driver.tcl`) | einv_own driving 0.5 fF alone, timed in OpenSTA on the merged library against ngspice |
+
+signoff places index_2 itself outside the cell, so on a three-state output it
+counts the output's own capacitance C_Z twice; its items that miss for that
+reason stand on `signoff/pending` as `tool:` rows, and the held-item check
+stands in for each. CI (`.ci/run`) runs `make check` on two workers, prints
+that list and its own wall time, and fails on a miss of any own check or on
 `SIGNOFF FAIL`.
 
 The user guide is `doc/guide.rst`; the measurement definitions are in
