@@ -1,7 +1,8 @@
 # nesa: build, characterise, verify, sign off
 #   make            build nesa, characterise every cell at CORNER, merge the library
-#   make check      unit tests, then CI's fixed sample: characterisation, nesa verify, signoff run
-#   make check-all  unit tests, then every cell: characterisation, nesa verify, signoff run
+#   make check      unit tests, then CI's fixed sample: characterisation, nesa verify, the disable and
+#                   lone-driver checks, signoff run, the held-item check
+#   make check-all  unit tests, then every cell: the same checks with signoff/nesa_all.toml
 
 CORNER ?= tt
 JOBS ?= $(shell nproc)
@@ -19,7 +20,7 @@ CI := $(BUILD)/ci
 netlists = $(addprefix cells/,$(addsuffix .spice,$(1)))
 
 .PHONY: all deps nesa test lib verify signoff sample verify-sample signoff-sample disable-check held-check \
-  lone-driver-check held-record check check-all doc clean
+  lone-driver-check held-record disable-check-all lone-driver-check-all held-check-all check check-all doc clean
 
 all: lib
 
@@ -80,7 +81,19 @@ lone-driver-check: sample
 
 check: test sample verify-sample disable-check lone-driver-check signoff-sample held-check
 
-check-all: test lib verify signoff
+# the same own checks on the whole library that make builds
+disable-check-all: lib
+	python3 scripts/disable_check.py --lib $(BUILD)/lib/$(CORNER)/*.lib --netlist 'cells/{cell}.spice' --out $(BUILD)/disable_check
+
+lone-driver-check-all: lib
+	python3 scripts/lone_driver.py $(BUILD)/lone_driver/einv_own --liberty $(BUILD)/lib/nesa__$(CORNER).lib \
+	  --netlist cells/einv_own.spice --cell einv_own --verilog sta/designs/lone_einv_own.v --enable EN --enable-level 1
+
+held-check-all:
+	python3 scripts/held_items.py --report $(BUILD)/signoff/nesa_all/report.json --name nesa_all \
+	  --lib $(BUILD)/lib/$(CORNER)/*.lib --netlist 'cells/{cell}.spice' --out $(BUILD)/held
+
+check-all: test lib verify disable-check-all lone-driver-check-all signoff held-check-all
 
 # reports in doc/: the stacks from the netlists; the arrangement proof and the error histograms from
 # the measurements and verify runs of the whole library. RUN_COMMIT names the commit of those runs.

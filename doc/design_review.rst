@@ -39,7 +39,14 @@ were found while building, by nesa's own runs.
      - high
      - A pull to the other rail, switched by an alterable PWL control and
        released before the enabling edge.
-     - Open: the enable deck comes with einv_own and the kit three-state cells.
+     - ``decks/enable.sp`` with a 100 Ω behavioural pull whose controls are
+       altered per run. Unit test ``enable runs pull the output to the far
+       rail after an enable and a disable`` (einv_own and an active-low
+       enable). Session test ``a session enable run of einv_own agrees with a
+       plain ngspice deck``: one entry per rail at the lightest load, within
+       0.12 ps. ``make check`` at commit COMMIT: every enable table of einv_own
+       in ``nesa verify`` (no miss) and in signoff's arcs items, those held by
+       ``tool:`` rows re-simulated by the held-item check.
    * - R3
      - einv_own enable from a DC point leaves the P(A)–P(EN_B) node at 1.8 V,
        where in use it sits near \|Vtp\|.
@@ -47,8 +54,9 @@ were found while building, by nesa's own runs.
      - Every run carries a history: the opposite edge first in the same side
        state, then the measured edge.
      - Arc deck: unit test that the related pin's PWL has the history edge
-       before each measured edge; signoff arcs on the OAI21 tables. Open for
-       enable runs (enable deck).
+       before each measured edge; signoff arcs on the OAI21 tables. Enable
+       deck: the unit test of R2, which checks that the measured enable
+       follows an enable and a disable in the same side state.
    * - R4
      - A widened device in ``cells/oai21_b.spice`` hits a cache keyed by the
        deck's path, so the Liberty keeps old delays.
@@ -133,9 +141,14 @@ were found while building, by nesa's own runs.
        the kit, the 0.5 fF run is 18 to 34 % lower and the 5.18 fF run 22 to
        32 % higher. ``tests/cases/einvn_4_cz.sp`` gives C_Z = 6.05 fF with A
        low and 5.14 fF with A high, against 4.68 fF in the kit.
-       Open: the three-state measurement is not built yet (the einv_own
-       issue), so the rule stands on ``signoff/pending`` with the einv_own and
-       kit three-state rows.
+       einv_own at commit COMMIT (``make check``): C_Z 0.512 fF, index_2 the
+       external loads of sky130_fd_sc_hd__einvp_1 plus that C_Z. The
+       lone-driver check times einv_own driving 0.5 fF in OpenSTA on the
+       merged library: 103.1 and 48.2 ps against 103.8 and 48.4 ps from
+       ngspice. The twelve signoff items that miss by signoff's placement
+       stand on ``signoff/pending`` as ``tool:`` rows, and the held-item check
+       reproduces each of signoff's figures with index_2 outside and each
+       table with index_2 − C_Z outside.
    * - R10
      - A conditional arc per state makes the committed Liberty about 1.9 MB at
        tt.
@@ -197,9 +210,13 @@ were found while building, by nesa's own runs.
        ``decks/``. With index_2 outside it must reproduce signoff's figure
        within the bound, and with index_2 − C_Z it must match the table within
        5 % or 2 ps. CI fails otherwise.
-     - The held-item check, which must catch a planted table scale. Open: it
-       comes with the three-state measurement (einv_own issue), because only
-       three-state items can be held.
+     - The held-item check (``scripts/held_items.py``), run by ``make
+       check`` after signoff. At commit COMMIT it held twelve items of
+       einv_own: with index_2 outside, each reproduced signoff's figure
+       (worst +1.80 ps against 2.00 ps allowed), and with index_2 − C_Z each
+       matched the table (worst +2.44 ps against 2.66 ps). The planted fault
+       ``einv_enable_table_scaled`` (the enable ``cell_rise`` of when ``!A``
+       scaled by 1.3) is caught by it in signoff's fault run.
    * - R16
      - A verify point that drives a refinement is run again next to the new
        grid line and passes. A merged class's representative passes where

@@ -114,8 +114,10 @@ output and the entry.
    * - Arc
      - Definition
    * - ``three_state_enable``
-     - The related pin first enables the output in the side state, so it
-       drives its level v, and then disables it. While it is disabled, a pull
+     - The output is first enabled in the side state, so it drives its level
+       v, and then disabled by the related pin (an active-high enable makes
+       both edges; an active-low one starts enabled at the operating point).
+       While it is disabled, a pull
        of 100 Ω to the other rail holds the output there. The pull is a
        behavioural current source whose control PWL is altered per run, and it
        lets go a quarter of the free time before the enabling edge, so the

@@ -27,6 +27,7 @@ class Comparison:
         self.table_ns = table_ns
         self.states = states
         self.results = []
+        self.no_state = False  # the table is written for an edge that no state of the group makes
 
 
 class Run:
@@ -75,8 +76,11 @@ def plan(cell, runs):
                 if members:
                     comparisons.append(Comparison(cell, pin, related, when, kind, None, None, members))
                 continue
+            # a table for an edge that no state of the group makes is a wrong table, not an unreadable one
             if not members:
-                raise CheckError(f"{cell.name} {pin.name} {related} when {when or '-'}: {kind} holds no state")
+                comparisons.append(Comparison(cell, pin, related, when, kind, None, None, []))
+                comparisons[-1].no_state = True
+                continue
 
             # middle slew, first load
             table = read_table(tables[kind], cell.library)
@@ -160,6 +164,10 @@ def simulate(run, template, folder, netlists, waveform):
 def report(comparison):
     """Print one comparison and return (miss, error over bound, line label)."""
     label = f"{comparison.cell.name} {comparison.pin.name} {comparison.related} when {comparison.when or '-'} {comparison.table}"
+    if comparison.no_state:
+        print(f"{label:<40} MISS {comparison.table} is written, but no state of the group takes the output "
+              f"{'0 to Z' if comparison.table == 'cell_rise' else '1 to Z'}")
+        return True, float("inf"), label, None
     if comparison.table_ns is None:
         print(f"{label:<40} MISS no {comparison.table} table for the states "
               + ", ".join(state_text(vector, comparison.cell.inputs) for vector, _ in comparison.states))

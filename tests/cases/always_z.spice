@@ -1,4 +1,4 @@
-* Three-state inverter whose enable is tied off inside: XT holds en low, so XNE and XPE never conduct and Z is never driven
+* Three-state inverter with its enable tied off inside: XT holds en low, and XPE and XNE never conduct
 .subckt always_z A VGND VNB VPB VPWR Z
 XT en VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XPB en_b en VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15

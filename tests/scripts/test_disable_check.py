@@ -186,6 +186,25 @@ class Plan(unittest.TestCase):
         self.assertEqual(len(runs), 2)
 
 
+    def test_table_of_an_edge_no_state_makes_is_a_miss(self):
+        # the when "!A" group takes the output 1 to Z only, so a cell_rise there is a wrong table
+        text = library_text().replace('sdf_cond : "!A";\n' + TABLE.format(kind="cell_fall", middle="0.05"),
+                                      'sdf_cond : "!A";\n' + TABLE.format(kind="cell_rise", middle="0.05"))
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "nokit.lib"
+            path.write_text(text)
+            library = plain_deck.Library(path)
+            cell = plain_deck.Cell(library, library.cells["einv_nokit"])
+            comparisons = disable_check.plan(cell, {})
+        wrong = [comparison for comparison in comparisons if comparison.when == "!A"]
+        self.assertEqual([(comparison.table, comparison.no_state, comparison.table_ns) for comparison in wrong],
+                         [("cell_rise", True, None), ("cell_fall", False, None)])
+        for comparison in wrong:
+            miss, ratio, _, _ = disable_check.report(comparison)
+            self.assertTrue(miss)
+            self.assertEqual(ratio, float("inf"))
+
+
 class Refusals(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()

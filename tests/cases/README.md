@@ -9,8 +9,10 @@ These files are written for nesa's tests and for the runs the design review name
 | meas_ragged/tt/oai21_a.json | hand-written measurement whose B1 cell_fall table has a short row, which must be refused |
 | errors_small.csv | hand-written error list in the form of `nesa verify`'s errors.csv: six rows in two arc classes (combinational fall delay, combinational rise slew) with unequal errors out of order, for the histogram script's test. No simulation made it. |
 | cells_no_area.toml | an own cell listed without its area, which `nesa lib` must refuse |
+| always_z.spice | Three-state inverter with its enable tied off inside: XT holds en low, and Z is Z for every vector |
 | bridge.spice | Y = !(A&B | C&D | A&E&D | C&E&B) with a five-device bridge in each plane |
 | einv.spice | Three-state inverter: Z = !A while EN is high; EN_B comes from an inner inverter |
+| einvn.spice | Three-state inverter with an active-low enable: Z = !A while TE_B is low; TE comes from an inner inverter |
 | empty.spice | Empty netlist: comments only, no .subckt |
 | fight.spice | Y is pulled up while B is low and pulled down while A is high: A=1 B=0 is a fight |
 | floating_enable.spice | An inner three-state inverter drives the gates of the output inverter: t is Z while EN is low |
@@ -21,6 +23,7 @@ These files are written for nesa's tests and for the runs the design review name
 | multi.spice | Two cells in one file: a reader must be told which one |
 | nor16.spice | NOR16: 16 parallel NMOS to VGND, 16 series PMOS from VPWR |
 | nor17.spice | NOR17: 17 parallel NMOS to VGND, 17 series PMOS from VPWR |
+| oai21_b_bulk_vgnd.spice | oai21_b with its NMOS bulks on VGND instead of VNB: no device touches the well port VNB. The testbenches drive VNB and VGND alike, and only discovery can see it. |
 | output_to_gate.spice | Output Y also drives the gate of a second inverter, so the port is both an input and an output |
 | own_rails.spice | NAND2 on rails with names of its own: PWR and GND must be named with --power and --ground |
 | pass_nmos.spice | Inverter passed to Y through an NMOS gated by EN: Y reaches 1 only through the NMOS |
@@ -33,3 +36,5 @@ These files are written for nesa's tests and for the runs the design review name
 | oai21_a_b1_plain.sp | oai21_a, B1 toggling with A1 high and A2 low: plain ngspice deck with .meas |
 | einvn_4_load.sp | sky130_fd_sc_hd__einvn_4 from the kit's netlist, A toggling with TE_B low, at 0.5 fF and then 5.1797 fF outside the cell: plain ngspice deck with .meas, run by hand (fill @PDK_ROOT@, then `ngspice -b`) |
 | einvn_4_cz.sp | sky130_fd_sc_hd__einvn_4 with TE_B high: charge into Z over a swing of a source on Z, with A low and with A high, divided by 1.8 V: plain ngspice deck with .meas, run by hand (fill @PDK_ROOT@, then `ngspice -b`) |
+| einv_own_enable_plain.sp | einv_own, EN enabling Z at the fastest slew of the grid with 0.4996 fF outside the cell (index_2 0.0010116 pF less C_Z 0.000512 pF), A low (Z rises) and A high (Z falls), Z held at the other rail by a 100 Ω switch while disabled: plain ngspice deck with .meas, run by the three-state session test |
+| einv_own_cz.sp | einv_own with EN low: charge into Z over a swing of a source on Z, with A low and with A high, divided by 1.8 V: plain ngspice deck with .meas, run by the three-state session test |
