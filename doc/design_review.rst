@@ -44,7 +44,7 @@ were found while building, by nesa's own runs.
        rail after an enable and a disable`` (einv_own and an active-low
        enable). Session test ``a session enable run of einv_own agrees with a
        plain ngspice deck``: one entry per rail at the lightest load, within
-       0.12 ps. ``make check`` at commit COMMIT: every enable table of einv_own
+       0.12 ps. ``make check`` at commit 9215d70: every enable table of einv_own
        in ``nesa verify`` (no miss) and in signoff's arcs items, those held by
        ``tool:`` rows re-simulated by the held-item check.
    * - R3
@@ -116,7 +116,11 @@ were found while building, by nesa's own runs.
        ``arcs:oai21_a/tt/delay/B1-Y@A1&A2~neg/fall`` (table 598.7 ps against
        515.2 ps from ngspice), and bridge_g without XNE, simulated against the
        clean Liberty, by ``arcs:bridge_g/tt/delay/E-Y/fall`` (Y never crosses
-       from A=1 B=0 C=0 D=1). The faults of the three-state parts are open.
+       from A=1 B=0 C=0 D=1). At commit 9215d70 three more faults are caught
+       (``make check``): einv_own with its enable moved to the other polarity
+       by ``arcs:einv_own/tt/delay/EN-Z~pos/rise``, the disable tables' rise
+       and fall exchanged by the disable check, and one enable table scaled by
+       1.3 by the held-item check.
    * - R9
      - einvn_4 A to Z with 0.5 fF outside the cell. OpenSTA adds the written
        Z capacitance C_Z (4.68 fF in the kit's Liberty) and looks the delay up
@@ -141,7 +145,7 @@ were found while building, by nesa's own runs.
        the kit, the 0.5 fF run is 18 to 34 % lower and the 5.18 fF run 22 to
        32 % higher. ``tests/cases/einvn_4_cz.sp`` gives C_Z = 6.05 fF with A
        low and 5.14 fF with A high, against 4.68 fF in the kit.
-       einv_own at commit COMMIT (``make check``): C_Z 0.512 fF, index_2 the
+       einv_own at commit 9215d70 (``make check``): C_Z 0.512 fF, index_2 the
        external loads of sky130_fd_sc_hd__einvp_1 plus that C_Z. The
        lone-driver check times einv_own driving 0.5 fF in OpenSTA on the
        merged library: 103.1 and 48.2 ps against 103.8 and 48.4 ps from
@@ -211,7 +215,7 @@ were found while building, by nesa's own runs.
        within the bound, and with index_2 − C_Z it must match the table within
        5 % or 2 ps. CI fails otherwise.
      - The held-item check (``scripts/held_items.py``), run by ``make
-       check`` after signoff. At commit COMMIT it held twelve items of
+       check`` after signoff. At commit 9215d70 it held twelve items of
        einv_own: with index_2 outside, each reproduced signoff's figure
        (worst +1.80 ps against 2.00 ps allowed), and with index_2 − C_Z each
        matched the table (worst +2.44 ps against 2.66 ps). The planted fault

@@ -23,12 +23,14 @@ workers and ``PDK_ROOT`` if the kit is not under ``/opt/pdk``.
      - Does
    * - ``make check``
      - CI's fixed sample, the cells that ``signoff/nesa.toml`` lists
-     - unit tests, then characterisation under ``build/ci``, ``nesa verify``
-       and ``signoff run signoff/nesa.toml``
+     - unit tests, then characterisation under ``build/ci``, ``nesa verify``,
+       the disable and lone-driver checks, ``signoff run signoff/nesa.toml``
+       and the held-item check
    * - ``make check-all``
      - every own cell
-     - unit tests, then characterisation under ``build``, ``nesa verify`` and
-       ``signoff run signoff/nesa_all.toml``
+     - unit tests, then characterisation under ``build``, ``nesa verify``,
+       the disable and lone-driver checks, ``signoff run
+       signoff/nesa_all.toml`` and the held-item check
    * - ``make doc``
      - every own cell
      - writes the reports of ``doc/`` from the netlists and from the last
@@ -55,7 +57,8 @@ Commands
      - Prints every side state that sensitises the arcs from A to Y, one row
        per state and output edge, with each conducting series stack.
    * - ``nesa measure NETLIST... --corner tt [--jobs N]``
-     - Runs the arc, capacitance and leakage decks and writes
+     - Runs the arc, capacitance and leakage decks, and the enable and
+       disable decks of three-state outputs, and writes
        ``build/meas/tt/CELL.json``.
    * - ``nesa lib --corner tt --out DIR``
      - Writes one Liberty file per measured cell, ``DIR/CELL.lib``.
@@ -224,6 +227,10 @@ Own cells
    * - bridge_h
      - Y = !(A·B + C·D + A·E·D + C·E·B)
      - series-parallel A·(B + E·D) ‖ C·(D + E·B), A and C at Y
+   * - einv_own
+     - Z = !A, ``three_state`` !EN
+     - VPWR, P(A), P(EN_B), Z, N(EN), N(A), VGND in series; EN_B from an inner
+       inverter
 
 Every own cell uses nfet_01v8 with W 0.65 µm and pfet_01v8_hvt with W 1.0 µm,
 L 0.15 µm. The two cells of a pair have the same function, and the cells of the
@@ -259,6 +266,16 @@ layout is drawn:
    * - bridge_g, bridge_h
      - sky130_fd_sc_hd__a221oi_1
      - 8.7584
+   * - einv_own
+     - sky130_fd_sc_hd__einvp_1
+     - 6.256
+
+einv_own's index_2 is not einvp_1's. The kit's index_2 of a three-state
+output holds the output's own capacitance C_Z, which OpenSTA adds to the net,
+so einv_own takes einvp_1's external loads (its index_2 less its C_Z of
+1.926 fF) plus its own C_Z (0.512 fF), and every run places index_2 − C_Z
+outside the cell. ``doc/measurement.rst`` gives the rule and the enable and
+disable definitions.
 
 Sign-off
 --------
@@ -271,3 +288,27 @@ and ``signoff/nesa_all.toml`` the whole own library under ``build``. The last
 line is the verdict, and only ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN``
 means that every failure stands on ``signoff/pending``, the list of figures not
 yet met and of parts not yet built.
+
+signoff places index_2 itself outside the cell. On a three-state output that
+counts C_Z twice, so some of einv_own's arcs items miss by the placement
+alone; each stands on ``signoff/pending`` as a row whose reason starts with
+``tool:``. signoff accepts only such rows on its accuracy items, and nesa's
+held-item check stands in for each of them after signoff has run:
+
+.. code-block:: text
+
+   $ make held-check
+   einv_own/tt/delay/EN-Z@!A/rise  index_2 1.669 fF outside, from A=0 EN=0: ngspice 72.24 ps against signoff's 72.23 ps, ... pass
+   einv_own/tt/delay/EN-Z@!A/rise  index_2 - C_Z 1.157 fF outside, from A=0 EN=0: table 65.82 ps against ngspice 65.56 ps, ... pass
+
+The first line shows that a plain deck reproduces signoff's figure, the second
+that the same deck with index_2 − C_Z outside gives the table. signoff empties
+its report folder when a run starts, so a planted fault checked inside the run
+reads the held items from ``signoff/held.csv``. ``make held-record`` rewrites
+that file from the last report, and ``make held-check`` fails while it differs
+from the report.
+
+signoff does not simulate ``three_state_disable`` arcs. ``make disable-check``
+compares every disable table at one grid point with a plain ``ngspice -b``
+deck, and ``make lone-driver-check`` times einv_own driving 0.5 fF alone in
+OpenSTA on the merged library against ngspice.

@@ -9,6 +9,9 @@ import shutil
 import subprocess
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import plain_deck  # noqa: E402
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "tests" / "decks" / "lone_driver.sp"
 STA_SCRIPT = ROOT / "sta" / "lone_driver.tcl"
@@ -35,15 +38,9 @@ class RunError(Exception):
     pass
 
 
-def allowed_error(ngspice_ns):
-    return max(0.05 * abs(ngspice_ns), 0.002)
-
-
-def compare(sta_ns, ngspice_ns):
-    """Signed error in ns, the allowed error and whether the edge passes."""
-    error = sta_ns - ngspice_ns
-    allowed = allowed_error(ngspice_ns)
-    return error, allowed, abs(error) <= allowed
+# the own checks' bound: 5 % of the ngspice value or 2 ps
+allowed_error = plain_deck.allowed
+compare = plain_deck.compare
 
 
 def read_header(path):

@@ -104,16 +104,26 @@ TEST_CASE("a partial temporary file is never read as an entry", "[cache]") {
   cache.store(key, nlohmann::json{{"delay", 1.5}});
   CHECK(cache.find(key)->at("delay") == 1.5);
 
-  // a writer killed while it stores many large entries leaves only whole entries behind
+  // a writer killed while it stores many large entries leaves only whole entries behind; it is killed
+  // once it has stored three, by count rather than after a time, so a busy machine cannot starve it
+  int stored[2];
+  REQUIRE(::pipe(stored) == 0);
   pid_t child = ::fork();
   REQUIRE(child >= 0);
   if (child == 0) {
+    ::close(stored[0]);
     nesa::Cache writer(folder.string());
     std::vector<double> bulk(200000, 1.0);
-    for (int i = 0; i < 100000; ++i) writer.store(nesa::sha256_hex(std::to_string(i)), bulk);
+    for (int i = 0; i < 100000; ++i) {
+      writer.store(nesa::sha256_hex(std::to_string(i)), bulk);
+      if (i == 2 && ::write(stored[1], "3", 1) != 1) ::_exit(1);
+    }
     ::_exit(0);
   }
-  ::usleep(300000);
+  ::close(stored[1]);
+  char mark = 0;
+  REQUIRE(::read(stored[0], &mark, 1) == 1);
+  ::close(stored[0]);
   ::kill(child, SIGKILL);
   int status = 0;
   ::waitpid(child, &status, 0);

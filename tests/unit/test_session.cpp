@@ -15,51 +15,15 @@
 #include "char/measure.h"
 #include "liberty/reader.h"
 #include "oai21_setup.h"
+#include "plain_deck.h"
 #include "spice/session.h"
 
 namespace fs = std::filesystem;
 
-namespace {
-
-// .meas results of a batch run by name (a missing tool or a failed run fails the test)
-// A plain deck of tests/cases with the kit and project paths filled in, copied into folder
-fs::path fill_plain_deck(const std::string& name, const fs::path& folder) {
-  const char* pdk = std::getenv("PDK_ROOT");
-  REQUIRE(pdk);
-  std::string text = oai21::read_text(NESA_TEST_ROOT "/tests/cases/" + name);
-  REQUIRE_FALSE(text.empty());
-  text = std::regex_replace(text, std::regex("@PDK_ROOT@"), pdk);
-  text = std::regex_replace(text, std::regex("@PROJECT@"), NESA_TEST_ROOT);
-  std::ofstream(folder / name) << text;
-  return folder / name;
-}
-
-std::map<std::string, double> run_plain_deck(const fs::path& deck) {
-  std::string command = fmt::format("ngspice -n -b '{}' 2>&1", deck.string());
-  FILE* pipe = ::popen(command.c_str(), "r");
-  REQUIRE(pipe);
-  std::string output;
-  char buffer[4096];
-  while (std::fgets(buffer, sizeof buffer, pipe)) output += buffer;
-  int status = ::pclose(pipe);
-  INFO(output);
-  REQUIRE(status == 0);
-  std::map<std::string, double> values;
-  std::regex line(R"(^(\w+)\s+=\s+([-+0-9.eE]+))");
-  std::istringstream lines(output);
-  for (std::string text; std::getline(lines, text);) {
-    std::smatch match;
-    if (std::regex_search(text, match, line)) values[match[1]] = std::stod(match[2]);
-  }
-  return values;
-}
-
-}  // namespace
-
 TEST_CASE("a session run of oai21_a B1 agrees with a plain ngspice deck", "[session][spice]") {
   std::puts("session: oai21_a B1, state A1&!A2, slew 0.122474 ns, load 0.0063473 pF, against ngspice -b");
   fs::path folder = oai21::fresh_folder("session_plain");
-  auto plain = run_plain_deck(fill_plain_deck("oai21_a_b1_plain.sp", folder));
+  auto plain = plain::run_deck(plain::fill_deck("oai21_a_b1_plain.sp", folder));
   for (const char* name : {"rise_delay", "rise_transition", "fall_delay", "fall_transition"}) REQUIRE(plain.count(name));
 
   auto setup = oai21::setup("oai21_a", NESA_TEST_ROOT "/cells/oai21_a.spice");
@@ -151,7 +115,7 @@ TEST_CASE("a garbled deck fails loudly", "[session][spice]") {
 TEST_CASE("supply and pin charge of a session run agree with a plain ngspice deck", "[session][spice][energy]") {
   std::puts("session: oai21_a B1 charges and internal energy, state A1&!A2, 3 ns period, against ngspice -b");
   fs::path folder = oai21::fresh_folder("session_energy");
-  auto plain = run_plain_deck(fill_plain_deck("oai21_a_b1_energy.sp", folder));
+  auto plain = plain::run_deck(plain::fill_deck("oai21_a_b1_energy.sp", folder));
   for (const char* name : {"power_fall", "well_fall", "pin_fall", "power_rise", "well_rise", "pin_rise"})
     REQUIRE(plain.count(name));
 

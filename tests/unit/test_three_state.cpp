@@ -20,6 +20,7 @@
 #include "char/measure.h"
 #include "char/plan.h"
 #include "oai21_setup.h"
+#include "plain_deck.h"
 
 using Catch::Approx;
 using Catch::Matchers::ContainsSubstring;
@@ -80,38 +81,6 @@ nesa::Waveform current(const std::vector<std::pair<double, double>>& points, dou
   return wave;
 }
 
-// A plain deck of tests/cases with the kit and project paths filled in, copied into folder
-fs::path fill_plain_deck(const std::string& name, const fs::path& folder) {
-  const char* pdk = std::getenv("PDK_ROOT");
-  REQUIRE(pdk);
-  std::string text = oai21::read_text(NESA_TEST_ROOT "/tests/cases/" + name);
-  REQUIRE_FALSE(text.empty());
-  text = std::regex_replace(text, std::regex("@PDK_ROOT@"), pdk);
-  text = std::regex_replace(text, std::regex("@PROJECT@"), NESA_TEST_ROOT);
-  std::ofstream(folder / name) << text;
-  return folder / name;
-}
-
-// .meas results of a batch run by name (a missing tool or a failed run fails the test)
-std::map<std::string, double> run_plain_deck(const fs::path& deck) {
-  std::string command = fmt::format("ngspice -n -b '{}' 2>&1", deck.string());
-  FILE* pipe = ::popen(command.c_str(), "r");
-  REQUIRE(pipe);
-  std::string output;
-  char buffer[4096];
-  while (std::fgets(buffer, sizeof buffer, pipe)) output += buffer;
-  int status = ::pclose(pipe);
-  INFO(output);
-  REQUIRE(status == 0);
-  std::map<std::string, double> values;
-  std::regex line(R"(^(\w+)\s+=\s+([-+0-9.eE]+))");
-  std::istringstream lines(output);
-  for (std::string text; std::getline(lines, text);) {
-    std::smatch match;
-    if (std::regex_search(text, match, line)) values[match[1]] = std::stod(match[2]);
-  }
-  return values;
-}
 
 }  // namespace
 
@@ -394,7 +363,7 @@ TEST_CASE("the written C_Z is the larger of rise and fall, 10 significant digits
 TEST_CASE("a session enable run of einv_own agrees with a plain ngspice deck", "[three_state][session][spice]") {
   std::puts("session: einv_own Z<-EN enable, fastest slew, lightest load, against ngspice -b");
   fs::path folder = oai21::fresh_folder("three_state_enable");
-  auto plain = run_plain_deck(fill_plain_deck("einv_own_enable_plain.sp", folder));
+  auto plain = plain::run_deck(plain::fill_deck("einv_own_enable_plain.sp", folder));
   for (const char* name : {"rise_delay", "rise_transition", "fall_delay", "fall_transition", "z0_held", "z1_held"})
     REQUIRE(plain.count(name));
   CHECK(plain.at("z0_held") < 0.018);
@@ -455,7 +424,7 @@ TEST_CASE("a session enable run of einv_own agrees with a plain ngspice deck", "
 TEST_CASE("einv_own's measured C_Z agrees with a plain ngspice deck", "[three_state][session][spice]") {
   std::puts("session: einv_own Z capacitance with the driver off, against ngspice -b");
   fs::path folder = oai21::fresh_folder("three_state_cz");
-  auto plain = run_plain_deck(fill_plain_deck("einv_own_cz.sp", folder));
+  auto plain = plain::run_deck(plain::fill_deck("einv_own_cz.sp", folder));
   for (const char* name : {"cz_rise_a0", "cz_fall_a0", "cz_rise_a1", "cz_fall_a1"}) REQUIRE(plain.count(name));
   double plain_rise = std::max(plain.at("cz_rise_a0"), plain.at("cz_rise_a1")) * 1e12;
   double plain_fall = std::max(plain.at("cz_fall_a0"), plain.at("cz_fall_a1")) * 1e12;
