@@ -34,13 +34,14 @@ HEADER = {
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-class RunError(Exception):
-    pass
+# a check that can't run, as the other own checks raise it
+RunError = plain_deck.CheckError
 
 
 # the own checks' bound: 5 % of the ngspice value or 2 ps
 allowed_error = plain_deck.allowed
 compare = plain_deck.compare
+fill = plain_deck.fill
 
 
 def read_header(path):
@@ -103,16 +104,6 @@ def deck_ports(ports, input_pin, output_pin, enable_pin, cell):
     if unknown:
         raise RunError(f"{cell}: the deck drives no port {' '.join(unknown)}")
     return " ".join(nets[port] for port in ports)
-
-
-def fill(template, fields):
-    text = template
-    for name, value in fields.items():
-        text = text.replace(f"@{name}@", str(value))
-    left = sorted(set(re.findall(r"@([A-Z_]+)@", text)))
-    if left:
-        raise RunError(f"deck fields left unfilled: {' '.join(left)}")
-    return text
 
 
 def settling_period(slew_ns, load_pf):
