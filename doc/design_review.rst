@@ -80,7 +80,10 @@ were found while building, by nesa's own runs.
        at commit 630b400, and 30 min 47 s at commit bb06301, where work units
        of one class each brought ``nesa measure`` to 1,188 s (parallel
        efficiency 0.99) and the thread count of B3 brought the unit tests to
-       21 s. Each ran on two cores of a machine that was running other
+       21 s. With einv_own added to the sample, its three checks and three
+       more faults, ``.ci/run`` took 33 min 25 s at commit 45cccfb
+       (``nesa measure`` 1,249 s at parallel efficiency 0.98, signoff's faults
+       268 s). Each ran on two cores of a machine that was running other
        simulations. cla_e alone takes 9,552 runs at about 0.31 s of CPU a run
        (``make lib`` at commit 8639917), some 25 minutes of the two workers on
        top of the sample's 31, so the CLA pair stays out of CI's sample and on

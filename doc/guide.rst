@@ -38,7 +38,8 @@ workers and ``PDK_ROOT`` if the kit is not under ``/opt/pdk``.
 
 The sample leaves out cla_e and cla_f. cla_e alone needs 9,552 ngspice runs
 (``make lib`` at commit 8639917) at about 0.31 s of CPU a run, some 25 minutes
-of CI's two workers on top of the sample's own 31 minutes, and cla_f 10,882.
+of CI's two workers on top of the sample's own 33 minutes (``.ci/run`` at commit
+45cccfb), and cla_f 10,882.
 Both stand on ``signoff/pending`` until the measurement cost comes down.
 
 Commands

@@ -95,7 +95,7 @@ falls and rises again with the ramp of the slew nearest 0.1 ns. The charge
 that flows into the output over each of the last two edges, divided by VDD,
 gives a rise and a fall figure, and the largest over the disabled states is
 written as the pin's ``capacitance``. einv_own's C_Z is 0.512 fF (``nesa
-measure cells/einv_own.spice --corner tt``).
+measure`` in ``make check`` at commit 9215d70).
 
 OpenSTA looks a table up at the external load plus the capacitance of every
 pin on the net, the driver's own included, so every timing and power run of

@@ -18,7 +18,7 @@ Two commands do all set-up on a fresh machine:
 `make check-all` runs the same checks on every own cell, with
 `signoff/nesa_all.toml`. The sample leaves out the two CLA cells: cla_e alone
 needs 9,552 ngspice runs, some 25 minutes of CI's two workers on top of the
-sample's own 31 minutes, and CI must end within 60 minutes.
+sample's own 33 minutes (`.ci/run` at commit 45cccfb), and CI must end within 60 minutes.
 
 `JOBS=N` sets the number of ngspice workers (default: every core). Both
 commands run `scripts/deps.sh` first, which installs the Debian packages nesa
