@@ -385,10 +385,8 @@ Stimulus run_stimulus(DeckKind kind, const DeckCell& cell, const CellLogic& logi
     stimulus.pull_up[pin] = {{0, 0}};
     stimulus.pull_down[pin] = {{0, 0}};
   }
-  auto found = std::find(cell.outputs.begin(), cell.outputs.end(), spec.output);
-  if (found == cell.outputs.end()) throw std::runtime_error(fmt::format("{}: no output {}", cell.subckt, spec.output));
-  std::size_t output = static_cast<std::size_t>(found - cell.outputs.begin());
-  int bit = static_cast<int>(std::find(cell.inputs.begin(), cell.inputs.end(), spec.pin) - cell.inputs.begin());
+  std::size_t output = static_cast<std::size_t>(index_of(cell.outputs, spec.output, cell.subckt));
+  int bit = index_of(cell.inputs, spec.pin, cell.subckt);
   std::uint32_t low = spec.vector & ~(1u << bit), high = low | (1u << bit);
   EnableEdges edges = enable_edges(logic, output, low, high);
   double starts[3] = {t.history, t.first, t.second};
@@ -462,7 +460,7 @@ Runner::Verdict Runner::simulate(const ToggleSpec& spec, double period_ns, doubl
 
   // charge into a swung output of the disabled cell: the tie's branch current flows out of the cell
   if (swing) {
-    int o = static_cast<int>(std::find(deck_.outputs.begin(), deck_.outputs.end(), spec.pin) - deck_.outputs.begin());
+    int o = index_of(deck_.outputs, spec.pin, setup_.name);
     if (driven(level_of(setup_.logic, static_cast<std::size_t>(o), spec.vector)))
       throw std::runtime_error(fmt::format("output {} is driven in state {}", spec.pin, full_minterm(setup_.logic, spec.vector)));
     for (int e = 0; e < 2; ++e) {

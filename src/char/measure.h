@@ -319,9 +319,11 @@ using ArcUnitResults = std::vector<std::vector<ToggleResult>>;
 // Runs units and returns their results in the order given
 using RunArcUnits = std::function<std::vector<ArcUnitResults>(const std::vector<ArcUnit>&)>;
 
-// The capacitor placed outside the cell for a point of the unit at index_2 (pF): index_2 less the unit's
-// load offset, and 0 for a disable run, which ties the output to VDD/2. Throws when nothing is left.
-double external_load(const ArcUnit& unit, double index_2);
+// The capacitor placed outside the cell at index_2 (pF) in a run of the deck kind: index_2 less the
+// output's own capacitance, and 0 for a disable run, which ties the output to VDD/2. Throws naming what
+// when nothing is left.
+double external_load(DeckKind kind, double index_2, double own_capacitance, const std::string& what);
+double external_load(const ArcUnit& unit, double index_2);  // with the unit's kind, load offset and label
 
 // The worker's part: each state's points in order, the state's estimates updated run by run
 ArcUnitResults run_arc_unit(Runner& runner, const ArcUnit& unit);

@@ -37,15 +37,8 @@ CellSetup prepare_cell(const std::string& netlist, const std::string& cell, cons
 
   // the grid source's three-state output capacitance, which its index_2 holds
   if (const LibertyGroup* kit_cell = source.child("cell", setup.grid_source))
-    for (const auto* pin : kit_cell->children("pin")) {
-      if (!pin->attribute("three_state")) continue;
-      const auto* capacitance = pin->attribute("capacitance");
-      auto value = capacitance && capacitance->values.size() == 1 ? liberty_number(capacitance->values.front()) : std::nullopt;
-      if (!value || !(*value > 0))
-        throw std::runtime_error(fmt::format("{}: three-state pin {} of {} has no capacitance", corner.kit_liberty,
-                                             pin->args.empty() ? "?" : pin->args.front(), setup.grid_source));
-      setup.kit_output_capacitance = *value;
-    }
+    for (const auto* pin : kit_cell->children("pin"))
+      if (pin->attribute("three_state")) setup.kit_output_capacitance = pin_capacitance(*pin, corner.kit_liberty);
   return setup;
 }
 

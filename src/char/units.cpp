@@ -263,14 +263,18 @@ ArcUnitResults run_arc_unit(Runner& runner, const ArcUnit& unit) {
   return results;
 }
 
-double external_load(const ArcUnit& unit, double index_2) {
+double external_load(DeckKind kind, double index_2, double own_capacitance, const std::string& what) {
   // a disable run holds the output at VDD/2, so its load plays no part and runs of one slew are one run
-  if (unit.kind == DeckKind::Disable) return 0;
-  double external = index_2 - unit.load_offset_pf;
+  if (kind == DeckKind::Disable) return 0;
+  double external = index_2 - own_capacitance;
   if (!(external > 0))
-    throw std::runtime_error(fmt::format("{}: index_2 {:g} pF less C_Z {:g} pF leaves no external load", unit.label, index_2,
-                                         unit.load_offset_pf));
+    throw std::runtime_error(fmt::format("{}: index_2 {:g} pF less C_Z {:g} pF leaves no external load", what, index_2,
+                                         own_capacitance));
   return external;
+}
+
+double external_load(const ArcUnit& unit, double index_2) {
+  return external_load(unit.kind, index_2, unit.load_offset_pf, unit.label);
 }
 
 ClassEntry class_entry(const std::vector<const EdgeResult*>& members) {

@@ -16,7 +16,6 @@
 #include <stdexcept>
 #include <string>
 #include <thread>
-#include <tuple>
 #include <vector>
 
 #include <fmt/format.h>
@@ -170,18 +169,17 @@ void run_measure(const MeasureOptions& options) {
   // The three-state outputs' capacitance comes first, because it sets the loads of every run there.
   std::vector<std::map<std::string, std::shared_future<OutputCapacitance>>> own_capacitance(cells.size());
   std::vector<std::promise<OutputCapacitance>> promised;
-  std::vector<std::tuple<std::size_t, std::string, std::size_t>> capacitance_units;
+  std::vector<std::pair<std::size_t, std::string>> capacitance_units;
   // a shard with the cell's arc or pin deck measures it; the cache serves a second shard
   std::set<std::size_t> wanting;
   for (const auto& [c, kind] : mine)
     if (kind != DeckKind::Leakage) wanting.insert(c);
   for (std::size_t c : wanting)
     for (const auto& out : cells[c].setup.logic.outs)
-      if (!out.three_state.empty()) capacitance_units.push_back({c, out.name, 0});
+      if (!out.three_state.empty()) capacitance_units.push_back({c, out.name});
   promised.resize(capacitance_units.size());
   for (std::size_t i = 0; i < capacitance_units.size(); ++i) {
-    auto& [c, output, index] = capacitance_units[i];
-    index = i;
+    const auto& [c, output] = capacitance_units[i];
     own_capacitance[c][output] = promised[i].get_future().share();
   }
 
@@ -203,7 +201,7 @@ void run_measure(const MeasureOptions& options) {
     });
   };
   for (std::size_t i = 0; i < capacitance_units.size(); ++i) {
-    const auto& [c, output, index] = capacitance_units[i];
+    const auto& [c, output] = capacitance_units[i];
     drive(fmt::format("{} {} capacitance", cells[c].setup.name, output), [&, c = c, output = output, i] {
       try {
         Unit unit{c, DeckKind::Disable, 4, fmt::format("measure {} {} capacitance", cells[c].setup.name, output), {{"output", output}}};

@@ -7,7 +7,6 @@
 #include <filesystem>
 #include <fstream>
 #include <memory>
-#include <optional>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -78,11 +77,8 @@ std::vector<fs::path> liberty_files(const fs::path& folder) {
 double written_capacitance(const LibertyGroup& cell, const CellSetup& setup, const std::string& output, const std::string& origin) {
   if (setup.logic.output(output).three_state.empty()) return 0;
   const LibertyGroup* pin = cell.child("pin", output);
-  const auto* attribute = pin ? pin->attribute("capacitance") : nullptr;
-  auto value = attribute && attribute->values.size() == 1 ? liberty_number(attribute->values.front()) : std::nullopt;
-  if (!value || !(*value > 0))
-    throw std::runtime_error(fmt::format("{}: three-state pin {} has no capacitance", origin, output));
-  return *value;
+  if (!pin) throw std::runtime_error(fmt::format("{}: no pin {}", origin, output));
+  return pin_capacitance(*pin, origin);
 }
 
 std::vector<CellPlan> plan_cells(const VerifyOptions& options, const std::string& lib_folder) {
@@ -149,11 +145,8 @@ nlohmann::json verify_arc(const std::vector<CellPlan>& cells, HeldDeck& deck, in
   for (const ArcState& state : arc.states) {
     nlohmann::json row = nlohmann::json::array();
     for (const VerifyPoint& point : plan.points) {
-      // the external capacitor is index_2 less C_Z, and a disable run holds its output at VDD/2
       bool disable = kind == DeckKind::Disable;
-      double external = disable ? 0 : point.load - plan.own_capacitance;
-      if (!disable && !(external > 0))
-        throw std::runtime_error(fmt::format("{}: load {:g} pF leaves no external load", arc_label(setup, arc), point.load));
+      double external = external_load(kind, point.load, plan.own_capacitance, arc_label(setup, arc));
       auto window = disable ? disable_window(point.slew, runner.limits()) : verify_window(plan.groups, point, runner.limits());
       ToggleSpec spec = arc_toggle_spec(arc, state, point.slew, external, base_load, window);
       auto result = runner.toggle(spec, fmt::format("{} state {} slew {:g} ns load {:g} pF", arc_label(setup, arc),

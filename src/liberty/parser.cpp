@@ -330,6 +330,14 @@ Table read_table(const LibertyGroup& group, const std::string& origin) {
   return table;
 }
 
+double pin_capacitance(const LibertyGroup& pin, const std::string& origin) {
+  const auto* attribute = pin.attribute("capacitance");
+  auto value = attribute && attribute->values.size() == 1 ? liberty_number(attribute->values.front()) : std::nullopt;
+  if (!value || !(*value > 0))
+    throw std::runtime_error(fmt::format("{}:{}: pin {} has no capacitance", origin, pin.line, pin.args.empty() ? "?" : pin.args.front()));
+  return *value;
+}
+
 Table kit_grid(const std::string& kit_liberty, const std::string& cell) {
   LibertyGroup library = read_liberty_cell(kit_liberty, cell);
   const LibertyGroup* found = library.child("cell", cell);

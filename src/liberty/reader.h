@@ -50,6 +50,10 @@ std::optional<double> liberty_number(const std::string& word);
 // values only. Throws with the origin and line on a missing, garbled or ragged part.
 Table read_table(const LibertyGroup& group, const std::string& origin);
 
+// The pin group's capacitance attribute; throws naming origin and the pin when it is missing, garbled
+// or not above 0
+double pin_capacitance(const LibertyGroup& pin, const std::string& origin);
+
 // index_1 and index_2 of the cell's first delay table (values left empty)
 Table kit_grid(const std::string& kit_liberty, const std::string& cell);
 
