@@ -9,7 +9,7 @@
 
 #include <fmt/format.h>
 
-#include "char/corner.h"
+#include "pdk/corner.h"
 #include "char/invocation.h"
 #include "char/measurements.h"
 #include "cli/commands.h"

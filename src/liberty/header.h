@@ -4,7 +4,7 @@
 #include <string>
 #include <vector>
 
-#include "char/corner.h"
+#include "pdk/corner.h"
 #include "liberty/reader.h"
 
 namespace nesa {

@@ -6,7 +6,7 @@
 #include <utility>
 #include <vector>
 
-#include "char/corner.h"
+#include "pdk/corner.h"
 
 namespace nesa {
 

@@ -8,7 +8,7 @@
 #include <catch2/catch_test_macros.hpp>
 
 #include "arcs/arcs.h"
-#include "char/corner.h"
+#include "pdk/corner.h"
 #include "logic/cell_logic.h"
 #include "netlist/netlist.h"
 

@@ -3,7 +3,7 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
-#include "char/corner.h"
+#include "pdk/corner.h"
 #include "liberty/reader.h"
 
 TEST_CASE("Liberty parser reads groups and attributes", "[liberty]") {

@@ -5,7 +5,7 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
-#include "char/corner.h"
+#include "pdk/corner.h"
 #include "char/measurements.h"
 #include "liberty/header.h"
 #include "liberty/merge.h"

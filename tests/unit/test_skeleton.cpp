@@ -1,6 +1,6 @@
 #include <catch2/catch_test_macros.hpp>
 
-#include "char/corner.h"
+#include "pdk/corner.h"
 
 TEST_CASE("tt corner resolves its kit files", "[corner]") {
   auto corner = nesa::corner_by_name("tt");

@@ -12,6 +12,7 @@ struct Corner {
   double vdd = 0;
   double temp = 0;
   std::string kit_liberty;  // shipped sky130_fd_sc_hd Liberty of the corner
+  std::string kit_lef;      // sky130_fd_sc_hd cell LEF, whose macro SIZE gives a kit cell's area
 };
 
 // $PDK_ROOT/sky130A, or an error when PDK_ROOT is unset or holds no sky130A

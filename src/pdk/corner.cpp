@@ -1,4 +1,4 @@
-#include "char/corner.h"
+#include "pdk/corner.h"
 
 #include <cstdlib>
 #include <cctype>
@@ -20,8 +20,9 @@ std::string kit_root() {
 Corner corner_by_name(const std::string& name) {
   // ss and ff follow once their decks and limits are in place
   if (name == "tt") {
-    Corner corner{"tt", "tt", 1.8, 25.0, ""};
+    Corner corner{"tt", "tt", 1.8, 25.0, "", ""};
     corner.kit_liberty = kit_root() + "/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
+    corner.kit_lef = kit_root() + "/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef";
     return corner;
   }
   throw std::runtime_error("corner '" + name + "' is not characterised yet (known: tt)");
