@@ -2,6 +2,8 @@
 #include "logic/switch_graph.h"
 
 #include <algorithm>
+#include <climits>
+#include <map>
 #include <numeric>
 #include <set>
 
@@ -12,6 +14,28 @@ namespace {
 int find_root(std::vector<int>& parent, int x) {
   while (parent[x] != x) x = parent[x] = parent[parent[x]];
   return x;
+}
+
+// Kahn's order over nodes joined by (from, to) edges; false when some node is left on a cycle
+bool acyclic(const std::vector<int>& nodes, const std::set<std::pair<int, int>>& edges) {
+  std::map<int, int> incoming;
+  for (int node : nodes) incoming[node] = 0;
+  for (const auto& [from, to] : edges) {
+    if (from == to) return false;
+    ++incoming[to];
+  }
+  std::vector<int> ready;
+  for (const auto& [node, count] : incoming)
+    if (count == 0) ready.push_back(node);
+  std::size_t done = 0;
+  while (!ready.empty()) {
+    int node = ready.back();
+    ready.pop_back();
+    ++done;
+    for (auto edge = edges.lower_bound({node, INT_MIN}); edge != edges.end() && edge->first == node; ++edge)
+      if (--incoming[edge->second] == 0) ready.push_back(edge->second);
+  }
+  return done == incoming.size();
 }
 
 }  // namespace
@@ -110,6 +134,105 @@ int SwitchGraph::first_channel_device(int net) const {
   return channel_devices_[net].empty() ? -1 : channel_devices_[net][0];
 }
 
+std::vector<int> SwitchGraph::pass_devices() const {
+  const std::size_t count = nets_.size();
+
+  // mark the meeting nets, which carry both channel types
+  std::vector<char> has_n(count, 0), has_p(count, 0);
+  for (std::size_t d = 0; d < terminals_.size(); ++d)
+    for (int n : {terminals_[d].drain, terminals_[d].source})
+      (cell_.devices[d].channel == Channel::N ? has_n : has_p)[n] = 1;
+  auto meeting = [&](int n) { return !is_supply(n) && has_n[n] && has_p[n]; };
+
+  // spread from the rails, stopping at meeting nets
+  std::vector<char> fed(count, 0);
+  std::vector<int> queue;
+  for (std::size_t n = 0; n < count; ++n)
+    if (is_supply(static_cast<int>(n))) fed[n] = 1, queue.push_back(static_cast<int>(n));
+  for (std::size_t head = 0; head < queue.size(); ++head) {
+    int n = queue[head];
+    for (int d : channel_devices_[n]) {
+      const Terminals& t = terminals_[d];
+      int other = t.drain == n ? t.source : t.drain;
+      if (fed[other] || meeting(other)) continue;
+      fed[other] = 1;
+      queue.push_back(other);
+    }
+  }
+
+  std::vector<int> pass;
+  for (std::size_t d = 0; d < terminals_.size(); ++d)
+    if (!fed[terminals_[d].drain] && !fed[terminals_[d].source]) pass.push_back(static_cast<int>(d));
+  return pass;
+}
+
+bool SwitchGraph::ordered_without(const std::vector<int>& pass, std::vector<PassSide>& sides) const {
+  const int count = static_cast<int>(nets_.size());
+  std::vector<char> cut(terminals_.size(), 0);
+  for (int d : pass) cut[d] = 1;
+
+  // join signal nets into stages over the devices left
+  std::vector<int> parent(count);
+  std::iota(parent.begin(), parent.end(), 0);
+  for (std::size_t d = 0; d < terminals_.size(); ++d) {
+    const Terminals& t = terminals_[d];
+    if (!cut[d] && !is_supply(t.drain) && !is_supply(t.source))
+      parent[find_root(parent, t.drain)] = find_root(parent, t.source);
+  }
+  auto stage = [&](int n) { return find_root(parent, n); };
+
+  // count pass devices from the stages that hold a device left
+  std::vector<int> distance(count, INT_MAX);
+  std::vector<int> queue;
+  for (std::size_t d = 0; d < terminals_.size(); ++d) {
+    if (cut[d]) continue;
+    for (int n : {terminals_[d].drain, terminals_[d].source})
+      if (!is_supply(n) && distance[stage(n)] == INT_MAX) distance[stage(n)] = 0, queue.push_back(stage(n));
+  }
+  for (std::size_t head = 0; head < queue.size(); ++head) {
+    int from = queue[head];
+    for (int d : pass) {
+      int a = stage(terminals_[d].drain), b = stage(terminals_[d].source);
+      for (auto [near, far] : {std::pair{a, b}, std::pair{b, a}})
+        if (near == from && distance[far] == INT_MAX) distance[far] = distance[from] + 1, queue.push_back(far);
+    }
+  }
+
+  // read each pass device from its nearer end; ends at equal distance drive each other
+  std::set<std::pair<int, int>> edges;
+  sides.clear();
+  for (int d : pass) {
+    const Terminals& t = terminals_[d];
+    int a = stage(t.drain), b = stage(t.source);
+    PassSide side{d, t.drain, t.source, distance[a] != distance[b]};
+    if (distance[b] < distance[a]) std::swap(side.from, side.to);
+    if (a != b) {
+      edges.insert({stage(side.from), stage(side.to)});
+      if (!side.directed) edges.insert({stage(side.to), stage(side.from)});
+    }
+    sides.push_back(side);
+  }
+
+  // add an edge from each gate to the stages it switches
+  for (std::size_t d = 0; d < terminals_.size(); ++d) {
+    const Terminals& t = terminals_[d];
+    if (!on_channel_[t.gate] || is_supply(t.gate)) continue;
+    std::vector<int> driven{t.drain, t.source};
+    if (cut[d]) {
+      auto side = std::find_if(sides.begin(), sides.end(),
+                               [&](const PassSide& p) { return p.device == static_cast<int>(d); });
+      if (side->directed) driven = {side->to};
+    }
+    for (int n : driven)
+      if (!is_supply(n)) edges.insert({stage(t.gate), stage(n)});
+  }
+
+  std::vector<int> stages;
+  for (int n = 0; n < count; ++n)
+    if (!is_supply(n) && on_channel_[n] && stage(n) == n) stages.push_back(n);
+  return acyclic(stages, edges);
+}
+
 void SwitchGraph::levelise() {
   const int count = static_cast<int>(components_.size());
   std::vector<std::set<int>> drivers(count);
@@ -133,14 +256,48 @@ void SwitchGraph::levelise() {
   }
 
   if (static_cast<int>(order.size()) < count) {
+    // name the gate nets on a cycle: c's gate driven by d, where c reaches d again
+    auto reaches = [&](int from, int to) {
+      std::vector<char> seen(count, 0);
+      std::vector<int> stack{from};
+      seen[from] = 1;
+      while (!stack.empty()) {
+        int c = stack.back();
+        stack.pop_back();
+        if (c == to) return true;
+        for (int next = 0; next < count; ++next)
+          if (!seen[next] && drivers[next].count(c)) seen[next] = 1, stack.push_back(next);
+      }
+      return false;
+    };
     std::set<std::string> loop;
     for (int c = 0; c < count; ++c) {
       if (placed[c]) continue;
-      for (int gate : components_[c].gate_nets)
-        if (component_of_[gate] >= 0 && !placed[component_of_[gate]]) loop.insert(nets_[gate]);
+      for (int gate : components_[c].gate_nets) {
+        int driver = component_of_[gate];
+        if (driver >= 0 && !placed[driver] && reaches(c, driver)) loop.insert(nets_[gate]);
+      }
     }
     std::string names;
     for (const std::string& name : loop) names += (names.empty() ? "" : ", ") + name;
+
+    // tell a pass-transistor stage from feedback: cutting its pass devices leaves an order
+    std::vector<PassSide> sides;
+    std::vector<int> pass = pass_devices();
+    bool merged = std::any_of(pass.begin(), pass.end(), [&](int d) { return !placed[component_of_device_[d]]; });
+    if (merged && ordered_without(pass, sides)) {
+      std::string devices;
+      for (const PassSide& side : sides) {
+        if (placed[component_of_device_[side.device]]) continue;
+        devices += (devices.empty() ? "" : ", ") + cell_.devices[side.device].name + " (gate " +
+                   nets_[terminals_[side.device].gate] + ", " + nets_[side.from] + (side.directed ? " -> " : " - ") +
+                   nets_[side.to] + ")";
+      }
+      throw NetlistError(cell_.path + ": " + cell_.name + ": pass-transistor stage: " + devices +
+                         "; these devices pass a signal rather than a supply and join stages into channel-connected "
+                         "components that drive their own gates (nets " + names +
+                         "), and levelising by component does not handle such a stage, so the cell is refused");
+    }
     throw NetlistError(cell_.path + ": " + cell_.name + " has feedback through nets " + names +
                        "; sequential cells are out of scope");
   }

@@ -47,7 +47,15 @@ class SwitchGraph {
   // devices with both channel ends on supplies; they belong to no component
   const std::vector<int>& rail_devices() const { return rail_devices_; }
 
-  // Order components so each follows the components driving its gates; a cycle is feedback and throws
+  // Devices that pass a signal rather than a supply. A meeting net is a signal net on the channel of both an
+  // NMOS and a PMOS. A net is fed from a rail when a chain of devices joins it to a supply net through signal
+  // nets none of which is a meeting net. A pass device has neither channel end on a supply net nor on a net fed
+  // from a rail, so every path from a rail to its channel crosses the output of another stage.
+  std::vector<int> pass_devices() const;
+
+  // Order components so each follows the components driving its gates. A cycle throws: as a pass-transistor
+  // stage when the order exists once pass devices are cut and each is read from its driving side, as feedback
+  // otherwise.
   void levelise();
 
   bool conducts(int device, const std::vector<Level>& levels) const;
@@ -57,6 +65,17 @@ class SwitchGraph {
   int evaluate(int component, std::vector<Level>& levels, std::vector<std::uint8_t>& strong) const;
 
  private:
+  // A pass device read from the end that drives it; directed is false when its ends are equally far from a
+  // driving stage
+  struct PassSide {
+    int device = -1;
+    int from = -1, to = -1;
+    bool directed = false;
+  };
+
+  // True when the stages left after cutting pass have an order, each pass device driven from its nearer end
+  bool ordered_without(const std::vector<int>& pass, std::vector<PassSide>& sides) const;
+
   const Subckt& cell_;
   std::vector<std::string> nets_;
   std::vector<std::uint8_t> role_;  // 0 signal, 1 power, 2 ground

@@ -2,12 +2,14 @@
 #include "netlist/model_bins.h"
 
 #include <cmath>
+#include <filesystem>
 #include <fstream>
 #include <map>
 #include <memory>
 #include <mutex>
+#include <set>
 
-#include "char/corner.h"
+#include "pdk/corner.h"
 #include "netlist/netlist.h"
 #include "netlist/spice_text.h"
 
@@ -15,14 +17,21 @@ namespace nesa {
 
 namespace {
 
-struct ModelFile {
-  std::map<std::string, std::string> family_model;   // subckt -> model of its first M card, lower case
+struct Family {
+  std::string model;  // model of the first M card of its .subckt, lower case
+  std::string file;
+};
+
+struct ModelFiles {
+  std::vector<std::string> pending;                  // files still to read, the next one last
+  std::set<std::string> read;
+  std::map<std::string, Family> families;            // .subckt name -> its model
   std::map<std::string, std::vector<SizeBin>> bins;  // base model -> its binned cards
 };
 
 enum class CardKind { Other, Mos, Model };
 
-void add_model_card(ModelFile& file, const std::string& text, const std::string& path, int line) {
+void add_model_card(ModelFiles& files, const std::string& text, const std::string& path, int line) {
   std::vector<std::string> tokens = split_tokens(text);
   if (tokens.size() < 2) return;
 
@@ -54,14 +63,15 @@ void add_model_card(ModelFile& file, const std::string& text, const std::string&
   }
 
   // cards without all four bounds are not binned, as in the simulator
-  if (found == 4) file.bins[base].push_back(bin);
+  if (found == 4) files.bins[base].push_back(bin);
 }
 
-ModelFile read_model_file(const std::string& path) {
+// Read one model file into files; its .include lines are returned, resolved against its folder
+std::vector<std::string> read_model_file(const std::string& path, ModelFiles& files) {
   std::ifstream in(path);
   if (!in) throw NetlistError("cannot read the model file " + path);
 
-  ModelFile file;
+  std::vector<std::string> includes;
   std::string subckt;
   CardKind kind = CardKind::Other;
   std::string card;
@@ -70,9 +80,9 @@ ModelFile read_model_file(const std::string& path) {
   auto finish = [&] {
     if (kind == CardKind::Mos && !subckt.empty()) {
       std::vector<std::string> tokens = split_tokens(card);
-      if (tokens.size() >= 6) file.family_model.emplace(subckt, to_lower(tokens[5]));
+      if (tokens.size() >= 6) files.families.emplace(subckt, Family{to_lower(tokens[5]), path});
     }
-    if (kind == CardKind::Model) add_model_card(file, card, path, card_line);
+    if (kind == CardKind::Model) add_model_card(files, card, path, card_line);
     kind = CardKind::Other;
     card.clear();
   };
@@ -102,6 +112,12 @@ ModelFile read_model_file(const std::string& path) {
       kind = CardKind::Model;
       card = text;
       card_line = line_number;
+    } else if ((keyword == ".include" || keyword == ".inc") && head.size() >= 2) {
+      std::string target = head[1];
+      if (target.size() >= 2 && (target.front() == '"' || target.front() == '\''))
+        target = target.substr(1, target.size() - 2);
+      std::filesystem::path resolved = std::filesystem::path(path).parent_path() / target;
+      includes.push_back(std::filesystem::path(target).is_absolute() ? target : resolved.lexically_normal().string());
     } else if (keyword[0] == 'm') {
       kind = CardKind::Mos;
       card = text;
@@ -109,7 +125,22 @@ ModelFile read_model_file(const std::string& path) {
     }
   }
   finish();
-  return file;
+  return includes;
+}
+
+// The include lines of the tt section, as the decks load them
+std::vector<std::string> section_files() {
+  std::vector<std::string> files;
+  try {
+    for (const std::string& line : model_lines(corner_by_name("tt"))) {
+      std::vector<std::string> tokens = split_tokens(line);
+      if (tokens.size() >= 2 && to_lower(tokens[0]) == ".include") files.push_back(tokens[1]);
+    }
+  } catch (const std::exception& error) {
+    throw NetlistError(std::string("cannot find the device models: ") + error.what());
+  }
+  if (files.empty()) throw NetlistError("cannot find the device models: the tt section of the kit includes no file");
+  return files;
 }
 
 bool in_range(double value, double low, double high) {
@@ -120,38 +151,47 @@ bool in_range(double value, double low, double high) {
 
 }  // namespace
 
-std::string model_bin_file() { return kit_root() + "/libs.tech/combined/continuous/models_fet.spice"; }
-
 const ModelFamily& model_family(const std::string& name) {
   static std::mutex lock;
-  static std::map<std::string, ModelFamily> families;
-  static std::unique_ptr<ModelFile> file;
-  static std::string path;
+  static std::map<std::string, ModelFamily> known;
+  static std::unique_ptr<ModelFiles> files;
 
   std::lock_guard<std::mutex> guard(lock);
   std::string key = to_lower(name);
-  auto known = families.find(key);
-  if (known != families.end()) return known->second;
+  auto found = known.find(key);
+  if (found != known.end()) return found->second;
 
-  // read the kit's model file on first use
-  if (!file) {
-    try {
-      path = model_bin_file();
-    } catch (const std::exception& error) {
-      throw NetlistError(std::string("cannot find the device models: ") + error.what());
+  // read the section's files in include order until one defines the family
+  if (!files) {
+    files = std::make_unique<ModelFiles>();
+    std::vector<std::string> section = section_files();
+    files->pending.assign(section.rbegin(), section.rend());
+  }
+  while (!files->families.count(key) && !files->pending.empty()) {
+    std::string path = files->pending.back();
+    if (files->read.count(path)) {
+      files->pending.pop_back();
+      continue;
     }
-    file = std::make_unique<ModelFile>(read_model_file(path));
+
+    // a file that cannot be read stays pending, so every later lookup fails on it too
+    std::vector<std::string> includes = read_model_file(path, *files);
+    files->pending.pop_back();
+    files->read.insert(path);
+    files->pending.insert(files->pending.end(), includes.rbegin(), includes.rend());
   }
 
-  auto model = file->family_model.find(key);
-  if (model == file->family_model.end())
-    throw NetlistError("device model " + name + " is not defined in " + path);
-  auto bins = file->bins.find(model->second);
-  if (bins == file->bins.end() || bins->second.empty())
-    throw NetlistError("device model " + name + " (" + model->second + ") has no size bins in " + path);
+  auto family = files->families.find(key);
+  if (family == files->families.end())
+    throw NetlistError("device model " + name + " is defined in none of the " + std::to_string(files->read.size()) +
+                       " model files that the tt section of sky130.lib.spice includes");
+  const Family& defined = family->second;
+  auto bins = files->bins.find(defined.model);
+  if (bins == files->bins.end() || bins->second.empty())
+    throw NetlistError("device model " + name + " (" + defined.model + ") has no size bins in " + defined.file);
 
-  ModelFamily family{name, model->second, bins->second};
-  return families.emplace(key, family).first->second;
+  ModelFamily result{name, defined.model, defined.file, bins->second};
+  return known.emplace(key, result).first->second;
 }
 
 bool fits_bin(const SizeBin& bin, double w_um, double l_um) {

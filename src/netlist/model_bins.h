@@ -13,16 +13,15 @@ struct SizeBin {
 };
 
 struct ModelFamily {
-  std::string name;       // sky130_fd_pr__nfet_01v8
+  std::string name;        // sky130_fd_pr__nfet_01v8
   std::string base_model;  // nshort_model
+  std::string file;        // model file whose .subckt defines the family
   std::vector<SizeBin> bins;
 };
 
-// Bins of a device family from the kit's models_fet.spice, read once per process; throws NetlistError
+// Bins of a device family from the model files a tt deck includes, each file read at most once per process;
+// throws NetlistError
 const ModelFamily& model_family(const std::string& name);
-
-// Path of the model file the bins are read from
-std::string model_bin_file();
 
 // True when W and L (micrometres) fall in one bin, with the simulator's own 1 nm slack at each bound
 bool fits_bin(const SizeBin& bin, double w_um, double l_um);

@@ -6,6 +6,7 @@
 #include <fstream>
 #include <functional>
 #include <map>
+#include <optional>
 #include <set>
 #include <sstream>
 
@@ -239,6 +240,15 @@ struct Expansion {
                       const std::function<std::string(const std::string&)>& net);
 };
 
+// Channel of a kit device model by its name, or none for any other model
+std::optional<Channel> kit_channel(const std::string& lower_model) {
+  for (const char* prefix : {"sky130_fd_pr__nfet_", "sky130_fd_pr__special_nfet_"})
+    if (lower_model.rfind(prefix, 0) == 0) return Channel::N;
+  for (const char* prefix : {"sky130_fd_pr__pfet_", "sky130_fd_pr__special_pfet_"})
+    if (lower_model.rfind(prefix, 0) == 0) return Channel::P;
+  return std::nullopt;
+}
+
 void check_size(const Device& device, const std::string& here) {
   const ModelFamily* family = nullptr;
   try {
@@ -266,7 +276,7 @@ void check_size(const Device& device, const std::string& here) {
     throw NetlistError(here + device.name + " (" + device.model + ") " + size + " lies in no size bin of " +
                        family->base_model +
                        fmt::format(" (W {:g} to {:g} µm, L {:g} to {:g} µm, read from {})", w_low * 1e6,
-                                   w_high * 1e6, l_low * 1e6, l_high * 1e6, model_bin_file()));
+                                   w_high * 1e6, l_low * 1e6, l_high * 1e6, family->file));
   }
 }
 
@@ -338,7 +348,8 @@ void Expansion::expand(int index, const std::string& prefix, const std::map<std:
     char kind = static_cast<char>(std::tolower(static_cast<unsigned char>(name[0])));
     if (kind != 'x' && kind != 'm')
       throw NetlistError(here + "element " + name + " in .subckt " + definition.name +
-                         " is not a transistor; only X and M cards of sky130_fd_pr__nfet_* and sky130_fd_pr__pfet_* are read");
+                         " is not a transistor; only X and M cards of sky130_fd_pr__nfet_*, pfet_*, special_nfet_* "
+                         "and special_pfet_* are read");
 
     // split nodes and model from key=value parameters
     std::vector<std::string> positional;
@@ -362,9 +373,9 @@ void Expansion::expand(int index, const std::string& prefix, const std::map<std:
 
     // transistor of the kit
     std::string lower_model = to_lower(model);
-    if (lower_model.rfind("sky130_fd_pr__nfet_", 0) == 0 || lower_model.rfind("sky130_fd_pr__pfet_", 0) == 0) {
-      Channel channel = lower_model[14] == 'n' ? Channel::N : Channel::P;
-      add_transistor(card, channel, lower_model, positional, params, prefix, scope, multiplier, net);
+    std::optional<Channel> channel = kit_channel(lower_model);
+    if (channel) {
+      add_transistor(card, *channel, lower_model, positional, params, prefix, scope, multiplier, net);
       continue;
     }
 
@@ -374,7 +385,8 @@ void Expansion::expand(int index, const std::string& prefix, const std::map<std:
       if (equal_nocase(file.definitions[i].name, model)) callee = static_cast<int>(i);
     if (kind != 'x' || callee < 0)
       throw NetlistError(here + "element " + name + ": model " + model +
-                         " is neither a sky130_fd_pr__nfet_*/pfet_* device nor a .subckt of this file");
+                         " is neither a sky130_fd_pr__nfet_*/pfet_*/special_nfet_*/special_pfet_* device nor a "
+                         ".subckt of this file");
     if (std::find(open.begin(), open.end(), callee) != open.end())
       throw NetlistError(here + name + " calls .subckt " + model + " recursively");
     const Definition& called = file.definitions[callee];
