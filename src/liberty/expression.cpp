@@ -122,6 +122,8 @@ class ExpressionParser {
       node->kind = Expression::Kind::Constant;
       node->name = std::string(1, c);
       ++pos_;
+      if (pos_ < text_.size() && (std::isalnum(static_cast<unsigned char>(text_[pos_])) || text_[pos_] == '_'))
+        fail("a pin name cannot start with a digit");
       return node;
     }
     if (!(std::isalpha(static_cast<unsigned char>(c)) || c == '_'))
@@ -142,6 +144,35 @@ void collect_names(const Expression& node, std::vector<std::string>& names) {
     return;
   }
   for (const auto& operand : node.operands) collect_names(*operand, names);
+}
+
+// Value with names bound to bits of vector by their position in names
+bool evaluate_bits(const Expression& node, const std::vector<std::string>& names, std::uint32_t vector) {
+  using Kind = Expression::Kind;
+  switch (node.kind) {
+    case Kind::Name: {
+      auto at = std::find(names.begin(), names.end(), node.name) - names.begin();
+      return (vector >> at) & 1u;
+    }
+    case Kind::Constant:
+      return node.name == "1";
+    case Kind::Not:
+      return !evaluate_bits(*node.operands.at(0), names, vector);
+    case Kind::And:
+      for (const auto& operand : node.operands)
+        if (!evaluate_bits(*operand, names, vector)) return false;
+      return true;
+    case Kind::Or:
+      for (const auto& operand : node.operands)
+        if (evaluate_bits(*operand, names, vector)) return true;
+      return false;
+    case Kind::Xor: {
+      bool value = false;
+      for (const auto& operand : node.operands) value = value != evaluate_bits(*operand, names, vector);
+      return value;
+    }
+  }
+  throw std::runtime_error("expression of unknown kind");
 }
 
 std::string sdf_text(const Expression& node) {
@@ -216,5 +247,21 @@ bool evaluate_expression(const std::string& expression, const std::map<std::stri
 }
 
 std::string sdf_condition(const std::string& expression) { return sdf_text(*parse_expression(expression)); }
+
+bool equivalent(const Expression& a, const Expression& b) {
+  std::vector<std::string> names;
+  collect_names(a, names);
+  collect_names(b, names);
+  if (names.size() > max_equivalence_names)
+    throw std::runtime_error(fmt::format("expressions over {} names, more than the {} a truth table is built for",
+                                         names.size(), max_equivalence_names));
+  for (std::uint32_t vector = 0; vector < (1u << names.size()); ++vector)
+    if (evaluate_bits(a, names, vector) != evaluate_bits(b, names, vector)) return false;
+  return true;
+}
+
+bool equivalent_expressions(const std::string& a, const std::string& b) {
+  return equivalent(*parse_expression(a), *parse_expression(b));
+}
 
 }  // namespace nesa

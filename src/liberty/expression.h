@@ -1,6 +1,7 @@
 // Liberty boolean expressions
 #pragma once
 
+#include <cstddef>
 #include <cstdint>
 #include <map>
 #include <memory>
@@ -25,6 +26,12 @@ std::vector<std::string> expression_names(const std::string& expression);
 // Value under the given pin levels; a name without a level throws
 bool evaluate(const Expression& expression, const std::map<std::string, bool>& levels);
 bool evaluate_expression(const std::string& expression, const std::map<std::string, bool>& levels);
+
+// Equal values under every assignment of the names the two use together; throws past
+// max_equivalence_names names
+constexpr std::size_t max_equivalence_names = 16;
+bool equivalent(const Expression& a, const Expression& b);
+bool equivalent_expressions(const std::string& a, const std::string& b);
 
 // SDF form: "A1&!A2" gives "A1 == 1'b1 && A2 == 1'b0"
 std::string sdf_condition(const std::string& expression);

@@ -3,6 +3,7 @@
 #include <cctype>
 #include <cmath>
 #include <fstream>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 
@@ -110,6 +111,30 @@ class Lexer {
     return true;
   }
 
+  // past the brace that closes a group whose opening brace was read, without parsing its contents
+  void skip_group(const std::string& what, int start_line) {
+    int depth = 1;
+    while (pos_ < text_.size()) {
+      char c = text_[pos_];
+      if (c == '\n') {
+        ++line_;
+        ++pos_;
+      } else if (c == '"') {
+        for (++pos_; pos_ < text_.size() && text_[pos_] != '"'; ++pos_)
+          if (text_[pos_] == '\n') ++line_;
+        if (pos_ >= text_.size()) break;
+        ++pos_;
+      } else if (c == '/' && pos_ + 1 < text_.size() && (text_[pos_ + 1] == '*' || text_[pos_ + 1] == '/')) {
+        skip();
+      } else {
+        ++pos_;
+        if (c == '{') ++depth;
+        if (c == '}' && --depth == 0) return;
+      }
+    }
+    throw std::runtime_error(fmt::format("{}:{}: {} is not closed", origin_, start_line, what));
+  }
+
  private:
   void skip() {
     while (pos_ < text_.size()) {
@@ -141,8 +166,14 @@ class Lexer {
   int line_ = 1;
 };
 
+// Cells to parse at library level; the others are skipped and their names listed
+struct CellFilter {
+  const std::set<std::string>* wanted = nullptr;
+  std::vector<std::string>* skipped = nullptr;
+};
+
 // statements inside a group's braces, up to the closing brace
-void parse_body(Lexer& lexer, LibertyGroup& group) {
+void parse_body(Lexer& lexer, LibertyGroup& group, const CellFilter* filter = nullptr) {
   while (true) {
     if (lexer.peek() == '}') {
       lexer.expect('}');
@@ -174,6 +205,12 @@ void parse_body(Lexer& lexer, LibertyGroup& group) {
 
     if (!lexer.at_end() && lexer.peek() == '{') {
       lexer.expect('{');
+      if (filter && name == "cell" && args.size() == 1 && !filter->wanted->count(args.front())) {
+        lexer.skip_group("cell " + args.front(), line);
+        lexer.accept(';');
+        if (filter->skipped) filter->skipped->push_back(args.front());
+        continue;
+      }
       LibertyGroup child;
       child.type = name;
       child.args = std::move(args);
@@ -195,9 +232,7 @@ std::string read_text(const std::string& path) {
   return text.str();
 }
 
-}  // namespace
-
-LibertyGroup parse_liberty(const std::string& text, const std::string& origin) {
+LibertyGroup parse_liberty_cells(const std::string& text, const std::string& origin, const CellFilter* filter) {
   Lexer lexer(text, origin);
   if (lexer.at_end()) throw std::runtime_error(origin + ": empty Liberty file");
   int line = lexer.line();
@@ -210,12 +245,31 @@ LibertyGroup parse_liberty(const std::string& text, const std::string& origin) {
   library.args.push_back(lexer.word());
   lexer.expect(')');
   lexer.expect('{');
-  parse_body(lexer, library);
+  parse_body(lexer, library, filter);
   if (!lexer.at_end()) lexer.fail("text after the library group");
   return library;
 }
 
+}  // namespace
+
+LibertyGroup parse_liberty(const std::string& text, const std::string& origin) {
+  return parse_liberty_cells(text, origin, nullptr);
+}
+
 LibertyGroup read_liberty(const std::string& path) { return parse_liberty(read_text(path), path); }
+
+LibertyGroup read_liberty_cells(const std::string& path, const std::set<std::string>& cells) {
+  CellFilter filter{&cells, nullptr};
+  return parse_liberty_cells(read_text(path), path, &filter);
+}
+
+std::vector<std::string> liberty_cell_names(const std::string& path) {
+  std::set<std::string> none;
+  std::vector<std::string> names;
+  CellFilter filter{&none, &names};
+  parse_liberty_cells(read_text(path), path, &filter);
+  return names;
+}
 
 LibertyGroup read_liberty_cell(const std::string& path, const std::string& cell) {
   std::string text = read_text(path);

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <optional>
+#include <set>
 #include <string>
 #include <utility>
 #include <vector>
@@ -35,6 +36,13 @@ LibertyGroup parse_liberty(const std::string& text, const std::string& origin);
 
 // The library group and one cell of a large file, without building the other cells
 LibertyGroup read_liberty_cell(const std::string& path, const std::string& cell);
+
+// The library group with the named cells only; the other cells are skipped by brace matching, so a
+// garbled statement inside one of them goes unseen
+LibertyGroup read_liberty_cells(const std::string& path, const std::set<std::string>& cells);
+
+// Names of the file's cell groups in file order, without parsing their contents
+std::vector<std::string> liberty_cell_names(const std::string& path);
 
 // The library group with its attributes and groups up to the first cell
 LibertyGroup read_liberty_header(const std::string& path);
