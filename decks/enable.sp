@@ -20,6 +20,8 @@
 * returns to 0 before the enabling edge, and at 0 the pull draws no current at all.
 {pulls}
 
-* The arc deck's options and step limits
-.options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-14 trtol=7
+* The arc deck's step limits, with reltol and chgtol tightened for the supply charge. An enabling edge
+* leaves a few fJ after the load's C*VDD^2 is taken off, and at the arc deck's reltol=1e-3 and
+* chgtol=1e-14 the supply charge moves by about 0.1 % with the time steps (0.25 fJ at 77 fF).
+.options method=trap reltol=1e-5 abstol=1e-12 vntol=1e-6 chgtol=1e-16 trtol=7
 .end

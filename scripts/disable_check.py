@@ -57,8 +57,9 @@ def disable_groups(cell):
                 yield pin, timing
 
 
-def plan(cell, runs):
-    """Comparisons of every disable group of the cell, with the runs they need added to runs."""
+def plan(cell, runs, slews=None):
+    """Comparisons of every disable group of the cell, with the runs they need added to runs; slews (ns),
+    when given, keeps only those entries of index_1."""
     comparisons = []
     for pin, timing in disable_groups(cell):
         related = timing.attributes.get("related_pin", "").split()
@@ -82,18 +83,20 @@ def plan(cell, runs):
                 comparisons[-1].no_state = True
                 continue
 
-            # middle slew, first load
+            # every slew, first load
             table = read_table(tables[kind], cell.library)
-            slew_ns = table.index_1[len(table.index_1) // 2]
-            table_ns = table.values[len(table.index_1) // 2][0] * cell.library.time_unit / 1e-9
-            slew_ns *= cell.library.time_unit / 1e-9
-            comparison = Comparison(cell, pin, related, when, kind, slew_ns, table_ns, members)
-            for vector, edge in members:
-                run = Run(cell, pin, related, vector, edge, slew_ns)
-                run = runs.setdefault(run.key, run)
-                run.estimate_ns = max(run.estimate_ns, table_ns)
-                comparison.results.append(run)
-            comparisons.append(comparison)
+            scale = cell.library.time_unit / 1e-9
+            for row, slew in enumerate(table.index_1):
+                slew_ns, table_ns = slew * scale, table.values[row][0] * scale
+                if slews and not any(abs(slew_ns - wanted) <= 1e-3 * wanted for wanted in slews):
+                    continue
+                comparison = Comparison(cell, pin, related, when, kind, slew_ns, table_ns, members)
+                for vector, edge in members:
+                    run = Run(cell, pin, related, vector, edge, slew_ns)
+                    run = runs.setdefault(run.key, run)
+                    run.estimate_ns = max(run.estimate_ns, table_ns)
+                    comparison.results.append(run)
+                comparisons.append(comparison)
     return comparisons
 
 
@@ -164,6 +167,8 @@ def simulate(run, template, folder, netlists, waveform):
 def report(comparison):
     """Print one comparison and return (miss, error over bound, line label)."""
     label = f"{comparison.cell.name} {comparison.pin.name} {comparison.related} when {comparison.when or '-'} {comparison.table}"
+    if comparison.slew_ns is not None:
+        label += f" slew {comparison.slew_ns:.4g} ns"
     if comparison.no_state:
         print(f"{label:<40} MISS {comparison.table} is written, but no state of the group takes the output "
               f"{'0 to Z' if comparison.table == 'cell_rise' else '1 to Z'}")
@@ -176,7 +181,8 @@ def report(comparison):
     error, bound, holds = compare(comparison.table_ns, value)
     print(f"{comparison.cell.name:<24} when {comparison.when or '-':<8} {comparison.table:<9} state {state:<16} "
           f"slew {comparison.slew_ns:.4g} ns  table {comparison.table_ns:.5f} ns  ngspice {value:.5f} ns  "
-          f"error {error * 1000:+.2f} ps  allowed {bound * 1000:.2f} ps  {'pass' if holds else 'MISS'}")
+          f"error {error * 1000:+.2f} ps  allowed {bound * 1000:.2f} ps  uses {abs(error) / bound:.2f} of the bound  "
+          f"{'pass' if holds else 'MISS'}")
     return not holds, abs(error) / bound, label, (error, bound)
 
 
@@ -190,6 +196,8 @@ def main():
     parser.add_argument("--template", default=str(TEMPLATE))
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time (at most 2)")
     parser.add_argument("--waveform", action="store_true", help="write i(vamm) of every run with wrdata")
+    parser.add_argument("--slew", type=float, action="append",
+                        help="compare only this entry of index_1 (ns, within 0.1 %%); default every slew")
     arguments = parser.parse_args()
 
     try:
@@ -211,12 +219,18 @@ def main():
         runs = {}
         comparisons = []
         for cell in cells:
-            found = plan(cell, runs)
+            found = plan(cell, runs, arguments.slew)
             if not found and arguments.cell:
                 raise CheckError(f"cell {cell.name} has no three_state_disable group")
             comparisons += found
         if not comparisons:
-            raise CheckError("no three_state_disable group in " + " ".join(arguments.lib))
+            raise CheckError("no three_state_disable group in " + " ".join(arguments.lib)
+                             + (" at slew " + ", ".join(f"{slew:g} ns" for slew in arguments.slew) if arguments.slew else ""))
+        if arguments.slew:
+            for slew in arguments.slew:
+                if not any(comparison.slew_ns is not None and abs(comparison.slew_ns - slew) <= 1e-3 * slew
+                           for comparison in comparisons):
+                    raise CheckError(f"no disable table has a slew of {slew:g} ns")
 
         # simulate every state once, two at a time
         netlists = {}
@@ -251,7 +265,8 @@ def main():
     if figures is None:
         summary += f"{label}, no table"
     else:
-        summary += f"error {figures[0] * 1000:+.2f} ps against {figures[1] * 1000:.2f} ps allowed ({label})"
+        summary += (f"error {figures[0] * 1000:+.2f} ps against {figures[1] * 1000:.2f} ps allowed, "
+                    f"{ratio:.2f} of the bound ({label})")
     print(summary)
     sys.exit(1 if misses else 0)
 

@@ -255,6 +255,8 @@ Runner::Runner(const CellSetup& setup, DeckKind kind, Cache& cache, std::string 
                        t.slew_lower_fall, t.slew_upper_fall, t.slew_derate})
     key.add("threshold", value);
   key.add("settle", limits.settle_fraction);
+  key.add("power settle", limits.power_settle_fraction);
+  key.add("power tail", power_tail_share);
   key.add("steps", static_cast<double>(limits.least_steps_per_transition));
   base_key_ = key.digest();
 }
@@ -324,8 +326,7 @@ Pwl control(double on, double off) {
 
 }  // namespace
 
-double last_fall(const Waveform& current, double enabled, double start, double end) {
-  double share = disable_current_share;
+double last_fall(const Waveform& current, double enabled, double start, double end, double share) {
   auto above = [&](std::size_t i) { return current.value[i] / enabled > share; };
   const auto& t = current.time;
   if (t.empty() || value_at(current, end) / enabled > share) return -1;
@@ -336,6 +337,23 @@ double last_fall(const Waveform& current, double enabled, double start, double e
     found = t[i] + (a - share) / (a - b) * (t[i + 1] - t[i]);
   }
   return found;
+}
+
+double tail_move(const Waveform& out, double start, double end) {
+  return value_at(out, end) - value_at(out, end - power_tail_share * (end - start));
+}
+
+double disable_rerun_step(double step_ns, double delay_ns, int fall_points, double fall_ns, const RunLimits& limits) {
+  double finer = 0;
+  auto want = [&](double step) { finer = finer > 0 ? std::min(finer, step) : step; };
+
+  // the step against the delay
+  double allowed = std::max(limits.least_step_ns, delay_ns / limits.steps_per_delay);
+  if (step_ns > allowed) want(std::max(limits.least_step_ns, allowed / 2));
+
+  // time points across the current's fall
+  if (fall_points < limits.least_steps_per_transition) want(fall_ns / limits.steps_per_transition);
+  return finer;
 }
 
 EnableEdges enable_edges(const CellLogic& logic, std::size_t output, std::uint32_t low, std::uint32_t high) {
@@ -551,6 +569,20 @@ Runner::Verdict Runner::simulate(const ToggleSpec& spec, double period_ns, doubl
                                out.name, disable_current_share);
         } else {
           edge.delay_ns = (off - input_cross) * 1e9;
+
+          // resolve the delay and the current's fall, which a step taken from the input ramp need not do
+          double fall_start = last_fall(current, enabled, start, off, disable_fall_start_share);
+          if (fall_start < 0) fall_start = start;
+          int fall_points = 0;
+          for (double t : current.time) fall_points += t >= fall_start && t <= off;
+          double wanted = disable_rerun_step(step_ns, edge.delay_ns, fall_points, (off - fall_start) * 1e9, limits_);
+          if (wanted > 0) {
+            finer = finer > 0 ? std::min(finer, wanted) : wanted;
+            if (reason.empty())
+              reason = fmt::format("a step limit of {:g} ps with {} time points across the fall of the current into the tie of "
+                                   "{} does not resolve a disable delay of {:g} ps",
+                                   step_ns * 1e3, fall_points, out.name, edge.delay_ns * 1e3);
+          }
         }
         continue;
       }
@@ -565,6 +597,15 @@ Runner::Verdict Runner::simulate(const ToggleSpec& spec, double period_ns, doubl
           edge.delay_ns = (output_cross - input_cross) * 1e9;
           edge.transition_ns = transition(out, edge.output, start, vdd, thresholds) * 1e9;
           split = output_cross;
+
+          // The energy needs the edge's charge inside the window, so the output must have stopped moving
+          // by its end. A static level short of the rail (a ratioed or leaking state) is no reason to rerun.
+          double moved = tail_move(out, start, end);
+          if (std::fabs(moved) > limits_.power_settle_fraction * vdd) {
+            longer = true;
+            reason = fmt::format("output {} still moves by {:.4g} mV over the last {:g} of the window, more than {:g} % of VDD",
+                                 out.name, moved * 1e3, power_tail_share, 100 * limits_.power_settle_fraction);
+          }
 
           // count time steps across the 20-80 % span
           double lower_level = vdd * (edge.output == Edge::Rise ? thresholds.slew_lower_rise : thresholds.slew_lower_fall);
@@ -594,8 +635,9 @@ Runner::Verdict Runner::simulate(const ToggleSpec& spec, double period_ns, doubl
       if (enable && static_cast<int>(o) == measured && e == enable->enable_edge)
         from = enable->level == Level::One ? Level::Zero : Level::One;
       if (from == Level::Zero && to == Level::One) {
+        // take the charge the load holds at the end of the window, not a full swing
         double load = (deck_.outputs[o] == spec.output ? spec.load_pf : spec.base_load_pf) * 1e-12;
-        load_share += load * vdd * vdd;
+        load_share += load * vdd * (value_at(outputs[o], end) - value_at(outputs[o], start));
       }
     }
 

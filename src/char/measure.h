@@ -13,7 +13,7 @@
 #include <nlohmann/json.hpp>
 
 #include "arcs/arcs.h"
-#include "char/corner.h"
+#include "pdk/corner.h"
 #include "char/measurements.h"
 #include "char/plan.h"
 #include "logic/cell_logic.h"
@@ -26,7 +26,7 @@
 namespace nesa {
 
 // Raised with every change to what a run measures or how, and part of every cache key
-constexpr int definitions_version = 1;
+constexpr int definitions_version = 2;
 
 // Everything about a cell that the measurement needs
 struct CellSetup {
@@ -62,10 +62,13 @@ struct RunLimits {
   int reruns = 3;                  // longer window or finer step, then the run fails
   int refine_rounds = 3;           // grid refinement rounds
   double settle_fraction = 0.01;   // of vdd, by the start of the next edge
+  double power_settle_fraction = 0.001;  // of vdd, the most an output may move over the tail of a window whose energy is written
   double period_multiple = 1.5;    // period = multiple x (ramp + estimated delay and settling)
   int steps_per_transition = 20;   // step limit = estimated transition / this
   int least_steps_per_transition = 10;  // fewer steps inside the 20-80 % span reruns finer
   double most_time_points = 5e5;   // stop time / step limit above this fails the run
+  double least_step_ns = 0.001;    // a disable run's step limit need not go below this
+  int steps_per_delay = 20;        // a disable run's step limit is at most its delay / this
 };
 
 // Period and step limit (ns) of a toggle run at the given slew, from the expected settling time
@@ -108,12 +111,29 @@ EnableEdges enable_edges(const CellLogic& logic, std::size_t output, std::uint32
 // go of the output before the enabling edge
 constexpr double pull_release_share = 0.25;
 
+// The tail of a window, as a share of the window, over which an output must have stopped moving
+constexpr double power_tail_share = 0.25;
+
+// How far the output moves over the tail of the window [start, end], in volts
+double tail_move(const Waveform& out, double start, double end);
+
 // A disable ends when the current into the tie falls to this share of its enabled value
 constexpr double disable_current_share = 0.1;
 
-// The last time in [start, end] at which current / enabled falls through disable_current_share, by
-// linear interpolation; -1 when it is above the share at end
-double last_fall(const Waveform& current, double enabled, double start, double end);
+// The last time in [start, end] at which current / enabled falls through share, by linear
+// interpolation; -1 when it is above the share at end
+double last_fall(const Waveform& current, double enabled, double start, double end,
+                 double share = disable_current_share);
+
+// The current's fall that a disable run must resolve, from this share of its enabled value down to
+// disable_current_share
+constexpr double disable_fall_start_share = 0.9;
+
+// The step limit (ns) a disable run must be rerun with, or 0 when it needs none. The step limit must be at
+// most the larger of least_step_ns and the delay / steps_per_delay, and the current's fall must hold at
+// least least_steps_per_transition time points; a rerun takes half the delay rule's step, or the fall
+// over steps_per_transition, whichever is finer.
+double disable_rerun_step(double step_ns, double delay_ns, int fall_points, double fall_ns, const RunLimits& limits);
 
 // An enabled output drives at least this current into a tie at VDD/2
 constexpr double least_enabled_amps = 1e-7;

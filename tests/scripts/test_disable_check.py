@@ -178,12 +178,17 @@ class Plan(unittest.TestCase):
             comparisons = disable_check.plan(cell, runs)
         found = [(comparison.when, comparison.table, [str(vector) for vector, _ in comparison.states],
                   comparison.slew_ns, comparison.table_ns) for comparison in comparisons]
-        self.assertEqual(found, [
-            (None, "cell_rise", ["{'A': 1, 'EN': 1}"], 0.1, 0.02),
-            (None, "cell_fall", ["{'A': 0, 'EN': 1}"], 0.1, 0.05),
-            ("!A", "cell_fall", ["{'A': 0, 'EN': 1}"], 0.1, 0.05),
-            ("A", "cell_rise", ["{'A': 1, 'EN': 1}"], 0.1, 0.02)])
-        self.assertEqual(len(runs), 2)
+        # every slew of each table, at the first load
+        rise = ["{'A': 1, 'EN': 1}"]
+        fall = ["{'A': 0, 'EN': 1}"]
+        expected = []
+        for when, table, states, values in ((None, "cell_rise", rise, (0.011, 0.02, 0.09)),
+                                            (None, "cell_fall", fall, (0.011, 0.05, 0.09)),
+                                            ("!A", "cell_fall", fall, (0.011, 0.05, 0.09)),
+                                            ("A", "cell_rise", rise, (0.011, 0.02, 0.09))):
+            expected += [(when, table, states, slew, value) for slew, value in zip((0.01, 0.1, 1.0), values)]
+        self.assertEqual(found, expected)
+        self.assertEqual(len(runs), 6)
 
 
     def test_table_of_an_edge_no_state_makes_is_a_miss(self):
@@ -238,6 +243,32 @@ class Refusals(unittest.TestCase):
         self.refused(run_script("--lib", self.path / "nokit.lib", "--netlist", "cells/{cell}.spice",
                                 "--cell", "einv_nokit", "--out", self.path / "out"),
                      "cell einv_nokit has no three_state_disable group")
+
+    def test_slew_not_in_the_table(self):
+        self.path.joinpath("nokit.lib").write_text(library_text())
+        self.refused(run_script("--lib", self.path / "nokit.lib", "--netlist", "cells/{cell}.spice",
+                                "--slew", "0.5", "--out", self.path / "out"), "at slew 0.5 ns")
+
+
+class SlowestSlew(unittest.TestCase):
+    """einv_own's 1 to Z table at 1.5 ns, as nesa wrote it at a5a0c5f (a disable step taken from the input
+    ramp) and as it is committed now, against tests/decks/disable.sp"""
+
+    def share_of_bound(self, library):
+        with tempfile.TemporaryDirectory() as folder:
+            result = run_script("--lib", library, "--netlist", ROOT / "cells" / "{cell}.spice", "--cell", "einv_own",
+                                "--slew", "1.5", "--out", folder)
+        print(result.stdout)
+        lines = [line for line in result.stdout.splitlines()
+                 if line.startswith("einv_own ") and " cell_fall " in line and "slew 1.5 ns" in line and "when -" in line]
+        self.assertEqual(len(lines), 1, result.stdout + result.stderr)
+        return float(lines[0].split(" uses ")[1].split()[0])
+
+    def test_table_of_a5a0c5f_uses_most_of_the_bound(self):
+        self.assertGreaterEqual(self.share_of_bound(ROOT / "tests" / "cases" / "einv_own_a5a0c5f.lib"), 0.8)
+
+    def test_committed_table_uses_under_half(self):
+        self.assertLess(self.share_of_bound(ROOT / "lib" / "tt" / "einv_own.lib"), 0.4)
 
 
 if __name__ == "__main__":

@@ -351,6 +351,50 @@ TEST_CASE("a disable ends at the last fall of the tie current through 10 %", "[t
   }
 }
 
+TEST_CASE("a disable run is rerun finer past the delay and fall limits", "[three_state][step]") {
+  nesa::RunLimits limits;
+  std::puts("three-state: disable step rule, at and past each limit");
+
+  // a twentieth of a 258.4 ps delay is 12.92 ps
+  CHECK(nesa::disable_rerun_step(0.01292, 0.2584, 100, 0.5, limits) == 0);
+  CHECK(nesa::disable_rerun_step(0.012921, 0.2584, 100, 0.5, limits) == Approx(0.00646));
+  CHECK(nesa::disable_rerun_step(0.05, 0.27, 100, 0.5, limits) == Approx(0.00675));
+
+  // below 20 ps of delay the 1 ps floor holds, also for a negative delay
+  CHECK(nesa::disable_rerun_step(0.001, 0.00647, 100, 1.11, limits) == 0);
+  CHECK(nesa::disable_rerun_step(0.0010001, 0.00647, 100, 1.11, limits) == Approx(0.001));
+  CHECK(nesa::disable_rerun_step(0.111, 0.00647, 100, 1.11, limits) == Approx(0.001));
+  CHECK(nesa::disable_rerun_step(0.001, -0.005, 100, 0.2, limits) == 0);
+  CHECK(nesa::disable_rerun_step(0.002, -0.005, 100, 0.2, limits) == Approx(0.001));
+
+  // ten time points across the fall suffice, nine do not
+  CHECK(nesa::disable_rerun_step(0.001, 0.1, 10, 0.009, limits) == 0);
+  CHECK(nesa::disable_rerun_step(0.001, 0.1, 9, 0.009, limits) == Approx(0.009 / 20));
+
+  // both limits passed: the finer of the two steps, in either order
+  CHECK(nesa::disable_rerun_step(0.02, 0.2, 9, 0.1, limits) == Approx(0.005));
+  CHECK(nesa::disable_rerun_step(0.02, 0.2, 9, 0.3, limits) == Approx(0.005));
+  CHECK(nesa::disable_rerun_step(0.02, 0.2, 9, 0.05, limits) == Approx(0.0025));
+}
+
+TEST_CASE("an energy window ends once the output has stopped moving", "[step]") {
+  nesa::RunLimits limits;
+  std::puts("power window: the output's move over the last quarter, at and past 0.1 % of VDD");
+  auto wave = [](double last) {
+    return nesa::Waveform{{0, 1e-9, 3e-9, 4e-9}, {0, 1.7, 1.79, 1.79 + last}, "Y"};
+  };
+  double limit = limits.power_settle_fraction * 1.8;
+
+  // the tail runs from 3 ns to 4 ns of a 4 ns window
+  CHECK(nesa::tail_move(wave(0.0018), 0, 4e-9) == Approx(0.0018));
+  CHECK(std::fabs(nesa::tail_move(wave(0.0017), 0, 4e-9)) <= limit);
+  CHECK(std::fabs(nesa::tail_move(wave(0.0019), 0, 4e-9)) > limit);
+  CHECK(std::fabs(nesa::tail_move(wave(-0.0019), 0, 4e-9)) > limit);
+
+  // a level held short of the rail does not move
+  CHECK(nesa::tail_move(nesa::Waveform{{0, 1e-9, 4e-9}, {0, 1.798, 1.798}, "Y"}, 0, 4e-9) == 0);
+}
+
 TEST_CASE("the written C_Z is the larger of rise and fall, 10 significant digits", "[three_state]") {
   std::puts("three-state: C_Z written from unequal rise and fall, both orders");
   nesa::OutputCapacitance larger_rise{0.000512345678912345, 0.0005};

@@ -13,9 +13,8 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
-#include "char/corner.h"
+#include "pdk/corner.h"
 #include "char/measurements.h"
-#include "liberty/area.h"
 #include "liberty/header.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
@@ -382,22 +381,6 @@ TEST_CASE("broken measurements fail loudly", "[writer]") {
   CHECK_THROWS_WITH(round_trip(arcless), ContainsSubstring("without a timing arc"));
 }
 
-TEST_CASE("area from cells.toml and the kit", "[writer][kit]") {
-  auto corner = nesa::corner_by_name("tt");
-  std::puts("writer: own cell area from cells.toml");
-  CHECK(nesa::cell_area("oai21_a", root + "/cells/cells.toml", corner) == 5.0048);
-
-  std::puts("writer: an entry without area, an unknown cell and a missing file fail");
-  CHECK_THROWS_WITH(nesa::cell_area("oai21_a", root + "/tests/cases/cells_no_area.toml", corner),
-                    ContainsSubstring("no area"));
-  CHECK_THROWS(nesa::cell_area("nokit", root + "/cells/cells.toml", corner));
-  CHECK_THROWS(nesa::cell_area("oai21_a", root + "/tests/cases/absent.toml", corner));
-
-  std::puts("writer: kit cell area from the shipped Liberty");
-  CHECK(nesa::cell_area("sky130_fd_sc_hd__o21ai_1", root + "/cells/cells.toml", corner) == Approx(5.0048));
-  CHECK_THROWS(nesa::cell_area("sky130_fd_sc_hd__nokit_1", root + "/cells/cells.toml", corner));
-}
-
 TEST_CASE("SDF conditions from Liberty expressions", "[writer]") {
   std::puts("writer: sdf_cond forms");
   CHECK(nesa::sdf_condition("A1&!A2") == "A1 == 1'b1 && A2 == 1'b0");
@@ -426,6 +409,7 @@ TEST_CASE("written library reads back whole", "[writer]") {
   CHECK(text.find(corner.kit_liberty) == std::string::npos);
   CHECK(text.find("Delay: from the input crossing 50 % of VDD to the output crossing 50 %.") != std::string::npos);
   CHECK(text.find("20 % to 80 % time divided by slew_derate_from_library (1)") != std::string::npos);
+  CHECK(text.find("Internal power: charge drawn from VPWR and VPB over the edge") != std::string::npos);
 
   auto path = (std::filesystem::temp_directory_path() / "nesa_writer_test" / "oai21_a.lib").string();
   nesa::write_text_file(path, text);

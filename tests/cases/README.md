@@ -1,6 +1,6 @@
 # Test inputs
 
-These files are written for nesa's tests and for the runs the design review names. None of them is a measurement.
+These files are written for nesa's tests and for the runs the design review names. None of them is a measurement, except einv_own_a5a0c5f.lib, which nesa wrote.
 
 | file | what it holds |
 |---|---|
@@ -8,6 +8,7 @@ These files are written for nesa's tests and for the runs the design review name
 | oai21_a_meas.py | writes meas/tt/oai21_a.json (`python3 tests/cases/oai21_a_meas.py` from the project folder) |
 | meas_ragged/tt/oai21_a.json | hand-written measurement whose B1 cell_fall table has a short row, which must be refused |
 | errors_small.csv | hand-written error list in the form of `nesa verify`'s errors.csv: six rows in two arc classes (combinational fall delay, combinational rise slew) with unequal errors out of order, for the histogram script's test. No simulation made it. |
+| reference_small.csv | hand-written list in the form of signoff's models/reference.CORNER.csv: nine entries of kit cells in two arc classes (combinational fall delay, three_state_enable rise slew) with unequal relative errors out of order, for the kit histogram script's test. No simulation made it. |
 | cells_no_area.toml | an own cell listed without its area, which `nesa lib` must refuse |
 | always_z.spice | Three-state inverter with its enable tied off inside: XT holds en low, and Z is Z for every vector |
 | bridge.spice | Y = !(A&B | C&D | A&E&D | C&E&B) with a five-device bridge in each plane |
@@ -29,12 +30,29 @@ These files are written for nesa's tests and for the runs the design review name
 | pass_nmos.spice | Inverter passed to Y through an NMOS gated by EN: Y reaches 1 only through the NMOS |
 | resistor.spice | An element that is not a transistor |
 | sizes.spice | Sizes at and just past the bins of the models (nfet_01v8: W 0.42 to 1010 um, L 0.15 to 20.2 um) |
+| special_nfet.spice | NAND2 whose lower stack device XN2 is a special_nfet_01v8 |
+| special_nfet_twin.spice | The same NAND2 on nfet_01v8 only |
+| special_pfet.spice | NOR2 whose upper stack device XP1 is a special_pfet_01v8_hvt |
+| special_pfet_twin.spice | The same NOR2 on pfet_01v8_hvt only |
+| special_sizes.spice | Sizes at and just past the bins of special_nfet_01v8 (W 0.36 to 0.42 um, L 0.15 to 0.18 um) and special_pfet_01v8_hvt (W from 0.36 um), and nfet_01v8 at the special W of 0.36 um, which its own bins refuse |
+| tg_latch.spice | D latch on transmission gates: m takes DN while G is high and its own value, inverted twice, while G is low |
+| tg_mux2.spice | MUX2 on transmission gates: Y = !m, where m takes A0N while S is low and A1N while S is high |
+| tg_xor2.spice | XOR2 on transmission gates: Y = !m, where m takes BN while A is low and BB = !BN while A is high, so the component of BN drives the gate of BB |
 | truncated.spice | Truncated netlist: the file ends before .ends |
 | units.spice | Reader syntax: kit-style sizes, continuation lines, end-of-line comments, mixed case |
 | vdd_vss.spice | Inverter on VDD and VSS, wells tied to the rails |
 | xnor2.spice | Two-stage XNOR2: input inverters, then Y = !((A&BN) \| (AN&B)); A and B are non-unate |
+| diff/base.lib | three small cells (mux2i, einvp, oai21) in the kit's notation with pins, functions, three_state and timing groups but no tables, the reference of the `nesa diff` tests |
+| diff/same.lib | the cells of base.lib in other notation: postfix `'`, a blank, `*` and `+`, reordered pins and groups, a pin group and a related_pin that name several pins, a timing group without timing_type |
+| diff/sense.lib, type.lib, dropped.lib, three_state.lib, when.lib | base.lib with one change each: the einvp enable arc negative_unate, the einvp disable arc combinational, the mux2i positive_unate S arc left out, the einvp three_state active high, the oai21 B1 arc under `A2` positive_unate |
+| diff/garbled.lib, garbled_function.lib | base.lib with an einvp group that is never closed, and with the mux2i function cut short |
+| diff/folder/ | the cells of base.lib one to a file, two of them in a subfolder |
+| diff/twice/ | two files that both hold mux2i |
+| diff/braces.lib | cell a with braces inside a string and a comment, then cell b |
+| diff/einv.lib, einv_sense.lib | the arcs that discovery finds in einv.spice, one of them under a `when`, and the same with the A arc positive_unate |
 | oai21_a_b1_plain.sp | oai21_a, B1 toggling with A1 high and A2 low: plain ngspice deck with .meas |
 | einvn_4_load.sp | sky130_fd_sc_hd__einvn_4 from the kit's netlist, A toggling with TE_B low, at 0.5 fF and then 5.1797 fF outside the cell: plain ngspice deck with .meas, run by hand (fill @PDK_ROOT@, then `ngspice -b`) |
 | einvn_4_cz.sp | sky130_fd_sc_hd__einvn_4 with TE_B high: charge into Z over a swing of a source on Z, with A low and with A high, divided by 1.8 V: plain ngspice deck with .meas, run by hand (fill @PDK_ROOT@, then `ngspice -b`) |
 | einv_own_enable_plain.sp | einv_own, EN enabling Z at the fastest slew of the grid with 0.4996 fF outside the cell (index_2 0.0010116 pF less C_Z 0.000512 pF), A low (Z rises) and A high (Z falls), Z held at the other rail by a 100 Ω switch while disabled: plain ngspice deck with .meas, run by the three-state session test |
 | einv_own_cz.sp | einv_own with EN low: charge into Z over a swing of a source on Z, with A low and with A high, divided by 1.8 V: plain ngspice deck with .meas, run by the three-state session test |
+| einv_own_a5a0c5f.lib | lib/tt/einv_own.lib as `make check` wrote it at commit a5a0c5f, before the disable step rule and the enable power tolerances: its 1 to Z disable table is 11.58 ps high at a slew of 1.5 ns, and its enable power entries scatter. The disable and enable power check tests run against it. |
