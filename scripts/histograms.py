@@ -24,20 +24,21 @@ class InputError(Exception):
     pass
 
 
+def quantile(ordered, q):
+    """Linear interpolation between the order statistics of ordered at rank q (n - 1)."""
+    rank = q * (len(ordered) - 1)
+    below = math.floor(rank)
+    above = min(below + 1, len(ordered) - 1)
+    return ordered[below] + (rank - below) * (ordered[above] - ordered[below])
+
+
 def summarize(values):
     """Count, median, 95th percentile and worst of the magnitudes, as summarize_errors in src/char/tables.cpp."""
     if not values:
         raise InputError("summary of no values")
     magnitudes = sorted(abs(value) for value in values)
-
-    # interpolate between order statistics at rank q (n - 1)
-    def quantile(q):
-        rank = q * (len(magnitudes) - 1)
-        below = math.floor(rank)
-        above = min(below + 1, len(magnitudes) - 1)
-        return magnitudes[below] + (rank - below) * (magnitudes[above] - magnitudes[below])
-
-    return {"count": len(magnitudes), "median": quantile(0.5), "p95": quantile(0.95), "worst": magnitudes[-1]}
+    return {"count": len(magnitudes), "median": quantile(magnitudes, 0.5), "p95": quantile(magnitudes, 0.95),
+            "worst": magnitudes[-1]}
 
 
 def read_rows(path, class_columns, pct_column, ps_column):
@@ -132,25 +133,26 @@ def png_terminal():
     raise InputError("gnuplot has neither the pngcairo nor the png terminal")
 
 
-def draw(path, classes, title, source, error_column):
+def draw(path, panels, title_lines):
+    """One histogram panel per (caption lines, signed errors in %) of panels."""
     terminal = png_terminal()
-    columns = 1 if len(classes) == 1 else 2
-    rows = math.ceil(len(classes) / columns)
+    columns = 1 if len(panels) == 1 else 2
+    rows = math.ceil(len(panels) / columns)
     font = "sans,11" if terminal == "pngcairo" else "DejaVuSans,10"
 
-    # write one data block per class
+    # write one data block per panel
     script = []
-    panels = []
-    for index, figures in enumerate(classes.values()):
-        limit = max(abs(error) for error in figures["errors_pct"])
+    scales = []
+    for index, (_, errors) in enumerate(panels):
+        limit = max(abs(error) for error in errors)
         width = bin_width(2 * limit)
-        bins = histogram(figures["errors_pct"], width)
+        bins = histogram(errors, width)
         script.append(f"$class{index} << EOD")
         script += [f"{center:.9g} {count}" for center, count in bins]
         script.append("EOD")
-        panels.append((width, (limit + width) * 1.05 if limit > 0 else 1.0, max(count for _, count in bins)))
+        scales.append((width, (limit + width) * 1.05 if limit > 0 else 1.0, max(count for _, count in bins)))
 
-    # lay out one panel per class
+    # lay out the panels
     script += [
         f"set terminal {terminal} noenhanced size {640 * columns},{420 * rows + 60} font '{font}'",
         f'set output "{quote(path)}"',
@@ -160,15 +162,12 @@ def draw(path, classes, title, source, error_column):
         "set ylabel 'count'",
         "set ytics nomirror",
         "set key off",
-        f"set multiplot layout {rows},{columns} title \"{quote(title)}\\n"
-        f"{GENERATOR} from {quote(os.path.basename(source))}, signed {quote(error_column)}\"",
+        f"set multiplot layout {rows},{columns} title \"{caption(title_lines)}\"",
     ]
-    for index, (arc_class, figures) in enumerate(classes.items()):
-        pct = figures["pct"]
-        width, limit, tallest = panels[index]
+    for index, (lines, _) in enumerate(panels):
+        width, limit, tallest = scales[index]
         script += [
-            f"set title \"{quote(' '.join(arc_class))}, {pct['count']} comparisons\\n"
-            f"|error| median {pct['median']:.2f} %,  p95 {pct['p95']:.2f} %,  worst {pct['worst']:.2f} %\"",
+            f"set title \"{caption(lines)}\"",
             f"set xrange [{-limit:.6g}:{limit:.6g}]",
             f"set yrange [0:{math.ceil(tallest * 1.15) if tallest > 4 else tallest + 1}]",
             "set ytics 1" if tallest <= 8 else "set ytics autofreq",
@@ -184,6 +183,21 @@ def draw(path, classes, title, source, error_column):
     if result.returncode != 0 or not os.path.isfile(path):
         message = (result.stderr.strip().splitlines() or ["no output"])[-1]
         raise InputError(f"gnuplot failed: {message}")
+
+
+def own_panels(classes):
+    panels = []
+    for arc_class, figures in classes.items():
+        pct = figures["pct"]
+        panels.append(([f"{' '.join(arc_class)}, {pct['count']} comparisons",
+                        f"|error| median {pct['median']:.2f} %,  p95 {pct['p95']:.2f} %,  worst {pct['worst']:.2f} %"],
+                       figures["errors_pct"]))
+    return panels
+
+
+def caption(lines):
+    """Lines joined into one double-quoted gnuplot string."""
+    return "\\n".join(quote(line) for line in lines)
 
 
 def quote(text):
@@ -279,7 +293,8 @@ def main(arguments):
             write_summary(options.summary, classes, options.class_columns, options.errors)
             print(f"histograms: wrote {options.summary}")
         if options.png:
-            draw(options.png, classes, options.title, options.errors, options.pct_column)
+            draw(options.png, own_panels(classes), [options.title, f"{GENERATOR} from {os.path.basename(options.errors)}, "
+                                                    f"signed {options.pct_column}"])
             print(f"histograms: wrote {options.png}")
         if options.report:
             write_report(options.report, classes, options.class_columns, options, command)
