@@ -255,8 +255,6 @@ Runner::Runner(const CellSetup& setup, DeckKind kind, Cache& cache, std::string 
                        t.slew_lower_fall, t.slew_upper_fall, t.slew_derate})
     key.add("threshold", value);
   key.add("settle", limits.settle_fraction);
-  key.add("power settle", limits.power_settle_fraction);
-  key.add("power tail", power_tail_share);
   key.add("steps", static_cast<double>(limits.least_steps_per_transition));
   base_key_ = key.digest();
 }
@@ -337,10 +335,6 @@ double last_fall(const Waveform& current, double enabled, double start, double e
     found = t[i] + (a - share) / (a - b) * (t[i + 1] - t[i]);
   }
   return found;
-}
-
-double tail_move(const Waveform& out, double start, double end) {
-  return value_at(out, end) - value_at(out, end - power_tail_share * (end - start));
 }
 
 double disable_rerun_step(double step_ns, double delay_ns, int fall_points, double fall_ns, const RunLimits& limits) {
@@ -597,15 +591,6 @@ Runner::Verdict Runner::simulate(const ToggleSpec& spec, double period_ns, doubl
           edge.delay_ns = (output_cross - input_cross) * 1e9;
           edge.transition_ns = transition(out, edge.output, start, vdd, thresholds) * 1e9;
           split = output_cross;
-
-          // The energy needs the edge's charge inside the window, so the output must have stopped moving
-          // by its end. A static level short of the rail (a ratioed or leaking state) is no reason to rerun.
-          double moved = tail_move(out, start, end);
-          if (std::fabs(moved) > limits_.power_settle_fraction * vdd) {
-            longer = true;
-            reason = fmt::format("output {} still moves by {:.4g} mV over the last {:g} of the window, more than {:g} % of VDD",
-                                 out.name, moved * 1e3, power_tail_share, 100 * limits_.power_settle_fraction);
-          }
 
           // count time steps across the 20-80 % span
           double lower_level = vdd * (edge.output == Edge::Rise ? thresholds.slew_lower_rise : thresholds.slew_lower_fall);

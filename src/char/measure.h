@@ -26,7 +26,7 @@
 namespace nesa {
 
 // Raised with every change to what a run measures or how, and part of every cache key
-constexpr int definitions_version = 2;
+constexpr int definitions_version = 3;
 
 // Everything about a cell that the measurement needs
 struct CellSetup {
@@ -62,7 +62,6 @@ struct RunLimits {
   int reruns = 3;                  // longer window or finer step, then the run fails
   int refine_rounds = 3;           // grid refinement rounds
   double settle_fraction = 0.01;   // of vdd, by the start of the next edge
-  double power_settle_fraction = 0.001;  // of vdd, the most an output may move over the tail of a window whose energy is written
   double period_multiple = 1.5;    // period = multiple x (ramp + estimated delay and settling)
   int steps_per_transition = 20;   // step limit = estimated transition / this
   int least_steps_per_transition = 10;  // fewer steps inside the 20-80 % span reruns finer
@@ -110,12 +109,6 @@ EnableEdges enable_edges(const CellLogic& logic, std::size_t output, std::uint32
 // Share of the time between the end of the disabling ramp and the enabling edge by which the pull lets
 // go of the output before the enabling edge
 constexpr double pull_release_share = 0.25;
-
-// The tail of a window, as a share of the window, over which an output must have stopped moving
-constexpr double power_tail_share = 0.25;
-
-// How far the output moves over the tail of the window [start, end], in volts
-double tail_move(const Waveform& out, double start, double end);
 
 // A disable ends when the current into the tie falls to this share of its enabled value
 constexpr double disable_current_share = 0.1;

@@ -377,24 +377,6 @@ TEST_CASE("a disable run is rerun finer past the delay and fall limits", "[three
   CHECK(nesa::disable_rerun_step(0.02, 0.2, 9, 0.05, limits) == Approx(0.0025));
 }
 
-TEST_CASE("an energy window ends once the output has stopped moving", "[step]") {
-  nesa::RunLimits limits;
-  std::puts("power window: the output's move over the last quarter, at and past 0.1 % of VDD");
-  auto wave = [](double last) {
-    return nesa::Waveform{{0, 1e-9, 3e-9, 4e-9}, {0, 1.7, 1.79, 1.79 + last}, "Y"};
-  };
-  double limit = limits.power_settle_fraction * 1.8;
-
-  // the tail runs from 3 ns to 4 ns of a 4 ns window
-  CHECK(nesa::tail_move(wave(0.0018), 0, 4e-9) == Approx(0.0018));
-  CHECK(std::fabs(nesa::tail_move(wave(0.0017), 0, 4e-9)) <= limit);
-  CHECK(std::fabs(nesa::tail_move(wave(0.0019), 0, 4e-9)) > limit);
-  CHECK(std::fabs(nesa::tail_move(wave(-0.0019), 0, 4e-9)) > limit);
-
-  // a level held short of the rail does not move
-  CHECK(nesa::tail_move(nesa::Waveform{{0, 1e-9, 4e-9}, {0, 1.798, 1.798}, "Y"}, 0, 4e-9) == 0);
-}
-
 TEST_CASE("the written C_Z is the larger of rise and fall, 10 significant digits", "[three_state]") {
   std::puts("three-state: C_Z written from unequal rise and fall, both orders");
   nesa::OutputCapacitance larger_rise{0.000512345678912345, 0.0005};
