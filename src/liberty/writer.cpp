@@ -290,8 +290,52 @@ void add_timing(LibertyGroup& pin, const std::string& cell, const ArcMeasurement
   }
 }
 
-// One internal_power per related pin: per output edge, the power of the class whose delay the default
-// arc takes at that entry. three_state_disable edges carry no output edge and give no power.
+// The states an arc stands for, as the union of its classes' when
+std::string arc_when(const ArcMeasurement& arc) {
+  if (arc.classes.size() == 1) return arc.classes.front().when;
+  std::string when;
+  for (const auto& when_class : arc.classes) when += (when.empty() ? "(" : " | (") + when_class.when + ")";
+  return when;
+}
+
+// One internal_power from the given arcs of one related pin: per output edge, the power of the class
+// whose delay the default arc takes at that entry
+LibertyGroup power_group(const std::vector<const ArcMeasurement*>& arcs, const std::string& cell, const std::string& output,
+                         Templates& templates) {
+  const std::string& related_pin = arcs.front()->related_pin;
+  LibertyGroup power;
+  power.type = "internal_power";
+  power.attributes.push_back(simple("related_pin", related_pin));
+  for (const auto& edge : edges) {
+    std::vector<const Table*> delays, energies;
+    std::size_t without = 0;
+    for (const auto* arc : arcs) {
+      for (const auto& when_class : arc->classes) {
+        if (!when_class.tables.count(edge.delay)) continue;
+        if (!when_class.tables.count(edge.power)) {
+          ++without;
+          continue;
+        }
+        delays.push_back(&when_class.tables.at(edge.delay));
+        energies.push_back(&when_class.tables.at(edge.power));
+      }
+    }
+    if (delays.empty()) continue;
+    if (without)
+      throw std::runtime_error(fmt::format("{}/{}: {} is measured for some arcs from {} only", cell, output, edge.power,
+                                           related_pin));
+    for (const auto* delay : delays)
+      if (!same_grid(*delay, *delays.front()))
+        throw std::runtime_error(fmt::format("{}/{}: arcs from {} lie on different grids, so their {} cannot be merged",
+                                             cell, output, related_pin, edge.power));
+    power.groups.push_back(power_table(edge.power, pick(energies, worst_of(delays)), true, templates));
+  }
+  return power;
+}
+
+// One internal_power per related pin. A related pin with two arcs to the output (mux2i_1 S, positive
+// in some states and negative in others) gets one per arc with the arc's states as when, because each
+// arc is refined on its own grid. three_state_disable edges carry no output edge and give no power.
 void add_output_power(LibertyGroup& pin, const std::string& cell, const CellMeasurement& m, Templates& templates) {
   std::vector<std::string> related;
   for (const auto& arc : m.arcs)
@@ -300,35 +344,21 @@ void add_output_power(LibertyGroup& pin, const std::string& cell, const CellMeas
       related.push_back(arc.related_pin);
 
   for (const auto& related_pin : related) {
-    LibertyGroup power;
-    power.type = "internal_power";
-    power.attributes.push_back(simple("related_pin", related_pin));
-    for (const auto& edge : edges) {
-      std::vector<const Table*> delays, energies;
-      std::size_t without = 0;
-      for (const auto& arc : m.arcs) {
-        if (arc.output != pin.args[0] || arc.related_pin != related_pin || is_disable(arc)) continue;
-        for (const auto& when_class : arc.classes) {
-          if (!when_class.tables.count(edge.delay)) continue;
-          if (!when_class.tables.count(edge.power)) {
-            ++without;
-            continue;
-          }
-          delays.push_back(&when_class.tables.at(edge.delay));
-          energies.push_back(&when_class.tables.at(edge.power));
-        }
+    std::vector<const ArcMeasurement*> arcs;
+    for (const auto& arc : m.arcs)
+      if (arc.output == pin.args[0] && arc.related_pin == related_pin && !is_disable(arc)) arcs.push_back(&arc);
+
+    std::vector<LibertyGroup> groups;
+    if (arcs.size() == 1) {
+      groups.push_back(power_group(arcs, cell, pin.args[0], templates));
+    } else {
+      for (const auto* arc : arcs) {
+        groups.push_back(power_group({arc}, cell, pin.args[0], templates));
+        groups.back().attributes.push_back(simple("when", arc_when(*arc)));
       }
-      if (delays.empty()) continue;
-      if (without)
-        throw std::runtime_error(fmt::format("{}/{}: {} is measured for some arcs from {} only", cell, pin.args[0],
-                                             edge.power, related_pin));
-      for (const auto* delay : delays)
-        if (!same_grid(*delay, *delays.front()))
-          throw std::runtime_error(fmt::format("{}/{}: arcs from {} lie on different grids, so their {} cannot be merged",
-                                               cell, pin.args[0], related_pin, edge.power));
-      power.groups.push_back(power_table(edge.power, pick(energies, worst_of(delays)), true, templates));
     }
-    if (!power.groups.empty()) pin.groups.push_back(std::move(power));
+    for (auto& group : groups)
+      if (!group.groups.empty()) pin.groups.push_back(std::move(group));
   }
 }
 

@@ -252,6 +252,38 @@ TEST_CASE("default and conditional timing groups", "[writer]") {
     }
 }
 
+TEST_CASE("a related pin with two arcs on different grids gets one internal_power per arc", "[writer]") {
+  // B1 as a second arc of the other sense in other states, one slew line moved so the grids differ
+  auto m = oai21_a();
+  nesa::ArcMeasurement second = m.arcs.at(2);
+  REQUIRE(second.related_pin == "B1");
+  second.timing_sense = "positive_unate";
+  for (auto& when_class : second.classes) {
+    when_class.when = "!(" + when_class.when + ")";
+    for (auto& [name, table] : when_class.tables)
+      if (!table.index_1.empty()) table.index_1.back() *= 1.1;
+  }
+  m.arcs.push_back(second);
+
+  std::puts("writer: two B1 arcs on different grids, one internal_power each with the arc's states as when");
+  auto library = round_trip(m);
+  const auto* y = library.child("cell", "oai21_a")->child("pin", "Y");
+  REQUIRE(y);
+  std::vector<const nesa::LibertyGroup*> b1;
+  for (const auto* power : y->children("internal_power"))
+    if (power->attribute("related_pin")->values[0] == "B1") b1.push_back(power);
+  REQUIRE(b1.size() == 2);
+  std::string first_when = "(" + m.arcs[2].classes[0].when + ")";
+  REQUIRE(b1[0]->attribute("when"));
+  CHECK(b1[0]->attribute("when")->values[0].rfind(first_when, 0) == 0);
+  CHECK(b1[1]->attribute("when")->values[0].rfind("(" + second.classes[0].when + ")", 0) == 0);
+  CHECK(b1[0]->child("fall_power", "power_outputs_9_7"));
+
+  std::puts("writer: a single arc per related pin keeps one internal_power without when");
+  for (const auto* power : y->children("internal_power"))
+    if (power->attribute("related_pin")->values[0] != "B1") CHECK_FALSE(power->attribute("when"));
+}
+
 TEST_CASE("pins, leakage and limits of the cell", "[writer]") {
   auto m = oai21_a();
   auto library = round_trip(m);
