@@ -2,6 +2,7 @@
 # Held-item check against plain ngspice decks
 import argparse
 import csv
+import decimal
 import fnmatch
 import glob
 import io
@@ -308,6 +309,8 @@ def plan_item(name, fields, cells, corner):
     slew = float(fields["slew_ps"]) * 1e-12 / library.time_unit
     load = float(fields["load_ff"]) * 1e-15 / library.capacitance_unit
     table_ps = tables[kind].at(slew, load) * library.time_unit / 1e-12
+    printed_ps = printed_range(tables[kind], fields["slew_ps"], fields["load_ff"], library.time_unit,
+                               library.capacitance_unit)
     estimate = max(table.at(slew, load) for table in tables.values()) * library.time_unit / 1e-9
 
     # states: the one signoff names, else every state of the group with this output edge
@@ -334,12 +337,41 @@ def plan_item(name, fields, cells, corner):
     if own < 0:
         raise CheckError(f"{name}: index_2 {fields['load_ff']} fF is below the pin's own capacitance")
     item = Item(name, fields, cell, {"slew_ns": slew * library.time_unit / 1e-9, "table_ps": table_ps,
-                                     "index_2": outside, "own": own})
+                                     "printed_ps": printed_ps, "index_2": outside, "own": own})
     for cap_name, cap in (("index_2", outside), ("own", own)):
         item.runs[cap_name] = [Run(cell, pin, point["related"], timing_type, vector, edge, point["edge"],
                                    item.point["slew_ns"], cap, waveforms, estimate)
                                for vector, edge, _, _ in states]
     return item
+
+
+def half_unit(text):
+    """Half a unit of the last digit of a printed number ("792.3" gives 0.05)."""
+    exponent = decimal.Decimal(text).as_tuple().exponent
+    if not isinstance(exponent, int):
+        raise CheckError(f"'{text}' is not a printed number")
+    return 0.5 * 10.0 ** exponent
+
+
+def printed_range(table, slew_text, load_text, time_unit, capacitance_unit):
+    """Least and greatest table value (ps) over the points that print as the given slew (ps) and load
+    (fF). Bilinear interpolation is linear along each axis inside a grid cell, so the extremes lie on
+    the box corners and where grid lines cross the box."""
+    def span(text, scale, index):
+        value, half = float(text), half_unit(text)
+        low, high = (value - half) * scale, (value + half) * scale
+        return [low, high] + [x for x in index if low < x < high]
+
+    slews = span(slew_text, 1e-12 / time_unit, table.index_1)
+    loads = span(load_text, 1e-15 / capacitance_unit, table.index_2)
+    values = [table.at(slew, load) * time_unit / 1e-12 for slew in slews for load in loads]
+    return min(values), max(values)
+
+
+def table_agrees(reported, low, high):
+    """The report's table figure lies within the printed range, or within TABLE_AGREEMENT of it."""
+    margin = TABLE_AGREEMENT * abs(reported)
+    return low - margin <= reported <= high + margin
 
 
 # simulation
@@ -444,11 +476,13 @@ def compare_item(item, report_mode):
     misses += not holds
 
     if report_mode:
+        # the report prints the point to four digits, so the table may give anything between its least and
+        # greatest value over the points that print alike
         reported = item.fields["report_table_ps"]
-        agrees = abs(item.point["table_ps"] - reported) <= TABLE_AGREEMENT * abs(reported)
-        if not agrees:
-            print(f"{item.name}  MISS the table interpolates to {item.point['table_ps']:.4g} ps at the printed point, "
-                  f"the report gives {reported:.4g} ps")
+        low, high = item.point["printed_ps"]
+        if not table_agrees(reported, low, high):
+            print(f"{item.name}  MISS the table interpolates to {low:.4g} to {high:.4g} ps at the points that print as the "
+                  f"reported one, the report gives {reported:.4g} ps")
             misses += 1
     return misses
 

@@ -11,6 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "scripts" / "held_items.py"
 sys.path.insert(0, str(SCRIPT.parent))
 import held_items  # noqa: E402
+from plain_deck import CheckError  # noqa: E402
 import plain_deck  # noqa: E402
 
 ENABLE_TEXT = ("the table gives 56.26 ps at slew 650.7 ps (the library's driver waveform), load 2.426 fF, "
@@ -210,6 +211,34 @@ class Printed(unittest.TestCase):
     def test_four_digits(self):
         self.assertEqual([held_items.printed(value) for value in (72.10111, 664.2107, 1075.3, 39.3475, 2.0)],
                          ["72.1", "664.2", "1075", "39.35", "2"])
+
+    def test_half_unit(self):
+        self.assertEqual([held_items.half_unit(text) for text in ("792.3", "1.176", "1075", "-1.007")],
+                         [0.05, 0.0005, 0.5, 0.0005])
+        with self.assertRaises(CheckError):
+            held_items.half_unit("nan")
+
+    def test_range_over_the_points_that_print_alike(self):
+        # ns and pF tables: slew 100.0 ps and load 4.000 fF print a box of 99.95..100.05 ps and
+        # 3.9995..4.0005 fF around the grid point (0.1 ns, 0.004 pF), whose value is 0.055 ns
+        table = plain_deck.Table(Interpolation.INDEX_1, Interpolation.INDEX_2, Interpolation.VALUES)
+        low, high = held_items.printed_range(table, "100.0", "4.000", 1e-9, 1e-12)
+        # slopes around the grid point: 0.025 ns over 0.09 ns of slew and 0.015 ns over 0.003 pF of load
+        # toward the first row and column, 0.115 over 0.4 and 0.065 over 0.016 beyond it
+        self.assertAlmostEqual(low * 1e-3, 0.055 - 0.00005 * 0.025 / 0.09 - 0.0000005 * 0.015 / 0.003, places=9)
+        self.assertAlmostEqual(high * 1e-3, 0.055 + 0.00005 * 0.115 / 0.4 + 0.0000005 * 0.065 / 0.016, places=9)
+        self.assertLess(low, 55.0)
+        self.assertGreater(high, 55.0)
+
+        # a figure just inside the range, or within 0.5 % of it, passes; one just past either end fails
+        self.assertTrue(held_items.table_agrees(high, low, high))
+        self.assertTrue(held_items.table_agrees(low, low, high))
+        self.assertTrue(held_items.table_agrees(high * 1.0049, low, high))
+        self.assertFalse(held_items.table_agrees(high * 1.0051, low, high))
+        self.assertFalse(held_items.table_agrees(low * 0.9949, low, high))
+        # the einv_own enable item of the sample: -1.007 ps reported, -1.017 ps at the printed point
+        self.assertTrue(held_items.table_agrees(-1.007, -1.02, -1.0))
+        self.assertFalse(held_items.table_agrees(-1.007, -1.02, -1.013))
 
 
 if __name__ == "__main__":
