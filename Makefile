@@ -13,14 +13,26 @@ export PDK_ROOT
 NESA := $(BUILD)/nesa
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.spice))))
 
+# kit cells are measured from the kit's own SPICE, the netlist signoff simulates for them
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+KIT_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(CORNER)_025C_1v80.lib
+KIT_CELLS := sky130_fd_sc_hd__a222oi_1 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__o2bb2ai_1
+
 # CI's sample is the fixed cell list of signoff/nesa.toml; it is built apart, under $(BUILD)/ci
 SAMPLE := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' signoff/nesa.toml | tr -d '",')
+SAMPLE_OWN := $(filter $(CELLS),$(SAMPLE))
+SAMPLE_KIT := $(filter $(KIT_CELLS),$(SAMPLE))
 CI := $(BUILD)/ci
 
 netlists = $(addprefix cells/,$(addsuffix .spice,$(1)))
 
+# measure own cells (one netlist each), then kit cells (named cells of the kit's SPICE); $(1) own cells,
+# $(2) kit cells, $(3) the measurement folder
+measure = $(if $(1),$(NESA) measure $(call netlists,$(1)) --corner $(CORNER) --jobs $(JOBS) --out $(3) &&) \
+  $(if $(2),$(NESA) measure $(KIT_SPICE) $(addprefix --cell ,$(2)) --corner $(CORNER) --jobs $(JOBS) --out $(3) &&) true
+
 .PHONY: all deps nesa test lib verify signoff sample verify-sample signoff-sample disable-check held-check \
-  lone-driver-check held-record disable-check-all lone-driver-check-all held-check-all check check-all doc clean
+  lone-driver-check diff-check held-record diff-check-all disable-check-all lone-driver-check-all held-check-all check check-all doc doc-kit clean
 
 all: lib
 
@@ -38,13 +50,15 @@ test: nesa
 
 # measure, write one Liberty file per cell, merge outside the per-cell folder
 lib: nesa
-	$(NESA) measure $(call netlists,$(CELLS)) --corner $(CORNER) --jobs $(JOBS)
+	$(call measure,$(CELLS),$(KIT_CELLS),$(BUILD)/meas)
 	$(NESA) lib --corner $(CORNER) --out $(BUILD)/lib/$(CORNER)
 	$(NESA) merge --corner $(CORNER) --in $(BUILD)/lib/$(CORNER) --out $(BUILD)/lib/nesa__$(CORNER).lib
 
 sample: nesa
 	@test -n "$(SAMPLE)" || { echo "make: signoff/nesa.toml lists no cells"; exit 1; }
-	$(NESA) measure $(call netlists,$(SAMPLE)) --corner $(CORNER) --jobs $(JOBS) --out $(CI)/meas
+	@test "$(words $(SAMPLE))" = "$(words $(SAMPLE_OWN) $(SAMPLE_KIT))" || \
+	  { echo "make: signoff/nesa.toml lists cells that are neither in cells/ nor in KIT_CELLS: $(filter-out $(CELLS) $(KIT_CELLS),$(SAMPLE))"; exit 1; }
+	$(call measure,$(SAMPLE_OWN),$(SAMPLE_KIT),$(CI)/meas)
 	$(NESA) lib --corner $(CORNER) --meas $(CI)/meas --out $(CI)/lib/$(CORNER)
 	$(NESA) merge --corner $(CORNER) --in $(CI)/lib/$(CORNER) --out $(CI)/lib/nesa__$(CORNER).lib
 
@@ -79,7 +93,11 @@ lone-driver-check: sample
 	python3 scripts/lone_driver.py $(CI)/lone_driver/einv_own --liberty $(CI)/lib/nesa__$(CORNER).lib \
 	  --netlist cells/einv_own.spice --cell einv_own --verilog sta/designs/lone_einv_own.v --enable EN --enable-level 1
 
-check: test sample verify-sample disable-check lone-driver-check signoff-sample held-check
+# pins, functions and arcs of the sample's kit cells against the shipped Liberty
+diff-check: sample
+	$(NESA) diff $(CI)/lib/$(CORNER) $(KIT_LIBERTY) $(addprefix --cell ,$(SAMPLE_KIT))
+
+check: test sample verify-sample diff-check disable-check lone-driver-check signoff-sample held-check
 
 # the same own checks on the whole library that make builds
 disable-check-all: lib
@@ -89,21 +107,32 @@ lone-driver-check-all: lib
 	python3 scripts/lone_driver.py $(BUILD)/lone_driver/einv_own --liberty $(BUILD)/lib/nesa__$(CORNER).lib \
 	  --netlist cells/einv_own.spice --cell einv_own --verilog sta/designs/lone_einv_own.v --enable EN --enable-level 1
 
+diff-check-all: lib
+	$(NESA) diff $(BUILD)/lib/$(CORNER) $(KIT_LIBERTY) $(addprefix --cell ,$(KIT_CELLS))
+
 held-check-all:
 	python3 scripts/held_items.py --report $(BUILD)/signoff/nesa_all/report.json --name nesa_all \
 	  --lib $(BUILD)/lib/$(CORNER)/*.lib --netlist 'cells/{cell}.spice' --out $(BUILD)/held
 
-check-all: test lib verify disable-check-all lone-driver-check-all signoff held-check-all
+check-all: test lib verify diff-check-all disable-check-all lone-driver-check-all signoff held-check-all
 
 # reports in doc/: the stacks from the netlists; the arrangement proof and the error histograms from
 # the measurements and verify runs of the whole library. RUN_COMMIT names the commit of those runs.
 RUN_COMMIT ?= $(shell git describe --always --dirty)
 doc:
-	python3 scripts/stacks.py $(NESA) > $(BUILD)/stacks.rst && mv $(BUILD)/stacks.rst doc/stacks.rst
+	python3 scripts/stacks.py $(NESA) --kit-spice $(KIT_SPICE) $(addprefix --kit-cell ,$(KIT_CELLS)) > $(BUILD)/stacks.rst && \
+	  mv $(BUILD)/stacks.rst doc/stacks.rst
 	python3 scripts/arrangement.py $(BUILD)/meas/$(CORNER) "$(RUN_COMMIT)" > $(BUILD)/arrangement.rst && mv $(BUILD)/arrangement.rst doc/arrangement.rst
-	python3 scripts/histograms.py $(BUILD)/verify/$(CORNER)/errors.csv --title "Own cells at $(CORNER): written tables against ngspice at unseen points" \
+	python3 scripts/histograms.py $(BUILD)/verify/$(CORNER)/errors.csv --title "Every cell at $(CORNER): written tables against ngspice at unseen points" \
 	  --summary doc/errors_own.csv --png doc/errors_own.png --report doc/errors_own.rst \
 	  --run "make lib verify (nesa verify --corner $(CORNER))" --commit "$(RUN_COMMIT)"
+
+# the kit cells' tables against the shipped ones, from the last signoff run of the whole library
+doc-kit:
+	python3 scripts/reference_histograms.py $(BUILD)/signoff/nesa_all/models/reference.$(CORNER).csv \
+	  --title "Kit cells at $(CORNER): nesa tables against the shipped tables" \
+	  --summary doc/errors_kit.csv --png doc/errors_kit.png --report doc/errors_kit.rst \
+	  --run "make check-all (signoff run signoff/nesa_all.toml)" --commit "$(RUN_COMMIT)"
 
 clean:
 	rm -rf $(BUILD)

@@ -12,7 +12,10 @@ part not built yet is marked open, with that part named; the part stands on
 A second reading of the plan against the requirements reopened R9 and added
 R13. A later reading of the changed parts (the three-state load rule,
 ``nesa verify`` and the cost of measurement) added R14 to R17. Rows B1 to B3
-were found while building, by nesa's own runs.
+were found while building, by nesa's own runs. R23 and rows C1 to C4 came
+from an independent run of main at commit a5a0c5f, with plain ngspice decks
+written apart from ``decks/`` and a second simulation of power and of the
+three-state load.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +34,10 @@ were found while building, by nesa's own runs.
      - Level and strength are judged only on outputs and gate-driving nets, by
        the device that delivers the value. Stack-internal nodes carry no level.
      - Unit tests: oai21_a and oai21_b discover with no weak-level error, and a
-       pass-NMOS case in ``tests/cases`` fails naming its net. Open for the kit
-       cells, which are not built yet.
+       pass-NMOS case in ``tests/cases`` fails naming its net. The three
+       named kit cells discover from the kit's SPICE with no weak-level error,
+       and ``make check-all`` measures them (``nesa diff --discovered`` against
+       the shipped tt Liberty: no mismatch).
    * - R2
      - einvn_4 enable: ``.ic`` is fixed when the deck loads and ``alter`` cannot
        move it, so one enable edge never crosses.
@@ -177,7 +182,9 @@ were found while building, by nesa's own runs.
      - low
      - The merged library is ``build/lib/nesa__tt.lib``. ``diff`` reads
        Liberty's full expression syntax.
-     - The Makefile's merge target. The diff test on einvp_8 is open (diff).
+     - The Makefile's merge target. The diff unit test ``(TE') against !TE``
+       reads the postfix form equal to ``!TE`` and unequal to ``TE``; the
+       test on einvp_8 itself comes with the kit three-state cells.
    * - R13
      - An arc whose true delay at an unseen point is 100 ps interpolates to
        108 ps. The first plan let a class of arcs take a bound of up to twice
@@ -298,3 +305,88 @@ were found while building, by nesa's own runs.
        transitions to the last digit.
      - The two decks at once on two cores: 12.5 s. ``ctest`` on two cores at
        commit 57cf165: 117 tests in 15 s.
+   * - R23
+     - A disable run took its step limit from the input ramp
+       ((ramp + 0.02 ns) / 50, so 50 ps at a slew of 1.5 ns). einv_own's
+       1 to Z table at commit a5a0c5f held 197.3, 229.4 and 270.0 ps at
+       slews of 0.934, 1.217 and 1.5 ns, where a plain deck with a 1 ps step
+       gives 190.8, 225.3 and 258.4 ps (+11.58 ps at 1.5 ns, 0.90 of the
+       bound). ``nesa verify`` runs the same deck and step, and the disable
+       check compared only the middle slew, so neither saw it. A step taken
+       from the current's 90 % to 10 % fall alone is not enough: at 1.5 ns
+       the 0 to Z current falls over 1.11 ns, which allows a 111 ps step, and
+       such a run gives 8.19 ps against 6.47 ps.
+     - medium
+     - A disable run's step limit is at most the larger of 1 ps and a
+       twentieth of the delay, and the fall holds at least 10 time points; a
+       run that misses either is rerun finer. The disable check compares every
+       slew of each disable table at the first load.
+     - Unit test ``a disable run is rerun finer past the delay and fall
+       limits`` (cases at and just past each limit, both limits in either
+       order). The disable check test ``SlowestSlew``: the table of commit
+       a5a0c5f (``tests/cases/einv_own_a5a0c5f.lib``) uses 0.90 of the bound
+       at 1.5 ns, the committed table under 0.4. After the change, einv_own's
+       1 to Z table holds 190.77, 225.44 and 258.40 ps at the three slews,
+       and ``scripts/disable_check.py`` on it passes 40 comparisons at every
+       slew, the worst using 0.13 of the bound.
+   * - C1
+     - Discovery of sky130_fd_sc_hd__xor3_1/2/4, xnor3_1/2/4, fah_1, fahcin_1
+       and fahcon_1 stopped with "has feedback through nets …; sequential
+       cells are out of scope", but the shipped Liberty holds them as
+       combinational cells. Their transmission gates pass a signal, not a
+       supply, and join stages into components that drive their own gates,
+       which levelising by component does not handle.
+     - medium
+     - Discovery finds the devices that pass a signal (neither channel end is
+       a rail or a net joined to a rail without crossing another stage's
+       output). Where cutting them leaves no loop, the cell is refused as a
+       pass-transistor stage, naming each device with its gate and channel
+       nets; a loop that remains is feedback, as before. The cells stay on
+       ``signoff/pending`` with the new wording.
+     - Unit tests ``A pass-transistor stage is refused by its devices, not as
+       feedback`` (``tests/cases/tg_xor2.spice`` against ``tg_latch.spice``
+       and ``latch.spice``), ``Devices that pass a signal rather than a
+       supply`` and ``Kit pass-transistor cells are refused by their
+       devices`` (the nine kit cells). The missing and garbled netlist tests
+       still fail as before.
+   * - C2
+     - The Liberty header said internal power is the charge drawn from VPWR,
+       but the measurement draws from VPWR and VPB, as the measurement guide
+       says. On oai21_a's A1 edge about 2 fJ flows through VPB.
+     - low
+     - The header names both supplies.
+     - Unit test ``written library reads back whole`` (the header line), and
+       the session test of the plain energy deck
+       ``tests/cases/oai21_a_b1_energy.sp``, which integrates VPWR and VPB.
+   * - C3
+     - einv_own's EN to Z ``internal_power`` was not monotone in load (one
+       rise_power row read 2.104, 2.033, 2.200 fJ) and fall_power changed
+       sign. A plain deck (``tests/decks/enable_power.sp``) gave 2.035 fJ
+       against the table's 2.200 fJ at 0.01 ns and 14.87 fF, and −0.158 fJ
+       against +0.075 fJ at 0.0231 ns and 77.4 fF. The figure is a few fJ left
+       after some 250 fJ of load charge is taken off, and at ``reltol=1e-3``
+       the supply charge moved by about 0.1 % with the time steps. The window
+       could also end before the output reached its rail, while a full
+       C · VDD² was still taken off.
+     - medium
+     - The enable deck runs with ``reltol=1e-5`` and ``chgtol=1e-16``; every
+       run subtracts the charge the load holds at the end of the window, not
+       a full C · VDD². A rule that repeated a run until its output stopped
+       within 0.1 % of VDD of the rail was tried and dropped: cla_f states
+       whose OUT holds 1.798 V, or still drifts by 6.8 mV over the last
+       quarter of the window, failed ``make lib`` with it.
+     - ``tests/scripts/test_enable_power.py``: ``scripts/enable_power.py``
+       compares the two entries with the plain deck within 5 % or 0.05 fJ
+       (the table of commit a5a0c5f in ``tests/cases`` misses both, the
+       committed table passes), with bound, arithmetic and refusal tests.
+   * - C4
+     - ``src/spice/deck.h`` and ``src/netlist/model_bins.cpp`` included
+       ``char/corner.h``, so the two lowest rooms reached up into ``char/``.
+     - low
+     - The corner (model files, supply, temperature and kit paths) lives in
+       ``src/pdk/``, below every room that uses it, with no change of
+       behaviour.
+     - ``nesa measure cells/oai21_a.spice --corner tt`` built at commit
+       a5a0c5f, then built again from a5a0c5f with only the move applied,
+       into the same folder: the second run took all 1,217 runs from the
+       cache and wrote a measurement equal byte for byte.

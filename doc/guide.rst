@@ -11,7 +11,9 @@ Building
 --------
 
 ``make`` installs the missing Debian packages, builds ``build/nesa`` with CMake
-and characterises every cell in ``cells/`` at tt into ``build/lib/tt`` and the
+and characterises every cell in ``cells/`` and the kit cells that the
+Makefile's ``KIT_CELLS`` names (sky130_fd_sc_hd__a222oi_1, mux2i_1 and
+o2bb2ai_1, from the kit's own SPICE) at tt into ``build/lib/tt`` and the
 merged ``build/lib/nesa__tt.lib``. Set ``JOBS`` to limit the number of ngspice
 workers and ``PDK_ROOT`` if the kit is not under ``/opt/pdk``.
 
@@ -24,23 +26,27 @@ workers and ``PDK_ROOT`` if the kit is not under ``/opt/pdk``.
    * - ``make check``
      - CI's fixed sample, the cells that ``signoff/nesa.toml`` lists
      - unit tests, then characterisation under ``build/ci``, ``nesa verify``,
-       the disable and lone-driver checks, ``signoff run signoff/nesa.toml``
-       and the held-item check
+       ``nesa diff`` of the kit cells against the shipped Liberty, the disable
+       and lone-driver checks, ``signoff run signoff/nesa.toml`` and the
+       held-item check
    * - ``make check-all``
-     - every own cell
-     - unit tests, then characterisation under ``build``, ``nesa verify``,
-       the disable and lone-driver checks, ``signoff run
-       signoff/nesa_all.toml`` and the held-item check
+     - every cell
+     - the same under ``build``, with ``signoff run signoff/nesa_all.toml``
    * - ``make doc``
-     - every own cell
+     - every cell
      - writes the reports of ``doc/`` from the netlists and from the last
        ``make check-all``
+   * - ``make doc-kit``
+     - the kit cells
+     - writes ``doc/errors_kit.rst`` from the reference table of the last
+       ``make check-all``
 
-The sample leaves out cla_e and cla_f. cla_e alone needs 9,552 ngspice runs
-(``make lib`` at commit 8639917) at about 0.31 s of CPU a run, some 25 minutes
-of CI's two workers on top of the sample's own 33 minutes (``.ci/run`` at commit
-45cccfb), and cla_f 10,882.
-Both stand on ``signoff/pending`` until the measurement cost comes down.
+The sample leaves out cla_e, cla_f and sky130_fd_sc_hd__a222oi_1. cla_e alone
+needs 9,552 ngspice runs (``make lib`` at commit 8639917) at about 0.31 s of
+CPU a run, some 25 minutes of CI's two workers on top of the sample's own 33
+minutes (``.ci/run`` at commit 45cccfb), and cla_f 10,882. a222oi_1 needs
+9,689 runs and 2,104 s of CPU in runs, some 18 minutes of two workers. All
+three stand on ``signoff/pending`` until the measurement cost comes down.
 
 Commands
 --------
@@ -69,16 +75,29 @@ Commands
      - Compares every table of ``build/lib/tt`` with direct ngspice runs at
        unseen points and writes ``build/verify/tt/errors.csv``; exits with
        status 1 on any miss of 5 % or 2 ps.
-   * - ``nesa diff``
-     - Not built yet. It exits with status 2 and stands on
-       ``signoff/pending``.
+   * - ``nesa diff LEFT RIGHT [--cell NAME] [--discovered]``
+     - Compares the pins, ``function``, ``three_state`` and timing arcs of
+       two Liberty files or folders, or of a discovered netlist and a Liberty,
+       and prints one line per mismatch; exits with status 1 on any.
 
 A netlist file holds one ``.subckt``, or several with ``--cell`` naming one.
 Kit cells are read where the kit lies, for example
 ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice --cell sky130_fd_sc_hd__mux2i_1``.
-Errors (a floating gate, a fight, a weak output level, feedback, an unknown
-element, a size outside the model bins, a garbled line) end the command with
-status 2 and a message that names the line, device, net or vector.
+Errors (a floating gate, a fight, a weak output level, feedback, a
+pass-transistor stage, an unknown element, a size outside the model bins, a
+garbled line) end the command with status 2 and a message that names the line,
+device, net or vector. Devices of the kit's special models
+(``sky130_fd_pr__special_nfet_*`` and ``special_pfet_*``) are read as NMOS
+and PMOS, with the size bins of their own model files.
+
+A pass-transistor stage is a set of devices that pass a signal rather than a
+supply: neither end of their channel is a rail or a net that a chain of
+devices joins to a rail without crossing another stage's output. Where such
+devices join stages into components that drive their own gates, levelising by
+component cannot order them, and discovery refuses the cell naming each
+device and net (sky130_fd_sc_hd__xor3_1 and the full adders). A loop that
+remains once those devices are cut is feedback, and the cell is refused as
+sequential.
 
 Discovering a cell
 ------------------
@@ -193,13 +212,83 @@ states its ``when`` allows, and the worst error must stay within 5 % or 2 ps:
 
 These lines come from ``make lib verify JOBS=6`` at commit 1feeb60; over all six
 own cells that run made 13,208 comparisons with a worst error of 0.52 of the
-bound.
+bound. ``make lib verify`` at commit 7ac158b, with the three kit cells and
+einv_own, made 19,508 comparisons with the same worst error.
 
 A miss ends the command with status 1 and lists the points, largest first. The
 points, the bound and what to do about a miss are given in
 ``doc/measurement.rst``. ``make doc`` draws the error histograms of
 ``doc/errors_own.rst`` from ``build/verify/tt/errors.csv``, and the arrangement
-proof of ``doc/arrangement.rst`` from the measurements.
+proof of ``doc/arrangement.rst`` from the measurements. ``make doc-kit`` draws
+those of the kit cells against the shipped tables, ``doc/errors_kit.rst``,
+from signoff's reference table (at commit 7ac158b the medians of the error
+magnitudes over delays and slews were 18.0 % for a222oi_1, 7.8 % for mux2i_1
+and 12.1 % for o2bb2ai_1, and 16.4 % over all three against signoff's 25 %;
+nesa's tables lie below the kit's).
+
+Comparing with another Liberty
+------------------------------
+
+``nesa diff`` compares what two Liberty inputs say about each cell that both
+hold, usually nesa's own output against the kit's shipped library of the
+corner. Each input is a Liberty file or a folder, whose ``*.lib`` files are
+read with their subfolders. ``--cell`` (repeatable) limits the comparison to
+the cells named, and every one of them must be on both sides. Of a large file
+such as the shipped library, only the cells compared are parsed.
+
+.. code-block:: text
+
+   $ build/nesa diff tests/cases/diff/base.lib tests/cases/diff/dropped.lib
+   mux2i Y timing S->Y combinational: timing_sense negative_unate positive_unate / negative_unate
+   nesa diff: 3 cells compared, 1 mismatch
+
+Each line names the cell, the pin and the attribute, then gives the first
+input's value, a slash and the second input's value (``none`` where an input
+lacks it). The comparison is made per pin:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Compared
+     - Equal when
+   * - pins, ``direction``
+     - both inputs have the pin, with the same direction
+   * - ``function``, ``three_state``
+     - both are absent, or both have the same truth table over the pins they
+       name (``!``, postfix ``'``, ``&``, ``*``, a blank, ``|``, ``+``,
+       ``^``, ``0`` and ``1``, so ``(TE')`` equals ``!TE``)
+   * - ``timing_type`` per ``related_pin``
+     - the two sets of timing types from that related pin are equal
+   * - ``timing_sense`` per ``related_pin`` and ``timing_type``
+     - the two sets of senses over all timing groups of the pair are equal,
+       whatever their ``when``
+   * - ``timing_sense`` per ``when``
+     - where both inputs write a timing group with the same ``when`` (by truth
+       table), the senses under it are equal
+
+A ``when`` that only one input writes is not compared, because nesa writes one
+conditional arc per class of states with the same conducting stacks, which the
+kit does not. A timing group without ``timing_type`` is ``combinational``, and
+a ``related_pin`` that lists several pins stands for one arc from each.
+
+With ``--discovered`` the first input is a SPICE netlist. Each cell named by
+``--cell`` (or the file's one ``.subckt``) is discovered as ``nesa discover``
+does, and written as ``nesa lib`` would write it before any measurement: a
+default timing group per arc and one with ``when`` per stack class. This
+checks a kit cell's arcs before it is measured:
+
+.. code-block:: text
+
+   $ build/nesa diff --discovered $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice \
+       --cell sky130_fd_sc_hd__einvn_4 --cell sky130_fd_sc_hd__mux2i_1 \
+       $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+   nesa diff: 2 cells compared, 0 mismatches
+
+The exit status is 0 when every compared cell agrees and 1 on any mismatch.
+Status 2 means that nothing could be compared: an input is missing or garbled
+(the message names the file and line), a cell lies in two files of one input,
+a cell named by ``--cell`` is missing from an input, or the inputs share no
+cell.
 
 Own cells
 ---------
@@ -248,9 +337,11 @@ series-parallel dual (A ‖ B·(E ‖ D)) in series with (C ‖ D·(E ‖ B)). b
 therefore has 16 devices against 10 in bridge_g, because B, D and E appear
 twice in each plane.
 
-``cells/cells.toml`` names the kit cell whose index grids each own cell takes
-and the area written to Liberty, which is that kit cell's area, because no
-layout is drawn:
+A kit cell takes its own shipped index grids and the area of its macro in the
+kit's LEF (``SIZE`` width by height); no table value or area is read from the
+shipped Liberty. ``cells/cells.toml`` names the kit cell whose index grids each
+own cell takes and the area written to Liberty, which is that kit cell's area,
+because no layout is drawn:
 
 .. list-table::
    :header-rows: 1

@@ -136,6 +136,11 @@ output and the entry.
        (the pull-down was on), ``cell_fall`` the 1 to Z delay. The figure does
        not depend on the load, so the tables keep the grid and are constant
        along index_2. The transitions are a scalar 0 and no power is written.
+       The step limit follows the current, not the input ramp: it must be at
+       most the larger of 1 ps and a twentieth of the delay, and the current's
+       fall from 90 % to 10 % must hold at least 10 time points. A run that
+       misses either is rerun with half the delay's step or a twentieth of the
+       fall, whichever is finer.
 
 Each state of a three-state arc makes one edge, so each when class holds the
 tables of that edge only, and classes merge only with classes of the same
@@ -150,9 +155,35 @@ the charge drawn from VPWR and VPB between the start of the edge and the start
 of the next is multiplied by VDD. The leakage charge over that window is
 subtracted, using the DC supply current of the state before the edge up to the
 output's 50 % crossing and of the state after it from there on. Where the
-output rises, the supply has also charged the load, so ``Cload · VDD²`` is
-subtracted as well. The result is written in pJ as ``rise_power`` or
-``fall_power`` of the output's ``internal_power``, per related pin.
+output rises, the supply has also charged the load, so the charge the load
+holds at the end of the window times VDD (``Cload · VDD · ΔV``) is subtracted
+as well. Taking the load's charge at the end of the window, and not a full
+swing, keeps charge that arrives after the window out of both terms: a window
+that ends with the output 0.8 mV short of the rail at 77 fF would otherwise
+read 0.11 fJ low. The result is written in pJ as ``rise_power``
+or ``fall_power`` of the output's ``internal_power``, per related pin.
+
+An enabling edge draws little energy of its own, and the figure is a small
+difference of two large charges: for einv_own's rise at a slew of 0.0878 ns
+with 76.9 fF outside, VPWR delivers about 251 fJ, of which 249 fJ charges the
+external capacitor. The enable deck therefore runs with ``reltol=1e-5`` and
+``chgtol=1e-16``. With the arc deck's ``reltol=1e-3`` and ``chgtol=1e-14`` the
+supply charge moved by about 0.1 % with the time steps, which scattered
+einv_own's enable entries by up to 0.27 fJ along a row and turned a
+fall_power entry positive (``nesa measure`` at commit a5a0c5f). The arc deck
+keeps its tolerances: there, three plain runs of einv_own's A to Z internal
+power at the arc deck's tolerances moved by 0.1 to 0.3 fJ on about 9.7 fJ,
+and a tighter ``reltol`` costs some 40 % more time a run.
+
+With those tolerances einv_own's enable power barely depends on the load
+(less than 0.2 fJ along a row; ``nesa measure cells/einv_own.spice --corner
+tt`` at commit 5049c66). ``fall_power`` runs from about −0.4 fJ at a
+slew of 0.0878 ns to about 2.3 fJ at 1.5 ns, because the inner inverter
+conducts from VPWR to VGND for longer on a slower enabling edge; a negative
+entry means that the rising enable coupled more charge back into VPWR than
+the inverter drew. ``rise_power`` lies about 1.8 fJ above it at every slew,
+because the supply also charges the output's own C_Z, which the external
+capacitor leaves out (C_Z · VDD² is 1.66 fJ).
 
 For an input edge that moves no output, the same energy without the load term
 is written as the input pin's ``internal_power`` over index_1, averaged over the
