@@ -88,7 +88,10 @@ three-state load.
        21 s. With einv_own added to the sample, its three checks and three
        more faults, ``.ci/run`` took 33 min 25 s at commit 45cccfb
        (``nesa measure`` 1,249 s at parallel efficiency 0.98, signoff's faults
-       268 s). Each ran on two cores of a machine that was running other
+       268 s). With the kit cells mux2i_1 and o2bb2ai_1, ``nesa diff`` and the
+       disable check at every slew, it took 47 min 13 s at commit 5f86480
+       (``nesa measure`` 1,473 s for the own cells and 280 s for the kit cells,
+       signoff's faults 366 s). Each ran on two cores of a machine that was running other
        simulations. cla_e alone takes 9,552 runs at about 0.31 s of CPU a run
        (``make lib`` at commit 8639917), some 25 minutes of the two workers on
        top of the sample's 31, so the CLA pair stays out of CI's sample and on

@@ -43,8 +43,9 @@ workers and ``PDK_ROOT`` if the kit is not under ``/opt/pdk``.
 
 The sample leaves out cla_e, cla_f and sky130_fd_sc_hd__a222oi_1. cla_e alone
 needs 9,552 ngspice runs (``make lib`` at commit 8639917) at about 0.31 s of
-CPU a run, some 25 minutes of CI's two workers on top of the sample's own 33
-minutes (``.ci/run`` at commit 45cccfb), and cla_f 10,882. a222oi_1 needs
+CPU a run, some 25 minutes of CI's two workers on top of the sample's own 47
+minutes (``.ci/run`` at commit 5f86480, with mux2i_1 and o2bb2ai_1), and cla_f
+10,882. a222oi_1 needs
 9,689 runs and 2,104 s of CPU in runs, some 18 minutes of two workers. All
 three stand on ``signoff/pending`` until the measurement cost comes down.
 
