@@ -298,67 +298,49 @@ std::string arc_when(const ArcMeasurement& arc) {
   return when;
 }
 
-// One internal_power from the given arcs of one related pin: per output edge, the power of the class
-// whose delay the default arc takes at that entry
-LibertyGroup power_group(const std::vector<const ArcMeasurement*>& arcs, const std::string& cell, const std::string& output,
-                         Templates& templates) {
-  const std::string& related_pin = arcs.front()->related_pin;
+// One arc's internal_power: per output edge, the power of the class whose delay the default arc takes
+// at that entry
+LibertyGroup power_group(const ArcMeasurement& arc, const std::string& cell, Templates& templates) {
   LibertyGroup power;
   power.type = "internal_power";
-  power.attributes.push_back(simple("related_pin", related_pin));
+  power.attributes.push_back(simple("related_pin", arc.related_pin));
   for (const auto& edge : edges) {
     std::vector<const Table*> delays, energies;
     std::size_t without = 0;
-    for (const auto* arc : arcs) {
-      for (const auto& when_class : arc->classes) {
-        if (!when_class.tables.count(edge.delay)) continue;
-        if (!when_class.tables.count(edge.power)) {
-          ++without;
-          continue;
-        }
-        delays.push_back(&when_class.tables.at(edge.delay));
-        energies.push_back(&when_class.tables.at(edge.power));
+    for (const auto& when_class : arc.classes) {
+      if (!when_class.tables.count(edge.delay)) continue;
+      if (!when_class.tables.count(edge.power)) {
+        ++without;
+        continue;
       }
+      delays.push_back(&when_class.tables.at(edge.delay));
+      energies.push_back(&when_class.tables.at(edge.power));
     }
     if (delays.empty()) continue;
     if (without)
-      throw std::runtime_error(fmt::format("{}/{}: {} is measured for some arcs from {} only", cell, output, edge.power,
-                                           related_pin));
+      throw std::runtime_error(fmt::format("{}/{}: {} is measured for some classes of the arc from {} only", cell,
+                                           arc.output, edge.power, arc.related_pin));
     for (const auto* delay : delays)
       if (!same_grid(*delay, *delays.front()))
-        throw std::runtime_error(fmt::format("{}/{}: arcs from {} lie on different grids, so their {} cannot be merged",
-                                             cell, output, related_pin, edge.power));
+        throw std::runtime_error(fmt::format("{}/{}: classes of the arc from {} lie on different grids, so their {} cannot "
+                                             "be merged", cell, arc.output, arc.related_pin, edge.power));
     power.groups.push_back(power_table(edge.power, pick(energies, worst_of(delays)), true, templates));
   }
   return power;
 }
 
-// One internal_power per related pin. A related pin with two arcs to the output (mux2i_1 S, positive
-// in some states and negative in others) gets one per arc with the arc's states as when, because each
-// arc is refined on its own grid. three_state_disable edges carry no output edge and give no power.
+// One internal_power per arc. A related pin with two arcs to the output (mux2i_1 S, positive in some
+// states and negative in others) gives each its states as when, because each arc is refined on its own
+// grid. three_state_disable edges carry no output edge and give no power.
 void add_output_power(LibertyGroup& pin, const std::string& cell, const CellMeasurement& m, Templates& templates) {
-  std::vector<std::string> related;
-  for (const auto& arc : m.arcs)
-    if (arc.output == pin.args[0] && !is_disable(arc) &&
-        std::find(related.begin(), related.end(), arc.related_pin) == related.end())
-      related.push_back(arc.related_pin);
-
-  for (const auto& related_pin : related) {
-    std::vector<const ArcMeasurement*> arcs;
-    for (const auto& arc : m.arcs)
-      if (arc.output == pin.args[0] && arc.related_pin == related_pin && !is_disable(arc)) arcs.push_back(&arc);
-
-    std::vector<LibertyGroup> groups;
-    if (arcs.size() == 1) {
-      groups.push_back(power_group(arcs, cell, pin.args[0], templates));
-    } else {
-      for (const auto* arc : arcs) {
-        groups.push_back(power_group({arc}, cell, pin.args[0], templates));
-        groups.back().attributes.push_back(simple("when", arc_when(*arc)));
-      }
-    }
-    for (auto& group : groups)
-      if (!group.groups.empty()) pin.groups.push_back(std::move(group));
+  auto powered = [&](const ArcMeasurement& arc) { return arc.output == pin.args[0] && !is_disable(arc); };
+  for (const auto& arc : m.arcs) {
+    if (!powered(arc)) continue;
+    LibertyGroup power = power_group(arc, cell, templates);
+    if (power.groups.empty()) continue;
+    auto from_pin = [&](const ArcMeasurement& other) { return powered(other) && other.related_pin == arc.related_pin; };
+    if (std::count_if(m.arcs.begin(), m.arcs.end(), from_pin) > 1) power.attributes.push_back(simple("when", arc_when(arc)));
+    pin.groups.push_back(std::move(power));
   }
 }
 
