@@ -16,7 +16,8 @@ CELLS := $(sort $(basename $(notdir $(wildcard cells/*.spice))))
 # kit cells are measured from the kit's own SPICE, the netlist signoff simulates for them
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 KIT_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(CORNER)_025C_1v80.lib
-KIT_CELLS := sky130_fd_sc_hd__a222oi_1 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__o2bb2ai_1
+KIT_CELLS := sky130_fd_sc_hd__a222oi_1 sky130_fd_sc_hd__ebufn_2 sky130_fd_sc_hd__einvn_4 sky130_fd_sc_hd__einvp_8 \
+  sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__o2bb2ai_1
 
 # CI's sample is the fixed cell list of signoff/nesa.toml; it is built apart, under $(BUILD)/ci
 SAMPLE := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' signoff/nesa.toml | tr -d '",')
@@ -77,21 +78,26 @@ signoff-sample:
 
 # disable delays of the sample against plain ngspice decks (signoff does not simulate them)
 disable-check: sample
-	python3 scripts/disable_check.py --lib $(CI)/lib/$(CORNER)/*.lib --netlist 'cells/{cell}.spice' --out $(CI)/disable_check
+	python3 scripts/disable_check.py --lib $(CI)/lib/$(CORNER)/*.lib --netlist 'cells/{cell}.spice' --netlist $(KIT_SPICE) --out $(CI)/disable_check
 
 # stand-ins for the signoff arcs items that 'tool:' rows of signoff/pending hold
 held-check:
 	python3 scripts/held_items.py --report $(BUILD)/signoff/nesa/report.json --check-record signoff/held.csv \
-	  --lib $(CI)/lib/$(CORNER)/*.lib --netlist 'cells/{cell}.spice' --out $(CI)/held
+	  --lib $(CI)/lib/$(CORNER)/*.lib --netlist 'cells/{cell}.spice' --netlist $(KIT_SPICE) --out $(CI)/held
 
 # rewrite signoff/held.csv from the last signoff run of the sample
 held-record:
 	python3 scripts/held_items.py --report $(BUILD)/signoff/nesa/report.json --write-record signoff/held.csv
 
-# a lone three-state driver timed in OpenSTA against ngspice
+# a lone three-state driver timed in OpenSTA against ngspice: einv_own, and the kit's einvn_4 at the
+# kit's first external load; $(1) the build folder of the library
+lone_einvn_4 = python3 scripts/lone_driver.py $(1)/lone_driver/einvn_4 --liberty $(1)/lib/nesa__$(CORNER).lib \
+  --netlist $(KIT_SPICE) --cell sky130_fd_sc_hd__einvn_4 --verilog sta/designs/lone_einvn_4.v --enable TE_B --enable-level 0 \
+  --load 0.0005
 lone-driver-check: sample
 	python3 scripts/lone_driver.py $(CI)/lone_driver/einv_own --liberty $(CI)/lib/nesa__$(CORNER).lib \
 	  --netlist cells/einv_own.spice --cell einv_own --verilog sta/designs/lone_einv_own.v --enable EN --enable-level 1
+	$(call lone_einvn_4,$(CI))
 
 # pins, functions and arcs of the sample's kit cells against the shipped Liberty
 diff-check: sample
@@ -101,18 +107,24 @@ check: test sample verify-sample diff-check disable-check lone-driver-check sign
 
 # the same own checks on the whole library that make builds
 disable-check-all: lib
-	python3 scripts/disable_check.py --lib $(BUILD)/lib/$(CORNER)/*.lib --netlist 'cells/{cell}.spice' --out $(BUILD)/disable_check
+	python3 scripts/disable_check.py --lib $(BUILD)/lib/$(CORNER)/*.lib --netlist 'cells/{cell}.spice' --netlist $(KIT_SPICE) --out $(BUILD)/disable_check
 
 lone-driver-check-all: lib
 	python3 scripts/lone_driver.py $(BUILD)/lone_driver/einv_own --liberty $(BUILD)/lib/nesa__$(CORNER).lib \
 	  --netlist cells/einv_own.spice --cell einv_own --verilog sta/designs/lone_einv_own.v --enable EN --enable-level 1
+	$(call lone_einvn_4,$(BUILD))
 
 diff-check-all: lib
 	$(NESA) diff $(BUILD)/lib/$(CORNER) $(KIT_LIBERTY) $(addprefix --cell ,$(KIT_CELLS))
 
+# no fault of signoff/nesa_all.toml reads a record, so the record of this run is written beside it
 held-check-all:
+	mkdir -p $(BUILD)/held
 	python3 scripts/held_items.py --report $(BUILD)/signoff/nesa_all/report.json --name nesa_all \
-	  --lib $(BUILD)/lib/$(CORNER)/*.lib --netlist 'cells/{cell}.spice' --out $(BUILD)/held
+	  --write-record $(BUILD)/held/record.csv
+	python3 scripts/held_items.py --report $(BUILD)/signoff/nesa_all/report.json --name nesa_all \
+	  --check-record $(BUILD)/held/record.csv \
+	  --lib $(BUILD)/lib/$(CORNER)/*.lib --netlist 'cells/{cell}.spice' --netlist $(KIT_SPICE) --out $(BUILD)/held
 
 check-all: test lib verify diff-check-all disable-check-all lone-driver-check-all signoff held-check-all
 
@@ -127,9 +139,11 @@ doc:
 	  --summary doc/errors_own.csv --png doc/errors_own.png --report doc/errors_own.rst \
 	  --run "make lib verify (nesa verify --corner $(CORNER))" --commit "$(RUN_COMMIT)"
 
-# the kit cells' tables against the shipped ones, from the last signoff run of the whole library
+# the kit cells' tables against the shipped ones, from the last signoff run of the whole library, and their
+# three_state_disable arcs, which signoff does not compare, from nesa's Liberty against the shipped one
 doc-kit:
 	python3 scripts/reference_histograms.py $(BUILD)/signoff/nesa_all/models/reference.$(CORNER).csv \
+	  --lib $(BUILD)/lib/nesa__$(CORNER).lib --kit-liberty $(KIT_LIBERTY) \
 	  --title "Kit cells at $(CORNER): nesa tables against the shipped tables" \
 	  --summary doc/errors_kit.csv --png doc/errors_kit.png --report doc/errors_kit.rst \
 	  --run "make check-all (signoff run signoff/nesa_all.toml)" --commit "$(RUN_COMMIT)"

@@ -11,7 +11,7 @@ part not built yet is marked open, with that part named; the part stands on
 
 A second reading of the plan against the requirements reopened R9 and added
 R13. A later reading of the changed parts (the three-state load rule,
-``nesa verify`` and the cost of measurement) added R14 to R17. Rows B1 to B3
+``nesa verify`` and the cost of measurement) added R14 to R17. Rows B1 to B4
 were found while building, by nesa's own runs. R23 and rows C1 to C4 came
 from an independent run of main at commit a5a0c5f, with plain ngspice decks
 written apart from ``decks/`` and a second simulation of power and of the
@@ -186,8 +186,10 @@ three-state load.
      - The merged library is ``build/lib/nesa__tt.lib``. ``diff`` reads
        Liberty's full expression syntax.
      - The Makefile's merge target. The diff unit test ``(TE') against !TE``
-       reads the postfix form equal to ``!TE`` and unequal to ``TE``; the
-       test on einvp_8 itself comes with the kit three-state cells.
+       reads the postfix form equal to ``!TE`` and unequal to ``TE``. ``nesa
+       diff`` of the six kit cells that ``make lib`` builds against the shipped
+       tt Liberty: 0 mismatches, einvp_8's ``"(!TE)"`` against the shipped
+       ``"(TE')"`` included.
    * - R13
      - An arc whose true delay at an unseen point is 100 ps interpolates to
        108 ps. The first plan let a class of arcs take a bound of up to twice
@@ -308,6 +310,32 @@ three-state load.
        transitions to the last digit.
      - The two decks at once on two cores: 12.5 s. ``ctest`` on two cores at
        commit 57cf165: 117 tests in 15 s.
+   * - B4
+     - nesa's C_Z is larger than the kit's on sky130_fd_sc_hd__einvn_4 (5.848
+       against 4.68 fF) and einvp_8 (11.70 against 9.484 fF), so the first
+       shipped index_2 of einvn_4 (5.1797 fF) and the first two of einvp_8
+       (9.9843 and 11.0101 fF) lie below it, and ``nesa measure`` at commit
+       5f86480 stopped on both cells. A negative capacitor outside the cell
+       cannot stand in: a plain deck of einvn_4 with −0.668 fF outside stops
+       with "Timestep too small" at 16.7 ps, before any edge, and nesa's own
+       enable run at that load made no progress past 83.6 ps.
+     - high
+     - The shipped index_2 is kept. No net on the output holds less than C_Z,
+       so C_Z itself is run with nothing outside, and each row's entries below
+       it are written on the straight line through its values at C_Z and at
+       the next run load. ``nesa verify`` draws its loads at or above C_Z. The
+       pin runs of such a cell place the kit's first external load outside.
+       The held-item check takes an item below C_Z from two plain runs, at C_Z
+       and at the next load, on the same line.
+     - Unit tests ``the load rule on einvn_4's shipped index_2`` (with the
+       kit's C_Z the first entry leaves 0.4997 fF outside; with 5.848 fF it is
+       extrapolated and C_Z is run), ``entries below the first load lie on the
+       line through the first two`` (hand values on a table whose corners all
+       differ, and refusals) and ``verify draws loads at or above C_Z only``.
+       ``nesa measure`` of the three kit three-state cells, then ``nesa
+       verify``: 20,688 comparisons over the whole library with no miss. The
+       lone-driver check of einvn_4 with 0.5 fF outside: OpenSTA 57.81 and
+       22.04 ps against ngspice 58.00 and 22.16 ps.
    * - R23
      - A disable run took its step limit from the input ramp
        ((ramp + 0.02 ns) / 50, so 50 ps at a slew of 1.5 ns). einv_own's

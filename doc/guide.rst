@@ -12,8 +12,9 @@ Building
 
 ``make`` installs the missing Debian packages, builds ``build/nesa`` with CMake
 and characterises every cell in ``cells/`` and the kit cells that the
-Makefile's ``KIT_CELLS`` names (sky130_fd_sc_hd__a222oi_1, mux2i_1 and
-o2bb2ai_1, from the kit's own SPICE) at tt into ``build/lib/tt`` and the
+Makefile's ``KIT_CELLS`` names (sky130_fd_sc_hd__a222oi_1, mux2i_1,
+o2bb2ai_1 and the three-state ebufn_2, einvn_4 and einvp_8, from the kit's own
+SPICE) at tt into ``build/lib/tt`` and the
 merged ``build/lib/nesa__tt.lib``. Set ``JOBS`` to limit the number of ngspice
 workers and ``PDK_ROOT`` if the kit is not under ``/opt/pdk``.
 
@@ -41,13 +42,15 @@ workers and ``PDK_ROOT`` if the kit is not under ``/opt/pdk``.
      - writes ``doc/errors_kit.rst`` from the reference table of the last
        ``make check-all``
 
-The sample leaves out cla_e, cla_f and sky130_fd_sc_hd__a222oi_1. cla_e alone
+The sample leaves out cla_e, cla_f, sky130_fd_sc_hd__a222oi_1 and
+sky130_fd_sc_hd__einvp_8. cla_e alone
 needs 9,552 ngspice runs (``make lib`` at commit 8639917) at about 0.31 s of
 CPU a run, some 25 minutes of CI's two workers on top of the sample's own 47
 minutes (``.ci/run`` at commit 5f86480, with mux2i_1 and o2bb2ai_1), and cla_f
 10,882. a222oi_1 needs
-9,689 runs and 2,104 s of CPU in runs, some 18 minutes of two workers. All
-three stand on ``signoff/pending`` until the measurement cost comes down.
+9,689 runs and 2,104 s of CPU in runs, some 18 minutes of two workers, and
+einvp_8 1,137 runs and some 630 s, some 6 minutes. All four stand on
+``signoff/pending`` until the measurement cost comes down.
 
 Commands
 --------
@@ -383,8 +386,8 @@ means that every failure stands on ``signoff/pending``, the list of figures not
 yet met and of parts not yet built.
 
 signoff places index_2 itself outside the cell. On a three-state output that
-counts C_Z twice, so some of einv_own's arcs items miss by the placement
-alone; each stands on ``signoff/pending`` as a row whose reason starts with
+counts C_Z twice, so some arcs items of einv_own and of the kit's three-state
+cells miss by the placement alone; each stands on ``signoff/pending`` as a row whose reason starts with
 ``tool:``. signoff accepts only such rows on its accuracy items, and nesa's
 held-item check stands in for each of them after signoff has run:
 
@@ -401,7 +404,19 @@ reads the held items from ``signoff/held.csv``. ``make held-record`` rewrites
 that file from the last report, and ``make held-check`` fails while it differs
 from the report.
 
+An item whose index_2 lies below the written C_Z (possible on a kit cell, see
+``doc/measurement.rst``) takes its second figure from two runs, with nothing
+and with L1 − C_Z outside, where L1 is the table's first load above C_Z,
+extended along their straight line to the item's index_2. An energy item runs
+both edges of the related pin in the state of its ``when``. With index_2
+outside, the supply energy beyond leakage and the load's C · VDD² must
+reproduce signoff's figure within 0.5 % of the energy the supplies deliver, or
+0.05 fJ. signoff integrates at ``reltol=1e-3`` and loses about 0.26 % of the
+supply energy on the rising edge, which copies of its own decks at
+``reltol=1e-6`` show. With index_2 − C_Z outside, nesa's internal energy must
+match rise_power plus fall_power within 5 % or 0.05 fJ.
+
 signoff does not simulate ``three_state_disable`` arcs. ``make disable-check``
 compares every disable table at one grid point with a plain ``ngspice -b``
-deck, and ``make lone-driver-check`` times einv_own driving 0.5 fF alone in
-OpenSTA on the merged library against ngspice.
+deck, and ``make lone-driver-check`` times einv_own and the kit's einvn_4,
+each driving 0.5 fF alone, in OpenSTA on the merged library against ngspice.

@@ -104,9 +104,24 @@ as written. The kit's tables follow the same rule (sky130_fd_sc_hd__einvn_4:
 index_2 0.0051797 pF = 0.0005 pF outside + 0.00468 pF C_Z). An own
 three-state cell takes its grid source's external loads (index_2 less the
 source's C_Z) plus its own C_Z as index_2, so the external loads are the
-kit's and none is negative. A kit cell keeps its shipped index_2. An index_2
-at or below C_Z stops ``nesa measure`` with a message naming the cell, the
-output and the entry.
+kit's and none is negative. A kit cell keeps its shipped index_2.
+
+nesa's C_Z can be larger than the kit's, and then the first shipped entries
+lie below it (sky130_fd_sc_hd__einvn_4: C_Z 5.848 fF against the first entry
+5.1797 fF; einvp_8: 11.70 fF against 9.9843 and 11.0101 fF). No net on the
+output holds less than C_Z, because OpenSTA adds C_Z itself, and a negative
+capacitor outside the cell cannot stand in for the difference: ngspice
+diverges behind the devices' own series resistances (einvn_4 with −0.668 fF
+outside stops with "Timestep too small" at 16.7 ps, before any edge). C_Z
+itself is run instead, with nothing outside, and each row's entries below C_Z
+are written on the straight line through its values at C_Z and at the next
+run load. OpenSTA never looks these entries up, so they keep the kit's grid
+and nothing else; ``nesa verify`` draws its loads at or above C_Z and prints
+how many entries it leaves out. The pin runs of such a cell place the kit's
+first external load (its first index_2 less the kit's C_Z, 0.5 fF) outside
+the output. An index_2 of 0 or less, or one where every entry lies below C_Z,
+stops ``nesa measure`` with a message naming the cell, the output and the
+entry.
 
 .. list-table::
    :header-rows: 1

@@ -15,12 +15,16 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from plain_deck import (CheckError, Cell, Library, VDD, arc_states, compare, edge_points, evaluate,  # noqa: E402
                         extract_subckt, fill, netlist_path, node_name, pdk_root, port_nodes, pwl_source, pwl_text,
-                        read_measures, read_table, read_template, run_all, run_deck, safe_name, state_text,
-                        supply_sources, vectors)
+                        ramp_time, read_measures, read_table, read_template, run_all, run_deck, safe_name,
+                        state_text, supply_sources, vectors)
+from enable_power import FLOOR_FJ, LEFT_FJ, compare_fj, copy_nodes, power_table, settle_ns, steady_sources  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "tests" / "decks" / "held_item.sp"
-RECORD_FIELDS = ["item", "slew_ps", "load_ff", "waveform", "start_v", "state", "ngspice_ps"]
+ENERGY_TEMPLATE = ROOT / "tests" / "decks" / "held_energy.sp"
+RECORD_FIELDS = ["item", "slew_ps", "load_ff", "waveform", "start_v", "state", "related", "when", "ngspice_ps",
+                 "ngspice_fj"]
+NUMERIC_FIELDS = ("slew_ps", "load_ff", "start_v", "ngspice_ps", "ngspice_fj")
 TABLE_AGREEMENT = 0.005
 ATTEMPTS = 4
 PULL_SIEMENS = 0.01
@@ -36,7 +40,18 @@ ITEM_TEXT = re.compile(
 ITEM_NAME = re.compile(
     r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<kind>delay|slew)/(?P<related>[^-/@~]+)-(?P<output>[^/@~]+)"
     r"(?:@(?P<when>[^/~]+))?(?:~(?P<sense>pos|neg))?/(?P<edge>rise|fall)(?P<between>/between)?$")
+ENERGY_TEXT = re.compile(
+    rf"^rise_power plus fall_power from (?P<related>[^,\s]+), when (?P<when>[^,]+), is (?P<table>{NUMBER}) fJ "
+    rf"at slew (?P<slew>{NUMBER}) ps, load (?P<load>{NUMBER}) fF; in ngspice the supplies give "
+    rf"(?P<ngspice>{NUMBER}) fJ beyond leakage and the load's CV2(?:; .*)?$")
+ENERGY_NAME = re.compile(r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/energy/(?P<pin>[^/]+)$")
 WAVEFORMS = {"a straight ramp": "ramp", "the library's driver waveform": "library"}
+ENERGY_MEASURES = ["power_first", "well_first", "power_second", "well_second", "steady_power_first",
+                   "steady_well_first", "steady_power_second", "steady_well_second", "start_first", "end_first",
+                   "end_second", "cross_first", "cross_second"]
+SETTLED = 0.01
+SIGNOFF_SHARE = 0.005
+SAME_LOAD = 1e-9
 
 
 # pending rows, names and texts
@@ -72,11 +87,14 @@ def held_rows(pending, name):
 
 def parse_name(item):
     match = ITEM_NAME.match(item)
-    if not match:
-        raise CheckError(f"cannot parse the item name {item!r}")
-    fields = match.groupdict()
-    fields["between"] = bool(fields["between"])
-    return fields
+    if match:
+        fields = match.groupdict()
+        fields["between"] = bool(fields["between"])
+        return fields
+    match = ENERGY_NAME.match(item)
+    if match:
+        return dict(match.groupdict(), kind="energy")
+    raise CheckError(f"cannot parse the item name {item!r}")
 
 
 def parse_state(text):
@@ -100,7 +118,31 @@ def parse_text(text):
         "waveform": WAVEFORMS[fields["waveform"]],
         "start_v": fields["start"] or "",
         "state": fields["state"] or "",
+        "related": "",
+        "when": "",
         "ngspice_ps": fields["high"] or fields["low"],
+        "ngspice_fj": "",
+    }
+
+
+def parse_energy_text(text):
+    """Point, related pin, when and figures of a signoff energy item text; the printed numbers stay as strings.
+    signoff's energy runs use a straight ramp."""
+    match = ENERGY_TEXT.match(text.strip())
+    if not match:
+        raise CheckError(f"cannot parse the energy item text {text!r}")
+    fields = match.groupdict()
+    return {
+        "table_fj": float(fields["table"]),
+        "slew_ps": fields["slew"],
+        "load_ff": fields["load"],
+        "waveform": "ramp",
+        "start_v": "",
+        "state": "",
+        "related": fields["related"],
+        "when": fields["when"].strip(),
+        "ngspice_ps": "",
+        "ngspice_fj": fields["ngspice"],
     }
 
 
@@ -138,6 +180,13 @@ def items_from_report(path, patterns):
     items = {}
     for name in held:
         entry = entries[name]
+        if parse_name(name)["kind"] == "energy":
+            # an energy item carries its figures in the text alone
+            fields = parse_energy_text(entry.get("text", ""))
+            fields["report_table_fj"] = fields["table_fj"]
+            fields["signoff_fj"] = float(fields["ngspice_fj"])
+            items[name] = fields
+            continue
         fields = parse_text(entry.get("text", ""))
         try:
             figures = [float(value) for value in entry["ngspice_ps"]]
@@ -166,8 +215,12 @@ def write_record(path, items, command, report):
     writer = csv.DictWriter(buffer, fieldnames=RECORD_FIELDS, lineterminator="\n")
     writer.writeheader()
     for name in sorted(items):
-        writer.writerow({"item": name, **{field: items[name][field] for field in RECORD_FIELDS[1:]}})
+        writer.writerow({"item": name, **{field: items[name].get(field, "") for field in RECORD_FIELDS[1:]}})
     pathlib.Path(path).write_text(buffer.getvalue())
+
+
+class RecordColumns(CheckError):
+    pass
 
 
 def read_record(path):
@@ -177,19 +230,25 @@ def read_record(path):
         raise CheckError(f"cannot read the record {path}: {error.strerror}")
     reader = csv.DictReader([line for line in lines if not line.startswith("#")])
     if reader.fieldnames != RECORD_FIELDS:
-        raise CheckError(f"{path}: columns {reader.fieldnames} instead of {RECORD_FIELDS}")
+        raise RecordColumns(f"{path}: columns {reader.fieldnames} instead of {RECORD_FIELDS}")
     items = {}
     for row in reader:
         if None in row or None in row.values():
             raise CheckError(f"{path}:{reader.line_num}: {len(RECORD_FIELDS)} fields expected")
         item = dict(row)
         name = item.pop("item")
+        energy = parse_name(name)["kind"] == "energy"
         try:
-            item["signoff_ps"] = float(item["ngspice_ps"])
+            if energy:
+                if not item["related"] or not item["when"]:
+                    raise ValueError
+                item["signoff_fj"] = float(item["ngspice_fj"])
+            else:
+                item["signoff_ps"] = float(item["ngspice_ps"])
             float(item["slew_ps"]), float(item["load_ff"])
         except ValueError:
             raise CheckError(f"{path}: unreadable figures for {name}")
-        if item["waveform"] not in WAVEFORMS.values():
+        if item["waveform"] not in WAVEFORMS.values() or energy and item["waveform"] != "ramp":
             raise CheckError(f"{path}: unknown waveform {item['waveform']!r} for {name}")
         items[name] = item
     return items
@@ -205,8 +264,8 @@ def record_differences(record, items):
             differences.append(f"{name} is in the record but not held")
         else:
             for field in RECORD_FIELDS[1:]:
-                kept, reported = record[name][field], items[name][field]
-                if field in ("slew_ps", "load_ff", "ngspice_ps", "start_v") and kept and reported:
+                kept, reported = record[name][field], items[name].get(field, "")
+                if field in NUMERIC_FIELDS and kept and reported:
                     same = float(kept) == float(reported)
                 else:
                     same = kept == reported
@@ -244,6 +303,26 @@ def same_function(first, second, pins):
     return all(evaluate(first, vector) == evaluate(second, vector) for vector in vectors(pins))
 
 
+def own_rule(index_2, c_z, axis, origin):
+    """How an item's own figure is found: 'own' runs index_2 - C_Z outside the cell; 'line', for an index_2
+    below C_Z, runs nothing and L1 - C_Z outside, L1 being the first index_2 of the table above C_Z, and
+    extends the line through the two. Returns the rule, the capacitors outside by placement, and L1."""
+    # an index_2 written as C_Z may come back a rounding step below it after the unit conversion
+    if index_2 >= c_z * (1 - SAME_LOAD):
+        return "own", {"own": max(index_2 - c_z, 0.0)}, None
+    above = [entry for entry in axis if entry > c_z * (1 + SAME_LOAD)]
+    if not above:
+        raise CheckError(f"{origin}: index_2 {index_2 * 1e15:.4g} fF lies below the pin's own capacitance "
+                         f"{c_z * 1e15:.4g} fF, and the table has no index_2 above it")
+    first = min(above)
+    return "line", {"at_c_z": 0.0, "at_l1": first - c_z}, first
+
+
+def extrapolate(index_2, c_z, value_c_z, first, value_first):
+    """The value at index_2 on the straight line through (C_Z, value_c_z) and (L1, value_first)."""
+    return value_c_z + (index_2 - c_z) * (value_first - value_c_z) / (first - c_z)
+
+
 class Item:
     def __init__(self, name, fields, cell, point):
         self.name = name
@@ -251,6 +330,8 @@ class Item:
         self.cell = cell
         self.point = point
         self.kind = parse_name(name)["kind"]
+        self.rule = "own"
+        self.placements = {}
         self.runs = {}
 
     def figure(self, placement):
@@ -287,14 +368,19 @@ class Run:
         return state_text(self.vector, self.cell.inputs)
 
 
-def plan_item(name, fields, cells, corner):
-    """The item's cell, table value and runs at both loads."""
+def item_cell(name, cells, corner):
+    """The parsed item name and its cell, from the Liberty files of the corner."""
     point = parse_name(name)
     if point["corner"] != corner:
         raise CheckError(f"{name}: corner {point['corner']}, but the Liberty files given are of {corner}")
     if point["cell"] not in cells:
         raise CheckError(f"{name}: no Liberty file given holds cell {point['cell']}")
-    cell = cells[point["cell"]]
+    return point, cells[point["cell"]]
+
+
+def plan_item(name, fields, cells, corner):
+    """The item's cell, table value and runs at both loads."""
+    point, cell = item_cell(name, cells, corner)
     library = cell.library
     pin, timing = timing_group(cell, point)
     timing_type = timing.attributes.get("timing_type", "combinational")
@@ -333,15 +419,135 @@ def plan_item(name, fields, cells, corner):
 
     waveforms = {edge: cell.waveform(edge) for edge in ("rise", "fall")} if fields["waveform"] == "library" else None
     outside = load * library.capacitance_unit
-    own = outside - cell.pin_capacitance(pin)
-    if own < 0:
-        raise CheckError(f"{name}: index_2 {fields['load_ff']} fF is below the pin's own capacitance")
+    c_z = cell.pin_capacitance(pin)
+    axis = [entry * library.capacitance_unit for entry in tables[kind].index_2]
+    rule, placements, first = own_rule(outside, c_z, axis, f"{name}: {kind}")
     item = Item(name, fields, cell, {"slew_ns": slew * library.time_unit / 1e-9, "table_ps": table_ps,
-                                     "printed_ps": printed_ps, "index_2": outside, "own": own})
-    for cap_name, cap in (("index_2", outside), ("own", own)):
+                                     "printed_ps": printed_ps, "index_2": outside, "c_z": c_z, "l1": first})
+    item.rule = rule
+    item.placements = dict(index_2=outside, **placements)
+    for cap_name, cap in item.placements.items():
         item.runs[cap_name] = [Run(cell, pin, point["related"], timing_type, vector, edge, point["edge"],
                                    item.point["slew_ns"], cap, waveforms, estimate)
                                for vector, edge, _, _ in states]
+    return item
+
+
+# energy items
+
+class SumTable:
+    """Two tables looked up as their sum, with the grid lines of both."""
+
+    def __init__(self, first, second):
+        self.tables = (first, second)
+        self.index_1 = sorted(set(first.index_1) | set(second.index_1))
+        self.index_2 = sorted(set(first.index_2) | set(second.index_2))
+
+    def at(self, x, y):
+        return sum(table.at(x, y) for table in self.tables)
+
+
+class EnergyItem:
+    kind = "energy"
+
+    def __init__(self, name, fields, cell, point):
+        self.name = name
+        self.fields = fields
+        self.cell = cell
+        self.point = point
+        self.rule = "own"
+        self.placements = {}
+        self.runs = {}
+
+
+class EnergyRun:
+    def __init__(self, cell, pin, related, vector, slew_ns, cap_f, index_2_f):
+        self.cell = cell
+        self.pin = pin
+        self.related = related
+        self.vector = vector
+        self.slew_ns = slew_ns
+        self.cap_f = cap_f
+        self.index_2_f = index_2_f
+        self.signoff_fj = None
+        self.nesa_fj = None
+        self.moved_fj = None
+
+    @property
+    def key(self):
+        return ("energy", self.cell.name, self.pin.name, self.related, tuple(sorted(self.vector.items())),
+                self.slew_ns, round(self.cap_f, 21))
+
+    @property
+    def state(self):
+        return state_text(self.vector, self.cell.inputs)
+
+
+def energy_group(cell, pin, related, when, origin):
+    """The output's internal_power group of the related pin whose when (none standing for 1) is the item's."""
+    groups = [group for group in pin.children("internal_power")
+              if group.attributes.get("related_pin", "").split() == [related]
+              and same_function(group.attributes.get("when", "1"), when, cell.inputs)]
+    if len(groups) != 1:
+        raise CheckError(f"{origin}: {len(groups)} internal_power groups of {pin.name} fit related pin {related} "
+                         f"when {when}, not one")
+    return groups[0]
+
+
+def energy_state(cell, pin, related, when, origin):
+    """The one state, with the related pin low, from which both edges of the related pin move the output."""
+    states = []
+    for vector in vectors(cell.inputs):
+        if vector[related]:
+            continue
+        raised = dict(vector, **{related: 1})
+        low, high = cell.output_level(pin, vector), cell.output_level(pin, raised)
+        if low is None or high is None or low == high:
+            continue
+        if evaluate(when, vector) and evaluate(when, raised):
+            states.append(vector)
+    if len(states) != 1:
+        raise CheckError(f"{origin}: {len(states)} side states let {related} move {pin.name} both ways when {when}; "
+                         "the item names none, so exactly one must")
+    return states[0]
+
+
+def plan_energy(name, fields, cells, corner):
+    """The energy item's cell, table sum and runs at index_2 and at the item's own placements."""
+    point, cell = item_cell(name, cells, corner)
+    library = cell.library
+    if point["pin"] in cell.inputs:
+        raise CheckError(f"{name}: energy items of input pins are not simulated here")
+    pin = cell.output(point["pin"])
+    related = fields["related"]
+    if related not in cell.inputs:
+        raise CheckError(f"{name}: {cell.name} has no input {related}")
+    if library.header.attributes.get("voltage_unit", "1V").replace(" ", "") != "1V":
+        raise CheckError(f"{library.path}: voltage_unit is not 1V")
+    group = energy_group(cell, pin, related, fields["when"], name)
+    rise, fall = (power_table(group, kind, cell) for kind in ("rise_power", "fall_power"))
+    vector = energy_state(cell, pin, related, fields["when"], name)
+
+    # table sum at the printed point, in fJ with pF and V as units
+    scale = library.capacitance_unit * 1e15
+    slew = float(fields["slew_ps"]) * 1e-12 / library.time_unit
+    load = float(fields["load_ff"]) * 1e-15 / library.capacitance_unit
+    both = SumTable(rise, fall)
+    table_fj = both.at(slew, load) * scale
+    printed_fj = printed_range(both, fields["slew_ps"], fields["load_ff"], library.time_unit,
+                               library.capacitance_unit, scale)
+
+    outside = load * library.capacitance_unit
+    c_z = cell.pin_capacitance(pin)
+    axis = [entry * library.capacitance_unit for entry in both.index_2]
+    rule, placements, first = own_rule(outside, c_z, axis, f"{name}: internal_power of {related}")
+    slew_ns = slew * library.time_unit / 1e-9
+    item = EnergyItem(name, fields, cell, {"slew_ns": slew_ns, "table_fj": table_fj, "printed_fj": printed_fj,
+                                           "index_2": outside, "c_z": c_z, "l1": first, "related": related})
+    item.rule = rule
+    item.placements = dict(index_2=outside, **placements)
+    for cap_name, cap in item.placements.items():
+        item.runs[cap_name] = EnergyRun(cell, pin, related, vector, slew_ns, cap, c_z + cap)
     return item
 
 
@@ -353,10 +559,10 @@ def half_unit(text):
     return 0.5 * 10.0 ** exponent
 
 
-def printed_range(table, slew_text, load_text, time_unit, capacitance_unit):
-    """Least and greatest table value (ps) over the points that print as the given slew (ps) and load
-    (fF). Bilinear interpolation is linear along each axis inside a grid cell, so the extremes lie on
-    the box corners and where grid lines cross the box."""
+def printed_range(table, slew_text, load_text, time_unit, capacitance_unit, value_scale=None):
+    """Least and greatest table value (ps, or the table's unit times value_scale) over the points that
+    print as the given slew (ps) and load (fF). Bilinear interpolation is linear along each axis inside a
+    grid cell, so the extremes lie on the box corners and where grid lines cross the box."""
     def span(text, scale, index):
         value, half = float(text), half_unit(text)
         low, high = (value - half) * scale, (value + half) * scale
@@ -364,7 +570,8 @@ def printed_range(table, slew_text, load_text, time_unit, capacitance_unit):
 
     slews = span(slew_text, 1e-12 / time_unit, table.index_1)
     loads = span(load_text, 1e-15 / capacitance_unit, table.index_2)
-    values = [table.at(slew, load) * time_unit / 1e-12 for slew in slews for load in loads]
+    scale = time_unit / 1e-12 if value_scale is None else value_scale
+    values = [table.at(slew, load) * scale for slew in slews for load in loads]
     return min(values), max(values)
 
 
@@ -454,7 +661,117 @@ def simulate(run, template, folder, netlists):
     return run
 
 
+def window_energies(measures, times_s, cext_f, first_rises):
+    """Energy (fJ) of both windows beyond leakage, less the load's share where the output rises: by signoff's
+    statement (C VDD^2) and by nesa's definition (the charge the capacitor holds at the window's end, times
+    VDD). The third figure is the energy the supplies move over both windows, each counted as a magnitude."""
+    t_first, t_second, t_end = times_s
+    steady = {label: -(measures[f"steady_power_{label}"] + measures[f"steady_well_{label}"])
+              for label in ("first", "second")}
+    signoff = nesa = moved = 0.0
+    for label, start, stop, before, after, rises in (("first", t_first, t_second, "first", "second", first_rises),
+                                                     ("second", t_second, t_end, "second", "first", not first_rises)):
+        # a source's current flows into its + node, so the charge it delivers is minus the integral
+        supply = -(measures[f"power_{label}"] + measures[f"well_{label}"])
+        cross = measures[f"cross_{label}"]
+        if not start < cross < stop:
+            raise CheckError(f"the output crosses at {cross:.6g} s, outside the {label} window {start:.6g} to "
+                             f"{stop:.6g} s")
+        leakage = steady[before] * (cross - start) + steady[after] * (stop - cross)
+        beyond = VDD * (supply - leakage)
+        moved += abs(VDD * supply)
+        if rises:
+            signoff += beyond - cext_f * VDD * VDD
+            nesa += beyond - cext_f * VDD * measures[f"end_{label}"]
+        else:
+            signoff += beyond
+            nesa += beyond
+    return signoff * 1e15, nesa * 1e15, moved * 1e15
+
+
+def energy_verdict(measures, cext_f, first_rises):
+    """None when both windows can be used, else why the run needs a longer period."""
+    start = 0.0 if first_rises else VDD
+    if abs(measures["start_first"] - start) > SETTLED * VDD:
+        return f"the output is at {measures['start_first']:.4g} V before the first edge"
+    for label, rises in (("first", first_rises), ("second", not first_rises)):
+        final = measures[f"end_{label}"]
+        level = VDD if rises else 0.0
+        if abs(final - level) > SETTLED * VDD or cext_f * abs(final - level) * VDD * 1e15 > LEFT_FJ:
+            return f"the output is at {final:.6g} V at the end of the {label} window"
+    return None
+
+
+def simulate_energy(run, template, folder, netlists):
+    cell, pin, related = run.cell, run.pin, run.related
+    thresholds = cell.library.thresholds()
+    raised = dict(run.vector, **{related: 1})
+    first_rises = cell.output_level(pin, raised) == 1
+    ramp = max(ramp_time(run.slew_ns, thresholds, edge) for edge in ("rise", "fall"))
+    period = ramp + settle_ns(run.index_2_f / 1e-12)
+    step = min(0.005, max(0.0005, ramp / 20))
+    netlist, ports = netlists[cell.name]
+    nodes = port_nodes(ports, cell.inputs, pin.name, cell.name)
+    output = node_name(pin.name)
+    edges = ("rise", "fall") if first_rises else ("fall", "rise")
+    name = safe_name(f"{cell.name}_{related}_energy_{run.state}_{run.slew_ns * 1000:.4g}ps_{run.cap_f * 1e15:.4g}fF")
+
+    for attempt in range(1, ATTEMPTS + 1):
+        # related pin rises, settles, then falls; side inputs hold their state
+        t_first = 0.1
+        t_second = t_first + period
+        t_end = t_second + period
+        inputs = []
+        for input_pin in cell.inputs:
+            points = [(0.0, VDD * run.vector[input_pin])]
+            if input_pin == related:
+                points += edge_points(t_first, run.slew_ns, "rise", thresholds)
+                points += edge_points(t_second, run.slew_ns, "fall", thresholds)
+            inputs.append(pwl_source(safe_name(input_pin).lower(), node_name(input_pin), points))
+
+        deck = folder / "decks" / f"{name}_{attempt}.sp"
+        log = folder / "logs" / f"{name}_{attempt}.log"
+        deck.write_text(fill(template, {
+            "PDK_ROOT": pdk_root(), "CELL": cell.name, "RELATED": related, "PIN": pin.name, "STATE": run.state,
+            "NETLIST": netlist, "NODES": " ".join(nodes), "SUPPLIES": supply_sources(), "INPUTS": "\n".join(inputs),
+            "OUTPUT": output, "CEXT": f"{run.cap_f:.9g}",
+            "NODES_FIRST": " ".join(copy_nodes(nodes, "first")),
+            "NODES_SECOND": " ".join(copy_nodes(nodes, "second")),
+            "STEADY": "\n".join(steady_sources(cell, run.vector, "first") + steady_sources(cell, raised, "second")),
+            "STEP": f"{step:.6g}n", "STOP": f"{t_end + 0.01:.9g}n", "T_FIRST": f"{t_first:.9g}n",
+            "T_SECOND": f"{t_second:.9g}n", "T_END": f"{t_end:.9g}n", "V_HALF": f"{VDD / 2:.6g}",
+            "FIRST_EDGE": edges[0], "SECOND_EDGE": edges[1]}, str(deck)))
+        measures = read_measures(run_deck(deck, log), ENERGY_MEASURES, str(log))
+        reason = energy_verdict(measures, run.cap_f, first_rises)
+        if reason is None:
+            try:
+                times = (t_first * 1e-9, t_second * 1e-9, t_end * 1e-9)
+                run.signoff_fj, run.nesa_fj, run.moved_fj = window_energies(measures, times, run.cap_f, first_rises)
+            except CheckError as error:
+                raise CheckError(f"{log}: {error}")
+            print(f"held_items:   {cell.name} {related} rise and fall from {run.state} at slew "
+                  f"{run.slew_ns * 1000:.4g} ps, {run.cap_f * 1e15:.4g} fF outside: {run.signoff_fj:.4f} fJ less "
+                  f"C VDD^2, {run.nesa_fj:.4f} fJ by nesa's definition", flush=True)
+            return run
+        if attempt == ATTEMPTS:
+            raise CheckError(f"{log}: {reason} after {ATTEMPTS} attempts")
+        period *= 2
+    return run
+
+
 # comparison and main
+
+def compare_signoff_fj(value_fj, reference_fj, moved_fj):
+    """Error of a plain deck's energy against signoff's, its bound, and whether it holds (fJ).
+
+    signoff integrates the supply currents at reltol=1e-3, which leaves the energy of a rising edge about
+    0.26 % low (ebufn_2, einvn_4 and einvp_8 at 10 ps: its own deck rerun at reltol=1e-6 gives the plain
+    deck's figure within 0.001 fJ). The bound is therefore 0.5 % of the energy the supplies move over both
+    edges, or 0.05 fJ, whichever is larger."""
+    error = value_fj - reference_fj
+    bound = max(SIGNOFF_SHARE * abs(moved_fj), FLOOR_FJ)
+    return error, bound, abs(error) <= bound
+
 
 def compare_item(item, report_mode):
     """Print the item's lines and return its number of misses."""
@@ -467,12 +784,20 @@ def compare_item(item, report_mode):
           f"allowed {bound * 1000:.2f} ps  {'pass' if holds else 'MISS'}")
     misses += not holds
 
-    state, mine = item.figure("own")
     table_ns = item.point["table_ps"] / 1000
+    if item.rule == "own":
+        state, mine = item.figure("own")
+        placement = f"index_2 - C_Z {item.placements['own'] * 1e15:.4g} fF outside, from {state}"
+    else:
+        state_c_z, at_c_z = item.figure("at_c_z")
+        state_l1, at_l1 = item.figure("at_l1")
+        mine = extrapolate(item.point["index_2"], item.point["c_z"], at_c_z, item.point["l1"], at_l1)
+        placement = (f"index_2 below C_Z {item.point['c_z'] * 1e15:.4g} fF, on the line through nothing outside "
+                     f"({at_c_z * 1000:.4g} ps from {state_c_z}) and L1 - C_Z {item.placements['at_l1'] * 1e15:.4g} fF "
+                     f"outside ({at_l1 * 1000:.4g} ps from {state_l1})")
     error, bound, holds = compare(table_ns, mine)
-    print(f"{item.name}  index_2 - C_Z {item.point['own'] * 1e15:.4g} fF outside, from {state}: table "
-          f"{table_ns * 1000:.4g} ps against ngspice {mine * 1000:.4g} ps, error {error * 1000:+.2f} ps, "
-          f"allowed {bound * 1000:.2f} ps  {'pass' if holds else 'MISS'}")
+    print(f"{item.name}  {placement}: table {table_ns * 1000:.4g} ps against ngspice {mine * 1000:.4g} ps, "
+          f"error {error * 1000:+.2f} ps, allowed {bound * 1000:.2f} ps  {'pass' if holds else 'MISS'}")
     misses += not holds
 
     if report_mode:
@@ -483,6 +808,44 @@ def compare_item(item, report_mode):
         if not table_agrees(reported, low, high):
             print(f"{item.name}  MISS the table interpolates to {low:.4g} to {high:.4g} ps at the points that print as the "
                   f"reported one, the report gives {reported:.4g} ps")
+            misses += 1
+    return misses
+
+
+def compare_energy(item, report_mode):
+    """Print the energy item's lines and return its number of misses."""
+    misses = 0
+    run = item.runs["index_2"]
+    signoff_fj = item.fields["signoff_fj"]
+    error, bound, holds = compare_signoff_fj(run.signoff_fj, signoff_fj, run.moved_fj)
+    print(f"{item.name}  index_2 {item.point['index_2'] * 1e15:.4g} fF outside, {item.point['related']} rise and "
+          f"fall from {run.state}: ngspice {run.signoff_fj:.4g} fJ beyond leakage and C VDD^2 against signoff's "
+          f"{signoff_fj:.4g} fJ, error {error:+.3f} fJ, allowed {bound:.3f} fJ of the supplies' "
+          f"{run.moved_fj:.4g} fJ  {'pass' if holds else 'MISS'}")
+    misses += not holds
+
+    table_fj = item.point["table_fj"]
+    if item.rule == "own":
+        mine = item.runs["own"].nesa_fj
+        placement = f"index_2 - C_Z {item.placements['own'] * 1e15:.4g} fF outside"
+    else:
+        at_c_z, at_l1 = item.runs["at_c_z"].nesa_fj, item.runs["at_l1"].nesa_fj
+        mine = extrapolate(item.point["index_2"], item.point["c_z"], at_c_z, item.point["l1"], at_l1)
+        placement = (f"index_2 below C_Z {item.point['c_z'] * 1e15:.4g} fF, on the line through nothing outside "
+                     f"({at_c_z:.4g} fJ) and L1 - C_Z {item.placements['at_l1'] * 1e15:.4g} fF outside "
+                     f"({at_l1:.4g} fJ)")
+    error, bound, holds = compare_fj(table_fj, mine)
+    print(f"{item.name}  {placement}: table rise_power plus fall_power {table_fj:.4g} fJ against ngspice "
+          f"{mine:.4g} fJ by nesa's definition, error {error:+.3f} fJ, allowed {bound:.3f} fJ  "
+          f"{'pass' if holds else 'MISS'}")
+    misses += not holds
+
+    if report_mode:
+        reported = item.fields["report_table_fj"]
+        low, high = item.point["printed_fj"]
+        if not table_agrees(reported, low, high):
+            print(f"{item.name}  MISS the tables sum to {low:.4g} to {high:.4g} fJ at the points that print as the "
+                  f"reported one, the report gives {reported:.4g} fJ")
             misses += 1
     return misses
 
@@ -508,6 +871,15 @@ def report_stale(differences, arguments):
           f"--pending {arguments.pending} --name {arguments.name} --write-record {arguments.check_record}")
 
 
+def only_cells(items, cells, origin):
+    """The held items of the named cells; a named cell with none fails."""
+    kept = {name: item for name, item in items.items() if parse_name(name)["cell"] in cells}
+    for cell in cells:
+        if not any(parse_name(name)["cell"] == cell for name in kept):
+            raise CheckError(f"{origin} holds no held item of {cell}")
+    return kept
+
+
 def main():
     parser = argparse.ArgumentParser(description="Stand-ins for signoff arcs items held by 'tool:' rows")
     source = parser.add_mutually_exclusive_group(required=True)
@@ -524,7 +896,10 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default="build/held_items", help="folder for decks and logs")
     parser.add_argument("--template", default=str(TEMPLATE))
+    parser.add_argument("--energy-template", default=str(ENERGY_TEMPLATE))
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time (at most 2)")
+    parser.add_argument("--cell", action="append", default=[],
+                        help="check only the held items of this cell (repeatable); each must hold one or more")
     arguments = parser.parse_args()
 
     try:
@@ -539,6 +914,7 @@ def main():
             print(f"held_items: wrote {len(items)} held items to {arguments.write_record}")
             return
         template = read_template(arguments.template)
+        energy_template = read_template(arguments.energy_template)
 
         # held items and their points
         if arguments.report:
@@ -553,11 +929,17 @@ def main():
                 print(f"held_items: note: {name} stands in the record but is not held")
         print(f"held_items: {len(patterns)} 'tool:' rows on {arguments.pending}, {len(items)} held items from {origin}",
               flush=True)
+        if arguments.cell:
+            items = only_cells(items, arguments.cell, origin)
+            print(f"held_items: {len(items)} held items of {', '.join(arguments.cell)}", flush=True)
 
         stale = []
         if arguments.report:
             if pathlib.Path(arguments.check_record).exists():
-                stale = record_differences(read_record(arguments.check_record), items)
+                try:
+                    stale = record_differences(read_record(arguments.check_record), items)
+                except RecordColumns as error:
+                    stale = [str(error)]
             elif items:
                 stale = [f"there is no record {arguments.check_record}"]
         if not items:
@@ -574,11 +956,15 @@ def main():
             library = Library(path, needed)
             for group in library.cells.values():
                 cells.setdefault(group.name, Cell(library, group))
-        planned = [plan_item(name, items[name], cells, arguments.corner) for name in sorted(items)]
+        planned = [(plan_energy if parse_name(name)["kind"] == "energy" else plan_item)(
+            name, items[name], cells, arguments.corner) for name in sorted(items)]
         runs = {}
         for item in planned:
             for cap_name, members in item.runs.items():
-                item.runs[cap_name] = [runs.setdefault(run.key, run) for run in members]
+                if item.kind == "energy":
+                    item.runs[cap_name] = runs.setdefault(members.key, members)
+                else:
+                    item.runs[cap_name] = [runs.setdefault(run.key, run) for run in members]
 
         folder = pathlib.Path(arguments.out)
         for sub in ("decks", "logs", "netlists"):
@@ -595,7 +981,9 @@ def main():
             else:
                 raise CheckError("; ".join(errors) or f"no --netlist given for {name}")
         print(f"held_items: {len(runs)} ngspice runs", flush=True)
-        run_all(list(runs.values()), lambda run: simulate(run, template, folder, netlists), arguments.jobs)
+        run_all(list(runs.values()),
+                lambda run: (simulate_energy(run, energy_template, folder, netlists) if isinstance(run, EnergyRun)
+                             else simulate(run, template, folder, netlists)), arguments.jobs)
     except StaleRecord as stale:
         report_stale(stale.args[0], arguments)
         sys.exit(1)
@@ -604,11 +992,13 @@ def main():
         sys.exit(2)
 
     # compare every item at both placements
-    misses = sum(compare_item(item, bool(arguments.report)) for item in planned)
+    misses = sum((compare_energy if item.kind == "energy" else compare_item)(item, bool(arguments.report))
+                 for item in planned)
     if stale:
         report_stale(stale, arguments)
-    print(f"held_items: {len(planned)} held items, {2 * len(planned)} comparisons, {misses} misses"
-          + (", stale record" if stale else ""))
+    below = sum(item.rule == "line" for item in planned)
+    print(f"held_items: {len(planned)} held items ({below} below C_Z, on the line through C_Z and L1), "
+          f"{2 * len(planned)} comparisons, {misses} misses" + (", stale record" if stale else ""))
     sys.exit(1 if misses or stale else 0)
 
 

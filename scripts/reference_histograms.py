@@ -9,6 +9,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from histograms import InputError, draw, number, quantile, summarize  # noqa: E402
+from plain_deck import CheckError, Expression, Library, read_table, vectors  # noqa: E402
 
 GENERATOR = "scripts/reference_histograms.py"
 NAME = "reference_histograms"
@@ -21,13 +22,20 @@ TABLES = {
     "rise_transition": ("rise", "slew"),
     "fall_transition": ("fall", "slew"),
 }
+DISABLE = "three_state_disable"
+ENABLE = "three_state_enable"
+DELAYS = ("cell_rise", "cell_fall")
+EDGES = {"rise": "rise", "fall": "fall", "both": "rise and fall"}
+MATCH = 1e-6
+PS = 1e-12
 
 DESCRIPTION = (
     "The reference check of signoff compares the delay and slew tables that nesa writes for the kit cells with "
     "the shipped Liberty of the same corner. Every entry of a nesa table that lies inside the shipped table of "
     "the same arc is listed in ``models/reference.CORNER.csv`` of the signoff run, with the shipped value at "
-    "that point. The error is (own − kit) / kit in %. signoff does not compare three_state_disable arcs, so "
-    "they have no class here."
+    "that point. signoff does not compare three_state_disable arcs, so their rows are read from nesa's Liberty "
+    "and the shipped Liberty at the points of the shipped disable tables, as described below. The error is "
+    "(own − kit) / kit in %."
 )
 
 
@@ -62,12 +70,166 @@ def read_rows(path):
             rows.append({
                 "cell": row["cell"], "arc": row["arc"], "table": row["table"], "index": row["index"],
                 "class": (row["timing_type"], edge, figure),
-                "error_pct": 100 * (own - kit) / abs(kit),
+                "error_pct": 100 * (own - kit) / abs(kit), "own_ps": own, "kit_ps": kit,
             })
 
     if not rows:
         raise InputError(f"{path}: no rows")
     return rows
+
+
+def same_point(first, second):
+    return abs(first - second) <= MATCH * max(abs(first), abs(second))
+
+
+def position(axis, value):
+    return next((index for index, point in enumerate(axis) if same_point(point, value)), None)
+
+
+def same_when(first, second):
+    """Whether two when expressions hold in the same states; no when matches only no when."""
+    if not first or not second:
+        return not first and not second
+    first, second = Expression(first), Expression(second)
+    pins = sorted(set(first.pins()) | set(second.pins()))
+    return all(first.evaluate(vector) == second.evaluate(vector) for vector in vectors(pins))
+
+
+def disable_groups(cell, origin):
+    """(output, related pin, timing group) of every three_state_disable group of a cell, one per related pin."""
+    found = []
+    for pin in cell.children("pin"):
+        for timing in pin.children("timing"):
+            if timing.attributes.get("timing_type") != DISABLE:
+                continue
+            related = timing.attributes.get("related_pin", "").split()
+            if not related:
+                raise InputError(f"{origin}: {cell.name} pin {pin.name} has a {DISABLE} group without related_pin")
+            found += [(output, name, timing) for output in pin.arguments for name in related]
+    return found
+
+
+def read_own_cells(paths, names):
+    """nesa's cell groups of those names, each from the one Liberty file that holds it."""
+    cells = {}
+    for path in paths:
+        library = Library(path, cells=names)
+        for name, cell in library.cells.items():
+            if name in cells:
+                raise InputError(f"{name} is in both {cells[name][0].path} and {path}")
+            cells[name] = (library, cell)
+    return cells
+
+
+def read_delay(timing, kind, library, origin):
+    tables = timing.children(kind)
+    if len(tables) != 1:
+        raise InputError(f"{origin}: {len(tables)} {kind} tables")
+    table = read_table(tables[0], library)
+
+    # convert the axes to s and F and the values to ps
+    return (
+        [value * library.time_unit for value in table.index_1],
+        [value * library.capacitance_unit for value in table.index_2],
+        [[value * library.time_unit / PS for value in row] for row in table.values],
+        table,
+    )
+
+
+def disable_rows(cells, own_paths, kit_path):
+    """Rows of nesa's three_state_disable delays against the shipped ones, at every point of the shipped tables."""
+    kit = Library(kit_path, cells=cells)
+    absent = [name for name in cells if name not in kit.cells]
+    if absent:
+        raise InputError(f"{kit_path} holds no cell {', '.join(absent)} of the reference CSV")
+
+    # find the cells whose shipped Liberty has disable arcs
+    kit_arcs = {name: disable_groups(kit.cells[name], kit_path) for name in cells}
+    three_state = [name for name in cells if kit_arcs[name]]
+    own_cells = read_own_cells(own_paths, three_state)
+
+    rows = []
+    for name in three_state:
+        if name not in own_cells:
+            raise InputError(f"no --lib file holds {name}, whose shipped cell has {DISABLE} arcs")
+        library, cell = own_cells[name]
+        own_arcs = disable_groups(cell, library.path)
+
+        for output, related, kit_timing in kit_arcs[name]:
+            sense = kit_timing.attributes.get("timing_sense", "")
+            when = kit_timing.attributes.get("when", "")
+            arc = f"{related}-{output}" + (f"@{when}" if when else "")
+
+            # find nesa's arc of the same related pin, sense and when
+            matches = [timing for own_output, own_related, timing in own_arcs
+                       if own_output == output and own_related == related
+                       and timing.attributes.get("timing_sense", "") == sense
+                       and same_when(timing.attributes.get("when", ""), when)]
+            wanted = f"{DISABLE} arc {arc} with timing_sense {sense or '(none)'}"
+            if not matches:
+                raise InputError(f"{library.path}: {name} has no {wanted}")
+            if len(matches) > 1:
+                raise InputError(f"{library.path}: {name} has {len(matches)} groups of the {wanted}")
+
+            # read nesa's value at every shipped point
+            compared = 0
+            for kind in DELAYS:
+                if not kit_timing.children(kind):
+                    continue
+                kit_origin = f"{kit_path}: {name} {arc} {kind}"
+                own_origin = f"{library.path}: {name} {arc} {kind}"
+                kit_slews, kit_loads, kit_values, shipped = read_delay(kit_timing, kind, kit, kit_origin)
+                if not matches[0].children(kind):
+                    raise InputError(f"{own_origin}: no table, while the shipped arc has one")
+                own_slews, own_loads, own_values, _ = read_delay(matches[0], kind, library, own_origin)
+                for row, slew in enumerate(kit_slews):
+                    for column, load in enumerate(kit_loads):
+                        own_row, own_column = position(own_slews, slew), position(own_loads, load)
+                        if own_row is None or own_column is None:
+                            raise InputError(f"{own_origin}: no entry at the shipped point index_1 "
+                                             f"{shipped.index_1[row]:g}, index_2 {shipped.index_2[column]:g}")
+                        own, kit_value = own_values[own_row][own_column], kit_values[row][column]
+                        if kit_value == 0:
+                            raise InputError(f"{kit_origin}: 0 at index_1 {shipped.index_1[row]:g}, index_2 "
+                                             f"{shipped.index_2[column]:g}, so the relative error is undefined")
+                        rows.append({
+                            "cell": name, "arc": arc, "table": kind, "index": f"{own_row} {own_column}",
+                            "class": (DISABLE, *TABLES[kind]),
+                            "error_pct": 100 * (own - kit_value) / abs(kit_value), "own_ps": own, "kit_ps": kit_value,
+                        })
+                        compared += 1
+            if not compared:
+                raise InputError(f"{kit_path}: {name} {arc} has no cell_rise or cell_fall table")
+            print(f"{NAME}:   {name} {arc}: {compared} {DISABLE} entries")
+    return rows
+
+
+def offsets(rows):
+    """Median of own − kit in ps per edge and over both edges, and how many entries lie above and below the kit."""
+    result = {}
+    for edge in ("rise", "fall", "both"):
+        differences = [row["own_ps"] - row["kit_ps"] for row in rows if edge in ("both", row["class"][1])]
+        if differences:
+            result[edge] = {
+                "count": len(differences),
+                "median": quantile(sorted(differences), 0.5),
+                "above": sum(1 for value in differences if value > 0),
+                "below": sum(1 for value in differences if value < 0),
+            }
+    return result
+
+
+def sign_sentence(entry):
+    count, above, below = entry["count"], entry["above"], entry["below"]
+    equal = count - above - below
+    if above == count or below == count:
+        side = "above" if above == count else "below"
+        return f"All {count} disable entries lie {side} the kit's value, so the offset has one sign."
+    if equal == count:
+        return f"All {count} disable entries equal the kit's value."
+    sentence = (f"Of the {count} disable entries, {above} lie above the kit's value and {below} below"
+                + (f", and {equal} equal it" if equal else ""))
+    return sentence + (", so the offset does not have one sign." if above and below else ".")
 
 
 def worst_of(values):
@@ -98,12 +260,16 @@ def group(rows, key):
     return {name: figures(members) for name, members in sorted(grouped.items())}
 
 
-def summarize_groups(rows):
-    """Figures per arc class, per kind (delay, slew) over all cells, and per cell and kind."""
+def summarize_groups(rows, disable=()):
+    """Figures per arc class, per kind (delay, slew) over all cells, per cell and kind, and the disable offsets.
+
+    The disable rows read from Liberty enter the classes only, because signoff judges the kinds without them."""
+    classes = [*rows, *disable]
     return {
-        "class": group(rows, lambda row: row["class"]),
+        "class": group(classes, lambda row: row["class"]),
         "kind": group(rows, lambda row: row["class"][2]),
         "cell": group(rows, lambda row: (row["cell"], row["class"][2])),
+        "offset": offsets([row for row in classes if row["class"][0] == DISABLE]),
     }
 
 
@@ -142,7 +308,40 @@ def list_table(headers, rows):
     return lines + [""]
 
 
-def write_report(path, groups, options, command):
+def disable_lines(groups, source):
+    """Paragraphs on where the three_state_disable rows come from, with their offset in ps."""
+    if source == "none":
+        return ["No Liberty files were given and the reference CSV holds no three-state arc, so no "
+                f"{DISABLE} arc was compared and there is no disable class.", ""]
+    if not groups["offset"] and source == "liberty":
+        return [f"The shipped cells of the run have no {DISABLE} arc, so there is no disable class.", ""]
+    if source == "liberty":
+        lines = [f"The {DISABLE} rows come from nesa's Liberty (``--lib``) and the shipped Liberty "
+                 "(``--kit-liberty``), not from signoff. For every kit cell of the reference CSV and every "
+                 f"{DISABLE} group of the shipped cell, nesa's group with the same related_pin, timing_sense and "
+                 "when is taken. Its cell_rise and cell_fall are read at every point of the shipped table, which "
+                 "nesa's grid must hold, so nothing is interpolated. The index of such a row is its position in "
+                 "nesa's table, as in signoff's rows. The disable transitions are not compared, because nesa "
+                 "writes them as a scalar 0 by its definition.", ""]
+    else:
+        lines = [f"The {DISABLE} rows are those of the reference CSV.", ""]
+
+    lines += [
+        "nesa's disable delay runs from the related pin crossing 50 % of VDD to the output current falling to "
+        "10 % of its enabled value, with the output tied to VDD/2 (Measurement definitions, Three-state outputs). "
+        "The kit's definition is that of its own characteriser and is not written in the shipped file, so the "
+        "two can differ by an offset. The offset is reported here, and neither definition is changed. Where a "
+        "shipped disable delay is near 0 or negative, the relative error grows large, so the median offset "
+        "(own − kit) is given in ps as well.",
+        "",
+    ]
+    lines += list_table(["edge", "count", "median offset ps", "above kit", "below kit"],
+                        [[EDGES[edge], entry["count"], f"{entry['median']:+.2f}",
+                          entry["above"], entry["below"]] for edge, entry in groups["offset"].items()])
+    return lines + [sign_sentence(groups["offset"]["both"]), ""]
+
+
+def write_report(path, groups, options, command, source):
     image = os.path.relpath(options.png, os.path.dirname(os.path.abspath(path)))
     heading = options.title
     headers = ["count", "median %", "median of magnitude %", "p95 of magnitude %", "worst %"]
@@ -171,8 +370,11 @@ def write_report(path, groups, options, command):
     # write the class, kind and cell figures
     lines += list_table([*CLASS_COLUMNS, *headers],
                         [[*name, *numbers(entry)] for name, entry in groups["class"].items()])
+    lines += disable_lines(groups, source)
+    left_out = (f" The {DISABLE} rows read from Liberty are left out of them, because signoff does not judge them."
+                if source == "liberty" and groups["offset"] else "")
     lines += ["signoff judges the median of each kind over the entries of every cell. These medians are given "
-              "below, with the same figures per cell.", ""]
+              f"below, with the same figures per cell.{left_out}", ""]
     lines += list_table(["figure", *headers], [[name, *numbers(entry)] for name, entry in groups["kind"].items()])
     lines += list_table(["cell", "figure", *headers],
                         [[*name, *numbers(entry)] for name, entry in groups["cell"].items()])
@@ -208,10 +410,15 @@ def parse(arguments):
     parser.add_argument("--description", default=DESCRIPTION, help="paragraph saying what was compared")
     parser.add_argument("--run", help="command that made the reference CSV, named in the report")
     parser.add_argument("--commit", help="commit of the run that made the reference CSV, named in the report")
+    parser.add_argument("--lib", nargs="+", action="extend", default=[],
+                        help="nesa Liberty files holding the kit cells, one per cell or merged; may be repeated")
+    parser.add_argument("--kit-liberty", help="shipped Liberty of the corner, for the three_state_disable arcs")
     options = parser.parse_args(arguments)
 
     if options.report and not (options.png and options.run and options.commit):
         parser.error("--report needs --png, --run and --commit")
+    if bool(options.lib) != bool(options.kit_liberty):
+        parser.error("--lib and --kit-liberty go together")
     return options
 
 
@@ -220,10 +427,34 @@ def main(arguments):
     command = shlex.join([GENERATOR, *arguments])
 
     try:
-        # read and summarize
+        # read signoff's rows
         rows = read_rows(options.reference)
-        groups = summarize_groups(rows)
-        print(f"{NAME}: {len(rows)} rows in {len(groups['class'])} classes from {options.reference}")
+        print(f"{NAME}: {len(rows)} rows from {options.reference}")
+        types = {row["class"][0] for row in rows}
+
+        # compare the disable arcs, which signoff leaves out, unless the CSV holds them
+        disable = []
+        if options.kit_liberty:
+            if DISABLE in types:
+                raise InputError(f"{options.reference} holds {DISABLE} rows, which the Liberty comparison "
+                                 "would count twice, so leave out --lib and --kit-liberty")
+            cells = sorted({row["cell"] for row in rows})
+            print(f"{NAME}: {DISABLE} arcs of {len(cells)} cells from {options.kit_liberty} and "
+                  f"{len(options.lib)} --lib files")
+            disable = disable_rows(cells, options.lib, options.kit_liberty)
+            source = "liberty"
+        elif DISABLE in types:
+            source = "csv"
+        elif ENABLE in types:
+            raise InputError(f"{options.reference} holds {ENABLE} rows, so the run has three-state cells, whose "
+                             f"{DISABLE} arcs need --lib and --kit-liberty")
+        else:
+            source = "none"
+            print(f"{NAME}: no three-state arc in the CSV and no Liberty given, so no {DISABLE} arc is compared")
+
+        # summarize
+        groups = summarize_groups(rows, disable)
+        print(f"{NAME}: {len(rows) + len(disable)} rows in {len(groups['class'])} classes")
         for name, entry in groups["class"].items():
             print(f"{NAME}:   {' '.join(name)}: {entry['count']} rows, median {entry['median']:+.2f} %, "
                   f"|error| median {entry['median_abs']:.2f} %, p95 {entry['p95_abs']:.2f} %, "
@@ -231,6 +462,9 @@ def main(arguments):
         for name, entry in groups["kind"].items():
             print(f"{NAME}:   all {name}: {entry['count']} rows, median {entry['median']:+.2f} %, "
                   f"|error| median {entry['median_abs']:.2f} %")
+        for edge, entry in groups["offset"].items():
+            print(f"{NAME}:   {DISABLE} {EDGES[edge]}: median offset {entry['median']:+.2f} ps over {entry['count']} "
+                  f"entries, {entry['above']} above the kit, {entry['below']} below")
 
         # write the outputs asked for
         if options.summary:
@@ -241,9 +475,9 @@ def main(arguments):
                  [options.title, f"{GENERATOR} from {os.path.basename(options.reference)}, (own - kit) / kit"])
             print(f"{NAME}: wrote {options.png}")
         if options.report:
-            write_report(options.report, groups, options, command)
+            write_report(options.report, groups, options, command, source)
             print(f"{NAME}: wrote {options.report}")
-    except (InputError, OSError, csv.Error, UnicodeDecodeError) as error:
+    except (InputError, CheckError, OSError, csv.Error, UnicodeDecodeError) as error:
         sys.exit(f"{NAME}: {error}")
 
 

@@ -309,11 +309,22 @@ std::pair<double, double> disable_window(double slew_ns, const RunLimits& limits
 // An output that never floats writes none, so its external capacitor is index_2. A three-state output
 // writes C_Z, so its external capacitor is index_2 - C_Z: an own cell takes its grid source's external
 // loads (index_2 less the source's C_Z) plus its own C_Z as index_2, and a kit cell keeps its index_2.
+// A kit cell's index_2 entries below nesa's C_Z are reached by no net: they are written by extrapolation
+// from the first two run loads, and C_Z with nothing outside is run instead.
 struct ArcGrid {
   Grid start;                  // with the thirds of the last slew interval
   double own_capacitance = 0;  // C_Z, subtracted from index_2 in every run
+  std::vector<double> below;   // shipped index_2 entries below C_Z, increasing
 };
 ArcGrid arc_grid(const CellSetup& setup, const std::string& output, double own_capacitance);
+
+// The table with columns at the given loads below its first, on the straight line through its first two
+// loads in each row
+Table extend_below(const Table& table, const std::vector<double>& below);
+
+// The capacitor outside an output in pin runs: its first index_2, or for a three-state output its grid
+// source's first index_2 less the source's C_Z (the source's smallest external load)
+double pin_run_load(const CellSetup& setup, const ArcGrid& grid);
 
 // C_Z of a three-state output, pF: the charge into it over a swing of its tie divided by VDD, with the
 // driver off, the largest over the states that disable it, rise and fall apart

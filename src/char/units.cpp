@@ -79,14 +79,54 @@ ArcGrid arc_grid(const CellSetup& setup, const std::string& output, double own_c
         table.index_2[j] = round_index(external + own_capacitance);
       }
     for (std::size_t j = 0; j < table.index_2.size(); ++j)
-      if (!(table.index_2[j] - own_capacitance > 0))
-        throw std::runtime_error(fmt::format("{}/{}: index_2 entry {} ({:g} pF) is not above the output's C_Z ({:g} pF), so "
-                                             "its external load would be {:g} pF",
-                                             setup.name, output, j + 1, table.index_2[j], own_capacitance,
-                                             table.index_2[j] - own_capacitance));
+      if (!(table.index_2[j] > 0))
+        throw std::runtime_error(fmt::format("{}/{}: index_2 entry {} ({:g} pF) is not a capacitance", setup.name, output,
+                                             j + 1, table.index_2[j]));
+
+    // A kit cell keeps its shipped index_2 where it lies below nesa's C_Z, but no net holds less than C_Z and
+    // no run can place a negative capacitor (ngspice diverges behind the devices' own resistances). Such
+    // entries are written by extrapolation, and C_Z itself, with nothing outside, is run in their place.
+    std::vector<double> reached;
+    for (double entry : table.index_2) (entry < own_capacitance ? grid.below : reached).push_back(entry);
+    if (!grid.below.empty()) {
+      if (reached.empty())
+        throw std::runtime_error(fmt::format("{}/{}: every index_2 entry lies below the output's C_Z ({:g} pF)", setup.name,
+                                             output, own_capacitance));
+      if (reached.front() > own_capacitance) reached.insert(reached.begin(), own_capacitance);
+      table.index_2 = reached;
+    }
   }
   grid.start = base_grid(table);
   return grid;
+}
+
+Table extend_below(const Table& table, const std::vector<double>& below) {
+  if (below.empty()) return table;
+  if (table.index_2.size() < 2) throw std::runtime_error("extrapolation below the first load needs two loads or more");
+  for (std::size_t k = 0; k < below.size(); ++k)
+    if (!(below[k] < table.index_2.front()) || (k > 0 && !(below[k] > below[k - 1])))
+      throw std::runtime_error(fmt::format("load {:g} pF is not below the first load {:g} pF in increasing order", below[k],
+                                           table.index_2.front()));
+
+  // the straight line through the first two loads of each row
+  Table extended;
+  extended.index_1 = table.index_1;
+  extended.index_2 = below;
+  extended.index_2.insert(extended.index_2.end(), table.index_2.begin(), table.index_2.end());
+  double x0 = table.index_2[0], x1 = table.index_2[1];
+  for (const auto& row : table.values) {
+    std::vector<double> line;
+    for (double x : below) line.push_back(row[0] + (row[1] - row[0]) * (x - x0) / (x1 - x0));
+    line.insert(line.end(), row.begin(), row.end());
+    extended.values.push_back(std::move(line));
+  }
+  return extended;
+}
+
+double pin_run_load(const CellSetup& setup, const ArcGrid& grid) {
+  if (grid.own_capacitance == 0) return grid.start.loads.front();
+  if (setup.grid_source != setup.name) return grid.start.loads.front() - grid.own_capacitance;
+  return setup.kit_grid.index_2.front() - setup.kit_output_capacitance;
 }
 
 double OutputCapacitance::written() const {
@@ -266,10 +306,12 @@ ArcUnitResults run_arc_unit(Runner& runner, const ArcUnit& unit) {
 double external_load(DeckKind kind, double index_2, double own_capacitance, const std::string& what) {
   // a disable run holds the output at VDD/2, so its load plays no part and runs of one slew are one run
   if (kind == DeckKind::Disable) return 0;
+  if (!(own_capacitance >= 0))
+    throw std::runtime_error(fmt::format("{}: C_Z {:g} pF is not a capacitance", what, own_capacitance));
   double external = index_2 - own_capacitance;
-  if (!(external > 0))
-    throw std::runtime_error(fmt::format("{}: index_2 {:g} pF less C_Z {:g} pF leaves no external load", what, index_2,
-                                         own_capacitance));
+  if (!(external >= 0))
+    throw std::runtime_error(fmt::format("{}: index_2 {:g} pF lies below C_Z {:g} pF, which no net on the output can",
+                                         what, index_2, own_capacitance));
   return external;
 }
 
@@ -607,6 +649,8 @@ ArcOutcome measure_arc(const CellSetup& setup, std::size_t arc_index, const ArcG
       cm.tables[transition_table(edge)] = slew;
       cm.tables[power_table(edge)] = power;
     }
+    if (!grid.below.empty())
+      for (auto& [name, table] : cm.tables) table = extend_below(table, grid.below);
     am.classes.push_back(std::move(cm));
   }
   outcome.states = static_cast<int>(arc.states.size());

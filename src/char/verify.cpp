@@ -46,6 +46,13 @@ const char* transition_name(Edge edge) { return edge == Edge::Rise ? "rise_trans
 
 }  // namespace
 
+std::vector<double> reached_loads(const std::vector<double>& index_2, double own_capacitance) {
+  std::vector<double> loads;
+  for (double load : index_2)
+    if (!(load < own_capacitance)) loads.push_back(load);
+  return loads;
+}
+
 std::vector<VerifyPoint> verify_points(const std::vector<double>& slews, const std::vector<double>& loads,
                                        std::uint64_t seed) {
   check_axis(slews, "slews");

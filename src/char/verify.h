@@ -33,6 +33,9 @@ std::vector<VerifyPoint> verify_points(const std::vector<double>& slews, const s
                                        std::uint64_t seed);
 
 // The fixed seed of one arc, from the base seed and the arc's names
+// The index_2 entries a net on the output can reach: those at or above its written C_Z (0 when it has none)
+std::vector<double> reached_loads(const std::vector<double>& index_2, double own_capacitance);
+
 std::uint64_t arc_seed(std::uint64_t seed, const std::string& cell, const Arc& arc);
 
 // One timing group of an arc as written: its when (empty for the group without) and its tables

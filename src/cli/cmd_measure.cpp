@@ -239,12 +239,12 @@ void run_measure(const MeasureOptions& options) {
     drive(fmt::format("{} {}", setup.name, deck_kind_name(kind)), [&, c = c, kind = kind] {
       nlohmann::json task = nlohmann::json::object();
       if (kind == DeckKind::Capacitance) {
-        // every output takes the external load of its first index_2
+        // every output takes the external load of its first index_2; a three-state output takes its grid
+        // source's first index_2 less the source's C_Z, which stays positive where a kit cell's first
+        // index_2 lies below nesa's C_Z (einvn_4: the kit's own 0.5 fF)
         double base = std::numeric_limits<double>::infinity();
-        for (const auto& output : cells[c].setup.logic.outputs) {
-          ArcGrid grid = grid_of(c, output);
-          base = std::min(base, grid.start.loads.front() - grid.own_capacitance);
-        }
+        for (const auto& output : cells[c].setup.logic.outputs)
+          base = std::min(base, pin_run_load(cells[c].setup, grid_of(c, output)));
         task["base_load_pf"] = base;
       }
       Unit unit{c, kind, unit_size(cells[c].setup, kind), fmt::format("measure {} {}", cells[c].setup.name, deck_kind_name(kind)), task};

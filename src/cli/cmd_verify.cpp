@@ -112,7 +112,14 @@ std::vector<CellPlan> plan_cells(const VerifyOptions& options, const std::string
       for (const auto& group : arc_plan.groups)
         arc_plan.members.push_back(when_members(arc, plan.setup.logic.inputs, group.when));
       const Table& grid = arc_plan.groups.front().tables.begin()->second;
-      arc_plan.points = verify_points(grid.index_1, grid.index_2, arc_seed(options.seed, name, arc));
+
+      // index_2 entries below C_Z are extrapolated and no net reaches them, so points stay at or above C_Z
+      std::vector<double> loads = reached_loads(grid.index_2, arc_plan.own_capacitance);
+      if (loads.size() < grid.index_2.size())
+        std::printf("%s %s<-%s %s: %zu index_2 entries below C_Z %g pF are extrapolated and not compared\n", name.c_str(),
+                    arc.output.c_str(), arc.related_pin.c_str(), liberty_name(arc.type), grid.index_2.size() - loads.size(),
+                    arc_plan.own_capacitance);
+      arc_plan.points = verify_points(grid.index_1, loads, arc_seed(options.seed, name, arc));
       plan.arcs.push_back(std::move(arc_plan));
     }
 

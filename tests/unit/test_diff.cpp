@@ -10,6 +10,7 @@
 #include "liberty/diff.h"
 #include "liberty/expression.h"
 #include "liberty/reader.h"
+#include "pdk/corner.h"
 
 using Catch::Matchers::ContainsSubstring;
 using Lines = std::vector<std::string>;
@@ -93,6 +94,17 @@ TEST_CASE("diff compares three_state by truth table", "[diff]") {
   CHECK(mismatches("base.lib", "three_state.lib") == Lines{"einvp Z: three_state \"(TE')\" / \"TE\""});
   pin_of(right, "Z").three_state.clear();
   CHECK(nesa::compare_cells(left, right) == Lines{"einvp Z: three_state \"(TE')\" / none"});
+}
+
+TEST_CASE("diff reads the shipped einvp_8's postfix three_state", "[diff][kit]") {
+  std::puts("diff: sky130_fd_sc_hd__einvp_8 of the shipped tt Liberty, (TE') against nesa's (!TE) and against (TE)");
+  const std::string kit = nesa::kit_root() + "/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
+  const Lines cell = {"sky130_fd_sc_hd__einvp_8"};
+  auto report = nesa::diff_liberty(kit, diff_case("einvp_8_nesa.lib"), cell);
+  CHECK(report.cells == 1);
+  CHECK(report.mismatches.empty());
+  CHECK(nesa::diff_liberty(kit, diff_case("einvp_8_enable_high.lib"), cell).mismatches ==
+        Lines{"sky130_fd_sc_hd__einvp_8 Z: three_state \"(TE')\" / \"(TE)\""});
 }
 
 TEST_CASE("diff compares the sense under a when both sides write", "[diff]") {

@@ -117,24 +117,45 @@ TEST_CASE("a three-state output's index_2 holds its own C_Z, other outputs keep 
   CHECK(nesa::external_load(unit, 0.0015) == Approx(0.001).margin(1e-12));
   unit.kind = nesa::DeckKind::Arc;
   CHECK(nesa::external_load(unit, 0.0015) == Approx(0.001).margin(1e-12));
-  for (double index_2 : {cz, 0.0004}) {
+
+  std::puts("three-state: at C_Z nothing is outside; below it no run can be made");
+  CHECK(nesa::external_load(unit, cz) == 0);
+  for (double index_2 : {0.0004, 0.0, -0.0004}) {
     INFO("index_2 " << index_2);
-    CHECK_THROWS_WITH(nesa::external_load(unit, index_2), ContainsSubstring("einv_own Z<-EN"));
+    CHECK_THROWS_WITH(nesa::external_load(unit, index_2), ContainsSubstring("einv_own Z<-EN") && ContainsSubstring("below C_Z"));
   }
+  unit.load_offset_pf = -0.0005;
+  CHECK_THROWS_WITH(nesa::external_load(unit, 0.0015), ContainsSubstring("C_Z"));
+  unit.load_offset_pf = cz;
   unit.kind = nesa::DeckKind::Disable;
   CHECK(nesa::external_load(unit, 0.0015) == 0);
   CHECK(nesa::external_load(unit, 0.0004) == 0);
 
-  std::puts("three-state: an index_2 entry at or below C_Z names the cell and the entry");
+  std::puts("three-state: a kit cell runs C_Z in place of entries below it, which it extrapolates");
   auto kit_like = einv;
   kit_like.grid_source = kit_like.name;
-  for (double low : {0.0004, cz}) {
-    kit_like.kit_grid.index_2 = {low, 0.002, 0.01};
-    INFO("first entry " << low << " pF");
-    CHECK_THROWS_WITH(nesa::arc_grid(kit_like, "Z", cz), ContainsSubstring("einv_own") && ContainsSubstring("entry 1"));
-  }
+  kit_like.kit_grid.index_2 = {0.0003, 0.0004, 0.002, 0.01};
+  auto low = nesa::arc_grid(kit_like, "Z", cz);
+  CHECK(low.start.loads == std::vector<double>{cz, 0.002, 0.01});
+  CHECK(low.below == std::vector<double>{0.0003, 0.0004});
+  kit_like.kit_grid.index_2 = {cz, 0.002, 0.01};
+  auto at = nesa::arc_grid(kit_like, "Z", cz);
+  CHECK(at.start.loads == kit_like.kit_grid.index_2);
+  CHECK(at.below.empty());
   kit_like.kit_grid.index_2 = {0.001, 0.002, 0.01};
   CHECK(nesa::arc_grid(kit_like, "Z", cz).start.loads == kit_like.kit_grid.index_2);
+  CHECK(nesa::arc_grid(kit_like, "Z", cz).below.empty());
+  kit_like.kit_grid.index_2 = {0.0001, 0.0002, 0.0004};
+  CHECK_THROWS_WITH(nesa::arc_grid(kit_like, "Z", cz), ContainsSubstring("every index_2 entry"));
+  kit_like.kit_grid.index_2 = {0.0, 0.002, 0.01};
+  CHECK_THROWS_WITH(nesa::arc_grid(kit_like, "Z", cz), ContainsSubstring("einv_own") && ContainsSubstring("entry 1"));
+
+  std::puts("three-state: pin runs take the grid source's smallest external load");
+  kit_like.kit_grid.index_2 = {0.0004, 0.002, 0.01};
+  kit_like.kit_output_capacitance = 0.0003;
+  CHECK(nesa::pin_run_load(kit_like, nesa::arc_grid(kit_like, "Z", cz)) == Approx(0.0001).margin(1e-12));
+  CHECK(nesa::pin_run_load(einv, grid) == grid.start.loads.front() - cz);
+  CHECK(nesa::pin_run_load(oai, combinational) == oai.kit_grid.index_2.front());
 
   // an own cell whose grid source holds less than the source's C_Z at an entry
   auto short_source = einv;
@@ -142,6 +163,62 @@ TEST_CASE("a three-state output's index_2 holds its own C_Z, other outputs keep 
   short_source.kit_output_capacitance = 0.0045;
   CHECK_THROWS_WITH(nesa::arc_grid(short_source, "Z", cz),
                     ContainsSubstring("einv_own") && ContainsSubstring("entry 1") && ContainsSubstring("einvp_1"));
+}
+
+TEST_CASE("the load rule on einvn_4's shipped index_2", "[three_state][plan][kit]") {
+  std::puts("three-state: sky130_fd_sc_hd__einvn_4 from the kit keeps its shipped index_2");
+  auto corner = nesa::corner_by_name("tt");
+  std::string kit = nesa::kit_root() + "/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
+  auto setup = nesa::prepare_cell(kit, "sky130_fd_sc_hd__einvn_4", corner, nesa::model_lines(corner),
+                                 NESA_TEST_ROOT "/cells/cells.toml", nesa::DiscoverOptions{});
+  REQUIRE(setup.grid_source == setup.name);
+  REQUIRE(setup.kit_output_capacitance == Approx(0.00468));
+  REQUIRE(setup.kit_grid.index_2.front() == Approx(0.0051797));
+
+  // with the kit's own C_Z the first entry leaves the kit's 0.5 fF outside (0.4997 fF in the shipped digits)
+  nesa::ArcUnit unit;
+  unit.label = "sky130_fd_sc_hd__einvn_4 Z<-TE_B three_state_enable";
+  unit.kind = nesa::DeckKind::Enable;
+  unit.load_offset_pf = setup.kit_output_capacitance;
+  CHECK(nesa::external_load(unit, setup.kit_grid.index_2.front()) == Approx(0.0005).margin(5e-7));
+
+  // nesa's C_Z of 5.848 fF lies above the first entry, which is extrapolated, and C_Z is run in its place
+  const double nesa_cz = 0.005848;
+  auto grid = nesa::arc_grid(setup, "Z", nesa_cz);
+  CHECK(grid.below == std::vector<double>{setup.kit_grid.index_2.front()});
+  CHECK(grid.start.loads.front() == nesa_cz);
+  CHECK(std::vector<double>(grid.start.loads.begin() + 1, grid.start.loads.end()) ==
+        std::vector<double>(setup.kit_grid.index_2.begin() + 1, setup.kit_grid.index_2.end()));
+  unit.load_offset_pf = grid.own_capacitance;
+  CHECK(nesa::external_load(unit, grid.start.loads.front()) == 0);
+  CHECK(nesa::external_load(unit, grid.start.loads[1]) == Approx(0.00023508).margin(1e-9));
+  CHECK(nesa::pin_run_load(setup, grid) == Approx(0.0005).margin(5e-7));
+}
+
+TEST_CASE("entries below the first load lie on the line through the first two", "[three_state][plan]") {
+  std::puts("three-state: extrapolation below C_Z, by hand, on a table whose corners all differ");
+  nesa::Table table;
+  table.index_1 = {0.01, 0.1};
+  table.index_2 = {0.004, 0.006, 0.01};
+  table.values = {{10, 14, 20}, {30, 33, 41}};
+  auto extended = nesa::extend_below(table, {0.001, 0.003});
+  CHECK(extended.index_1 == table.index_1);
+  CHECK(extended.index_2 == std::vector<double>{0.001, 0.003, 0.004, 0.006, 0.01});
+  // row 1: slope 2 per fF; row 2: slope 1.5 per fF
+  CHECK(extended.values[0][0] == Approx(4));
+  CHECK(extended.values[0][1] == Approx(8));
+  CHECK(extended.values[1][0] == Approx(25.5));
+  CHECK(extended.values[1][1] == Approx(28.5));
+  CHECK(std::vector<double>(extended.values[1].begin() + 2, extended.values[1].end()) == table.values[1]);
+  CHECK(nesa::extend_below(table, {}).index_2 == table.index_2);
+
+  std::puts("three-state: a load at or above the first, loads out of order, or one column are refused");
+  CHECK_THROWS(nesa::extend_below(table, {0.004}));
+  CHECK_THROWS(nesa::extend_below(table, {0.003, 0.001}));
+  auto one = table;
+  one.index_2 = {0.004};
+  one.values = {{10}, {30}};
+  CHECK_THROWS(nesa::extend_below(one, {0.001}));
 }
 
 TEST_CASE("enable and disable decks: pulls, ties and their alter commands", "[three_state][deck]") {

@@ -138,6 +138,18 @@ TEST_CASE("verify points stay off the grid, with one in each last interval", "[v
   CHECK_THROWS(nesa::verify_points(slews, {0.002, 0.001}, 1));
 }
 
+TEST_CASE("verify draws loads at or above C_Z only", "[verify]") {
+  std::puts("verify: einvn_4's first shipped index_2 lies below nesa's C_Z and is left out");
+  std::vector<double> index_2 = {0.0051797, 0.005848, 0.0060834, 0.0086189};
+  CHECK(nesa::reached_loads(index_2, 0.005848) == std::vector<double>{0.005848, 0.0060834, 0.0086189});
+  CHECK(nesa::reached_loads(index_2, 0.0051797) == index_2);
+  CHECK(nesa::reached_loads(index_2, 0.00517969) == index_2);
+  CHECK(nesa::reached_loads(index_2, 0.00517971).size() == 3);
+  CHECK(nesa::reached_loads(index_2, 0) == index_2);
+  for (const auto& point : nesa::verify_points({0.01, 0.1, 1.5}, nesa::reached_loads(index_2, 0.005848), 7))
+    CHECK(point.load > 0.005848);
+}
+
 TEST_CASE("verify never draws a refinement check location nor a grid point", "[verify]") {
   nesa::Grid grid{slews, loads};
   auto checks = nesa::check_locations(grid);

@@ -16,10 +16,10 @@ Two commands do all set-up on a fresh machine:
 | `make check` | the same build, then the unit tests, and for CI's fixed sample of cells (the list in `signoff/nesa.toml`) the characterisation, `nesa verify`, `nesa diff` of the kit cells against the shipped Liberty, the disable check, the lone-driver check, `signoff run signoff/nesa.toml` and the held-item check |
 
 `make check-all` runs the same checks on every cell, with
-`signoff/nesa_all.toml`. The sample leaves out the two CLA cells and
-sky130_fd_sc_hd__a222oi_1: cla_e alone needs 9,552 ngspice runs, some 25
-minutes of CI's two workers on top of the sample's own, a222oi_1 some 18, and
-CI must end within 60 minutes.
+`signoff/nesa_all.toml`. The sample leaves out the two CLA cells,
+sky130_fd_sc_hd__a222oi_1 and sky130_fd_sc_hd__einvp_8: cla_e alone needs
+9,552 ngspice runs, some 25 minutes of CI's two workers on top of the sample's
+own, a222oi_1 some 18, einvp_8 some 6, and CI must end within 60 minutes.
 
 `JOBS=N` sets the number of ngspice workers (default: every core). Both
 commands run `scripts/deps.sh` first, which installs the Debian packages nesa
@@ -43,8 +43,8 @@ too, and those that compare delays hold each within 5 % or 2 ps:
 | `nesa verify` | every written table against direct ngspice runs at unseen points |
 | `nesa diff` | pins, directions, `function`, `three_state` and each arc's `related_pin`, `timing_sense` and `timing_type` of the kit cells against the shipped Liberty; any mismatch fails |
 | disable check (`scripts/disable_check.py`) | every slew of every `three_state_disable` table, at the first load, against a plain `ngspice -b` deck, because signoff does not simulate disable arcs |
-| held-item check (`scripts/held_items.py`) | each signoff arcs item held by a `tool:` row of `signoff/pending`, simulated again in a plain deck: with index_2 outside the cell it must give signoff's figure, with index_2 − C_Z the table |
-| lone-driver check (`scripts/lone_driver.py`, `sta/lone_driver.tcl`) | einv_own driving 0.5 fF alone, timed in OpenSTA on the merged library against ngspice |
+| held-item check (`scripts/held_items.py`) | each signoff arcs item held by a `tool:` row of `signoff/pending`, simulated again in a plain deck: with index_2 outside the cell it must give signoff's figure, with index_2 − C_Z the table (below C_Z, the line through runs at C_Z and the next load) |
+| lone-driver check (`scripts/lone_driver.py`, `sta/lone_driver.tcl`) | einv_own and the kit's einvn_4, each driving 0.5 fF alone, timed in OpenSTA on the merged library against ngspice |
 
 signoff places index_2 itself outside the cell, so on a three-state output it
 counts the output's own capacitance C_Z twice; its items that miss for that

@@ -46,6 +46,7 @@ These files are written for nesa's tests and for the runs the design review name
 | diff/same.lib | the cells of base.lib in other notation: postfix `'`, a blank, `*` and `+`, reordered pins and groups, a pin group and a related_pin that name several pins, a timing group without timing_type |
 | diff/sense.lib, type.lib, dropped.lib, three_state.lib, when.lib | base.lib with one change each: the einvp enable arc negative_unate, the einvp disable arc combinational, the mux2i positive_unate S arc left out, the einvp three_state active high, the oai21 B1 arc under `A2` positive_unate |
 | diff/garbled.lib, garbled_function.lib | base.lib with an einvp group that is never closed, and with the mux2i function cut short |
+| diff/einvp_8_nesa.lib, einvp_8_enable_high.lib | sky130_fd_sc_hd__einvp_8's pins and timing groups as `nesa lib` writes them at tt, without tables, with three_state `(!TE)`, and the same with `(TE)`: compared with the shipped tt Liberty's `(TE')` |
 | diff/folder/ | the cells of base.lib one to a file, two of them in a subfolder |
 | diff/twice/ | two files that both hold mux2i |
 | diff/braces.lib | cell a with braces inside a string and a comment, then cell b |
@@ -56,3 +57,6 @@ These files are written for nesa's tests and for the runs the design review name
 | einv_own_enable_plain.sp | einv_own, EN enabling Z at the fastest slew of the grid with 0.4996 fF outside the cell (index_2 0.0010116 pF less C_Z 0.000512 pF), A low (Z rises) and A high (Z falls), Z held at the other rail by a 100 Ω switch while disabled: plain ngspice deck with .meas, run by the three-state session test |
 | einv_own_cz.sp | einv_own with EN low: charge into Z over a swing of a source on Z, with A low and with A high, divided by 1.8 V: plain ngspice deck with .meas, run by the three-state session test |
 | einv_own_a5a0c5f.lib | lib/tt/einv_own.lib as `make check` wrote it at commit a5a0c5f, before the disable step rule and the enable power tolerances: its 1 to Z disable table is 11.58 ps high at a slew of 1.5 ns, and its enable power entries scatter. The disable and enable power check tests run against it. |
+| reference_disable_kit.lib | made-up Liberty in the kit's notation and units (ns, pF): three_state_disable tables of sky130_fd_sc_hd__einvn_4 and ebufn_2 (one shipped value negative), an enable group, and stub cells mux2i_1 and o2bb2ai_1, for the disable comparison of the kit error report. No simulation made it. |
+| reference_disable_nesa.lib | made-up Liberty in nesa's notation, in ps and fF: the disable tables of einvn_4 and ebufn_2 on grids that hold the points of reference_disable_kit.lib plus added points, constant along index_2, and an einvn_4 group under when A that must not be taken. No simulation made it. |
+| held_below_cz.lib | made-up Liberty in ns and pF of three three-state cells with C_Z 5 fF, for the held-item check's rules below C_Z: einv_small with index_2 4, 5, 6 and 10 fF and A to Z timing and internal_power tables whose corners all differ, einv_low_grid whose index_2 stop at 5 fF, so no entry lies above C_Z, and einv_spare with an input C that nothing uses, so two side states let A move Z. No simulation made it. |
