@@ -217,7 +217,10 @@ states its ``when`` allows, and the worst error must stay within 5 % or 2 ps:
 These lines come from ``make lib verify JOBS=6`` at commit 1feeb60; over all six
 own cells that run made 13,208 comparisons with a worst error of 0.52 of the
 bound. ``make lib verify`` at commit 7ac158b, with the three kit cells and
-einv_own, made 19,508 comparisons with the same worst error.
+einv_own, made 19,508 comparisons with the same worst error. At commit
+3b215ab, with the six kit cells, it made 20,688 comparisons with no miss; the
+worst, 0.98 of the bound, is ebufn_2's disable delay at a slew of 0.0325 ns
+(−1.96 ps, −5.58 %).
 
 A miss ends the command with status 1 and lists the points, largest first. The
 points, the bound and what to do about a miss are given in
@@ -225,10 +228,15 @@ points, the bound and what to do about a miss are given in
 ``doc/errors_own.rst`` from ``build/verify/tt/errors.csv``, and the arrangement
 proof of ``doc/arrangement.rst`` from the measurements. ``make doc-kit`` draws
 those of the kit cells against the shipped tables, ``doc/errors_kit.rst``,
-from signoff's reference table (at commit 7ac158b the medians of the error
-magnitudes over delays and slews were 18.0 % for a222oi_1, 7.8 % for mux2i_1
-and 12.1 % for o2bb2ai_1, and 16.4 % over all three against signoff's 25 %;
-nesa's tables lie below the kit's).
+from signoff's reference table, and the three_state_disable arcs, which
+signoff does not compare, from nesa's Liberty against the shipped one. At
+commit 3b215ab the medians of the error magnitudes over delays and slews were
+18.0 % for a222oi_1, 13.5 % for ebufn_2, 16.9 % for einvn_4, 31.0 % for
+einvp_8, 7.8 % for mux2i_1 and 12.1 % for o2bb2ai_1, and 17.9 % over all six
+against signoff's 25 %. nesa's tables lie below the kit's, and on einvn_4 and
+einvp_8 also because nesa's C_Z is larger than the kit's, so each index_2
+leaves less outside the cell (1.2 and 2.2 fF less). nesa's disable delays lie
+a median 20.4 ps below the kit's, 287 of 294 entries below.
 
 Comparing with another Liberty
 ------------------------------

@@ -229,7 +229,12 @@ def sign_sentence(entry):
         return f"All {count} disable entries equal the kit's value."
     sentence = (f"Of the {count} disable entries, {above} lie above the kit's value and {below} below"
                 + (f", and {equal} equal it" if equal else ""))
-    return sentence + (", so the offset does not have one sign." if above and below else ".")
+    if not (above and below):
+        return sentence + "."
+    if above == below:
+        return sentence + ", as many on each side."
+    side = "above" if above > below else "below"
+    return sentence + f", so nesa's disable delays lie mostly {side} the kit's."
 
 
 def worst_of(values):

@@ -260,7 +260,9 @@ def check_disable(folder):
     sentence = reference_histograms.sign_sentence
     check("all above", sentence({"count": 3, "above": 3, "below": 0}).startswith("All 3 disable entries lie above"))
     check("all below", sentence({"count": 3, "above": 0, "below": 3}).startswith("All 3 disable entries lie below"))
-    check("mixed", sentence({"count": 3, "above": 1, "below": 2}).endswith("does not have one sign."))
+    check("mostly below", sentence({"count": 3, "above": 1, "below": 2}).endswith("lie mostly below the kit's."))
+    check("mostly above", sentence({"count": 3, "above": 2, "below": 1}).endswith("lie mostly above the kit's."))
+    check("as many each side", sentence({"count": 2, "above": 1, "below": 1}).endswith("as many on each side."))
     check("mixed with one equal", "and 1 equal it, so" in sentence({"count": 4, "above": 1, "below": 2}))
     check("above and equal", sentence({"count": 3, "above": 2, "below": 0}).endswith("and 1 equal it."))
 
