@@ -1,7 +1,7 @@
 # nesa: build, characterise, verify, sign off
 #   make            build nesa, characterise every cell at CORNER, merge the library
-#   make check      unit tests, then CI's fixed sample: characterisation, nesa verify, the disable and
-#                   lone-driver checks, signoff run, the held-item check
+#   make check      unit tests, then CI's fixed sample: characterisation, nesa verify, the disable,
+#                   lone-driver and mapping checks, signoff run, the held-item check
 #   make check-all  unit tests, then every cell: the same checks with signoff/nesa_all.toml
 
 CORNER ?= tt
@@ -16,8 +16,9 @@ CELLS := $(sort $(basename $(notdir $(wildcard cells/*.spice))))
 # kit cells are measured from the kit's own SPICE, the netlist signoff simulates for them
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 KIT_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(CORNER)_025C_1v80.lib
-KIT_CELLS := sky130_fd_sc_hd__a222oi_1 sky130_fd_sc_hd__ebufn_2 sky130_fd_sc_hd__einvn_4 sky130_fd_sc_hd__einvp_8 \
-  sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__o2bb2ai_1
+KIT_CELLS := sky130_fd_sc_hd__a222oi_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__ebufn_2 sky130_fd_sc_hd__einvn_4 \
+  sky130_fd_sc_hd__einvp_8 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__nand2_1 \
+  sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__o2bb2ai_1
 
 # CI's sample is the fixed cell list of signoff/nesa.toml; it is built apart, under $(BUILD)/ci
 SAMPLE := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' signoff/nesa.toml | tr -d '",')
@@ -33,7 +34,8 @@ measure = $(if $(1),$(NESA) measure $(call netlists,$(1)) --corner $(CORNER) --j
   $(if $(2),$(NESA) measure $(KIT_SPICE) $(addprefix --cell ,$(2)) --corner $(CORNER) --jobs $(JOBS) --out $(3) &&) true
 
 .PHONY: all deps nesa test lib verify signoff sample verify-sample signoff-sample disable-check held-check \
-  lone-driver-check diff-check held-record diff-check-all disable-check-all lone-driver-check-all held-check-all check check-all doc doc-kit clean
+  lone-driver-check diff-check held-record diff-check-all disable-check-all lone-driver-check-all held-check-all \
+  mapping-check mapping-check-all check check-all doc doc-kit clean
 
 all: lib
 
@@ -103,7 +105,11 @@ lone-driver-check: sample
 diff-check: sample
 	$(NESA) diff $(CI)/lib/$(CORNER) $(KIT_LIBERTY) $(addprefix --cell ,$(SAMPLE_KIT))
 
-check: test sample verify-sample diff-check disable-check lone-driver-check signoff-sample held-check
+# a small design mapped onto the merged library by Yosys and ABC, proved equal to its RTL and timed in OpenSTA
+mapping-check: sample
+	python3 scripts/mapping_check.py $(CI)/mapping --liberty $(CI)/lib/nesa__$(CORNER).lib --design sta/designs/alu4.v
+
+check: test sample verify-sample diff-check disable-check lone-driver-check mapping-check signoff-sample held-check
 
 # the same own checks on the whole library that make builds
 disable-check-all: lib
@@ -126,7 +132,10 @@ held-check-all:
 	  --check-record $(BUILD)/held/record.csv \
 	  --lib $(BUILD)/lib/$(CORNER)/*.lib --netlist 'cells/{cell}.spice' --netlist $(KIT_SPICE) --out $(BUILD)/held
 
-check-all: test lib verify diff-check-all disable-check-all lone-driver-check-all signoff held-check-all
+mapping-check-all: lib
+	python3 scripts/mapping_check.py $(BUILD)/mapping --liberty $(BUILD)/lib/nesa__$(CORNER).lib --design sta/designs/alu4.v
+
+check-all: test lib verify diff-check-all disable-check-all lone-driver-check-all mapping-check-all signoff held-check-all
 
 # reports in doc/: the stacks from the netlists; the arrangement proof and the error histograms from
 # the measurements and verify runs of the whole library. RUN_COMMIT names the commit of those runs.

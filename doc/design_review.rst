@@ -336,6 +336,31 @@ three-state load.
        verify``: 20,688 comparisons over the whole library with no miss. The
        lone-driver check of einvn_4 with 0.5 fF outside: OpenSTA 57.81 and
        22.04 ps against ngspice 58.00 and 22.16 ps.
+   * - R19
+     - A four-bit adder mapped with ``abc -liberty`` on the own cells with
+       inv_1, nand2_1 and nor2_1: Yosys 0.69's ABC skips einv_own as
+       three-state and, with no buffer, stops ("ABC failed with status B").
+       With oai21_a alone it stops with "Library with only 1 cell classes
+       cannot be used". ABC also prints "The network is combinational" for
+       every combinational design, so a rule that any warning fails would
+       always fail.
+     - high
+     - The kit's buf_1, inv_1, nand2_1 and nor2_1 are characterised beside the
+       other cells and sit in CI's sample. The mapping check names ABC's one
+       line with its reason and fails on every other warning, on a cell that
+       is not in the library or a generic gate left, on a proof that fails or
+       does not finish, and on any OpenSTA warning or error. Yosys keeps its
+       temporary files, the Liberty cache of ABC included, under the check's
+       own output folder.
+     - ``make mapping-check`` in ``make check`` (``scripts/mapping_check.py``,
+       ``sta/designs/alu4.v``, ``sta/mapping.tcl``). On CI's sample library
+       ABC chose 60 cells (25 nor2_1, 15 inv_1, 9 nand2_1, 8 oai21_a, 3
+       mux2i_1), area 253.994; the SAT proof over the miter holds and OpenSTA
+       reports the worst path, b[0] to zero through 12 cells, at 0.8262 ns.
+       ``tests/scripts/test_mapping_check.py``: oai21_a alone fails with
+       ABC's message, inv_1, nand2_1 and nor2_1 without a buffer fail with
+       ABC's status, one nand2_1 changed to nor2_1 fails the proof, a warning
+       line fails, and a missing library or design fails naming it.
    * - R23
      - A disable run took its step limit from the input ramp
        ((ramp + 0.02 ns) / 50, so 50 ps at a slew of 1.5 ns). einv_own's

@@ -13,7 +13,7 @@ Two commands do all set-up on a fresh machine:
 | command | does |
 |---|---|
 | `make` | installs missing packages, builds nesa, characterises every cell in `cells/` and the kit cells of the Makefile's `KIT_CELLS` (from the kit's SPICE) at tt and merges `build/lib/nesa__tt.lib` |
-| `make check` | the same build, then the unit tests, and for CI's fixed sample of cells (the list in `signoff/nesa.toml`) the characterisation, `nesa verify`, `nesa diff` of the kit cells against the shipped Liberty, the disable check, the lone-driver check, `signoff run signoff/nesa.toml` and the held-item check |
+| `make check` | the same build, then the unit tests, and for CI's fixed sample of cells (the list in `signoff/nesa.toml`) the characterisation, `nesa verify`, `nesa diff` of the kit cells against the shipped Liberty, the disable check, the lone-driver check, the mapping check, `signoff run signoff/nesa.toml` and the held-item check |
 
 `make check-all` runs the same checks on every cell, with
 `signoff/nesa_all.toml`. The sample leaves out the two CLA cells,
@@ -31,7 +31,7 @@ gnuplot, python3) and checks for the tools it needs from the machine:
 | ngspice 45 and libngspice (`/usr/local`) | every measurement; Debian's ngspice package is older and is not used |
 | the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`) | device models, the kit cells' SPICE and LEF areas, the shipped Liberty header and index grids; `nesa diff` and signoff's reference check compare with the shipped tables |
 | `signoff` | the project's sign-off (kind models): it re-simulates the written Liberty |
-| `sta`, `yosys` | read by signoff; `sta` also times the lone three-state driver |
+| `sta`, `yosys` | read by signoff; `sta` also times the lone three-state driver, and both run the mapping check |
 
 Only a `signoff run` that ends `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed stands on `signoff/pending`, which lists every
@@ -44,6 +44,7 @@ too, and those that compare delays hold each within 5 % or 2 ps:
 | `nesa diff` | pins, directions, `function`, `three_state` and each arc's `related_pin`, `timing_sense` and `timing_type` of the kit cells against the shipped Liberty; any mismatch fails |
 | disable check (`scripts/disable_check.py`) | every slew of every `three_state_disable` table, at the first load, against a plain `ngspice -b` deck, because signoff does not simulate disable arcs |
 | held-item check (`scripts/held_items.py`) | each signoff arcs item held by a `tool:` row of `signoff/pending`, simulated again in a plain deck: with index_2 outside the cell it must give signoff's figure, with index_2 − C_Z the table (below C_Z, the line through runs at C_Z and the next load) |
+| mapping check (`scripts/mapping_check.py`, `sta/mapping.tcl`) | `sta/designs/alu4.v` mapped by Yosys and ABC onto the merged library, proved equal to its RTL in Yosys, and timed in OpenSTA with no warning but ABC's "The network is combinational" |
 | lone-driver check (`scripts/lone_driver.py`, `sta/lone_driver.tcl`) | einv_own and the kit's einvn_4, each driving 0.5 fF alone, timed in OpenSTA on the merged library against ngspice |
 
 signoff places index_2 itself outside the cell, so on a three-state output it
