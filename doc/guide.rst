@@ -13,8 +13,8 @@ Building
 ``make`` installs the missing Debian packages, builds ``build/nesa`` with CMake
 and characterises every cell in ``cells/`` and the kit cells that the
 Makefile's ``KIT_CELLS`` names (sky130_fd_sc_hd__a222oi_1, mux2i_1,
-o2bb2ai_1 and the three-state ebufn_2, einvn_4 and einvp_8, from the kit's own
-SPICE) at tt into ``build/lib/tt`` and the
+o2bb2ai_1, the three-state ebufn_2, einvn_4 and einvp_8, and inv_1, buf_1,
+nand2_1 and nor2_1 for the mapping check, from the kit's own SPICE) at tt into ``build/lib/tt`` and the
 merged ``build/lib/nesa__tt.lib``. Set ``JOBS`` to limit the number of ngspice
 workers and ``PDK_ROOT`` if the kit is not under ``/opt/pdk``.
 
@@ -27,9 +27,9 @@ workers and ``PDK_ROOT`` if the kit is not under ``/opt/pdk``.
    * - ``make check``
      - CI's fixed sample, the cells that ``signoff/nesa.toml`` lists
      - unit tests, then characterisation under ``build/ci``, ``nesa verify``,
-       ``nesa diff`` of the kit cells against the shipped Liberty, the disable
-       and lone-driver checks, ``signoff run signoff/nesa.toml`` and the
-       held-item check
+       ``nesa diff`` of the kit cells against the shipped Liberty, the
+       disable, lone-driver and mapping checks, ``signoff run
+       signoff/nesa.toml`` and the held-item check
    * - ``make check-all``
      - every cell
      - the same under ``build``, with ``signoff run signoff/nesa_all.toml``
@@ -218,9 +218,9 @@ These lines come from ``make lib verify JOBS=6`` at commit 1feeb60; over all six
 own cells that run made 13,208 comparisons with a worst error of 0.52 of the
 bound. ``make lib verify`` at commit 7ac158b, with the three kit cells and
 einv_own, made 19,508 comparisons with the same worst error. At commit
-3b215ab, with the six kit cells, it made 20,688 comparisons with no miss; the
-worst, 0.98 of the bound, is ebufn_2's disable delay at a slew of 0.0325 ns
-(−1.96 ps, −5.58 %).
+3b215ab, with the six kit cells, it made 20,688 comparisons with no miss, and
+at commit 357e046, with the ten kit cells, 21,320; the worst, 0.98 of the
+bound, is ebufn_2's disable delay at a slew of 0.0325 ns (−1.96 ps, −5.58 %).
 
 A miss ends the command with status 1 and lists the points, largest first. The
 points, the bound and what to do about a miss are given in
@@ -230,9 +230,10 @@ proof of ``doc/arrangement.rst`` from the measurements. ``make doc-kit`` draws
 those of the kit cells against the shipped tables, ``doc/errors_kit.rst``,
 from signoff's reference table, and the three_state_disable arcs, which
 signoff does not compare, from nesa's Liberty against the shipped one. At
-commit 3b215ab the medians of the error magnitudes over delays and slews were
-18.0 % for a222oi_1, 13.5 % for ebufn_2, 16.9 % for einvn_4, 31.0 % for
-einvp_8, 7.8 % for mux2i_1 and 12.1 % for o2bb2ai_1, and 17.9 % over all six
+commit 357e046 the medians of the error magnitudes over delays and slews were
+18.0 % for a222oi_1, 11.8 % for buf_1, 13.5 % for ebufn_2, 16.9 % for
+einvn_4, 31.0 % for einvp_8, 11.0 % for inv_1, 7.8 % for mux2i_1, 6.6 % for
+nand2_1, 8.8 % for nor2_1 and 12.1 % for o2bb2ai_1, and 16.6 % over all ten
 against signoff's 25 %. nesa's tables lie below the kit's, and on einvn_4 and
 einvp_8 also because nesa's C_Z is larger than the kit's, so each index_2
 leaves less outside the cell (1.2 and 2.2 fF less). nesa's disable delays lie
@@ -428,3 +429,69 @@ signoff does not simulate ``three_state_disable`` arcs. ``make disable-check``
 compares every disable table at one grid point with a plain ``ngspice -b``
 deck, and ``make lone-driver-check`` times einv_own and the kit's einvn_4,
 each driving 0.5 fF alone, in OpenSTA on the merged library against ngspice.
+
+Mapping check
+-------------
+
+``make mapping-check`` shows that a synthesis flow can use the merged
+library. Yosys reads ``sta/designs/alu4.v``, a four-bit adder with carry in
+and out, a 2:1 operand select and a zero flag, runs ``synth -flatten``, maps it
+with ``abc -liberty`` onto ``build/ci/lib/nesa__tt.lib`` and writes
+``build/ci/mapping/alu4_mapped.v``. A second Yosys run reads the cells'
+functions from the same Liberty file and proves the mapped netlist equal to
+the RTL with ``miter -equiv`` and ``sat``. OpenSTA then reads the library and
+the netlist, links them and reports the worst path to every output at an
+input transition of 0.0230506 ns and an output load of 0.0005 pF. The slew is
+a point of every table's index_1, and the load is the first index_2 point of
+every cell whose output never floats. ``make mapping-check-all`` does the same
+on ``build/lib/nesa__tt.lib`` under ``build/mapping``.
+
+ABC cannot map with the own cells alone, so the library carries the kit's
+inv_1, buf_1, nand2_1 and nor2_1. Without an inverter ABC stops with "Library
+with only 1 cell classes cannot be used", and without a buffer Yosys 0.69
+stops with "ABC failed with status B". ABC never uses the three-state cells.
+
+Yosys and ABC keep their temporary files, including the Liberty cache that
+Yosys 0.69 keeps between runs, under ``TMPDIR``. The check points ``TMPDIR``
+at the ``tmp`` folder of its output and empties it before mapping, so no other
+run's cache is read.
+
+The check fails when:
+
+* Yosys or ABC ends with an error, or any log line is a warning other than
+  ABC's "The network is combinational", which ABC prints for every design
+  without flip-flops (twice, because ``synth`` runs an ``abc`` of its own)
+* the mapped netlist holds a cell that is not in the library, a generic Yosys
+  gate, or logic in an ``assign``
+* the proof finds a counterexample or does not finish
+* OpenSTA prints a warning or an error
+
+It prints every warning it saw, the cells ABC chose with their counts, the
+area from ``stat -liberty`` and the worst paths. Its status is 0 on a pass, 1
+on a failure and 2 when it cannot run (a missing tool or file, or a log or
+report it cannot read). The scripts, logs and mapped netlist stay in the
+output folder, so you can rerun ``yosys -s map.ys``, ``yosys -s prove.ys`` or
+``sta sta_run.tcl`` there.
+
+On CI's sample library (``make mapping-check`` at commit 357e046), ABC chose
+60 cells:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Count
+   * - sky130_fd_sc_hd__nor2_1
+     - 25
+   * - sky130_fd_sc_hd__inv_1
+     - 15
+   * - sky130_fd_sc_hd__nand2_1
+     - 9
+   * - oai21_a
+     - 8
+   * - sky130_fd_sc_hd__mux2i_1
+     - 3
+
+Yosys reports an area of 253.994. The proof holds, and the worst path, from
+b[0] to zero through 12 cells, arrives at 0.8262 ns. The check takes about a
+second.
