@@ -1,7 +1,7 @@
 # nesa: build, characterise, verify, sign off
 #   make            build nesa, characterise every cell at CORNER, merge the library
 #   make check      unit tests, then CI's fixed sample: characterisation, nesa verify, the disable,
-#                   lone-driver and mapping checks, signoff run, the held-item check
+#                   lone-driver, mapping and timed-path checks, signoff run, the held-item check
 #   make check-all  unit tests, then every cell: the same checks with signoff/nesa_all.toml
 
 CORNER ?= tt
@@ -35,7 +35,7 @@ measure = $(if $(1),$(NESA) measure $(call netlists,$(1)) --corner $(CORNER) --j
 
 .PHONY: all deps nesa test lib verify signoff sample verify-sample signoff-sample disable-check held-check \
   lone-driver-check diff-check held-record diff-check-all disable-check-all lone-driver-check-all held-check-all \
-  mapping-check mapping-check-all check check-all doc doc-kit clean
+  mapping-check mapping-check-all timed-paths timed-paths-all check check-all doc doc-kit clean
 
 all: lib
 
@@ -109,7 +109,13 @@ diff-check: sample
 mapping-check: sample
 	python3 scripts/mapping_check.py $(CI)/mapping --liberty $(CI)/lib/nesa__$(CORNER).lib --design sta/designs/alu4.v
 
-check: test sample verify-sample diff-check disable-check lone-driver-check mapping-check signoff-sample held-check
+# whole paths in OpenSTA on the merged library against ngspice on the flat transistor netlist
+timed-paths: mapping-check
+	python3 scripts/timed_paths.py $(CI)/timed_paths --liberty $(CI)/lib/nesa__$(CORNER).lib \
+	  --mapped $(CI)/mapping/alu4_mapped.v --paths sta/paths.csv
+
+check: test sample verify-sample diff-check disable-check lone-driver-check mapping-check timed-paths signoff-sample \
+  held-check
 
 # the same own checks on the whole library that make builds
 disable-check-all: lib
@@ -135,7 +141,12 @@ held-check-all:
 mapping-check-all: lib
 	python3 scripts/mapping_check.py $(BUILD)/mapping --liberty $(BUILD)/lib/nesa__$(CORNER).lib --design sta/designs/alu4.v
 
-check-all: test lib verify diff-check-all disable-check-all lone-driver-check-all mapping-check-all signoff held-check-all
+timed-paths-all: mapping-check-all
+	python3 scripts/timed_paths.py $(BUILD)/timed_paths --liberty $(BUILD)/lib/nesa__$(CORNER).lib \
+	  --mapped $(BUILD)/mapping/alu4_mapped.v --paths sta/paths.csv --paths sta/paths_all.csv
+
+check-all: test lib verify diff-check-all disable-check-all lone-driver-check-all mapping-check-all timed-paths-all \
+  signoff held-check-all
 
 # reports in doc/: the stacks from the netlists; the arrangement proof and the error histograms from
 # the measurements and verify runs of the whole library. RUN_COMMIT names the commit of those runs.

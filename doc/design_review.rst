@@ -11,7 +11,7 @@ part not built yet is marked open, with that part named; the part stands on
 
 A second reading of the plan against the requirements reopened R9 and added
 R13. A later reading of the changed parts (the three-state load rule,
-``nesa verify`` and the cost of measurement) added R14 to R17. Rows B1 to B4
+``nesa verify`` and the cost of measurement) added R14 to R17. Rows B1 to B6
 were found while building, by nesa's own runs. R23 and rows C1 to C4 came
 from an independent run of main at commit a5a0c5f, with plain ngspice decks
 written apart from ``decks/`` and a second simulation of power and of the
@@ -354,13 +354,76 @@ three-state load.
        own output folder.
      - ``make mapping-check`` in ``make check`` (``scripts/mapping_check.py``,
        ``sta/designs/alu4.v``, ``sta/mapping.tcl``). On CI's sample library
-       ABC chose 60 cells (25 nor2_1, 15 inv_1, 9 nand2_1, 8 oai21_a, 3
-       mux2i_1), area 253.994; the SAT proof over the miter holds and OpenSTA
-       reports the worst path, b[0] to zero through 12 cells, at 0.8262 ns.
+       ABC chose 58 cells (19 nor2_1, 15 inv_1, 15 nand2_1, 7 oai21_a, 2
+       mux2i_1), area 238.979; the SAT proof over the miter holds and OpenSTA
+       reports the worst path, b[0] to zero through 12 cells, at 0.8036 ns.
        ``tests/scripts/test_mapping_check.py``: oai21_a alone fails with
        ABC's message, inv_1, nand2_1 and nor2_1 without a buffer fail with
        ABC's status, one nand2_1 changed to nor2_1 fails the proof, a warning
        line fails, and a missing library or design fails naming it.
+   * - R20
+     - The SDF round trip under ``set_case_analysis``: oai21_a B1 with A1 and
+       A2 at 1 into inv_1 times 0.093808 ns, but ``write_sdf`` puts the
+       default arc's IOPATH without COND after the conditional ones, and
+       ``read_sdf`` applies it to every arc of B1 to Y, so the path reads
+       0.106375 ns (+13.4 %).
+     - high
+     - The round trip runs in an OpenSTA session without case analysis, with
+       ``write_sdf -digits 6``, and every path delay must come back within the
+       last digit written.
+     - The SDF step of ``make timed-paths``: for every design, each path
+       edge is reported before and after ``read_sdf``, with no warning and no
+       arc moved by more than 0.000001 ns.
+   * - R21
+     - The structural chain through cla_f in CI: cla_f is outside CI's
+       sample, so OpenSTA cannot link the chain there, and adding it would
+       cost some 28 minutes of CI's two workers.
+     - high
+     - CI's chain runs through cells of the sample (oai21_b, bridge_g,
+       bridge_h and einv_own into inv_1, ``sta/designs/chain.v``). The chain
+       through oai21_a, cla_f and cla_e into nand2_1
+       (``sta/designs/chain_cla.v``) runs in ``make check-all`` against the
+       same 10 %, and the own:ci:cla_f row names it.
+     - ``make timed-paths`` and ``make timed-paths-all`` (``doc/paths.rst``).
+   * - R22
+     - A three-state driver with one gate load as the guard of the load rule:
+       einv_own into inv_1 (2.30 + 0.51 fF on the net), with C_Z counted twice
+       or not at all, moves the rising path by about 8 % and the falling one
+       by 7 %, both inside the 10 % path bound.
+     - medium
+     - The lone-driver checks at 0.5 fF outside (einv_own and einvn_4), held
+       to 5 % or 2 ps, stay the guard. The paths of einv_own and einvn_4 into
+       inv_1 are timed for coverage.
+     - ``make lone-driver-check``; ``make timed-paths`` (einv_own into inv_1
+       +3.17 % and +1.34 %, einvn_4 into inv_1 −0.11 % and +1.77 %).
+   * - B5
+     - The falling start of b[0] to zero in the mapped alu4 is false in
+       simulation: at every vector of the other inputs that moves every cell of
+       the path, a side input (``_109_/B``) moves a stage's output on its own,
+       and zero falls along a shorter path at 0.518 ns, while OpenSTA times the
+       listed path at 0.771 ns (+49 %).
+     - high
+     - Where a side input moves a stage's output on its own on an edge, the
+       check compares ngspice with OpenSTA's earliest arrival at the end under
+       the same case (its min path), prints the listed path's arrival beside
+       it, and holds it to the same 10 %. The paths and edges stay as listed.
+     - ``make timed-paths``: b[0] to zero, falling start, 0.5275 ns against
+       0.5181 ns (+1.82 %). Test ``reconvergent fall takes the earliest
+       arrival`` (``tests/cases/reconvergent.v``), where both NOR inputs rise
+       within 3 ps and the check reports the miss that simultaneous switching
+       causes (+15 %), because the tables hold one switching input.
+   * - B6
+     - OpenSTA 3.1.0 under case analysis skips the timing edges that the case
+       disables in its path search, but still merges their slews into the pins
+       they drive: edges from constant pins, ``when`` edges whose condition is
+       false, and the default edge beside the true one. bridge_h in the chain
+       passed 0.289 ns, its worst slew over all states, where ngspice shows
+       0.147 ns, and the chain's falling start missed by 12 %.
+     - high
+     - The timed-path Tcl disables with ``set_disable_timing`` every edge that
+       OpenSTA reports as disabled by the constants while it times a path, and
+       restores them afterwards.
+     - ``make timed-paths``: the chain within 1.1 % on both edges.
    * - R23
      - A disable run took its step limit from the input ramp
        ((ramp + 0.02 ns) / 50, so 50 ps at a slew of 1.5 ns). einv_own's

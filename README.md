@@ -13,13 +13,13 @@ Two commands do all set-up on a fresh machine:
 | command | does |
 |---|---|
 | `make` | installs missing packages, builds nesa, characterises every cell in `cells/` and the kit cells of the Makefile's `KIT_CELLS` (from the kit's SPICE) at tt and merges `build/lib/nesa__tt.lib` |
-| `make check` | the same build, then the unit tests, and for CI's fixed sample of cells (the list in `signoff/nesa.toml`) the characterisation, `nesa verify`, `nesa diff` of the kit cells against the shipped Liberty, the disable check, the lone-driver check, the mapping check, `signoff run signoff/nesa.toml` and the held-item check |
+| `make check` | the same build, then the unit tests, and for CI's fixed sample of cells (the list in `signoff/nesa.toml`) the characterisation, `nesa verify`, `nesa diff` of the kit cells against the shipped Liberty, the disable check, the lone-driver check, the mapping check, the timed-path check, `signoff run signoff/nesa.toml` and the held-item check |
 
 `make check-all` runs the same checks on every cell, with
-`signoff/nesa_all.toml`. The sample leaves out the two CLA cells,
-sky130_fd_sc_hd__a222oi_1 and sky130_fd_sc_hd__einvp_8: cla_e alone needs
-9,552 ngspice runs, some 25 minutes of CI's two workers on top of the sample's
-own, a222oi_1 some 18, einvp_8 some 6, and CI must end within 60 minutes.
+`signoff/nesa_all.toml`. The sample leaves out the two CLA cells and the
+kit's a222oi_1, einvp_8, ebufn_2 and o2bb2ai_1: cla_e alone needs 9,552
+ngspice runs, some 25 minutes of CI's two workers on top of the sample's own,
+a222oi_1 some 18, einvp_8 some 6, and CI must end within 60 minutes.
 
 `JOBS=N` sets the number of ngspice workers (default: every core). Both
 commands run `scripts/deps.sh` first, which installs the Debian packages nesa
@@ -45,6 +45,7 @@ too, and those that compare delays hold each within 5 % or 2 ps:
 | disable check (`scripts/disable_check.py`) | every slew of every `three_state_disable` table, at the first load, against a plain `ngspice -b` deck, because signoff does not simulate disable arcs |
 | held-item check (`scripts/held_items.py`) | each signoff arcs item held by a `tool:` row of `signoff/pending`, simulated again in a plain deck: with index_2 outside the cell it must give signoff's figure, with index_2 − C_Z the table (below C_Z, the line through runs at C_Z and the next load) |
 | mapping check (`scripts/mapping_check.py`, `sta/mapping.tcl`) | `sta/designs/alu4.v` mapped by Yosys and ABC onto the merged library, proved equal to its RTL in Yosys, and timed in OpenSTA with no warning but ABC's "The network is combinational" |
+| timed-path check (`scripts/timed_paths.py`, `scripts/flat_netlist.py`, `sta/timed_paths.tcl`) | the paths of `sta/paths.csv` timed in OpenSTA on the merged library against ngspice on the flat transistor netlist, each within 10 %, and the SDF round trip (`doc/paths.rst`) |
 | lone-driver check (`scripts/lone_driver.py`, `sta/lone_driver.tcl`) | einv_own and the kit's einvn_4, each driving 0.5 fF alone, timed in OpenSTA on the merged library against ngspice |
 
 signoff places index_2 itself outside the cell, so on a three-state output it

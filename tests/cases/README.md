@@ -60,3 +60,6 @@ These files are written for nesa's tests and for the runs the design review name
 | reference_disable_kit.lib | made-up Liberty in the kit's notation and units (ns, pF): three_state_disable tables of sky130_fd_sc_hd__einvn_4 and ebufn_2 (one shipped value negative), an enable group, and stub cells mux2i_1 and o2bb2ai_1, for the disable comparison of the kit error report. No simulation made it. |
 | reference_disable_nesa.lib | made-up Liberty in nesa's notation, in ps and fF: the disable tables of einvn_4 and ebufn_2 on grids that hold the points of reference_disable_kit.lib plus added points, constant along index_2, and an einvn_4 group under when A that must not be taken. No simulation made it. |
 | held_below_cz.lib | made-up Liberty in ns and pF of three three-state cells with C_Z 5 fF, for the held-item check's rules below C_Z: einv_small with index_2 4, 5, 6 and 10 fF and A to Z timing and internal_power tables whose corners all differ, einv_low_grid whose index_2 stop at 5 fF, so no entry lies above C_Z, and einv_spare with an input C that nothing uses, so two side states let A move Z. No simulation made it. |
+| two_cells.v | oai21_b into sky130_fd_sc_hd__inv_1, with the oai21_b pins connected in the order Y, B1, A2, A1 (its .subckt line reads A1 A2 B1 ... Y), for the timed-path test: the flat netlist's port order, and ngspice on the A1 path against the two cells' tables summed by hand |
+| unsensitised.v | a into a NAND2 whose other input is !a through an inverter: y never moves, so the timed-path check finds no vector for the path a to y |
+| reconvergent.v | a into a NOR2 through an inverter and through a NAND2 that c enables: the NOR2's side input moves with a, and on a's fall it moves y before the path's own input does |
