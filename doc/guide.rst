@@ -28,7 +28,7 @@ workers and ``PDK_ROOT`` if the kit is not under ``/opt/pdk``.
      - CI's fixed sample, the cells that ``signoff/nesa.toml`` lists
      - unit tests, then characterisation under ``build/ci``, ``nesa verify``,
        ``nesa diff`` of the kit cells against the shipped Liberty, the
-       disable, lone-driver and mapping checks, ``signoff run
+       disable, lone-driver, mapping and timed-path checks, ``signoff run
        signoff/nesa.toml`` and the held-item check
    * - ``make check-all``
      - every cell
@@ -42,14 +42,15 @@ workers and ``PDK_ROOT`` if the kit is not under ``/opt/pdk``.
      - writes ``doc/errors_kit.rst`` from the reference table of the last
        ``make check-all``
 
-The sample leaves out cla_e, cla_f, sky130_fd_sc_hd__a222oi_1 and
-sky130_fd_sc_hd__einvp_8. cla_e alone
+The sample leaves out cla_e, cla_f and the kit's a222oi_1, einvp_8, ebufn_2
+and o2bb2ai_1 (``.ci/run`` at commit c216791 took 54 minutes 44 seconds with
+the last two in the sample, before the mapping and timed-path checks). cla_e alone
 needs 9,552 ngspice runs (``make lib`` at commit 8639917) at about 0.31 s of
 CPU a run, some 25 minutes of CI's two workers on top of the sample's own 47
 minutes (``.ci/run`` at commit 5f86480, with mux2i_1 and o2bb2ai_1), and cla_f
 10,882. a222oi_1 needs
 9,689 runs and 2,104 s of CPU in runs, some 18 minutes of two workers, and
-einvp_8 1,137 runs and some 630 s, some 6 minutes. All four stand on
+einvp_8 1,137 runs and some 630 s, some 6 minutes. Each stands on
 ``signoff/pending`` until the measurement cost comes down.
 
 Commands
@@ -473,8 +474,8 @@ report it cannot read). The scripts, logs and mapped netlist stay in the
 output folder, so you can rerun ``yosys -s map.ys``, ``yosys -s prove.ys`` or
 ``sta sta_run.tcl`` there.
 
-On CI's sample library (``make mapping-check`` at commit 357e046), ABC chose
-60 cells:
+On CI's sample library (``make mapping-check`` at commit 495d4e3), ABC
+chose 58 cells:
 
 .. list-table::
    :header-rows: 1
@@ -482,16 +483,95 @@ On CI's sample library (``make mapping-check`` at commit 357e046), ABC chose
    * - Cell
      - Count
    * - sky130_fd_sc_hd__nor2_1
-     - 25
+     - 19
    * - sky130_fd_sc_hd__inv_1
      - 15
    * - sky130_fd_sc_hd__nand2_1
-     - 9
+     - 15
    * - oai21_a
-     - 8
+     - 7
    * - sky130_fd_sc_hd__mux2i_1
-     - 3
+     - 2
 
-Yosys reports an area of 253.994. The proof holds, and the worst path, from
-b[0] to zero through 12 cells, arrives at 0.8262 ns. The check takes about a
-second.
+Yosys reports an area of 238.979. The proof holds, and the worst path, from
+b[0] to zero through 12 cells, arrives at 0.8036 ns. The check takes about a
+second. ABC's choice depends on every cell of the library, not only on those
+it takes: with o2bb2ai_1 and ebufn_2 in the sample (commit 357e046) it chose
+60 cells, area 253.994.
+
+Timed paths
+-----------
+
+``make timed-paths`` times whole paths in OpenSTA on CI's merged library and
+simulates the same paths in ngspice. The pin capacitances of the receiving
+gates stand in for real gates and slews pass from cell to cell, as they do
+when you time a design. The paths are listed in ``sta/paths.csv``:
+
+* the four worst paths of the mapping check's ``alu4``: b[0] to zero and to
+  carry_out and sum[2], and c[0] to sum[3]
+* own cells that ABC does not choose, oai21_b, bridge_g, bridge_h and
+  einv_own, in a chain into inv_1 (``sta/designs/chain.v``)
+* the three-state drivers einv_own and einvn_4, each into one inv_1
+  (``sta/designs/three_state.v``)
+
+``make timed-paths-all`` runs the same list on ``build/lib/nesa__tt.lib``
+under ``build/timed_paths`` and adds the paths of ``sta/paths_all.csv``: a
+chain through oai21_a, cla_f and cla_e into nand2_1
+(``sta/designs/chain_cla.v``) and ebufn_2 into one inv_1
+(``sta/designs/three_state_ebufn.v``). Its ``paths.rst`` is
+``doc/paths.rst``.
+
+``scripts/flat_netlist.py`` writes the flat transistor netlist of each design
+from its Verilog. Every instance becomes its cell's subcircuit, from
+``cells/`` for own cells and from the kit's SPICE for kit cells, with its ports
+in the order of the ``.subckt`` line. VPWR and VPB are at 1.8 V and VGND and
+VNB at 0 V. The nets between cells carry no capacitor, because the receiving
+gates load them.
+
+OpenSTA first reports the worst path from each start to its end, which fixes
+the cells of the path. The check then enumerates the other inputs and takes a
+vector in which a change at the start moves every cell, preferring vectors
+that hold every side input of the path still. OpenSTA gets the vector by
+``set_case_analysis`` and reports the path through its pins for a rising and a
+falling start. ngspice drives the start with a straight ramp of 0.0531329 ns
+from 20 % to 80 % after the opposite edge, holds the other inputs at the
+vector and loads every output with 0.0005 pF, as ``set_load`` does. The slew
+is a point of every table's index_1, and the load is the first index_2 point
+of every cell whose output never floats. The delay runs from the start's 50 %
+crossing to the end's last 50 % crossing, and the error is (OpenSTA −
+ngspice) / ngspice. Every path edge must be within 10 %.
+
+Where no vector holds every side input and a moving side input changes its
+cell's output on its own, the end moves along a shorter path than the listed
+one, which is then false for that edge. The check compares ngspice with
+OpenSTA's earliest arrival at the end under the same case (its min path) and
+prints the listed path's arrival beside it. b[0] to zero with a falling start
+is such an edge.
+
+Note that OpenSTA 3.1.0 merges into each pin the slews of all the timing edges
+that drive it, including those that the case disables: edges from constant
+pins, ``when`` edges whose condition is false, and the default edge beside the
+true one. Its path search skips these edges, so the check disables them with
+``set_disable_timing`` while it times a path. Without this, bridge_h in the
+chain passes einv_own a slew of 0.289 ns, the worst over all its states,
+instead of 0.143 ns, and the chain's falling start misses by 12 %.
+
+A separate OpenSTA run without case analysis writes each design's SDF with
+``write_sdf -digits 6``, reads it back with ``read_sdf`` and reports every path
+again. It runs without case analysis because ``read_sdf`` gives the IOPATH
+without COND to every arc of its pin pair, so a ``when`` arc chosen by a case
+would take the default's delay.
+
+The check fails when:
+
+* no vector moves every cell of a path (the message names the path)
+* a path edge is more than 10 % from ngspice, and then it prints each stage's
+  arrival in both tools
+* OpenSTA prints a warning or an error, or the SDF round trip moves an arc by
+  more than 0.000001 ns
+* OpenSTA times the end on the other edge than the cells' functions give
+
+The status is 0 on a pass, 1 on a failure and 2 when the check cannot run.
+For each design, the output folder holds the flat netlist, the OpenSTA scripts
+and logs (``sta_worst``, ``sta_sdf`` and ``sta_case``), the SDF, and the
+ngspice decks and logs under ``decks``, so you can rerun any of them there.
