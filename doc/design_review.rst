@@ -397,7 +397,8 @@ three-state load.
      - ``make lone-driver-check``; ``make timed-paths`` (einv_own into inv_1
        +3.17 % and +1.34 %, einvn_4 into inv_1 −0.11 % and +1.77 %).
    * - B5
-     - The falling start of b[0] to zero in the mapped alu4 is false in
+     - The falling start of b[0] to zero in alu4 as ABC maps it on CI's
+       sample library (``make timed-paths`` at commit 495d4e3) is false in
        simulation: at every vector of the other inputs that moves every cell of
        the path, a side input (``_109_/B``) moves a stage's output on its own,
        and zero falls along a shorter path at 0.518 ns, while OpenSTA times the
@@ -407,8 +408,9 @@ three-state load.
        check compares ngspice with OpenSTA's earliest arrival at the end under
        the same case (its min path), prints the listed path's arrival beside
        it, and holds it to the same 10 %. The paths and edges stay as listed.
-     - ``make timed-paths``: b[0] to zero, falling start, 0.5275 ns against
-       0.5181 ns (+1.82 %). Test ``reconvergent fall takes the earliest
+     - ``make timed-paths`` at 495d4e3: b[0] to zero, falling start, 0.5275
+       ns against 0.5181 ns (+1.82 %); on the whole library's mapping
+       (``doc/paths.rst``) +1.86 %. Test ``reconvergent fall takes the earliest
        arrival`` (``tests/cases/reconvergent.v``), where both NOR inputs rise
        within 3 ps and the check reports the miss that simultaneous switching
        causes (+15 %), because the tables hold one switching input.
