@@ -346,6 +346,18 @@ class TwoCells(unittest.TestCase):
             self.assertAlmostEqual(arrivals[1], ngspice, delta=1e-4)
 
 
+def merge(cells, folder, name):
+    """A merged library of the committed per-cell files, written by nesa merge."""
+    source = folder / f"{name}_cells"
+    source.mkdir()
+    for cell in cells:
+        shutil.copy(LIB / f"{cell}.lib", source)
+    target = folder / f"{name}.lib"
+    subprocess.run([str(NESA), "merge", "--corner", "tt", "--in", str(source), "--out", str(target)], check=True,
+                   stdout=subprocess.DEVNULL)
+    return target
+
+
 def run_check(folder, *arguments, environment=None):
     result = subprocess.run([sys.executable, str(SCRIPT), str(folder), *map(str, arguments)],
                             capture_output=True, text=True, env=environment)
@@ -360,13 +372,7 @@ class Runs(unittest.TestCase):
     def setUpClass(cls):
         cls.scratch = tempfile.TemporaryDirectory()
         cls.folder = pathlib.Path(cls.scratch.name)
-        source = cls.folder / "cells"
-        source.mkdir()
-        for cell in ("oai21_b", INV, NAND):
-            shutil.copy(LIB / f"{cell}.lib", source)
-        cls.library = cls.folder / "nesa__tt.lib"
-        subprocess.run([str(NESA), "merge", "--corner", "tt", "--in", str(source), "--out", str(cls.library)],
-                       check=True, stdout=subprocess.DEVNULL)
+        cls.library = merge(("oai21_b", INV, NAND), cls.folder, "nesa__tt")
 
     @classmethod
     def tearDownClass(cls):
@@ -406,13 +412,7 @@ class Runs(unittest.TestCase):
         # On a's fall both NOR inputs rise within 3 ps of each other, and the parallel pull-downs make the
         # end about 13 % faster than either single-input arc: OpenSTA's earliest arrival is compared and the
         # check reports the miss.
-        source = self.folder / "with_nor"
-        source.mkdir(exist_ok=True)
-        for cell in (INV, NAND, NOR):
-            shutil.copy(LIB / f"{cell}.lib", source)
-        library = self.folder / "with_nor.lib"
-        subprocess.run([str(NESA), "merge", "--corner", "tt", "--in", str(source), "--out", str(library)],
-                       check=True, stdout=subprocess.DEVNULL)
+        library = merge((INV, NAND, NOR), self.folder, "with_nor")
         paths = self.path_list("reconvergent_nor", "tests/cases/reconvergent.v,a,y")
         result = run_check(self.folder / "reconvergent_nor", "--liberty", library, "--paths", paths)
         self.assertEqual(result.returncode, 1, result.stdout)
