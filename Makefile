@@ -1,7 +1,7 @@
 # nesa: build, characterise, verify, sign off
 #   make            build nesa, characterise every cell at CORNER, merge the library
 #   make check      unit tests, then CI's fixed sample: characterisation, nesa verify, the disable,
-#                   lone-driver, mapping and timed-path checks, signoff run, the held-item check
+#                   lone-driver, mapping and timed-path checks, signoff run, the held-item and kit-median checks
 #   make check-all  unit tests, then every cell: the same checks with signoff/nesa_all.toml
 
 CORNER ?= tt
@@ -26,6 +26,10 @@ SAMPLE_OWN := $(filter $(CELLS),$(SAMPLE))
 SAMPLE_KIT := $(filter $(KIT_CELLS),$(SAMPLE))
 CI := $(BUILD)/ci
 
+# a cell whose model misses stands on signoff/pending as NAME:liberty:CELL/CORNER/present; it is still measured
+# and written, but under $(BUILD)/left_out, outside the library that merge, signoff and the checks read
+LEFT_OUT := $(sort $(shell sed -n 's|^[^ :]*:liberty:\([^/ ]*\)/$(CORNER)/present[[:space:]].*|\1|p' signoff/pending))
+
 netlists = $(addprefix cells/,$(addsuffix .spice,$(1)))
 
 # measure own cells (one netlist each), then kit cells (named cells of the kit's SPICE); $(1) own cells,
@@ -33,9 +37,14 @@ netlists = $(addprefix cells/,$(addsuffix .spice,$(1)))
 measure = $(if $(1),$(NESA) measure $(call netlists,$(1)) --corner $(CORNER) --jobs $(JOBS) --out $(3) &&) \
   $(if $(2),$(NESA) measure $(KIT_SPICE) $(addprefix --cell ,$(2)) --corner $(CORNER) --jobs $(JOBS) --out $(3) &&) true
 
+# write one Liberty file per measured cell; $(1) the measurement folder, $(2) the build folder, $(3) the cells
+# measured, of which those in LEFT_OUT go to $(2)/left_out/CORNER
+write_lib = $(NESA) lib --corner $(CORNER) --meas $(1) --out $(2)/lib/$(CORNER) \
+  $(if $(filter $(LEFT_OUT),$(3)),$(addprefix --leave-out ,$(filter $(LEFT_OUT),$(3))) --left-out $(2)/left_out/$(CORNER))
+
 .PHONY: all deps nesa test lib verify signoff sample verify-sample signoff-sample disable-check held-check \
   lone-driver-check diff-check held-record diff-check-all disable-check-all lone-driver-check-all held-check-all \
-  mapping-check mapping-check-all timed-paths timed-paths-all check check-all doc doc-kit clean
+  mapping-check mapping-check-all timed-paths timed-paths-all kit-median kit-median-all check check-all doc doc-kit clean
 
 all: lib
 
@@ -54,7 +63,7 @@ test: nesa
 # measure, write one Liberty file per cell, merge outside the per-cell folder
 lib: nesa
 	$(call measure,$(CELLS),$(KIT_CELLS),$(BUILD)/meas)
-	$(NESA) lib --corner $(CORNER) --out $(BUILD)/lib/$(CORNER)
+	$(call write_lib,$(BUILD)/meas,$(BUILD),$(CELLS) $(KIT_CELLS))
 	$(NESA) merge --corner $(CORNER) --in $(BUILD)/lib/$(CORNER) --out $(BUILD)/lib/nesa__$(CORNER).lib
 
 sample: nesa
@@ -62,7 +71,7 @@ sample: nesa
 	@test "$(words $(SAMPLE))" = "$(words $(SAMPLE_OWN) $(SAMPLE_KIT))" || \
 	  { echo "make: signoff/nesa.toml lists cells that are neither in cells/ nor in KIT_CELLS: $(filter-out $(CELLS) $(KIT_CELLS),$(SAMPLE))"; exit 1; }
 	$(call measure,$(SAMPLE_OWN),$(SAMPLE_KIT),$(CI)/meas)
-	$(NESA) lib --corner $(CORNER) --meas $(CI)/meas --out $(CI)/lib/$(CORNER)
+	$(call write_lib,$(CI)/meas,$(CI),$(SAMPLE))
 	$(NESA) merge --corner $(CORNER) --in $(CI)/lib/$(CORNER) --out $(CI)/lib/nesa__$(CORNER).lib
 
 # the own accuracy gate: written tables against direct runs at unseen points
@@ -103,7 +112,7 @@ lone-driver-check: sample
 
 # pins, functions and arcs of the sample's kit cells against the shipped Liberty
 diff-check: sample
-	$(NESA) diff $(CI)/lib/$(CORNER) $(KIT_LIBERTY) $(addprefix --cell ,$(SAMPLE_KIT))
+	$(NESA) diff $(CI)/lib/$(CORNER) $(KIT_LIBERTY) $(addprefix --cell ,$(filter-out $(LEFT_OUT),$(SAMPLE_KIT)))
 
 # a small design mapped onto the merged library by Yosys and ABC, proved equal to its RTL and timed in OpenSTA
 mapping-check: sample
@@ -114,8 +123,15 @@ timed-paths: mapping-check
 	python3 scripts/timed_paths.py $(CI)/timed_paths --liberty $(CI)/lib/nesa__$(CORNER).lib \
 	  --mapped $(CI)/mapping/alu4_mapped.v --paths sta/paths.csv
 
+# each kit cell's median error against the shipped tables, from signoff's reference table, held to the
+# specification's 25 % on its own; $(1) the signoff configuration, $(2) its kit cells, $(3) the build folder
+kit_median = python3 scripts/kit_medians.py $(BUILD)/signoff/$(1)/models/reference.$(CORNER).csv --name $(1) \
+  --corner $(CORNER) $(addprefix --cell ,$(2)) --left-out $(3)/left_out/$(CORNER) --kit-liberty $(KIT_LIBERTY)
+kit-median:
+	$(call kit_median,nesa,$(SAMPLE_KIT),$(CI))
+
 check: test sample verify-sample diff-check disable-check lone-driver-check mapping-check timed-paths signoff-sample \
-  held-check
+  held-check kit-median
 
 # the same own checks on the whole library that make builds
 disable-check-all: lib
@@ -127,7 +143,7 @@ lone-driver-check-all: lib
 	$(call lone_einvn_4,$(BUILD))
 
 diff-check-all: lib
-	$(NESA) diff $(BUILD)/lib/$(CORNER) $(KIT_LIBERTY) $(addprefix --cell ,$(KIT_CELLS))
+	$(NESA) diff $(BUILD)/lib/$(CORNER) $(KIT_LIBERTY) $(addprefix --cell ,$(filter-out $(LEFT_OUT),$(KIT_CELLS)))
 
 # no fault of signoff/nesa_all.toml reads a record, so the record of this run is written beside it
 held-check-all:
@@ -145,8 +161,11 @@ timed-paths-all: mapping-check-all
 	python3 scripts/timed_paths.py $(BUILD)/timed_paths --liberty $(BUILD)/lib/nesa__$(CORNER).lib \
 	  --mapped $(BUILD)/mapping/alu4_mapped.v --paths sta/paths.csv --paths sta/paths_all.csv
 
+kit-median-all:
+	$(call kit_median,nesa_all,$(KIT_CELLS),$(BUILD))
+
 check-all: test lib verify diff-check-all disable-check-all lone-driver-check-all mapping-check-all timed-paths-all \
-  signoff held-check-all
+  signoff held-check-all kit-median-all
 
 # reports in doc/: the stacks from the netlists; the arrangement proof and the error histograms from
 # the measurements and verify runs of the whole library. RUN_COMMIT names the commit of those runs.

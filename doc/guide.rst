@@ -29,7 +29,7 @@ workers and ``PDK_ROOT`` if the kit is not under ``/opt/pdk``.
      - unit tests, then characterisation under ``build/ci``, ``nesa verify``,
        ``nesa diff`` of the kit cells against the shipped Liberty, the
        disable, lone-driver, mapping and timed-path checks, ``signoff run
-       signoff/nesa.toml`` and the held-item check
+       signoff/nesa.toml``, the held-item check and the kit-median check
    * - ``make check-all``
      - every cell
      - the same under ``build``, with ``signoff run signoff/nesa_all.toml``
@@ -72,8 +72,10 @@ Commands
      - Runs the arc, capacitance and leakage decks, and the enable and
        disable decks of three-state outputs, and writes
        ``build/meas/tt/CELL.json``.
-   * - ``nesa lib --corner tt --out DIR``
-     - Writes one Liberty file per measured cell, ``DIR/CELL.lib``.
+   * - ``nesa lib --corner tt --out DIR [--leave-out CELL --left-out DIR2]``
+     - Writes one Liberty file per measured cell, ``DIR/CELL.lib``. A cell
+       named by ``--leave-out`` (repeatable) is written to ``DIR2`` instead,
+       and its older file in ``DIR`` is removed.
    * - ``nesa merge --corner tt``
      - Joins the per-cell files into ``build/lib/nesa__tt.lib``.
    * - ``nesa verify --corner tt [--jobs N]``

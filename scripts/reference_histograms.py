@@ -22,6 +22,7 @@ TABLES = {
     "rise_transition": ("rise", "slew"),
     "fall_transition": ("fall", "slew"),
 }
+COMBINATIONAL = "combinational"
 DISABLE = "three_state_disable"
 ENABLE = "three_state_enable"
 DELAYS = ("cell_rise", "cell_fall")
@@ -95,16 +96,17 @@ def same_when(first, second):
     return all(first.evaluate(vector) == second.evaluate(vector) for vector in vectors(pins))
 
 
-def disable_groups(cell, origin):
-    """(output, related pin, timing group) of every three_state_disable group of a cell, one per related pin."""
+def timing_groups(cell, origin, types):
+    """(output, related pin, timing group) of every timing group of a cell of those timing types, one per related pin."""
     found = []
     for pin in cell.children("pin"):
         for timing in pin.children("timing"):
-            if timing.attributes.get("timing_type") != DISABLE:
+            timing_type = timing.attributes.get("timing_type", COMBINATIONAL)
+            if timing_type not in types:
                 continue
             related = timing.attributes.get("related_pin", "").split()
             if not related:
-                raise InputError(f"{origin}: {cell.name} pin {pin.name} has a {DISABLE} group without related_pin")
+                raise InputError(f"{origin}: {cell.name} pin {pin.name} has a {timing_type} group without related_pin")
             found += [(output, name, timing) for output in pin.arguments for name in related]
     return found
 
@@ -136,36 +138,40 @@ def read_delay(timing, kind, library, origin):
     )
 
 
-def disable_rows(cells, own_paths, kit_path):
-    """Rows of nesa's three_state_disable delays against the shipped ones, at every point of the shipped tables."""
+def shipped_rows(cells, own_paths, kit_path, types, kinds, option="--lib"):
+    """Rows of nesa's tables against the shipped ones, at every point of the shipped groups of those timing types.
+
+    nesa's grid holds every shipped point, so nothing is interpolated; option names the files of own_paths."""
     kit = Library(kit_path, cells=cells)
     absent = [name for name in cells if name not in kit.cells]
     if absent:
-        raise InputError(f"{kit_path} holds no cell {', '.join(absent)} of the reference CSV")
+        raise InputError(f"{kit_path} holds no cell {', '.join(absent)}")
 
-    # find the cells whose shipped Liberty has disable arcs
-    kit_arcs = {name: disable_groups(kit.cells[name], kit_path) for name in cells}
-    three_state = [name for name in cells if kit_arcs[name]]
-    own_cells = read_own_cells(own_paths, three_state)
+    # find the cells whose shipped Liberty has such arcs
+    kit_arcs = {name: timing_groups(kit.cells[name], kit_path, types) for name in cells}
+    compared_cells = [name for name in cells if kit_arcs[name]]
+    own_cells = read_own_cells(own_paths, compared_cells)
 
     rows = []
-    for name in three_state:
+    for name in compared_cells:
         if name not in own_cells:
-            raise InputError(f"no --lib file holds {name}, whose shipped cell has {DISABLE} arcs")
+            raise InputError(f"no {option} file holds {name}, whose shipped cell has {' or '.join(types)} arcs")
         library, cell = own_cells[name]
-        own_arcs = disable_groups(cell, library.path)
+        own_arcs = timing_groups(cell, library.path, types)
 
         for output, related, kit_timing in kit_arcs[name]:
+            timing_type = kit_timing.attributes.get("timing_type", COMBINATIONAL)
             sense = kit_timing.attributes.get("timing_sense", "")
             when = kit_timing.attributes.get("when", "")
             arc = f"{related}-{output}" + (f"@{when}" if when else "")
 
-            # find nesa's arc of the same related pin, sense and when
+            # find nesa's arc of the same related pin, type, sense and when
             matches = [timing for own_output, own_related, timing in own_arcs
                        if own_output == output and own_related == related
+                       and timing.attributes.get("timing_type", COMBINATIONAL) == timing_type
                        and timing.attributes.get("timing_sense", "") == sense
                        and same_when(timing.attributes.get("when", ""), when)]
-            wanted = f"{DISABLE} arc {arc} with timing_sense {sense or '(none)'}"
+            wanted = f"{timing_type} arc {arc} with timing_sense {sense or '(none)'}"
             if not matches:
                 raise InputError(f"{library.path}: {name} has no {wanted}")
             if len(matches) > 1:
@@ -173,7 +179,7 @@ def disable_rows(cells, own_paths, kit_path):
 
             # read nesa's value at every shipped point
             compared = 0
-            for kind in DELAYS:
+            for kind in kinds:
                 if not kit_timing.children(kind):
                     continue
                 kit_origin = f"{kit_path}: {name} {arc} {kind}"
@@ -194,14 +200,19 @@ def disable_rows(cells, own_paths, kit_path):
                                              f"{shipped.index_2[column]:g}, so the relative error is undefined")
                         rows.append({
                             "cell": name, "arc": arc, "table": kind, "index": f"{own_row} {own_column}",
-                            "class": (DISABLE, *TABLES[kind]),
+                            "class": (timing_type, *TABLES[kind]),
                             "error_pct": 100 * (own - kit_value) / abs(kit_value), "own_ps": own, "kit_ps": kit_value,
                         })
                         compared += 1
             if not compared:
-                raise InputError(f"{kit_path}: {name} {arc} has no cell_rise or cell_fall table")
-            print(f"{NAME}:   {name} {arc}: {compared} {DISABLE} entries")
+                raise InputError(f"{kit_path}: {name} {arc} has no {' or '.join(kinds)} table")
+            print(f"{NAME}:   {name} {arc}: {compared} {timing_type} entries")
     return rows
+
+
+def disable_rows(cells, own_paths, kit_path):
+    """Rows of nesa's three_state_disable delays against the shipped ones, at every point of the shipped tables."""
+    return shipped_rows(cells, own_paths, kit_path, (DISABLE,), DELAYS)
 
 
 def offsets(rows):
@@ -275,6 +286,7 @@ def summarize_groups(rows, disable=()):
         "kind": group(rows, lambda row: row["class"][2]),
         "cell": group(rows, lambda row: (row["cell"], row["class"][2])),
         "offset": offsets([row for row in classes if row["class"][0] == DISABLE]),
+        "pooled": figures(rows),
     }
 
 
@@ -346,7 +358,39 @@ def disable_lines(groups, source):
     return lines + [sign_sentence(groups["offset"]["both"]), ""]
 
 
-def write_report(path, groups, options, command, source):
+def gate_lines(groups, verdicts):
+    """Paragraphs and table of the per-cell gate, then the pooled median as a figure."""
+    from kit_medians import BOUND_PCT, LISTED
+
+    pooled = groups["pooled"]
+    disable = (f" The {DISABLE} rows read from Liberty are left out of these figures, because signoff does not "
+               "judge them." if groups["offset"] else "")
+    lines = []
+    if verdicts:
+        lines += [
+            f"Each kit cell is held on its own to the specification's {BOUND_PCT:g} %: the median error magnitude over "
+            "its delay and slew entries must not exceed it (``scripts/kit_medians.py``). A cell that fails is left out "
+            "of the written library and stands on ``signoff/pending`` by name, so signoff no longer sees it. Its "
+            "figures (source own) come from nesa's Liberty of the cell, written apart from the library, against the "
+            "shipped Liberty at the shipped points of every delay and slew table, which nesa's grid holds.",
+            "",
+        ]
+        lines += list_table(["cell", "source", "entries", "delay median of magnitude %", "slew median of magnitude %",
+                             "median of magnitude %", "verdict"],
+                            [[verdict["cell"], verdict["source"], verdict["count"],
+                              *(f"{verdict[figure]:.2f}" if verdict[figure] is not None else "-"
+                                for figure in ("delay", "slew", "both")), verdict["verdict"]] for verdict in verdicts])
+        for verdict in verdicts:
+            if verdict["verdict"] == LISTED:
+                lines += [f"{verdict['cell']} fails the bound at {verdict['both']:.2f} % and is left out of the "
+                          f"library, listed as ``{verdict['key']}``.", ""]
+    lines += [f"signoff's reference check bounds one median over the delay and slew entries of every cell in the "
+              f"library. Here that pooled median is {pooled['median_abs']:.2f} % over {pooled['count']} entries, "
+              "given as a figure, not as the gate. The medians of each kind and of each cell follow." + disable, ""]
+    return lines
+
+
+def write_report(path, groups, options, command, source, verdicts=()):
     image = os.path.relpath(options.png, os.path.dirname(os.path.abspath(path)))
     heading = options.title
     headers = ["count", "median %", "median of magnitude %", "p95 of magnitude %", "worst %"]
@@ -376,10 +420,7 @@ def write_report(path, groups, options, command, source):
     lines += list_table([*CLASS_COLUMNS, *headers],
                         [[*name, *numbers(entry)] for name, entry in groups["class"].items()])
     lines += disable_lines(groups, source)
-    left_out = (f" The {DISABLE} rows read from Liberty are left out of them, because signoff does not judge them."
-                if source == "liberty" and groups["offset"] else "")
-    lines += ["signoff judges the median of each kind over the entries of every cell. These medians are given "
-              f"below, with the same figures per cell.{left_out}", ""]
+    lines += gate_lines(groups, verdicts)
     lines += list_table(["figure", *headers], [[name, *numbers(entry)] for name, entry in groups["kind"].items()])
     lines += list_table(["cell", "figure", *headers],
                         [[*name, *numbers(entry)] for name, entry in groups["cell"].items()])
@@ -417,13 +458,22 @@ def parse(arguments):
     parser.add_argument("--commit", help="commit of the run that made the reference CSV, named in the report")
     parser.add_argument("--lib", nargs="+", action="extend", default=[],
                         help="nesa Liberty files holding the kit cells, one per cell or merged; may be repeated")
-    parser.add_argument("--kit-liberty", help="shipped Liberty of the corner, for the three_state_disable arcs")
+    parser.add_argument("--kit-liberty", help="shipped Liberty of the corner, for the three_state_disable arcs and "
+                                              "the cells left out of the library")
+    parser.add_argument("--cell", action="append", default=[],
+                        help="kit cell of the per-cell gate of scripts/kit_medians.py (repeatable)")
+    parser.add_argument("--corner", default="tt", help="corner of the per-cell gate")
+    parser.add_argument("--pending", default="signoff/pending", help="pending list of the per-cell gate")
+    parser.add_argument("--name", default="nesa", help="NAME of the pending keys NAME:liberty:CELL/CORNER/present")
+    parser.add_argument("--left-out", help="folder of nesa's Liberty files of the cells left out of the library")
     options = parser.parse_args(arguments)
 
     if options.report and not (options.png and options.run and options.commit):
         parser.error("--report needs --png, --run and --commit")
-    if bool(options.lib) != bool(options.kit_liberty):
+    if options.lib and not options.kit_liberty:
         parser.error("--lib and --kit-liberty go together")
+    if options.left_out and not options.cell:
+        parser.error("--left-out needs the cells of the gate, --cell")
     return options
 
 
@@ -439,7 +489,7 @@ def main(arguments):
 
         # compare the disable arcs, which signoff leaves out, unless the CSV holds them
         disable = []
-        if options.kit_liberty:
+        if options.lib:
             if DISABLE in types:
                 raise InputError(f"{options.reference} holds {DISABLE} rows, which the Liberty comparison "
                                  "would count twice, so leave out --lib and --kit-liberty")
@@ -479,8 +529,14 @@ def main(arguments):
             draw(options.png, panels(groups["class"]),
                  [options.title, f"{GENERATOR} from {os.path.basename(options.reference)}, (own - kit) / kit"])
             print(f"{NAME}: wrote {options.png}")
+        verdicts = []
+        if options.cell:
+            from kit_medians import judge, report
+            verdicts = judge(options.reference, options.cell, options.pending, options.name, options.corner,
+                             options.left_out, options.kit_liberty)
+            report(verdicts, options.reference, options.corner)
         if options.report:
-            write_report(options.report, groups, options, command, source)
+            write_report(options.report, groups, options, command, source, verdicts)
             print(f"{NAME}: wrote {options.report}")
     except (InputError, CheckError, OSError, csv.Error, UnicodeDecodeError) as error:
         sys.exit(f"{NAME}: {error}")

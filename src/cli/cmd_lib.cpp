@@ -34,15 +34,40 @@ std::vector<fs::path> files_with(const fs::path& folder, const std::string& exte
   return files;
 }
 
-void run_lib(const std::string& corner_name, const std::string& out, const std::string& meas, const std::string& cells_path) {
+struct LibOptions {
+  std::string corner;
+  std::string out;
+  std::string meas = "build/meas";
+  std::string cells = "cells/cells.toml";
+  std::vector<std::string> leave_out;
+  std::string left_out;
+};
+
+void run_lib(const LibOptions& options) {
+  const std::string& corner_name = options.corner;
+  const std::string& out = options.out;
+  const std::string& meas = options.meas;
+  const std::string& cells_path = options.cells;
   Corner corner = corner_by_name(corner_name);
   std::string command = fmt::format("nesa lib --corner {} --out {} --meas {} --cells {}", corner_name, relative(out),
                                     relative(meas), relative(cells_path));
+  for (const auto& cell : options.leave_out) command += " --leave-out " + cell;
+  if (!options.left_out.empty()) command += " --left-out " + relative(options.left_out);
+  if (!options.leave_out.empty() && options.left_out.empty())
+    throw std::runtime_error("--leave-out needs --left-out, the folder for the cells left out of the library");
+  if (!options.left_out.empty() && fs::weakly_canonical(options.left_out) == fs::weakly_canonical(out))
+    throw std::runtime_error(fmt::format("--left-out {} is the library folder --out", options.left_out));
 
   LibertyGroup header = kit_header(corner);
   auto inputs = files_with(fs::path(meas) / corner_name, ".json");
   std::printf("nesa lib: %zu measurement files in %s, header from %s\n", inputs.size(),
               relative((fs::path(meas) / corner_name).string()).c_str(), fs::path(corner.kit_liberty).filename().c_str());
+
+  // refuse a cell to leave out that has no measurement
+  for (const auto& cell : options.leave_out)
+    if (std::none_of(inputs.begin(), inputs.end(), [&](const fs::path& input) { return input.stem() == cell; }))
+      throw std::runtime_error(fmt::format("--leave-out {}: no measurement {}/{}.json", cell,
+                                           relative((fs::path(meas) / corner_name).string()), cell));
 
   std::vector<std::string> written;
   for (const auto& input : inputs) {
@@ -58,18 +83,24 @@ void run_lib(const std::string& corner_name, const std::string& out, const std::
         command, {fmt::format("Cell {} at corner {}, from {} ({} ngspice runs, definitions version {}).", measurement.cell,
                               corner_name, relative(input.string()), measurement.runs, measurement.definitions_version)},
         header);
-    std::string target = (fs::path(out) / (measurement.cell + ".lib")).string();
+    std::string file = measurement.cell + ".lib";
+    bool left = std::find(options.leave_out.begin(), options.leave_out.end(), measurement.cell) != options.leave_out.end();
+    std::string target = (fs::path(left ? options.left_out : out) / file).string();
     write_text_file(target, format_liberty(library, comment));
-    written.push_back(measurement.cell + ".lib");
+
+    // drop a left-out cell's older file from the library folder, where merge and signoff would read it
+    if (left && fs::remove(fs::path(out) / file))
+      std::printf("  removed %s, left out of the library\n", relative((fs::path(out) / file).string()).c_str());
+    if (!left) written.push_back(file);
 
     std::size_t groups = 0;
     for (const auto& arc : measurement.arcs) groups += arc.classes.size() > 1 ? arc.classes.size() + 1 : 1;
-    std::printf("  %-28s %2zu arcs %3zu timing groups -> %s\n", measurement.cell.c_str(), measurement.arcs.size(), groups,
-                relative(target).c_str());
+    std::printf("  %-28s %2zu arcs %3zu timing groups -> %s%s\n", measurement.cell.c_str(), measurement.arcs.size(), groups,
+                relative(target).c_str(), left ? " (left out of the library)" : "");
   }
 
   // name older libraries that nesa merge would also take
-  for (const auto& entry : fs::directory_iterator(out))
+  for (const auto& entry : fs::is_directory(out) ? fs::directory_iterator(out) : fs::directory_iterator())
     if (entry.path().extension() == ".lib" &&
         std::find(written.begin(), written.end(), entry.path().filename().string()) == written.end())
       std::printf("  note: %s was not written by this run and stays in %s\n", entry.path().filename().c_str(),
@@ -107,15 +138,15 @@ void run_merge(const std::string& corner_name, const std::string& in, const std:
 
 void add_lib(CLI::App& app) {
   auto* command = app.add_subcommand("lib", "Write one Liberty library per measured cell");
-  auto corner = std::make_shared<std::string>();
-  auto out = std::make_shared<std::string>();
-  auto meas = std::make_shared<std::string>("build/meas");
-  auto cells = std::make_shared<std::string>("cells/cells.toml");
-  command->add_option("--corner", *corner, "corner, e.g. tt")->required();
-  command->add_option("--out", *out, "folder for CELL.lib, e.g. build/lib/tt")->required();
-  command->add_option("--meas", *meas, "folder holding CORNER/CELL.json")->capture_default_str();
-  command->add_option("--cells", *cells, "own cells with their area")->capture_default_str();
-  command->callback([=] { run_lib(*corner, *out, *meas, *cells); });
+  auto options = std::make_shared<LibOptions>();
+  command->add_option("--corner", options->corner, "corner, e.g. tt")->required();
+  command->add_option("--out", options->out, "folder for CELL.lib, e.g. build/lib/tt")->required();
+  command->add_option("--meas", options->meas, "folder holding CORNER/CELL.json")->capture_default_str();
+  command->add_option("--cells", options->cells, "own cells with their area")->capture_default_str();
+  command->add_option("--leave-out", options->leave_out, "write this cell into --left-out, not --out (repeatable)")
+      ->allow_extra_args(false);
+  command->add_option("--left-out", options->left_out, "folder for the cells left out of the library");
+  command->callback([=] { run_lib(*options); });
 }
 
 void add_merge(CLI::App& app) {

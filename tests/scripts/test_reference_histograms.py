@@ -373,7 +373,7 @@ def main():
                            "output current falling to 10 % of its enabled value, with the output tied to VDD/2",
                            "is not written in the shipped file",
                            "Of the 16 disable entries, 9 lie above the kit's value and 7 below",
-                           "read from Liberty are left out of them"):
+                           "read from Liberty are left out of these figures"):
                 check(f"report says '{phrase}'", phrase in joined)
             offset_rows = [text[index + 1:index + 5] for index, line in enumerate(text)
                            if line in ("   * - rise", "   * - fall", "   * - rise and fall")]

@@ -13,7 +13,7 @@ Two commands do all set-up on a fresh machine:
 | command | does |
 |---|---|
 | `make` | installs missing packages, builds nesa, characterises every cell in `cells/` and the kit cells of the Makefile's `KIT_CELLS` (from the kit's SPICE) at tt and merges `build/lib/nesa__tt.lib` |
-| `make check` | the same build, then the unit tests, and for CI's fixed sample of cells (the list in `signoff/nesa.toml`) the characterisation, `nesa verify`, `nesa diff` of the kit cells against the shipped Liberty, the disable check, the lone-driver check, the mapping check, the timed-path check, `signoff run signoff/nesa.toml` and the held-item check |
+| `make check` | the same build, then the unit tests, and for CI's fixed sample of cells (the list in `signoff/nesa.toml`) the characterisation, `nesa verify`, `nesa diff` of the kit cells against the shipped Liberty, the disable check, the lone-driver check, the mapping check, the timed-path check, `signoff run signoff/nesa.toml`, the held-item check and the kit-median check |
 
 `make check-all` runs the same checks on every cell, with
 `signoff/nesa_all.toml`. The sample leaves out the two CLA cells and the
@@ -36,7 +36,7 @@ gnuplot, python3) and checks for the tools it needs from the machine:
 Only a `signoff run` that ends `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed stands on `signoff/pending`, which lists every
 figure not yet met and every part not yet built. nesa's own checks are gates
-too, and those that compare delays hold each within 5 % or 2 ps:
+too, and those that compare delays with ngspice hold each within 5 % or 2 ps:
 
 | check | compares |
 |---|---|
@@ -47,6 +47,13 @@ too, and those that compare delays hold each within 5 % or 2 ps:
 | mapping check (`scripts/mapping_check.py`, `sta/mapping.tcl`) | `sta/designs/alu4.v` mapped by Yosys and ABC onto the merged library, proved equal to its RTL in Yosys, and timed in OpenSTA with no warning but ABC's "The network is combinational" |
 | timed-path check (`scripts/timed_paths.py`, `scripts/flat_netlist.py`, `sta/timed_paths.tcl`) | the paths of `sta/paths.csv` timed in OpenSTA on the merged library against ngspice on the flat transistor netlist, each within 10 %, and the SDF round trip (`doc/paths.rst`) |
 | lone-driver check (`scripts/lone_driver.py`, `sta/lone_driver.tcl`) | einv_own and the kit's einvn_4, each driving 0.5 fF alone, timed in OpenSTA on the merged library against ngspice |
+| kit-median check (`scripts/kit_medians.py`) | each kit cell's delay and slew tables against the shipped ones, read from signoff's reference table: the median error magnitude of every cell on its own must be at most 25 % |
+
+A cell whose model misses is left out of the library and stands on
+`signoff/pending` as `NAME:liberty:CELL/CORNER/present` with its measured
+error. `make` still measures it, but writes its Liberty to
+`build/left_out/CORNER/`, which neither the merged library nor signoff reads,
+and the kit-median check compares that file with the shipped tables.
 
 signoff places index_2 itself outside the cell, so on a three-state output it
 counts the output's own capacitance C_Z twice; its items that miss for that

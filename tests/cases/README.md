@@ -57,6 +57,8 @@ These files are written for nesa's tests and for the runs the design review name
 | einv_own_enable_plain.sp | einv_own, EN enabling Z at the fastest slew of the grid with 0.4996 fF outside the cell (index_2 0.0010116 pF less C_Z 0.000512 pF), A low (Z rises) and A high (Z falls), Z held at the other rail by a 100 Ω switch while disabled: plain ngspice deck with .meas, run by the three-state session test |
 | einv_own_cz.sp | einv_own with EN low: charge into Z over a swing of a source on Z, with A low and with A high, divided by 1.8 V: plain ngspice deck with .meas, run by the three-state session test |
 | einv_own_a5a0c5f.lib | lib/tt/einv_own.lib as `make check` wrote it at commit a5a0c5f, before the disable step rule and the enable power tolerances: its 1 to Z disable table is 11.58 ps high at a slew of 1.5 ns, and its enable power entries scatter. The disable and enable power check tests run against it. |
+| kit_median_kit.lib | made-up Liberty in the kit's notation and units (ns, pF): sky130_fd_sc_hd__einvp_8 with a combinational, an enable and a disable group of 2 × 2 tables whose entries all differ, and inv_8 with one combinational cell_rise, for the left-out cells of the kit-median check. No simulation made it. |
+| kit_median_left_out/nesa.lib | made-up nesa-style Liberty (ps, fF) of the same two cells on 3 × 3 grids that hold the shipped points: every error at a shipped point is a whole percentage, the points between hold 777 ps, and a group under when TE holds 999 ps, so a wrong point or group moves the hand-counted medians of the test (einvp_8 19 %, inv_8 35 %). No simulation made it. |
 | reference_disable_kit.lib | made-up Liberty in the kit's notation and units (ns, pF): three_state_disable tables of sky130_fd_sc_hd__einvn_4 and ebufn_2 (one shipped value negative), an enable group, and stub cells mux2i_1 and o2bb2ai_1, for the disable comparison of the kit error report. No simulation made it. |
 | reference_disable_nesa.lib | made-up Liberty in nesa's notation, in ps and fF: the disable tables of einvn_4 and ebufn_2 on grids that hold the points of reference_disable_kit.lib plus added points, constant along index_2, and an einvn_4 group under when A that must not be taken. No simulation made it. |
 | held_below_cz.lib | made-up Liberty in ns and pF of three three-state cells with C_Z 5 fF, for the held-item check's rules below C_Z: einv_small with index_2 4, 5, 6 and 10 fF and A to Z timing and internal_power tables whose corners all differ, einv_low_grid whose index_2 stop at 5 fF, so no entry lies above C_Z, and einv_spare with an input C that nothing uses, so two side states let A move Z. No simulation made it. |
