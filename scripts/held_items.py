@@ -65,24 +65,27 @@ def printed(value):
     return text.rstrip("0").rstrip(".") if "." in text else text
 
 
-def held_rows(pending, name):
-    """Item patterns of the pending rows NAME:arcs:ITEM whose reason starts with 'tool:'."""
+def pending_rows(pending, name, check):
+    """(key, item, reason) of the pending rows NAME:CHECK:ITEM whose NAME pattern covers name."""
     try:
         lines = pathlib.Path(pending).read_text().splitlines()
     except OSError as error:
         raise CheckError(f"cannot read {pending}: {error.strerror}")
-    patterns = []
+    rows = []
     for line in lines:
         words = line.split(None, 1)
         if not words or words[0].startswith("#"):
             continue
         key, reason = words[0], (words[1].strip() if len(words) > 1 else "")
         parts = key.split(":", 2)
-        if len(parts) != 3 or parts[1] != "arcs" or not fnmatch.fnmatchcase(name, parts[0]):
-            continue
-        if reason.startswith("tool:"):
-            patterns.append(parts[2])
-    return patterns
+        if len(parts) == 3 and parts[1] == check and fnmatch.fnmatchcase(name, parts[0]):
+            rows.append((key, parts[2], reason))
+    return rows
+
+
+def held_rows(pending, name):
+    """Item patterns of the pending rows NAME:arcs:ITEM whose reason starts with 'tool:'."""
+    return [item for _, item, reason in pending_rows(pending, name, "arcs") if reason.startswith("tool:")]
 
 
 def parse_name(item):

@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 # Kit median per cell against the shipped tables
 import argparse
-import fnmatch
 import os
 import pathlib
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from held_items import pending_rows  # noqa: E402
 from histograms import InputError, quantile  # noqa: E402
 from plain_deck import CheckError  # noqa: E402
 from reference_histograms import COMBINATIONAL, ENABLE, TABLES, read_rows, shipped_rows  # noqa: E402
@@ -24,21 +24,11 @@ PASS, MISS, LISTED, FAIL = "pass", "MISS", "listed", "FAIL"
 
 def left_out_rows(pending, name, corner):
     """{cell: key} of the pending rows NAME:liberty:CELL/CORNER/present, the cells left out of the library."""
-    try:
-        lines = pathlib.Path(pending).read_text().splitlines()
-    except OSError as error:
-        raise InputError(f"cannot read {pending}: {error.strerror}") from None
     cells = {}
-    for line in lines:
-        words = line.split(None, 1)
-        if not words or words[0].startswith("#"):
-            continue
-        parts = words[0].split(":", 2)
-        if len(parts) != 3 or parts[1] != "liberty" or not fnmatch.fnmatchcase(name, parts[0]):
-            continue
-        item = parts[2].split("/")
-        if len(item) == 3 and item[1] == corner and item[2] == "present":
-            cells[item[0]] = words[0]
+    for key, item, _ in pending_rows(pending, name, "liberty"):
+        fields = item.split("/")
+        if len(fields) == 3 and fields[1] == corner and fields[2] == "present":
+            cells[fields[0]] = key
     return cells
 
 
