@@ -178,14 +178,16 @@ doc:
 	  --summary doc/errors_own.csv --png doc/errors_own.png --report doc/errors_own.rst \
 	  --run "make lib verify (nesa verify --corner $(CORNER))" --commit "$(RUN_COMMIT)"
 
-# the kit cells' tables against the shipped ones, from the last signoff run of the whole library, and their
-# three_state_disable arcs, which signoff does not compare, from nesa's Liberty against the shipped one
+# the kit cells' tables against the shipped ones, from the last signoff run of the whole library, their
+# three_state_disable arcs, which signoff does not compare, from nesa's Liberty against the shipped one, and
+# the per-cell gate of the kit-median check
 doc-kit:
 	python3 scripts/reference_histograms.py $(BUILD)/signoff/nesa_all/models/reference.$(CORNER).csv \
 	  --lib $(BUILD)/lib/nesa__$(CORNER).lib --kit-liberty $(KIT_LIBERTY) \
 	  --title "Kit cells at $(CORNER): nesa tables against the shipped tables" \
 	  --summary doc/errors_kit.csv --png doc/errors_kit.png --report doc/errors_kit.rst \
-	  --run "make check-all (signoff run signoff/nesa_all.toml)" --commit "$(RUN_COMMIT)"
+	  --run "make check-all (signoff run signoff/nesa_all.toml)" --commit "$(RUN_COMMIT)" \
+	  $(addprefix --cell ,$(KIT_CELLS)) --corner $(CORNER) --name nesa_all --left-out $(BUILD)/left_out/$(CORNER)
 
 clean:
 	rm -rf $(BUILD)

@@ -11,7 +11,7 @@ part not built yet is marked open, with that part named; the part stands on
 
 A second reading of the plan against the requirements reopened R9 and added
 R13. A later reading of the changed parts (the three-state load rule,
-``nesa verify`` and the cost of measurement) added R14 to R17. Rows B1 to B6
+``nesa verify`` and the cost of measurement) added R14 to R17. Rows B1 to B7
 were found while building, by nesa's own runs. R23 and rows C1 to C4 came
 from an independent run of main at commit a5a0c5f, with plain ngspice decks
 written apart from ``decks/`` and a second simulation of power and of the
@@ -511,3 +511,9 @@ three-state load.
        a5a0c5f, then built again from a5a0c5f with only the move applied,
        into the same folder: the second run took all 1,217 runs from the
        cache and wrote a measurement equal byte for byte.
+   * - B7
+     - einvp_8 lay 31.01 % from the kit's tables at the median, while
+       signoff pooled ten kit cells at 16.6 % and passed.
+     - high
+     - Each kit cell held to 25 % alone; einvp_8 left out and listed.
+     - ``make kit-median-all``; ``test_kit_medians.py``.

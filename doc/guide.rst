@@ -224,6 +224,8 @@ einv_own, made 19,508 comparisons with the same worst error. At commit
 3b215ab, with the six kit cells, it made 20,688 comparisons with no miss, and
 at commit 357e046, with the ten kit cells, 21,320; the worst, 0.98 of the
 bound, is ebufn_2's disable delay at a slew of 0.0325 ns (−1.96 ps, −5.58 %).
+``make check-all`` at commit e99b11b, with einvp_8 left out of the library,
+made 20,872 comparisons with the same worst error and no miss.
 
 A miss ends the command with status 1 and lists the points, largest first. The
 points, the bound and what to do about a miss are given in
@@ -232,15 +234,101 @@ points, the bound and what to do about a miss are given in
 proof of ``doc/arrangement.rst`` from the measurements. ``make doc-kit`` draws
 those of the kit cells against the shipped tables, ``doc/errors_kit.rst``,
 from signoff's reference table, and the three_state_disable arcs, which
-signoff does not compare, from nesa's Liberty against the shipped one. At
-commit 357e046 the medians of the error magnitudes over delays and slews were
-18.0 % for a222oi_1, 11.8 % for buf_1, 13.5 % for ebufn_2, 16.9 % for
-einvn_4, 31.0 % for einvp_8, 11.0 % for inv_1, 7.8 % for mux2i_1, 6.6 % for
-nand2_1, 8.8 % for nor2_1 and 12.1 % for o2bb2ai_1, and 16.6 % over all ten
-against signoff's 25 %. nesa's tables lie below the kit's, and on einvn_4 and
-einvp_8 also because nesa's C_Z is larger than the kit's, so each index_2
-leaves less outside the cell (1.2 and 2.2 fF less). nesa's disable delays lie
-a median 20.4 ps below the kit's, 287 of 294 entries below.
+signoff does not compare, from nesa's Liberty against the shipped one.
+
+Kit cells against the shipped tables
+------------------------------------
+
+Each kit cell is held on its own to the specification's 25 % for plain
+netlists: the median error magnitude over its delay and slew entries in
+signoff's reference table must not exceed it. ``make kit-median`` checks the
+kit cells of CI's sample after ``signoff run signoff/nesa.toml``, and ``make
+kit-median-all`` those of the whole library after ``signoff run
+signoff/nesa_all.toml``. A cell past the bound fails the check. A kit cell
+with no rows in signoff's table fails too, unless a pending row leaves it out
+of the library (see Sign-off). The check then compares its left-out Liberty
+with the shipped Liberty at the shipped points of every delay and slew table,
+which nesa's grid holds (source own below), and fails if the cell now meets
+the bound, because its row must then go so that signoff judges it again. The
+status is 0 on a pass, 1 on a failure and 2 when the check cannot run.
+
+``make check-all`` at commit e99b11b gave these medians of the error
+magnitude:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Source
+     - Entries
+     - Median %
+     - Verdict
+   * - sky130_fd_sc_hd__a222oi_1
+     - signoff
+     - 20,664
+     - 17.95
+     - pass
+   * - sky130_fd_sc_hd__buf_1
+     - signoff
+     - 280
+     - 11.78
+     - pass
+   * - sky130_fd_sc_hd__ebufn_2
+     - signoff
+     - 840
+     - 13.46
+     - pass
+   * - sky130_fd_sc_hd__einvn_4
+     - signoff
+     - 2,136
+     - 16.94
+     - pass
+   * - sky130_fd_sc_hd__einvp_8
+     - own
+     - 392
+     - 34.43
+     - left out, listed
+   * - sky130_fd_sc_hd__inv_1
+     - signoff
+     - 768
+     - 11.02
+     - pass
+   * - sky130_fd_sc_hd__mux2i_1
+     - signoff
+     - 1,328
+     - 7.80
+     - pass
+   * - sky130_fd_sc_hd__nand2_1
+     - signoff
+     - 1,200
+     - 6.63
+     - pass
+   * - sky130_fd_sc_hd__nor2_1
+     - signoff
+     - 1,352
+     - 8.78
+     - pass
+   * - sky130_fd_sc_hd__o2bb2ai_1
+     - signoff
+     - 3,172
+     - 12.08
+     - pass
+
+sky130_fd_sc_hd__einvp_8 fails the bound. Its left-out Liberty lies 34.43 %
+from the shipped tables at their 392 points, and signoff's reference table
+gave 31.01 % over 2,952 entries while the cell was in the library (``make
+lib`` at commit 12fe5db, then ``signoff run signoff/nesa_all.toml --only
+reference``). It is therefore left out of the library and stands on
+``signoff/pending`` as ``nesa_all:liberty:sky130_fd_sc_hd__einvp_8/tt/present``.
+The kit's plain netlist of einvp_8 gives its 34 devices no diffusion areas and
+holds no wiring capacitance.
+
+Over the 31,740 entries of the nine cells in the library the pooled median is
+15.4 %. That is the figure signoff's own reference check bounds, and it is
+given here as a figure, not as the gate. nesa's tables lie below the kit's, and
+on einvn_4 also because nesa's C_Z is larger than the kit's (5.848 against
+4.68 fF), so each index_2 leaves 1.2 fF less outside the cell. nesa's disable
+delays lie a median 18.9 ps below the kit's, all 196 entries below.
 
 Comparing with another Liberty
 ------------------------------
@@ -396,6 +484,20 @@ and ``signoff/nesa_all.toml`` the whole own library under ``build``. The last
 line is the verdict, and only ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN``
 means that every failure stands on ``signoff/pending``, the list of figures not
 yet met and of parts not yet built.
+
+The specification names three corners, tt, ss_100C_1v60 and ff_n40C_1v95, and
+signoff judges every cell of a configuration at each. Only tt is built, so the
+other two stand on ``signoff/pending`` as ``nesa*:liberty:CORNER/present``.
+
+A cell whose model misses a bound of the specification is left out of the
+written library until a model of it passes. It stands on ``signoff/pending`` as
+``NAME:liberty:CELL/CORNER/present`` with its measured error, and the Makefile
+reads those rows. ``make`` still measures the cell, but ``nesa lib
+--leave-out`` writes its Liberty to ``build/left_out/CORNER`` instead of
+``build/lib/CORNER``, so the merged library, signoff and nesa's checks of the
+library do not see it. The cell stays in the cell list of its signoff
+configuration, whose liberty check reports it missing, and in the kit-median
+check, which compares its left-out Liberty with the shipped tables.
 
 signoff places index_2 itself outside the cell. On a three-state output that
 counts C_Z twice, so some arcs items of einv_own and of the kit's three-state
