@@ -54,7 +54,8 @@ three-state load.
        ``tool:`` rows re-simulated by the held-item check.
    * - R3
      - einv_own enable from a DC point leaves the P(A)–P(EN_B) node at 1.8 V,
-       where in use it sits near \|Vtp\|.
+       where after an enable and a disable in the same state it sits near
+       \|Vtp\|.
      - medium
      - Every run carries a history: the opposite edge first in the same side
        state, then the measured edge.

@@ -54,10 +54,11 @@ written, because this ramp is what was simulated.
 In one transient the related pin starts low at the DC operating point of the
 side state, rises (history only), falls and rises again. The fall and the last
 rise are measured, so each measured edge follows the opposite edge in the same
-side state and the inner nodes of the stack hold what they hold in use. The
-edges are a period P apart, where P is 1.5 times the ramp plus an estimate of
-the delay and three transitions. The estimate comes from the screening runs of
-the same state.
+side state, one period P earlier, and the tables hold for such an edge. After a
+longer rest the floating inner nodes of a stack drift toward their DC values,
+and the first edge can then be slower than the table. The edges are a period P
+apart, where P is 1.5 times the ramp plus an estimate of the delay and three
+transitions. The estimate comes from the screening runs of the same state.
 
 .. list-table::
    :header-rows: 1
@@ -137,8 +138,10 @@ entry.
        behavioural current source whose control PWL is altered per run, and it
        lets go a quarter of the free time before the enabling edge, so the
        output starts that edge at 0 V (Z to 1) or at VDD (Z to 0) with the
-       inner stack nodes as they are in use. Delay and transition are defined
-       as for ``combinational`` arcs; v = 1 fills ``cell_rise`` and
+       inner stack nodes as the held data input leaves them. A data input that
+       changes while the output is disabled can make the enabling edge slower
+       than the table. Delay and transition are defined as for
+       ``combinational`` arcs; v = 1 fills ``cell_rise`` and
        ``rise_transition``, v = 0 the fall tables.
    * - ``three_state_disable``
      - The output is tied to an ideal source at VDD/2, and the current the cell
