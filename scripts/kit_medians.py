@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Kit median per cell against the shipped tables
 import argparse
+import csv
 import os
 import pathlib
 import sys
@@ -139,7 +140,7 @@ def main(arguments):
     try:
         verdicts = judge(options.reference, options.cell, options.pending, options.name, options.corner,
                          options.left_out, options.kit_liberty)
-    except (InputError, CheckError, OSError, UnicodeDecodeError) as error:
+    except (InputError, CheckError, OSError, csv.Error, UnicodeDecodeError) as error:
         print(f"{NAME}: cannot judge: {error}", file=sys.stderr)
         return 2
 
