@@ -15,8 +15,10 @@ and characterises every cell in ``cells/`` and the kit cells that the
 Makefile's ``KIT_CELLS`` names (sky130_fd_sc_hd__a222oi_1, mux2i_1,
 o2bb2ai_1, the three-state ebufn_2, einvn_4 and einvp_8, and inv_1, buf_1,
 nand2_1 and nor2_1 for the mapping check, from the kit's own SPICE) at tt into ``build/lib/tt`` and the
-merged ``build/lib/nesa__tt.lib``. Set ``JOBS`` to limit the number of ngspice
-workers and ``PDK_ROOT`` if the kit is not under ``/opt/pdk``.
+merged ``build/lib/nesa__tt.lib``. A cell left out of the library (see
+Sign-off) is written to ``build/left_out/tt`` instead. Set ``JOBS`` to limit
+the number of ngspice workers and ``PDK_ROOT`` if the kit is not under
+``/opt/pdk``.
 
 .. list-table::
    :header-rows: 1

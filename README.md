@@ -12,7 +12,7 @@ Two commands do all set-up on a fresh machine:
 
 | command | does |
 |---|---|
-| `make` | installs missing packages, builds nesa, characterises every cell in `cells/` and the kit cells of the Makefile's `KIT_CELLS` (from the kit's SPICE) at tt and merges `build/lib/nesa__tt.lib` |
+| `make` | installs missing packages, builds nesa, characterises every cell in `cells/` and the kit cells of the Makefile's `KIT_CELLS` (from the kit's SPICE) at tt and merges `build/lib/nesa__tt.lib` from every cell not left out of the library |
 | `make check` | the same build, then the unit tests, and for CI's fixed sample of cells (the list in `signoff/nesa.toml`) the characterisation, `nesa verify`, `nesa diff` of the kit cells against the shipped Liberty, the disable check, the lone-driver check, the mapping check, the timed-path check, `signoff run signoff/nesa.toml`, the held-item check and the kit-median check |
 
 `make check-all` runs the same checks on every cell, with
