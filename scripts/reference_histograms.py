@@ -358,13 +358,13 @@ def disable_lines(groups, source):
     return lines + [sign_sentence(groups["offset"]["both"]), ""]
 
 
-def gate_lines(groups, verdicts):
+def gate_lines(groups, verdicts, source):
     """Paragraphs and table of the per-cell gate, then the pooled median as a figure."""
     from kit_medians import BOUND_PCT, LISTED
 
     pooled = groups["pooled"]
     disable = (f" The {DISABLE} rows read from Liberty are left out of these figures, because signoff does not "
-               "judge them." if groups["offset"] else "")
+               "judge them." if source == "liberty" and groups["offset"] else "")
     lines = []
     if verdicts:
         lines += [
@@ -420,7 +420,7 @@ def write_report(path, groups, options, command, source, verdicts=()):
     lines += list_table([*CLASS_COLUMNS, *headers],
                         [[*name, *numbers(entry)] for name, entry in groups["class"].items()])
     lines += disable_lines(groups, source)
-    lines += gate_lines(groups, verdicts)
+    lines += gate_lines(groups, verdicts, source)
     lines += list_table(["figure", *headers], [[name, *numbers(entry)] for name, entry in groups["kind"].items()])
     lines += list_table(["cell", "figure", *headers],
                         [[*name, *numbers(entry)] for name, entry in groups["cell"].items()])
